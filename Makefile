@@ -1,0 +1,59 @@
+# ----------------------------------------------------------------------------
+# Makefile    netlists, layouts, sign-off and tests
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+KLAYOUT  ?= klayout
+export PDK          = ihp-sg13g2
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CASES    := $(shell grep -l '"generator"' tests/cases/*.json)
+CELLS    := $(basename $(notdir $(CASES)))
+GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+.DELETE_ON_ERROR:
+.PHONY: all setup netlists cells layout signoff test clean
+
+all: netlists layout signoff
+
+# ============================================================================
+# Set-up
+# ============================================================================
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@for tool in xschem ngspice $(KLAYOUT) magic netgen signoff; do \
+	    command -v $$tool >/dev/null || { echo "setup: $$tool not found" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: ihp-sg13g2 not under PDK_ROOT" >&2; exit 1; }
+
+# ============================================================================
+# Views
+# ============================================================================
+
+# Fresh netlists go to build/cells, which sign-off holds equal to cells/.
+netlists:
+	$(PYTHON) -m furl.netlist --out build/cells
+
+cells:
+	$(PYTHON) -m furl.netlist --out cells
+
+layout: $(GDS)
+
+build/gds/%.gds: tests/cases/%.json cells/%.spice furl/layout/*.py furl/kit.py furl/spice.py
+	@mkdir -p build/gds; rm -f $@
+	$(KLAYOUT) -zz -r furl/layout/build.py -rd case=$< -rd out=$@
+
+# ============================================================================
+# Sign-off and tests
+# ============================================================================
+
+signoff:
+	signoff run signoff/furl.toml; status=$$?; \
+	echo "---- signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------------
+# netlist.py    xschem netlists of every cell
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parents[1]
+PDK     = "ihp-sg13g2"
+TIMEOUT = 60
+NOISE   = ("Using run time", "Sourcing", "-----", "MODELS_")
+
+# Undo is kept in memory because xschem runs started in the same second
+# can exit 1 with the undo buffer on disk.
+SETTINGS = "set undo_type memory; set top_is_subckt 1"
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ============================================================================
+# Cells and ports
+# ============================================================================
+
+def cells(folder):
+    return sorted(path.stem for path in folder.glob("*.sch")
+                  if path.with_suffix(".sym").is_file())
+
+
+def symbol_ports(symbol):
+    ports = []
+    for line in symbol.read_text().splitlines():
+        if line.startswith("B 5 "):
+            match = re.search(r"\bname=([^\s}]+)", line)
+            if match:
+                ports.append(match.group(1))
+    return ports
+
+
+# ============================================================================
+# Tools
+# ============================================================================
+
+def environment(home):
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    kit_rc = Path(pdk_root, PDK, "libs.tech", "xschem", "xschemrc")
+    if not pdk_root or not kit_rc.is_file():
+        raise NetlistError(f"kit xschemrc not found under PDK_ROOT ({pdk_root or 'unset'})")
+    if shutil.which("xschem") is None:
+        raise NetlistError("xschem not found on PATH")
+
+    env = dict(os.environ)
+    env.pop("DISPLAY", None)
+    env["PDK"] = PDK
+    env["HOME"] = str(home)
+    env["PWD"] = str(home)
+    return env
+
+
+# ============================================================================
+# One cell
+# ============================================================================
+
+def netlist_cell(name, folder, work, env):
+    schematic = folder / f"{name}.sch"
+    log = work / f"{name}.log"
+    netlist = work / f"{name}.spice"
+    command = ["xschem", "-n", "-s", "-q", "-x",
+               "--rcfile", str(folder / "xschemrc"),
+               "--tcl", SETTINGS,
+               "-l", str(log),
+               "-o", str(work),
+               "-N", netlist.name,
+               str(schematic)]
+
+    try:
+        run = subprocess.run(command, cwd=work, env=env, capture_output=True,
+                             text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise NetlistError(f"{name}: xschem timed out after {TIMEOUT} s")
+
+    if run.returncode != 0:
+        detail = log.read_text(errors="replace") if log.is_file() else ""
+        messages = [line for line in (detail + run.stderr).splitlines()
+                    if line.strip() and not line.startswith(NOISE)]
+        raise NetlistError(f"{name}: xschem exited with {run.returncode}\n  "
+                           + "\n  ".join(messages or ["(no message)"]))
+    if not netlist.is_file() or netlist.stat().st_size == 0:
+        raise NetlistError(f"{name}: xschem wrote no netlist")
+
+    return check(name, netlist.read_text(), symbol_ports(folder / f"{name}.sym"))
+
+
+def check(name, text, ports):
+    lines = text.splitlines()
+    header = f".subckt {name} {' '.join(ports)}"
+    subckt = [line for line in lines if line.lower().startswith(".subckt")]
+    if subckt != [header]:
+        raise NetlistError(f"{name}: expected '{header}', found {subckt or 'no .subckt line'}")
+    if any("IS MISSING" in line for line in lines):
+        raise NetlistError(f"{name}: netlist has instances with missing symbols")
+
+    body = lines[lines.index(header) + 1:]
+    if ".ends" not in body:
+        raise NetlistError(f"{name}: netlist has no .ends")
+    devices = [line for line in body[:body.index(".ends")]
+               if line.strip() and not line.startswith("*")]
+    if not devices:
+        raise NetlistError(f"{name}: netlist has no devices")
+    return text
+
+
+# ============================================================================
+# Relative paths
+# ============================================================================
+
+def relative(text, root):
+    # The schematic path is written absolute, so the tree's location is
+    # stripped to keep netlists equal wherever the tree is checked out.
+    prefix = str(root) + "/"
+    text = text.replace(prefix, "")
+    if str(root) in text:
+        raise NetlistError(f"absolute path {root} left in netlist")
+    return text
+
+
+# ============================================================================
+# All cells
+# ============================================================================
+
+def netlist_all(out, root=ROOT):
+    folder = root / "xschem"
+    if not (folder / "xschemrc").is_file():
+        raise NetlistError(f"project xschemrc not found in {folder}")
+    names = cells(folder)
+    if not names:
+        raise NetlistError(f"no cell schematics in {folder}")
+
+    failures = []
+    written = []
+    out.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="furl_netlist_") as scratch:
+        scratch = Path(scratch)
+
+        # xschem can exit 1 with no netlist when HOME has no .xschem folder,
+        # so each run gets a scratch HOME that holds an empty one.
+        home = scratch / "home"
+        (home / ".xschem").mkdir(parents=True)
+        env = environment(home)
+
+        for name in names:
+            work = scratch / name
+            work.mkdir()
+            try:
+                text = relative(netlist_cell(name, folder, work, env), root)
+            except NetlistError as error:
+                failures.append(str(error))
+                continue
+            target = out / f"{name}.spice"
+            target.write_text(text)
+            written.append(target)
+
+    if failures:
+        raise NetlistError("\n".join(failures))
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m furl.netlist",
+                                     description="Netlist every cell schematic with xschem.")
+    parser.add_argument("--out", type=Path, default=ROOT / "cells",
+                        help="output folder (default: cells/)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        written = netlist_all(arguments.out)
+    except NetlistError as error:
+        print(f"furl.netlist: FAILED\n{error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

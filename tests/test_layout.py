@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------------
+# test_layout.py    klayout builds of the layout test cases
+# ----------------------------------------------------------------------------
+
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from furl import kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BAD_CASES = CASES / "layout"
+GUARD_RING = CASES / "furl_guard_ring.json"
+TIMEOUT = 120
+PIN_LAYER = re.compile(r"(Top)?Metal\d\.pin")
+
+
+def load(path):
+    return json.loads(path.read_text())
+
+
+def layout_cases():
+    return sorted(path for path in CASES.glob("furl_*.json") if "generator" in load(path))
+
+
+def build(case_path, out_path):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    environment = kit.klayout_environment()
+    environment["PYTHONDONTWRITEBYTECODE"] = "1"
+    return subprocess.run([klayout, "-zz", "-r", "furl/layout/build.py",
+                           "-rd", f"case={case_path}", "-rd", f"out={out_path}"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=TIMEOUT)
+
+
+def subckt_ports(netlist, name):
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise AssertionError(f"no .subckt {name} in {netlist}")
+
+
+def region(layout, cell, name, flat=False):
+    index = layout.find_layer(*kit.layer(name))
+    assert index is not None, f"{name} is not in the layout"
+    if flat:
+        return kdb.Region(cell.begin_shapes_rec(index))
+    return kdb.Region(cell.shapes(index))
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    layouts = {}
+
+    def read(case_path):
+        if case_path not in layouts:
+            out = folder / f"{case_path.stem}.gds"
+            done = build(case_path, out)
+            assert done.returncode == 0, done.stderr
+            layout = kdb.Layout()
+            layout.read(str(out))
+            layouts[case_path] = layout
+        return layouts[case_path]
+
+    return read
+
+
+def test_cases_found():
+    names = [path.stem for path in layout_cases()]
+    assert "furl_guard_ring" in names
+    assert "furl_switch" in names
+
+
+# ============================================================================
+# Top cell and pins
+# ============================================================================
+
+@pytest.mark.parametrize("case_path", layout_cases(), ids=lambda path: path.stem)
+def test_top_cell(built, case_path):
+    layout = built(case_path)
+    assert [cell.name for cell in layout.top_cells()] == [load(case_path)["cell"]]
+
+
+@pytest.mark.parametrize("case_path", layout_cases(), ids=lambda path: path.stem)
+def test_every_port_pinned(built, case_path):
+    case = load(case_path)
+    name = case["cell"]
+    ports = subckt_ports(ROOT / case.get("netlist", f"cells/{name}.spice"), name)
+    assert ports
+
+    layout = built(case_path)
+    top = layout.cell(name)
+    labels = set()
+    for layer_name, (number, datatype) in kit.layers().items():
+        index = layout.find_layer(number, datatype)
+        if not PIN_LAYER.fullmatch(layer_name) or index is None:
+            continue
+        pins = kdb.Region(top.shapes(index))
+        for shape in top.shapes(index).each(kdb.Shapes.STexts):
+            text = shape.text
+            spot = kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            assert not spot.interacting(pins).is_empty(), \
+                f"label {text.string} is off its {layer_name} shape"
+            labels.add(text.string)
+
+    missing = [port for port in ports if port not in labels]
+    assert not missing, f"ports without a pin label: {missing}"
+
+
+# ============================================================================
+# Guard ring
+# ============================================================================
+
+def test_guard_ring_closed(built):
+    layout = built(GUARD_RING)
+    top = layout.cell(load(GUARD_RING)["cell"])
+
+    # ring alone, from the top cell's own shapes
+    ring = region(layout, top, "Activ.drawing").merged()
+    assert ring.count() == 1
+    outline = next(iter(ring.each()))
+    assert outline.holes() == 1
+    hole = kdb.Region(kdb.Polygon(list(outline.each_point_hole(0))))
+
+    # ring with the transistor flattened in
+    active = region(layout, top, "Activ.drawing", flat=True).merged()
+    ringed = [polygon for polygon in active.each() if polygon.holes()]
+    assert len(ringed) == 1 and ringed[0] == outline
+
+    gate = region(layout, top, "GatPoly.drawing", flat=True) & active
+    device = active - ring
+    assert not gate.is_empty()
+    assert not device.is_empty()
+    assert (gate - hole).is_empty()
+    assert (device - hole).is_empty()
+
+
+# ============================================================================
+# Bad cases
+# ============================================================================
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_device.json",   "has no device M2"),
+    ("missing_netlist.json",  "netlist missing"),
+])
+def test_bad_case_fails(tmp_path, name, message):
+    out = tmp_path / "bad.gds"
+    done = build(BAD_CASES / name, out)
+    assert done.returncode != 0
+    assert message in done.stderr
+    assert not out.exists()

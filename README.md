@@ -1,0 +1,61 @@
+# FURL
+
+FURL is a layout-primitive library and a duty-cycled cyclic ADC stage on IHP SG13G2 1.2 V CMOS, for a pressure readout that wakes, converts and sleeps. The stage is the cyclic RSD converter of the dissertation "Systematic design of analog low-power circuits in CMOS using a capacitive sensor readout" (section 5.3.3), redrawn with sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd. Every block is drawn by the project's own Python from the kit's SG13_dev PCells, and signed off on the kit's DRC and LVS decks and on extracted netlists.
+
+## 1. Cells
+
+The cells that exist now are listed below. Their figures come from `signoff run signoff/furl.toml` on the commit that carries this file (build/signoff/furl/spec/values.csv). doc/primitives.rst is their datasheet.
+
+| Cell | Content | DRC | LVS | Extracted bench |
+|---|---|---|---|---|
+| furl_guard_ring | p+ tap ring in p-well around one NMOS (test case of the ring generator) | clean | match | none |
+| furl_switch | transmission gate with its own inverter, each half inside its own ring | clean | match | switch_ron at five corners |
+
+Every other cell, view, study and fault of the three releases is still open and is listed in signoff/pending under a release: key.
+
+## 2. Set-up
+
+A fresh machine needs two commands, run from the project root.
+
+| Command | Action |
+|---|---|
+| `make` | netlists every schematic, draws every layout and runs `signoff run signoff/furl.toml` |
+| `make test` | runs the tests (pytest) |
+
+`make setup` installs the Python packages of requirements.txt and checks that the tools below are on the PATH. `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the sign-off whole and prints signoff/pending.
+
+## 3. Tools
+
+The project needs the tools below. None of them is copied into the project.
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off: the kit's DRC and LVS, extraction, benches on extracted netlists, lock and rebuilt views |
+| xschem 3.4 | schematics and symbols, netlisted into cells/ |
+| KLayout 0.30 | layout generation with the kit's SG13_dev PCells (`klayout -zz -r`) |
+| ngspice 45 | benches, with the kit's .spiceinit and the cornerMOSlv, cornerCAP and cornerRES sections |
+| Magic and netgen | extraction and LVS, called by signoff |
+| IHP SG13G2 | the kit, found under PDK_ROOT |
+| Python 3.11 | numpy, scipy, pytest and klayout from PyPI |
+
+Every package named in the statement of work that the project uses so far is served here. CACE is not installed yet, because no CACE datasheet exists before the stage is built.
+
+## 4. Sign-off
+
+`signoff run signoff/furl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The specification and its corners are the locked signoff/furl.limits.toml, which signoff/furl.toml includes and which is never edited here.
+
+signoff/pending is the one list of what is not met or not built yet. Every binding row of the specification that cannot be met yet stands there under its signoff key, and every row, cell, view, study and fault that is not built yet stands there under release:KIND:NAME. No release is cut while the list holds a row. `python3 -m furl.pending` checks its form.
+
+## 5. Folders
+
+The project is laid out as follows.
+
+| Folder | Content |
+|---|---|
+| furl/ | Python package: kit access, netlisting, layout generators and routing, studies |
+| xschem/ | schematics, symbols and the project's xschemrc |
+| cells/ | netlists written by xschem, checked against fresh ones in sign-off |
+| benches/ | ngspice decks run by signoff |
+| signoff/ | furl.toml, the locked furl.limits.toml and pending |
+| doc/ | datasheets, design review and run records |
+| tests/ | pytest, with cases/ (the project's own inputs), fixtures/ and faults/ |

@@ -118,7 +118,8 @@ table below.
      - ``tests/test_netlist.py`` netlists the tree from two folders and requires
        equal files. The [[rebuilt]] entry of ``signoff/furl.toml`` compares the
        committed netlists with freshly built ones.
-     - In place.
+     - In place. Both passed for the two primitive netlists in the CI run
+       recorded in doc/runs/ci_time.rst.
    * - R8
      - With trnoise in every bench, 3 us stretched phases and a ramped offset
        measurement, one signoff run needs about 5 hours of CPU. The noise

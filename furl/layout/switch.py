@@ -4,7 +4,6 @@
 
 import klayout.db as kdb
 
-from furl import kit
 from furl.layout import guard_ring, mos, route
 
 WIRE = 0.21

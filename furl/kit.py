@@ -51,10 +51,6 @@ def spiceinit(kit=None):
     return kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-def model_folder(kit=None):
-    return kit_root(kit) / "libs.tech" / "ngspice" / "models"
-
-
 # ============================================================================
 # Layers and rules
 # ============================================================================

@@ -11,8 +11,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+from furl import kit
+
 ROOT    = Path(__file__).resolve().parents[1]
-PDK     = "ihp-sg13g2"
 TIMEOUT = 60
 NOISE   = ("Using run time", "Sourcing", "-----", "MODELS_")
 
@@ -49,16 +50,18 @@ def symbol_ports(symbol):
 # ============================================================================
 
 def environment(home):
-    pdk_root = os.environ.get("PDK_ROOT", "")
-    kit_rc = Path(pdk_root, PDK, "libs.tech", "xschem", "xschemrc")
-    if not pdk_root or not kit_rc.is_file():
-        raise NetlistError(f"kit xschemrc not found under PDK_ROOT ({pdk_root or 'unset'})")
+    try:
+        kit_rc = kit.kit_root() / "libs.tech" / "xschem" / "xschemrc"
+    except kit.KitError as error:
+        raise NetlistError(str(error)) from error
+    if not kit_rc.is_file():
+        raise NetlistError(f"kit xschemrc missing: {kit_rc}")
     if shutil.which("xschem") is None:
         raise NetlistError("xschem not found on PATH")
 
     env = dict(os.environ)
     env.pop("DISPLAY", None)
-    env["PDK"] = PDK
+    env["PDK"] = kit.KIT
     env["HOME"] = str(home)
     env["PWD"] = str(home)
     return env

@@ -165,11 +165,11 @@ table below.
      - Not written yet, steps 7 and 8. Open as ``release:bench:stage_power``.
 
 
-2. Later review of the plan
-===========================
+2. Second reading of the plan
+=============================
 
-A later review of the fixed plan found one more gap, which is listed in the
-table below.
+A second reading of the fixed plan brought the cases in the table below, of
+which L1 is the project's own entry of the first.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +181,23 @@ table below.
      - Fix
      - Covered by
      - Status
+   * - C1
+     - The settling, wake-up, gain and residue_error benches read only the
+       first residue, which uses neither the inversion nor the rotation. A
+       schematic whose inversion switches do not cross, or whose rotation
+       picks the wrong feedback capacitor, passes every row, and LVS matches
+       the layout to the same wrong schematic. The residue_error inputs all
+       give D = +1 or -1.
+     - serious
+     - The stage_conversion bench runs a whole 9-bit conversion through the
+       inversion and all three rotations at three inputs, one of them inside
+       the D = 0 region, and checks each cycle on its own (D4). The project's
+       own residue row adds an input inside the D = 0 region (the
+       architecture, section 7.7).
+     - stage_conversion, and the project's own residue row with a D = 0
+       input. L1 holds the same case and shares this coverage.
+     - Not written yet, steps 7 and 8. Open as
+       ``release:bench:stage_conversion`` and ``release:row:residue_error_d0``.
    * - L1
      - No bench checks a residue after the first cycle, so the inversion, the
        rotation and the recirculation can ship broken. The residue_error
@@ -195,8 +212,200 @@ table below.
        inside the D = 0 region (\|Vin\| < R/4).
      - Not built yet, because the stage does not exist. Steps 7 and 8. Open
        as ``release:bench:stage_conversion`` and ``release:row:residue_error_d0``.
+   * - C2
+     - The gain budget took the output resistance from the NMOS cascode and
+       sink alone, but the input pair's ro also loads the folding node (the
+       dissertation's equation 5.89). Unboosted, with ideal bias and CMFB,
+       the amplifier reaches 60.9 dB at tt and 59.6 dB at ff_hot, so the
+       60 dB row has no margin and fails at the swing edges.
+     - serious
+     - The NMOS cascodes are gain-boosted as in the dissertation's
+       figure 5.29. The PMOS side is made strong by a 20/0.5 um input pair,
+       80/4 um folding sources and a tracking cascode bias that holds the
+       folding node at about 0.97 V. The target is at least 66 dB at the
+       weakest corner (the architecture, sections 4.5 and 5.2).
+     - The ota_dc_gain row at every corner (ota_ac bench), the sizing code's
+       gain table with the faulted gain, and the ota_cascode_l_min fault
+       entry.
+     - Not written yet. The gain table and ota_ac come with step 4, and
+       ota_ac runs extracted and the fault entry comes with step 5. Open as
+       ``release:study:ota_sizing``, ``release:bench:ota_ac`` and
+       ``release:fault:ota_cascode_l_min``.
+   * - C3
+     - In power-down the outputs were clamped to vcm and the CMFB-driven
+       sinks were not pulled low, so only the off NMOS cascodes stood between
+       vcm and VSS. Four 8 um cascodes at L = 2 um leak about 21 nA at tt and
+       90 nA at ff there, and a bench that measures the supply alone never
+       sees it.
+     - serious
+     - The sink gates are pulled to VSS in power-down, which the full-reset
+       CMFB allows, and the outputs are clamped to VSS (d2). The figure
+       idd_pd_na sums the currents from every pin that the bench drives, with
+       vcm, the references and the threshold pins included, and the leakage
+       sum of the sizing code counts the same paths (the architecture,
+       sections 3, 4.7 and 5.2).
+     - The power_down_current row at 27 C (stage_power bench).
+     - Not written yet, steps 7 and 8. Open as ``release:bench:stage_power``.
+   * - C4
+     - The plan did not say how the decisions read after the inversion. For
+       Vin = +0.3 V they are +1 and then -1, and a user who adds D R/2^i
+       directly gets 0.1 V instead of 0.3 V.
+     - minor
+     - The port table states that dhi and dlo are the raw decisions and that
+       inv is high in the sampling phase of the second cycle. The user negates
+       every decision after the first, so Vin = D1 R/2 - D2 R/4 - D3 R/8 and
+       so on. The stage_conversion bench, the Verilog-A model and the
+       datasheet use this convention (the architecture, section 5.7).
+     - stage_conversion, which rebuilds Vin from the decisions within 1 LSB,
+       and the comparison of the Verilog-A model with the transistor-level
+       stage.
+     - Not written yet. stage_conversion comes with step 7, the Verilog-A
+       model with step 9. Open as ``release:bench:stage_conversion`` and
+       ``release:view:furl_stage_veriloga``.
 
 Note that the locked residue_error row of the specification names its inputs
 (+/-0.35 V and +/-0.12 V), and all of them lie outside the D = 0 region. The
 D = 0 point therefore goes into the project's own row, and the locked row is
 left as it is.
+
+
+3. Review of the changed plan
+=============================
+
+A review of the plan as changed after the second reading brought the findings
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The PMOS cascode gate must sit at the folding node minus its Vsg
+       (0.538 V at tt, 0.474 V at ss_cold, 0.613 V at ff_hot). An NMOS-input
+       booster with its gate at the folding node has its common source at
+       0.65 to 0.82 V for a 1/1 um input, so its output cannot come down to
+       that level and it has no gain at any corner.
+     - serious
+     - Only the NMOS cascodes are boosted, each by a PMOS-input booster with
+       a 0.5/2 um input pair, which leaves its output device 51 mV or more.
+       The PMOS cascodes take their gate from a tracking replica, and their
+       side is made strong by the 20/0.5 um input pair and 80/4 um folding
+       sources. The probe with ideal boosters of gain 10 gave 69.8 dB at tt
+       and 68.0 dB at ff_hot (the architecture, sections 4.5 and 5.2).
+     - The booster margin in the sizing code at every corner, and the
+       ota_dc_gain row (ota_ac bench).
+     - Not written yet. Both come with step 4, and ota_ac runs extracted from
+       step 5. Open as ``release:study:ota_sizing`` and
+       ``release:bench:ota_ac``.
+   * - D2
+     - Power-down leaves every bias line at a rail. The cascode gates are
+       310 fF (PMOS, x2 OTA) and 120 fF (NMOS) and the sample-and-hold sink
+       gates about 300 fF each, and a 0.3 uA booster needs 440 to 500 ns to
+       slew its gate. The sample-and-hold is not settled at the end of its
+       first hold, and wake_us reads 3 us.
+     - serious
+     - Every bias line must reach its level within 250 ns of pd release at
+       the slowest corner. The sizing code prints the capacitance, the drive
+       at pd release and the charging time of every line at every corner,
+       the bias generator gives that drive within its 3 uA of the budget, and
+       the boosters slew their gates with their own tail. The wake bench
+       prints the sample-and-hold output at the end of the first hold (the
+       architecture, section 4.8).
+     - stage_wake at all five corners, and the sizing code's table of bias
+       lines.
+     - Not written yet. The line table comes with step 4, stage_wake with
+       steps 7 and 8. Open as ``release:test:bias_wake_lines`` and
+       ``release:bench:stage_wake``.
+   * - D3
+     - The x2 OTA draws twice its folding current, and the folding current
+       must be at least the tail, so 15.4 uA of tail costs 30.8 uA, not
+       28 uA. With boosters sized for their real gate loads the total passed
+       57 uA at ff_hot.
+     - serious
+     - The 20/0.5 um input pair gives 202 uS at tt from 7.7 uA per device.
+       With a 15.5 uA tail and two boosters of about 0.5 uA for each OTA, the
+       budget is 41.5 uA at tt and about 53.5 uA at ff_hot. The stage still
+       moves to the one-amplifier stage if ff_hot exceeds 57 uA (the
+       architecture, sections 4.3 and 4.4).
+     - The sizing code's budget table at every corner, and the active_current
+       row at every corner (stage_power bench).
+     - Not written yet. The budget table comes with step 4, stage_power with
+       steps 7 and 8. Open as ``release:test:current_budget`` and
+       ``release:bench:stage_power``.
+   * - D4
+     - A comparison of every decision and residue with one ideal recursion
+       from Vin fails a correct stage. At +0.05 V the second sample sits on a
+       threshold, at +0.3 V every later residue is ideally 0 V and any error
+       doubles each cycle, and at -0.27 V a first-residue error of 0.63 mV
+       flips the seventh decision.
+     - serious
+     - Each cycle is checked on its own. The residue is compared with
+       2 s_k - D_k R from the measured sample and the decision taken, the
+       second sample with the negated first residue, and each decision with
+       the ideal one only where the sample lies more than 20 mV from a
+       threshold. The input rebuilt from the decisions must equal Vin within
+       1 LSB, and the largest residue error of any cycle is a binding row of
+       the project's own configuration (the architecture, section 7.7).
+     - stage_conversion.
+     - Not written yet, steps 7 and 8. Open as
+       ``release:bench:stage_conversion``.
+   * - d1
+     - The port table defined the decisions on the residue, but the
+       comparators see the sample-and-hold output, which is the negated
+       residue from the second cycle on.
+     - minor
+     - The decisions are defined on the sample-and-hold output. A high dhi
+       means that output lies above +R/4 and a high dlo that it lies below
+       -R/4, with D = dhi - dlo (the architecture, section 5.7).
+     - stage_conversion, which judges each decision against the measured
+       sample, and the comparison of the Verilog-A model with the
+       transistor-level stage.
+     - Not written yet. stage_conversion comes with step 7, the Verilog-A
+       model with step 9. Open as ``release:bench:stage_conversion`` and
+       ``release:view:furl_stage_veriloga``.
+   * - d2
+     - Pulling the sinks low cut only about 27 % of the leakage from vcm,
+       because a long NMOS in this kit conducts at Vgs = 0. Four paths still
+       took 30 nA at ff.
+     - minor
+     - The outputs are clamped to VSS in power-down and the vcm and reference
+       switches are open, so no path from vcm or a reference remains (the
+       architecture, sections 4.7 and 5.2).
+     - The power_down_current row at 27 C, which counts the vcm and reference
+       pins (stage_power bench).
+     - Not written yet, steps 7 and 8. Open as ``release:bench:stage_power``.
+   * - d3
+     - The faulted gain cannot be predicted by scaling equation 5.89, because
+       the cascode at L = 0.13 um needs about 0.1 V more gate voltage and its
+       booster may clip.
+     - minor
+     - The sizing code simulates the faulted OTA at transistor level, and
+       ota_dc_gain is the smallest gain at differential outputs of -R/2, 0
+       and +R/2. The probe with real boosters gave 51.0 to 55.9 dB over the
+       five corners with the fault (the architecture, section 4.5).
+     - The ota_cascode_l_min fault entry, and the faulted gain in the sizing
+       code's gain table.
+     - Not written yet. The gain table comes with step 4, the fault entry
+       with step 5. Open as ``release:study:ota_sizing`` and
+       ``release:fault:ota_cascode_l_min``.
+   * - d4
+     - With the boosters' unity-gain frequency at about 2 MHz, the pole-zero
+       doublet took the settling at the slowest corner from 337 ns to 346 ns
+       against 340 ns.
+     - minor
+     - Each booster is sized for its real gate load, about 6 uS for 120 fF at
+       about 0.5 uA, so that its unity-gain frequency lies above the
+       closed-loop bandwidth of the x2 stage (about 4 MHz) and below the
+       OTA's non-dominant pole. The schematic must settle within 330 ns at
+       every corner (the architecture, sections 4.3 and 4.5).
+     - ota_settle, and stage_settle at all five corners, where a slow doublet
+       shows as a long tail outside the 0.1 % band.
+     - Not written yet. ota_settle comes with step 4, stage_settle with
+       steps 7 and 8. Open as ``release:bench:ota_settle`` and
+       ``release:bench:stage_settle``.

@@ -106,6 +106,19 @@ def rule(name, kit=None):
         raise KitError(f"rule '{name}' is not a number: {table[name]!r}") from error
 
 
+def length(name, kit=None):
+    """A device limit written with a micron suffix (nmos_minW = 0.15u), in um."""
+    table = rules(kit)
+    if name not in table:
+        raise KitError(f"limit '{name}' is not in the kit's technology file")
+    text = str(table[name]).strip()
+    number = text[:-1] if text.endswith("u") else text
+    try:
+        return float(number)
+    except ValueError as error:
+        raise KitError(f"limit '{name}' is not a length in um: {text!r}") from error
+
+
 # ============================================================================
 # PCells
 # ============================================================================

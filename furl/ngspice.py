@@ -30,6 +30,12 @@ def header(corner="tt", temp=27, vdd=1.2):
     ])
 
 
+def bench_deck(deck, netlist, corner="tt", temp=27):
+    """A sign-off bench deck with models, conditions and a cell netlist after its title line."""
+    title, _, body = deck.partition("\n")
+    return "\n".join([title, header(corner, temp), f".include {Path(netlist).resolve()}", body])
+
+
 def run(deck, folder, timeout=TIMEOUT):
     """Runs one deck in batch mode in folder and returns what ngspice printed."""
     if shutil.which("ngspice") is None:

@@ -15,15 +15,9 @@ CELL  = ROOT / "cells" / "furl_switch.spice"
 NAMES = ("ron_0p4", "ron_0p6", "ron_0p8")
 
 
-def with_header(deck, netlist, corner, temp):
-    """The bench deck with models, conditions and the cell netlist after its title line."""
-    title, _, body = deck.partition("\n")
-    return "\n".join([title, ngspice.header(corner, temp), f".include {Path(netlist).resolve()}", body])
-
-
 def bench(folder, netlist=CELL, corner="tt", temp=27):
     """The three figures of the sign-off bench, run on the given netlist."""
-    deck = with_header(BENCH.read_text(), netlist, corner, temp)
+    deck = ngspice.bench_deck(BENCH.read_text(), netlist, corner, temp)
     return ngspice.figures(ngspice.run(deck, folder), NAMES)
 
 

@@ -12,7 +12,7 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells layout signoff test clean
+.PHONY: all setup netlists cells layout check signoff test clean
 
 all: netlists layout signoff
 
@@ -43,6 +43,10 @@ layout: $(GDS)
 build/gds/%.gds: tests/cases/%.json cells/%.spice furl/layout/*.py furl/kit.py furl/spice.py
 	@mkdir -p build/gds; rm -f $@
 	$(KLAYOUT) -zz -r furl/layout/build.py -rd case=$< -rd out=$@
+
+# Guard rings, dummies and centroids of every drawn cell
+check: layout
+	$(PYTHON) -m furl.checks.structure --gds build/gds $(CASES)
 
 # ============================================================================
 # Sign-off and tests

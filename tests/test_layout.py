@@ -4,8 +4,6 @@
 
 import json
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -17,7 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BAD_CASES = CASES / "layout"
 GUARD_RING = CASES / "furl_guard_ring.json"
-TIMEOUT = 120
 PIN_LAYER = re.compile(r"(Top)?Metal\d\.pin")
 
 
@@ -27,17 +24,6 @@ def load(path):
 
 def layout_cases():
     return sorted(path for path in CASES.glob("furl_*.json") if "generator" in load(path))
-
-
-def build(case_path, out_path):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    environment = kit.klayout_environment()
-    environment["PYTHONDONTWRITEBYTECODE"] = "1"
-    return subprocess.run([klayout, "-zz", "-r", "furl/layout/build.py",
-                           "-rd", f"case={case_path}", "-rd", f"out={out_path}"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=TIMEOUT)
 
 
 def subckt_ports(netlist, name):
@@ -57,17 +43,13 @@ def region(layout, cell, name, flat=False):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
+def built(built_gds):
     layouts = {}
 
     def read(case_path):
         if case_path not in layouts:
-            out = folder / f"{case_path.stem}.gds"
-            done = build(case_path, out)
-            assert done.returncode == 0, done.stderr
             layout = kdb.Layout()
-            layout.read(str(out))
+            layout.read(str(built_gds(case_path)))
             layouts[case_path] = layout
         return layouts[case_path]
 
@@ -78,6 +60,7 @@ def test_cases_found():
     names = [path.stem for path in layout_cases()]
     assert "furl_guard_ring" in names
     assert "furl_switch" in names
+    assert "furl_mirror_cascode" in names
 
 
 # ============================================================================
@@ -149,12 +132,18 @@ def test_guard_ring_closed(built):
 # ============================================================================
 
 @pytest.mark.parametrize("name, message", [
-    ("missing_device.json",   "has no device M2"),
-    ("missing_netlist.json",  "netlist missing"),
+    ("missing_device.json",      "has no device M2"),
+    ("missing_netlist.json",     "netlist missing"),
+    ("absent_case.json",         "case file missing"),
+    ("garbled_case.json",        "case file garbled"),
+    ("mirror_ratio_zero.json",   "ratio must be a whole number of 1 or more, got 0"),
+    ("mirror_ratio_wrong.json",  "not the ratio 1:3 of the case"),
+    ("mirror_small.json",        "finger width 0.1 um is below the kit's minimum of 0.15 um"),
+    ("mirror_odd_dummy.json",    "3 dummy units cannot be split over both row ends"),
 ])
-def test_bad_case_fails(tmp_path, name, message):
+def test_bad_case_fails(build_layout, tmp_path, name, message):
     out = tmp_path / "bad.gds"
-    done = build(BAD_CASES / name, out)
+    done = build_layout(BAD_CASES / name, out)
     assert done.returncode != 0
     assert message in done.stderr
     assert not out.exists()

@@ -18,8 +18,15 @@ from furl import kit, spice  # noqa: E402
 
 
 def build(case_path, out_path):
-    with open(case_path) as handle:
-        case = json.load(handle)
+    if not os.path.isfile(case_path):
+        raise ValueError(f"case file missing: {case_path}")
+    try:
+        with open(case_path) as handle:
+            case = json.load(handle)
+    except ValueError as error:
+        raise ValueError(f"case file garbled: {case_path}: {error}") from error
+    if not isinstance(case, dict) or not isinstance(case.get("cell"), str):
+        raise ValueError(f"case file {case_path} names no cell")
     name = case["cell"]
     generator = importlib.import_module(case["generator"])
     subcircuit = spice.read(case.get("netlist", f"cells/{name}.spice"), name)

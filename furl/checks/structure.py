@@ -1,0 +1,380 @@
+# ----------------------------------------------------------------------------
+# structure.py    guard rings, dummies and centroids of built cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from furl import kit
+from furl.layout import route
+
+ROOT      = Path(__file__).resolve().parents[2]
+CASES     = ROOT / "tests" / "cases"
+GDS       = ROOT / "build" / "gds"
+GRID_NM   = round(route.GRID * 1000, 3)
+SIZE_TOL  = 0.01
+KINDS     = {"nmos": "NMOS", "pmos": "PMOS"}
+RING_KINDS = ("p", "n")
+METALS    = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS      = ("Via1", "Via2", "Via3", "Via4")
+
+
+class StructureError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    kind: str
+    gate: str
+    source: str
+    drain: str
+    width: float
+    length: float
+    box: kdb.DBox
+    active: kdb.DBox
+
+    @property
+    def dummy(self):
+        return self.gate == self.source == self.drain
+
+    @property
+    def x(self):
+        return self.box.center().x
+
+    @property
+    def y(self):
+        return self.box.center().y
+
+    def same_size(self, other):
+        return (self.kind == other.kind
+                and abs(self.width - other.width) <= SIZE_TOL * other.width
+                and abs(self.length - other.length) <= SIZE_TOL * other.length)
+
+    def label(self):
+        return f"{self.kind.upper()} {self.width:g}/{self.length:g} um at ({self.x:.3f}, {self.y:.3f})"
+
+
+# ============================================================================
+# Inputs
+# ============================================================================
+
+def load_case(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StructureError(f"case file missing: {path}")
+    try:
+        case = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise StructureError(f"case file garbled: {path}: {error}") from error
+    if not isinstance(case, dict) or not isinstance(case.get("cell"), str):
+        raise StructureError(f"case file {path} names no cell")
+    structure = case.get("structure")
+    if not isinstance(structure, dict):
+        raise StructureError(f"case file {path} has no structure section")
+    rings = structure.get("rings")
+    if not isinstance(rings, dict) or not rings:
+        raise StructureError(f"case file {path}: structure names no guard rings")
+    for kind, ring in rings.items():
+        if kind not in KINDS or ring not in RING_KINDS:
+            raise StructureError(f"case file {path}: ring entry {kind}: {ring} is not "
+                                 f"nmos or pmos with p or n")
+    for key in ("matched", "centroid"):
+        groups = structure.get(key, [])
+        if not isinstance(groups, list) or not all(
+                isinstance(group, list) and group and all(isinstance(net, str) for net in group)
+                for group in groups):
+            raise StructureError(f"case file {path}: structure {key} must be a list of net lists")
+    for pair in structure.get("centroid", []):
+        if len(pair) != 2:
+            raise StructureError(f"case file {path}: centroid group {pair} does not have two halves")
+    return case
+
+
+def read_layout(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise StructureError(f"layout missing: {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise StructureError(f"layout unreadable: {path}: {error}") from error
+    top = layout.cell(cell)
+    if top is None:
+        names = ", ".join(sorted(each.name for each in layout.top_cells())) or "none"
+        raise StructureError(f"layout {path} holds no cell {cell} (top cells: {names})")
+    return layout, top
+
+
+# ============================================================================
+# Extraction
+# ============================================================================
+
+def extract(layout, top):
+    """Transistors with their nets, and the merged p+ and n+ tap diffusion."""
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    made = {}
+
+    def polygons(name):
+        index = layout.find_layer(*kit.layer(name))
+        made[name] = extractor.make_layer(index, name) if index is not None else extractor.make_layer(name)
+        return made[name]
+
+    def texts(name):
+        index = layout.find_layer(*kit.layer(name))
+        return extractor.make_text_layer(index, name) if index is not None else None
+
+    active = polygons("Activ.drawing")
+    poly = polygons("GatPoly.drawing")
+    contact = polygons("Cont.drawing")
+    well = polygons("NWell.drawing")
+    implant = polygons("pSD.drawing")
+    metals = [polygons(f"{metal}.drawing") for metal in METALS]
+    cuts = [polygons(f"{cut}.drawing") for cut in CUTS]
+
+    gate = active & poly
+    diffusion = active - poly
+    n_diffusion = diffusion - well - implant
+    p_diffusion = diffusion & well & implant
+    n_gate = gate - well
+    p_gate = gate & well
+    for region, name in ((n_diffusion, "nsd"), (p_diffusion, "psd"), (n_gate, "ngate"), (p_gate, "pgate")):
+        extractor.register(region, name)
+
+    extractor.extract_devices(kdb.DeviceExtractorMOS3Transistor(KINDS["nmos"]),
+                              {"SD": n_diffusion, "G": n_gate, "P": poly})
+    extractor.extract_devices(kdb.DeviceExtractorMOS3Transistor(KINDS["pmos"]),
+                              {"SD": p_diffusion, "G": p_gate, "P": poly})
+
+    for region in (n_diffusion, p_diffusion, poly, contact, *metals, *cuts):
+        extractor.connect(region)
+    for region in (n_diffusion, p_diffusion, poly):
+        extractor.connect(region, contact)
+    extractor.connect(contact, metals[0])
+    for lower, cut, upper in zip(metals, cuts, metals[1:]):
+        extractor.connect(lower, cut)
+        extractor.connect(cut, upper)
+    for metal, region in zip(METALS, metals):
+        label = texts(f"{metal}.pin")
+        if label is not None:
+            extractor.connect(region, label)
+    extractor.extract_netlist()
+
+    netlist = extractor.netlist()
+    netlist.flatten()
+    circuit = netlist.circuit_by_name(top.name)
+    if circuit is None:
+        raise StructureError(f"{top.name}: no circuit extracted")
+
+    dbu = layout.dbu
+    actives = region_of(layout, top, "Activ.drawing")
+    gate_shapes = (actives & region_of(layout, top, "GatPoly.drawing")).merged()
+    diffusions = actives.merged()
+
+    transistors = []
+    for device in circuit.each_device():
+        kind = next(key for key, name in KINDS.items() if name == device.device_class().name)
+        nets = []
+        for terminal in ("S", "G", "D"):
+            net = device.net_for_terminal(device.device_class().terminal_id(terminal))
+            nets.append(net.expanded_name() if net is not None else f"open:{device.expanded_name()}")
+        centre = device.trans.disp
+        spot = kdb.Region(kdb.Box(round(centre.x / dbu) - 1, round(centre.y / dbu) - 1,
+                                  round(centre.x / dbu) + 1, round(centre.y / dbu) + 1))
+        shape = gate_shapes.interacting(spot)
+        diffusion = diffusions.interacting(spot)
+        if shape.count() != 1 or diffusion.count() != 1:
+            raise StructureError(f"{top.name}: device at ({centre.x:.3f}, {centre.y:.3f}) has no "
+                                 f"single gate and diffusion")
+        transistors.append(Transistor(kind, nets[1], nets[0], nets[2], device.parameter("W"),
+                                      device.parameter("L"), shape.bbox().to_dtype(dbu),
+                                      diffusion.bbox().to_dtype(dbu)))
+
+    well = region_of(layout, top, "NWell.drawing")
+    implant = region_of(layout, top, "pSD.drawing")
+    taps = {"p": (actives & implant) - well, "n": (actives & well) - implant}
+    return transistors, {kind: holes(tap, dbu) for kind, tap in taps.items()}
+
+
+def region_of(layout, top, name):
+    index = layout.find_layer(*kit.layer(name))
+    return kdb.Region(top.begin_shapes_rec(index)) if index is not None else kdb.Region()
+
+
+def holes(tap, dbu):
+    """The openings of every closed tap ring, as polygons in um."""
+    found = []
+    for polygon in tap.merged().each():
+        for index in range(polygon.holes()):
+            found.append(kdb.Polygon(list(polygon.each_point_hole(index))).to_dtype(dbu))
+    return found
+
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+def inside(box, hole):
+    dbu = 0.001
+    return (kdb.Region(box.to_itype(dbu)) - kdb.Region(hole.to_itype(dbu))).is_empty()
+
+
+def check_rings(transistors, openings, rings):
+    """Every device inside the opening of a closed tap ring of the kind its type needs."""
+    misses = []
+    for transistor in transistors:
+        if transistor.kind not in rings:
+            misses.append(f"{transistor.label()} has no guard ring kind named in the case")
+            continue
+        ring = rings[transistor.kind]
+        if not any(inside(transistor.active, hole) for hole in openings.get(ring, [])):
+            misses.append(f"{transistor.label()} is not inside a closed {ring}+ guard ring")
+    return misses
+
+
+def rows_of(members):
+    """Members grouped into rows whose gates overlap in y, bottom row first."""
+    rows = []
+    for transistor in sorted(members, key=lambda each: (each.box.bottom, each.x)):
+        if rows and transistor.box.bottom < max(each.box.top for each in rows[-1]):
+            rows[-1].append(transistor)
+        else:
+            rows.append([transistor])
+    return rows
+
+
+def check_rows(transistors, matched):
+    """Each row of matched devices ends in a dummy of their size on both sides."""
+    misses = []
+    for nets in matched:
+        name = "/".join(nets)
+        members = [each for each in transistors if each.gate in nets]
+        if not members:
+            misses.append(f"no device has its gate on {name}")
+            continue
+        for row in rows_of(members):
+            bottom = min(each.box.bottom for each in row)
+            top = max(each.box.top for each in row)
+            where = f"row of {name} at y = {(bottom + top) / 2:.3f} um"
+            reference = row[0]
+            if any(not each.same_size(reference) for each in row):
+                misses.append(f"{where} holds devices of unequal size")
+                continue
+            band = [each for each in transistors
+                    if each not in row and each.box.bottom < top and each.box.top > bottom]
+            lowest = min(each.x for each in row)
+            highest = max(each.x for each in row)
+            for side, beyond in (("left", [each for each in band if each.x < lowest]),
+                                 ("right", [each for each in band if each.x > highest])):
+                if not beyond:
+                    misses.append(f"{where} has no dummy at its {side} end")
+                    continue
+                nearest = max(beyond, key=lambda each: each.x) if side == "left" \
+                    else min(beyond, key=lambda each: each.x)
+                if not nearest.dummy:
+                    misses.append(f"{where} has no dummy at its {side} end "
+                                  f"(next device {nearest.label()} is not shorted)")
+                elif not nearest.same_size(reference):
+                    misses.append(f"{where} has no dummy at its {side} end "
+                                  f"(next dummy {nearest.label()} differs in size)")
+    return misses
+
+
+def centroid(members):
+    area = sum(each.width * each.length for each in members)
+    x = sum(each.width * each.length * each.x for each in members) / area
+    y = sum(each.width * each.length * each.y for each in members) / area
+    return x, y, area
+
+
+def check_centroids(transistors, groups):
+    """The two halves of each group share their gate-area centroid to under one grid step."""
+    misses = []
+    for first, second in groups:
+        halves = [[each for each in transistors if each.gate == net] for net in (first, second)]
+        if not all(halves):
+            missing = [net for net, half in zip((first, second), halves) if not half]
+            misses.append(f"no device has its gate on {', '.join(missing)}")
+            continue
+        (xa, ya, area_a), (xb, yb, area_b) = centroid(halves[0]), centroid(halves[1])
+        if abs(area_a - area_b) > SIZE_TOL * max(area_a, area_b):
+            misses.append(f"{first} and {second} differ in gate area ({area_a:g} and {area_b:g} um2)")
+            continue
+        distance = round(math.hypot(xa - xb, ya - yb) * 1000, 3)
+        if distance >= GRID_NM:
+            misses.append(f"centroids of {first} and {second} lie {distance:g} nm apart, "
+                          f"one grid step is {GRID_NM:g} nm")
+    return misses
+
+
+# ============================================================================
+# Cells
+# ============================================================================
+
+def check_cell(case_path, gds_folder=GDS):
+    """The misses of one test case's cell; raises when the check cannot run."""
+    case = load_case(case_path)
+    cell = case["cell"]
+    layout, top = read_layout(Path(gds_folder) / f"{cell}.gds", cell)
+    transistors, openings = extract(layout, top)
+    if not transistors:
+        raise StructureError(f"{cell}: no transistor found in the layout")
+    structure = case["structure"]
+    misses = (check_rings(transistors, openings, structure["rings"])
+              + check_rows(transistors, structure.get("matched", []))
+              + check_centroids(transistors, structure.get("centroid", [])))
+    summary = (f"{len(transistors)} devices, {len(structure.get('matched', []))} matched groups, "
+               f"{len(structure.get('centroid', []))} centroid pairs")
+    return cell, misses, summary
+
+
+def layout_cases(folder=None):
+    found = []
+    for path in sorted(Path(folder or CASES).glob("furl_*.json")):
+        try:
+            if "generator" in json.loads(path.read_text()):
+                found.append(path)
+        except ValueError:
+            found.append(path)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m furl.checks.structure",
+                                     description="Guard rings, dummies and centroids of built cells.")
+    parser.add_argument("cases", nargs="*", type=Path,
+                        help="test cases (default: every layout case in tests/cases)")
+    parser.add_argument("--gds", type=Path, default=GDS, help="folder of built GDS (default: build/gds)")
+    arguments = parser.parse_args(argv)
+
+    cases = arguments.cases or layout_cases()
+    if not cases:
+        print("structure: FAIL no test cases found", file=sys.stderr)
+        return 1
+    failed = 0
+    for path in cases:
+        try:
+            cell, misses, summary = check_cell(path, arguments.gds)
+        except (StructureError, kit.KitError) as error:
+            print(f"structure: FAIL {path.name}: {error}")
+            failed += 1
+            continue
+        for miss in misses:
+            print(f"structure: FAIL {cell}: {miss}")
+        if misses:
+            failed += 1
+        else:
+            print(f"structure: ok   {cell}: {summary}")
+    print(f"structure: {len(cases) - failed} of {len(cases)} cells pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

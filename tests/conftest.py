@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# conftest.py    layout builds shared by the test modules
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from furl import kit
+
+ROOT    = Path(__file__).resolve().parents[1]
+TIMEOUT = 120
+
+
+def build(case_path, out_path):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    environment = kit.klayout_environment()
+    environment["PYTHONDONTWRITEBYTECODE"] = "1"
+    return subprocess.run([klayout, "-zz", "-r", "furl/layout/build.py",
+                           "-rd", f"case={case_path}", "-rd", f"out={out_path}"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=TIMEOUT)
+
+
+@pytest.fixture(scope="session")
+def build_layout():
+    return build
+
+
+@pytest.fixture(scope="session")
+def built_gds(tmp_path_factory):
+    """The GDS of a test case, drawn once a session into a folder named after the cell."""
+    folder = tmp_path_factory.mktemp("gds")
+    paths = {}
+
+    def path(case_path):
+        if case_path not in paths:
+            out = folder / f"{case_path.stem}.gds"
+            done = build(case_path, out)
+            assert done.returncode == 0, done.stderr
+            paths[case_path] = out
+        return paths[case_path]
+
+    return path

@@ -191,3 +191,202 @@ tests/test_switch_ron.py holds the two within 10 %.
 The extracted figure is 1.5 % higher because of the wire resistance. The same
 test runs the bench on a 2 kOhm resistor in place of the switch and requires
 2 kOhm back, so a scale or sign error of the bench arithmetic fails.
+
+
+3. Cascode current mirror
+=========================
+
+3.1 Design
+----------
+
+furl_mirror_cascode is a low-voltage (wide-swing) cascode mirror of ratio 1:N.
+The source devices sit in one row as single-finger units, with the input units
+spread among the output units (B A B for 1:2) and a dummy unit at each end. The
+cascodes sit in a second row, unit above unit, so every column is one stack of
+source and cascode joined by a straight Metal2 strap. The input cascode's drain
+is the mirror input and drives the gate line of the sources, so both source
+devices see the Vds that vcas sets. The cascode gate is a pin, because the bias
+generator drives it in the OTA. The generator draws NMOS mirrors in a p+ ring and
+PMOS mirrors in an n+ ring, takes the ratio from the test case and every size
+from the netlist. It refuses a ratio below 1, a ratio that the netlist does not
+hold, a finger below the kit's minimum size and a dummy count that cannot be
+split over both row ends. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - iin
+     - input current, into the drain of the input cascode
+   * - iout
+     - output current, N times iin
+   * - vcas
+     - cascode gate bias
+   * - vss
+     - source rail, tied to the ring and the bulk
+
+The test case is an NMOS 1:2 mirror of 5/2 um units, the size class of the OTA's
+cascodes. Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - W / L
+     - Units
+   * - MI
+     - input source
+     - 5 / 2 um
+     - 1
+   * - MO
+     - output source
+     - 10 / 2 um
+     - 2
+   * - MCI
+     - input cascode
+     - 5 / 2 um
+     - 1
+   * - MCO
+     - output cascode
+     - 10 / 2 um
+     - 2
+   * - MDS, MDC
+     - dummies of the source and cascode rows, all terminals on vss
+     - 10 / 2 um each
+     - 2 each
+
+The cell is 17.78 um by 16.18 um (287.8 um2), has no DRC marker on the kit's
+full deck, and matches its schematic in LVS with six devices after parallel
+units are merged and four ports. Extraction gives 16.9 fF of wiring
+capacitance.
+
+3.2 Output current and resistance
+---------------------------------
+
+The mirror bench drives 7.7 uA into iin and holds iout at 0.3 V and 0.6 V. The
+cascode gate comes from a replica source unit at 7.7 uA plus 0.2 V, so that the
+source devices keep their Vds at every corner (178 to 182 mV at the five
+corners, from ``python3 -m furl.studies.mirror_rout --corner C --temp T``). The error is the output
+current against twice the input, and the output resistance comes from a 1 Hz
+small-signal run at 0.6 V. The three figures are stretch rows of the project's
+own. Each error row allows 2 %, because the OTA's bias currents pass through two
+or three such copies and the stage keeps only about 5 uA of margin at ff_hot.
+The resistance row asks for 1.2 MOhm, which is what the OTA's 66 dB target at
+the weakest corner needs from the unboosted NMOS cascode at this bench's
+current. The extracted figures of ``signoff run signoff/furl.toml`` are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error at 0.3 V
+     - Error at 0.6 V
+     - Rout at 0.6 V
+   * - tt
+     - -0.27 %
+     - +0.53 %
+     - 3.87 MOhm
+   * - ss_cold
+     - -0.25 %
+     - +0.31 %
+     - 4.41 MOhm
+   * - ss_hot
+     - -0.98 %
+     - +0.82 %
+     - 2.35 MOhm
+   * - ff_cold
+     - -0.08 %
+     - +0.46 %
+     - 4.57 MOhm
+   * - ff_hot
+     - +0.30 %
+     - +1.93 %
+     - 2.60 MOhm
+
+Every row is met. The error at 0.6 V is positive because the output cascode
+sees a larger Vds than the input cascode, and it is largest at ff_hot, where
+the output resistance is low. Below 0.3 V the stack leaves saturation, so
+the error at 0.3 V is the first figure to move if vcas is set lower.
+
+3.3 Hand calculation
+--------------------
+
+``python3 -m furl.studies.mirror_rout`` runs the bench deck on the schematic
+netlist at tt and 27 C and reads the operating point of the output stack under
+the same bias. The output resistance of a cascode over a source is
+r_c + r_s + (gm_c + gmb_c) r_c r_s, with r = 1 / gds. The comparison is listed
+below, and tests/test_mirror_rout.py holds the two within 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - gm of MCO
+     - 193.9 uS
+   * - gmb of MCO
+     - 22.6 uS
+   * - gds of MCO
+     - 6.02 uS
+   * - gds of MO
+     - 9.98 uS
+   * - Vds of MO
+     - 180 mV
+   * - Hand calculation
+     - 3.870 MOhm
+   * - Bench, schematic netlist
+     - 3.870 MOhm
+   * - Bench, extracted netlist
+     - 3.870 MOhm
+
+The source device, at 0.18 V of Vds, has the lower self gain of the two and sets
+most of the figure. Leaving gmb out of the formula gives 3.22 MOhm, 17 % low.
+The same test runs the bench on an ideal stand-in of 2 MOhm with an output
+current 1 % above and 1 % below the ratio, and requires both errors back with
+their sign.
+
+
+5. Structure check
+==================
+
+``make check`` draws every test case and runs ``python3 -m furl.checks.structure``
+on each built GDS. The check extracts the transistors and their nets from the
+layout with KLayout (diffusion, poly, contacts, Metal1 to Metal5 and the pin
+labels) and holds every cell to the structure section of its test case. It
+prints one line for each miss, names the cell and the reason, and exits
+non-zero on any miss or on an input that it cannot read. Its rules are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Meaning
+   * - Guard ring
+     - The whole diffusion of every NMOS lies inside the opening of a closed
+       p+ tap ring (Activ under pSD, outside NWell), and that of every PMOS
+       inside a closed n+ tap ring (Activ in NWell, without pSD). A ring with
+       a gap of any width has no opening, so it encloses nothing.
+   * - Dummies
+     - The devices whose gate is on a net of a matched group are grouped into
+       rows by their gate extent in y. In every row the nearest device beyond
+       each end must be a dummy, whose gate, source and drain are one net, of
+       the same W and L (within 1 %) as the row.
+   * - Centroid
+     - The gate-area centroids of the devices on the two gate nets of a group
+       must lie less than one grid step (5 nm) apart, and their gate areas must
+       agree within 1 %.
+
+Note that a dummy which shares its diffusion with an active device is not
+recognised, because one of its terminals is then on a signal net. None of the
+generators draws one. The ring rule looks at the tap diffusion only, so a ring
+without contacts would pass, and the net of the ring is left to LVS.
+tests/test_structure.py runs the check on copies of the built cells with a gap
+of one grid step cut into each side of a ring, with the left or right dummy
+removed from either mirror row, and on missing, garbled and mismatched inputs.
+Two planted faults of ``signoff/furl.toml`` (guard_ring_removed on the mirror
+and pair_dummy_removed on the pair) edit the generators, and sign-off requires
+the check to catch both.

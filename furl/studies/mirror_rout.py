@@ -18,6 +18,7 @@ PARTS = {
     "gmb_cascode":  "@n.xdut.xmco.nsg13_lv_nmos[gmb]",
     "gds_cascode":  "@n.xdut.xmco.nsg13_lv_nmos[gds]",
     "gds_source":   "@n.xdut.xmo.nsg13_lv_nmos[gds]",
+    "vds_source":   "@n.xdut.xmo.nsg13_lv_nmos[vds]",
 }
 
 
@@ -60,7 +61,10 @@ def main(argv=None):
     estimate = hand(values)
     print(f"corner            {options.corner}, {options.temp:g} C")
     for name, value in values.items():
-        print(f"{name:<17} {value * 1e6:9.3f} uS")
+        if name.startswith("vds"):
+            print(f"{name:<17} {value * 1e3:9.1f} mV")
+        else:
+            print(f"{name:<17} {value * 1e6:9.3f} uS")
     print(f"hand rout         {estimate:9.3f} MOhm")
     print(f"bench rout        {figures['rout_mohm']:9.3f} MOhm")
     print(f"ratio             {figures['rout_mohm'] / estimate:9.3f}")

@@ -10,6 +10,7 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 |---|---|---|---|---|
 | furl_guard_ring | p+ tap ring in p-well around one NMOS (test case of the ring generator) | clean | match | none |
 | furl_switch | transmission gate with its own inverter, each half inside its own ring | clean | match | switch_ron at five corners |
+| furl_mirror_cascode | low-voltage cascode mirror, NMOS 1:2 of 5/2 um units, dummies at both row ends, in a ring | clean | match | mirror at five corners |
 
 Every other cell, view, study and fault of the three releases is still open and is listed in signoff/pending under a release: key.
 
@@ -22,7 +23,7 @@ A fresh machine needs two commands, run from the project root.
 | `make` | netlists every schematic, draws every layout and runs `signoff run signoff/furl.toml` |
 | `make test` | runs the tests (pytest) |
 
-`make setup` installs the Python packages of requirements.txt and checks that the tools below are on the PATH. `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the sign-off whole and prints signoff/pending.
+`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 5) on it. `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check and the sign-off whole, and prints signoff/pending.
 
 ## 3. Tools
 

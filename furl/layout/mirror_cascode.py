@@ -107,6 +107,8 @@ def draw(top, case, subcircuit):
         sources.append(mos.place(top, source_unit, x, 0.0))
         cascodes.append(mos.place(top, cascode_unit, route.snap(x + source_anchor - cascode_anchor),
                                   cascode_y))
+    mos.merge_implants(top, sources)
+    mos.merge_implants(top, cascodes)
     active = [index for index, role in enumerate(columns) if role != "dummy"]
     left_end, right_end = range(ends), range(len(columns) - ends, len(columns))
 

@@ -14,10 +14,11 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 @dataclass
 class Placed:
-    """A placed transistor: diffusion, gate fingers and source/drain strips."""
+    """A placed transistor: diffusion, gate fingers, source/drain strips and p+ implant."""
     active: kdb.DBox
     gates: list
     strips: list
+    implant: kdb.DBox = None
 
     @property
     def bbox(self):
@@ -81,8 +82,12 @@ def footprint(layout, device):
     strips.sort(key=lambda s: s.left)
     if len(gates) != device.ng or len(strips) != device.ng + 1:
         raise RuntimeError(f"{device.name}: PCell drew {len(gates)} gates and {len(strips)} strips")
+    implants = shapes_of(pcell, "pSD.drawing")
+    implant = None
+    for shape in implants:
+        implant = shape.moved(shift) if implant is None else implant + shape.moved(shift)
     placed = Placed(active.moved(shift), [g.moved(shift) for g in gates],
-                    [s.moved(shift) for s in strips])
+                    [s.moved(shift) for s in strips], implant)
     return pcell, shift, placed
 
 
@@ -92,7 +97,8 @@ def place(top, device, x, y):
     offset = kdb.DVector(x, y)
     top.insert(kdb.DCellInstArray(pcell.cell_index(), kdb.DTrans(shift + offset)))
     return Placed(shape.active.moved(offset), [g.moved(offset) for g in shape.gates],
-                  [s.moved(offset) for s in shape.strips])
+                  [s.moved(offset) for s in shape.strips],
+                  shape.implant.moved(offset) if shape.implant is not None else None)
 
 
 def gate_contact(top, gate, side="top", reach=0.3):
@@ -134,3 +140,14 @@ def gate_line(top, pads, extra=()):
         raise ValueError("gate pads of one line must share their height")
     half = pads[0].width() / 2 if len(xs) == 1 else 0.0
     return route.box(top, "Metal1.drawing", min(xs) - half, bottom, max(xs) + half, bottom + height)
+
+
+def merge_implants(top, row):
+    """One pSD box over a row of PMOS units, so that no pSD slot is left between them."""
+    implants = [placed.implant for placed in row if placed.implant is not None]
+    if not implants:
+        return None
+    cover = implants[0]
+    for implant in implants[1:]:
+        cover = cover + implant
+    return route.box(top, "pSD.drawing", cover.left, cover.bottom, cover.right, cover.top)

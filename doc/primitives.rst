@@ -262,6 +262,16 @@ full deck, and matches its schematic in LVS with six devices after parallel
 units are merged and four ports. Extraction gives 16.9 fF of wiring
 capacitance.
 
+A second test case, furl_mirror_cascode_p, draws the same 1:2 mirror of 5/2 um
+PMOS units with vdd as its rail, in an n+ ring. The pSD of each PMOS row is
+drawn as one box over all units, because the units' own implants would leave
+slots narrower than the pSD spacing rule. The cell is 307.1 um2, clean in DRC
+and LVS, and has no bench yet. A schematic run of a PMOS image of the mirror
+bench (vcas 0.15 to 0.3 V below a replica gate) lost 3 to 10 % of the output
+current at 0.3 V of headroom, so 5/2 um PMOS units at 7.7 uA do not fit the
+0.3 V that the swing budget gives two stacked devices. The OTA's PMOS stacks
+are sized by the sizing code, and their bench comes with them.
+
 3.2 Output current and resistance
 ---------------------------------
 

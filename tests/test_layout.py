@@ -61,6 +61,7 @@ def test_cases_found():
     assert "furl_guard_ring" in names
     assert "furl_switch" in names
     assert "furl_mirror_cascode" in names
+    assert "furl_mirror_cascode_p" in names
 
 
 # ============================================================================

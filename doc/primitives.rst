@@ -265,12 +265,16 @@ capacitance.
 A second test case, furl_mirror_cascode_p, draws the same 1:2 mirror of 5/2 um
 PMOS units with vdd as its rail, in an n+ ring. The pSD of each PMOS row is
 drawn as one box over all units, because the units' own implants would leave
-slots narrower than the pSD spacing rule. The cell is 307.1 um2, clean in DRC
-and LVS, and has no bench yet. A schematic run of a PMOS image of the mirror
-bench (vcas 0.15 to 0.3 V below a replica gate) lost 3 to 10 % of the output
-current at 0.3 V of headroom, so 5/2 um PMOS units at 7.7 uA do not fit the
-0.3 V that the swing budget gives two stacked devices. The OTA's PMOS stacks
-are sized by the sizing code, and their bench comes with them.
+slots narrower than the pSD spacing rule. The cell is 307.1 um2 and clean in
+DRC and LVS. Its bench, benches/mirror_p.sp, is the PMOS image of the mirror
+bench with the output 0.3 V and 0.6 V below vdd. No row holds it, because the
+test case is no size of the OTA, so sign-off skips it.
+``signoff sim signoff/furl.toml mirror_p`` on the extracted netlist gives
+-3.5 to -9.1 % of output current error at 0.3 V of headroom (worst at ss_hot),
+-0.10 to +0.03 % at 0.6 V, and 2.61 to 4.73 MOhm. Units of 5/2 um at 7.7 uA
+therefore do not fit the 0.3 V that the swing budget gives two stacked PMOS
+devices. The OTA's PMOS stacks are sized by the sizing code, and their rows
+come with them.
 
 3.2 Output current and resistance
 ---------------------------------

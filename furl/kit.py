@@ -51,6 +51,10 @@ def spiceinit(kit=None):
     return kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def model_file(name, kit=None):
+    return kit_root(kit) / "libs.tech" / "ngspice" / "models" / name
+
+
 # ============================================================================
 # Layers and rules
 # ============================================================================

@@ -21,19 +21,22 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(corner="tt", temp=27, vdd=1.2):
-    """Model sections and conditions for a deck; corner is a cornerMOSlv section."""
-    return "\n".join([
-        f".lib cornerMOSlv.lib mos_{corner}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ])
+def header(corner="tt", temp=27, vdd=1.2, seed=None):
+    """Model sections and conditions for a deck; corner is a cornerMOSlv section.
+
+    A seed fixes the mismatch draw of a *_mismatch section: agauss follows
+    .option seed, not the rndseed variable.
+    """
+    lines = [f".lib cornerMOSlv.lib mos_{corner}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"])
 
 
-def bench_deck(deck, netlist, corner="tt", temp=27):
+def bench_deck(deck, netlist, corner="tt", temp=27, seed=None):
     """A sign-off bench deck with models, conditions and a cell netlist after its title line."""
     title, _, body = deck.partition("\n")
-    return "\n".join([title, header(corner, temp), f".include {Path(netlist).resolve()}", body])
+    return "\n".join([title, header(corner, temp, seed=seed), f".include {Path(netlist).resolve()}", body])
 
 
 def run(deck, folder, timeout=TIMEOUT):
@@ -49,6 +52,7 @@ def run(deck, folder, timeout=TIMEOUT):
     environment = dict(os.environ)
     environment["PDK"] = kit.KIT
     environment["PDK_ROOT"] = str(kit.kit_root().parent)
+    environment["OMP_THREAD_LIMIT"] = "1"
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=timeout)

@@ -191,3 +191,168 @@ tests/test_switch_ron.py holds the two within 10 %.
 The extracted figure is 1.5 % higher because of the wire resistance. The same
 test runs the bench on a 2 kOhm resistor in place of the switch and requires
 2 kOhm back, so a scale or sign error of the bench arithmetic fails.
+
+
+4. Differential pair
+====================
+
+4.1 Design
+----------
+
+furl_diffpair is the NMOS input pair of the OTA. Each half is drawn as
+single-finger units, each with its own PCell and diffusion, in two rows that
+cross: the lower row holds A B B A and the upper row B A A B. Every row holds
+half the units of each device, and the upper row is the lower one with A and B
+exchanged, so both halves share their gate-area centroid for any even finger
+count. A dummy unit of the same size closes both ends of every row. Its gate,
+source and drain are tied on Metal1 beside the row and strapped to the p+ guard
+ring (vss) that surrounds both rows.
+
+The wiring is point-symmetric about the centre of the array with A and B
+exchanged, so a turn of 180 degrees maps every dp wire onto a dn wire and every
+inp wire onto an inn wire. The drains leave their strips on Metal2 into the
+channel between the rows and land on two Metal3 buses there (dp and dn). The
+sources run outward on Metal2 to a tail bus below the lower row and one above
+the upper row, and a Metal2 strap in the centre gap joins the two. Each gate
+net has one Metal1 line in the channel and one outside a row, joined by a
+Metal2 strap in a gap next to the centre. tests/test_diffpair.py holds the
+metal and via shapes of every net to this symmetry.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - inp, inn
+     - gates of the two halves
+   * - dp, dn
+     - drains of the two halves, to the folding nodes
+   * - tail
+     - common source, to the tail current source
+   * - vss
+     - ring, substrate, bulk and dummies
+
+The devices are listed below. Sizes come from the netlist, and the test case
+names the devices only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - W / L
+     - Units
+   * - MA
+     - half on inp
+     - 20 / 0.5 um
+     - 4 of 5 / 0.5 um
+   * - MB
+     - half on inn
+     - 20 / 0.5 um
+     - 4 of 5 / 0.5 um
+   * - MD
+     - dummies, one at each end of each row
+     - 20 / 0.5 um
+     - 4 of 5 / 0.5 um
+
+The generator refuses an odd or unequal finger count of the two halves, unit
+sizes that differ between MA, MB and MD, a dummy count that is not a multiple
+of four, and sizes below the kit's minimum. It also refuses a gap between units
+below 0.54 um (a Metal2 strap between two strip wires), a channel below 1.78 um
+(two gate lines) and a ring clearance below 0.21 um.
+
+4.2 Test case
+-------------
+
+The test case places the units 0.6 um apart with a channel of 2.0 um, 0.6 um of
+clearance and a ring width of 0.36 um. The cell is 12.06 um by 16.79 um
+(202.5 um2), has no DRC marker on the kit's full deck, and matches its
+schematic in LVS with three devices and six ports, because the four units of
+each half merge into one device. Extraction keeps wire resistance on this cell
+(108 resistors, 22.5 fF), so that an unequal drain or source path would show as
+offset. The wiring capacitance is equal on the two halves: 6.08 fF on inp and
+on inn, and 6.45 fF on dp and on dn.
+
+4.3 Offset
+----------
+
+The pair_offset bench holds both drains at 0.97 V (the folding node level of
+the OTA), sets the input common mode to 0.6 V and sinks 15.5 uA from tail. It
+sweeps the differential input from -30 mV to +30 mV in steps of 0.1 mV, and
+offset_mv is V(inp) - V(inn) at which the two drain currents are equal. The
+project's stretch row pair_offset_sigma limits the sigma over 40 mismatch
+samples to 4 mV. An offset of the x2 stage's OTA reaches the residue multiplied
+by 1/beta (about 4.3), and the RSD redundancy of R/4 = 100 mV less 45 mV for
+the comparators at 3 sigma leaves 55 mV, which is 4.3 mV of pair offset sigma.
+The figures at tt are listed below. The samples use mos_tt_mismatch with the
+fixed seeds 1 to 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Command
+   * - Offset, no mismatch
+     - 0.0000 mV
+     - -0.0030 mV
+     - ``signoff sim signoff/furl.toml pair_offset --samples 0`` (with
+       ``--schematic`` for the schematic)
+   * - Mean of 40 samples
+     - -0.39 mV
+     - 0.23 mV
+     - ``signoff sim signoff/furl.toml pair_offset --samples 40`` (with
+       ``--schematic`` for the schematic)
+   * - Sigma of 40 samples
+     - 1.34 mV
+     - 1.70 mV
+     - the same, and ``signoff run signoff/furl.toml`` for the extracted row
+
+The extracted sigma of 1.70 mV meets the 4 mV row. The schematic draws one
+threshold shift for each half, while the extracted netlist draws one for each
+of the four units, so the same seeds give other samples, and the two sigmas
+differ by about two standard errors of a 40-sample sigma (11 %).
+
+4.4 Hand calculation
+--------------------
+
+``python3 -m furl.studies.pair_offset`` reads A_VT from the kit
+(sg13g2_lv_nmos_delvto_mm in sg13g2_moslv_mismatch.lib) and the device sizes
+from cells/furl_diffpair.spice, and computes the Pelgrom sigma of the offset,
+sqrt(2) A_VT / sqrt(W L) with W the whole width of each half. It then runs the
+bench deck on the schematic netlist at tt with mos_tt_mismatch, one ngspice run
+for each seed in its own folder. The seed is set with ``.option seed`` in each
+deck, because agauss in this ngspice does not follow the rndseed variable. The
+comparison is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Ratio to Pelgrom
+   * - A_VT
+     - 3.9 mV um
+     -
+   * - Pelgrom sigma at W L = 10 um2
+     - 1.744 mV
+     - 1
+   * - Study, seeds 1 to 40
+     - 1.336 mV
+     - 0.766
+   * - Study, seeds 1001 to 1400 (``--samples 400 --first-seed 1001``)
+     - 1.715 mV
+     - 0.983
+   * - Sign-off, extracted, seeds 1 to 40
+     - 1.700 mV
+     - 0.975
+
+The 400-sample run agrees with Pelgrom's law within 2 %, so the low 40-sample
+figure of the schematic is a property of those seeds. tests/test_pair_offset.py
+holds the 40-sample sigma within 35 % of the Pelgrom figure, which a factor of
+two fails. It also runs the bench on two stand-in pairs built from ideal
+sources (tests/cases/ideal_pair_plus.spice and ideal_pair_minus.spice), whose
+offsets of +3 mV and -3 mV must come back with their sign.

@@ -565,7 +565,8 @@ generators draws one. The ring rule looks at the tap diffusion only, so a ring
 without contacts would pass, and the net of the ring is left to LVS.
 tests/test_structure.py runs the check on copies of the built cells with a gap
 of one grid step cut into each side of a ring, with the left or right dummy
-removed from either mirror row, and on missing, garbled and mismatched inputs.
+removed from either mirror row, with one half of the pair moved by one grid
+step either way, and on missing, garbled and mismatched inputs.
 Two planted faults of ``signoff/furl.toml`` (guard_ring_removed on the mirror
 and pair_dummy_removed on the pair) edit the generators, and sign-off requires
 the check to catch both.

@@ -2,8 +2,6 @@
 # test_diffpair.py    differential pair generator and its bad cases
 # ----------------------------------------------------------------------------
 
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,19 +14,7 @@ from furl.layout import diffpair
 ROOT      = Path(__file__).resolve().parents[1]
 CASE      = ROOT / "tests" / "cases" / "furl_diffpair.json"
 BAD_CASES = ROOT / "tests" / "cases" / "layout"
-TIMEOUT   = 120
 WIRING    = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
-
-
-def build(case_path, out_path):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    environment = kit.klayout_environment()
-    environment["PYTHONDONTWRITEBYTECODE"] = "1"
-    return subprocess.run([klayout, "-zz", "-r", "furl/layout/build.py",
-                           "-rd", f"case={case_path}", "-rd", f"out={out_path}"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=TIMEOUT)
 
 
 def read(path):
@@ -64,11 +50,8 @@ def wiring(layout, top):
 
 
 @pytest.fixture(scope="module")
-def cell(tmp_path_factory):
-    out = tmp_path_factory.mktemp("pair") / "furl_diffpair.gds"
-    done = build(CASE, out)
-    assert done.returncode == 0, done.stderr
-    return read(out)
+def cell(built_gds):
+    return read(built_gds(CASE))
 
 
 # ============================================================================
@@ -150,12 +133,12 @@ UNREADABLE = [
 
 
 @pytest.fixture(scope="module")
-def outcomes(tmp_path_factory):
+def outcomes(tmp_path_factory, build_layout):
     """Every case built once, two at a time."""
     folder = tmp_path_factory.mktemp("cases")
     names = AT_LIMIT + [name for name, _ in BAD + UNREADABLE]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(build, BAD_CASES / f"{name}.json", folder / f"{name}.gds")
+        runs = {name: pool.submit(build_layout, BAD_CASES / f"{name}.json", folder / f"{name}.gds")
                 for name in names}
         return {name: (run.result(), folder / f"{name}.gds") for name, run in runs.items()}
 

@@ -17,6 +17,7 @@ ROOT       = Path(__file__).resolve().parents[1]
 CASES      = ROOT / "tests" / "cases"
 GUARD_RING = CASES / "furl_guard_ring.json"
 MIRROR     = CASES / "furl_mirror_cascode.json"
+PAIR       = CASES / "furl_diffpair.json"
 
 
 def copy_case(case_path, built_gds, folder):
@@ -172,6 +173,27 @@ def test_matched_gate_net_absent():
 # ============================================================================
 # Centroids
 # ============================================================================
+
+@pytest.mark.parametrize("steps, passes", [(0, True), (1, False), (-1, False)])
+def test_pair_half_moved_by_grid_steps(built_gds, tmp_path, steps, passes):
+    gds = copy_case(PAIR, built_gds, tmp_path)
+
+    def move(layout, top):
+        transistors, _ = structure.extract(layout, top)
+        centres = [transistor.box.center() for transistor in transistors if transistor.gate == "inp"]
+        assert len(centres) == 4
+        shift = kdb.DTrans(kdb.DVector(steps * 0.005, 0))
+        for instance in list(top.each_inst()):
+            if any(instance.dbbox().contains(centre) for centre in centres):
+                instance.transform(shift)
+
+    edit(gds, move)
+    _, misses, _ = structure.check_cell(PAIR, gds.parent)
+    if passes:
+        assert misses == []
+    else:
+        assert len(misses) == 1 and "centroids of inp and inn lie 5 nm apart" in misses[0], misses
+
 
 def quad(offset_nm):
     shift = offset_nm / 1000

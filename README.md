@@ -12,6 +12,7 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 | furl_switch | transmission gate with its own inverter, each half inside its own ring | clean | match | switch_ron at five corners |
 | furl_mirror_cascode | low-voltage cascode mirror, NMOS 1:2 of 5/2 um units, dummies at both row ends, in a ring | clean | match | mirror at five corners |
 | furl_mirror_cascode_p | the same generator's PMOS 1:2 mirror of 5/2 um units, in an n+ ring | clean | match | mirror_p, printed by signoff sim only |
+| furl_diffpair | NMOS input pair of 20/0.5 um halves in crossed ABBA rows with end dummies, in a p+ ring | clean | match | pair_offset, 40 mismatch samples at tt |
 
 Every other cell, view, study and fault of the three releases is still open and is listed in signoff/pending under a release: key.
 

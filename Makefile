@@ -40,9 +40,11 @@ cells:
 
 layout: $(GDS)
 
+# The kit's PCell loader writes fixed file names into the temp folder, so every
+# KLayout run gets a temp folder of its own to keep concurrent builds apart.
 build/gds/%.gds: tests/cases/%.json cells/%.spice furl/layout/*.py furl/kit.py furl/spice.py
-	@mkdir -p build/gds; rm -f $@
-	$(KLAYOUT) -zz -r furl/layout/build.py -rd case=$< -rd out=$@
+	@mkdir -p build/gds build/tmp/$*; rm -f $@
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r furl/layout/build.py -rd case=$< -rd out=$@
 
 # Guard rings, dummies and centroids of every drawn cell
 check: layout

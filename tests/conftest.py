@@ -4,6 +4,7 @@
 
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -19,10 +20,15 @@ def build(case_path, out_path):
     assert klayout, "klayout is not on PATH"
     environment = kit.klayout_environment()
     environment["PYTHONDONTWRITEBYTECODE"] = "1"
-    return subprocess.run([klayout, "-zz", "-r", "furl/layout/build.py",
-                           "-rd", f"case={case_path}", "-rd", f"out={out_path}"],
-                          cwd=ROOT, env=environment, capture_output=True, text=True,
-                          timeout=TIMEOUT)
+
+    # The kit's PCell loader writes fixed file names into the temp folder, so
+    # builds that run at once would read each other's half-written files.
+    with tempfile.TemporaryDirectory(prefix="furl_klayout_") as scratch:
+        environment["TMPDIR"] = scratch
+        return subprocess.run([klayout, "-zz", "-r", "furl/layout/build.py",
+                               "-rd", f"case={case_path}", "-rd", f"out={out_path}"],
+                              cwd=ROOT, env=environment, capture_output=True, text=True,
+                              timeout=TIMEOUT)
 
 
 @pytest.fixture(scope="session")

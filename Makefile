@@ -14,7 +14,7 @@ GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 .DELETE_ON_ERROR:
 .PHONY: all setup netlists cells layout check signoff test clean
 
-all: netlists layout signoff
+all: netlists layout check signoff
 
 # ============================================================================
 # Set-up

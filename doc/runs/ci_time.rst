@@ -6,32 +6,48 @@ CI run time
 ===============
 
 CI must end within 60 minutes on a 2-core machine. The whole CI script was run
-once on a clean clone of main, pinned to two cores and with an empty HOME, by
-the command below.
+on a clean clone of main, pinned to two cores and with an empty HOME, by the
+command below.
 
 .. code-block:: sh
 
    git clone <project> furl && cd furl
    HOME=<empty folder> taskset -c 0,1 bash .ci/run
 
-The times of that run are listed in the table below, as printed by the script
-and by signoff.
+The times of the run on the commit that added the differential pair and the
+per-run KLayout temp folders are listed in the table below, as printed by the
+script and by signoff.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - make test (120 tests)
-     - 15 s
-   * - DRC of both cells
-     - 11 s
-   * - Extraction, LVS and switch_ron at five corners
-     - 9 s
+   * - make test (258 tests)
+     - 119 s
+   * - DRC of five cells
+     - 26 s
+   * - Extraction, LVS and benches (switch_ron and mirror at five corners,
+       pair_offset over 40 mismatch samples)
+     - 46 s
+   * - Two planted faults, each drawn and checked in a copy
+     - 32 s
    * - Whole script
-     - 35 s
+     - 213 s
 
 The run ended in SIGNOFF OPEN, with only the locked binding rows open. The
 stage is not built yet, so this time says nothing about the 35-minute budget of
 one sign-off run with the extracted stage. That run is timed when the stage is
 first extracted.
+
+2. Concurrent KLayout runs
+==========================
+
+The first CI run of that work failed in the faults check, because both fault
+copies drew their layouts at the same moment. The kit's PCell loader writes
+preprocessed modules under fixed names into the temp folder and deletes them
+after loading, so one KLayout run read or lost the other's file and the SG13_dev
+library did not load. Sixteen builds of furl_guard_ring started at once, twice,
+failed 5 times in 32 with the shared temp folder and never with one folder for
+each run. The Makefile and the tests therefore give every KLayout build a temp
+folder of its own.

@@ -22,7 +22,7 @@ A fresh machine needs two commands, run from the project root.
 
 | Command | Action |
 |---|---|
-| `make` | netlists every schematic, draws every layout and runs `signoff run signoff/furl.toml` |
+| `make` | netlists every schematic, draws every layout, runs the structure check and `signoff run signoff/furl.toml` |
 | `make test` | runs the tests (pytest) |
 
 `make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 5) on it. `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check and the sign-off whole, and prints signoff/pending.

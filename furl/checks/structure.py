@@ -14,15 +14,15 @@ import klayout.db as kdb
 from furl import kit
 from furl.layout import route
 
-ROOT      = Path(__file__).resolve().parents[2]
-CASES     = ROOT / "tests" / "cases"
-GDS       = ROOT / "build" / "gds"
-GRID_NM   = round(route.GRID * 1000, 3)
-SIZE_TOL  = 0.01
-KINDS     = {"nmos": "NMOS", "pmos": "PMOS"}
+ROOT       = Path(__file__).resolve().parents[2]
+CASES      = ROOT / "tests" / "cases"
+GDS        = ROOT / "build" / "gds"
+GRID_NM    = round(route.GRID * 1000, 3)
+SIZE_TOL   = 0.01
+KINDS      = {"nmos": "NMOS", "pmos": "PMOS"}
 RING_KINDS = ("p", "n")
-METALS    = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-CUTS      = ("Via1", "Via2", "Via3", "Via4")
+METALS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS       = ("Via1", "Via2", "Via3", "Via4")
 
 
 class StructureError(RuntimeError):
@@ -118,14 +118,12 @@ def read_layout(path, cell):
 # ============================================================================
 
 def extract(layout, top):
-    """Transistors with their nets, and the merged p+ and n+ tap diffusion."""
+    """Transistors with their nets, and the openings of the p+ and n+ tap rings."""
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    made = {}
 
     def polygons(name):
         index = layout.find_layer(*kit.layer(name))
-        made[name] = extractor.make_layer(index, name) if index is not None else extractor.make_layer(name)
-        return made[name]
+        return extractor.make_layer(index, name) if index is not None else extractor.make_layer(name)
 
     def texts(name):
         index = layout.find_layer(*kit.layer(name))

@@ -101,8 +101,20 @@ def netlist_cell(name, folder, work, env):
     return check(name, netlist.read_text(), symbol_ports(folder / f"{name}.sym"))
 
 
+def joined(lines):
+    """Lines with SPICE continuation lines (+ ...) joined to the line before."""
+    out = []
+    for line in lines:
+        if line.startswith("+") and out:
+            out[-1] = f"{out[-1]} {line[1:].strip()}"
+        else:
+            out.append(line)
+    return out
+
+
 def check(name, text, ports):
-    lines = text.splitlines()
+    # A cell with many ports has its .subckt line continued by xschem.
+    lines = joined(text.splitlines())
     header = f".subckt {name} {' '.join(ports)}"
     subckt = [line for line in lines if line.lower().startswith(".subckt")]
     if subckt != [header]:

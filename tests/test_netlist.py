@@ -87,3 +87,28 @@ def test_garbled_schematic_fails(tmp_path):
 
     assert run.returncode != 0
     assert "garbled" in run.stderr
+
+
+# ============================================================================
+# Continued .subckt lines
+# ============================================================================
+
+LONG = """** sch_path: xschem/long.sch
+.subckt long a b
++ c vss
+XC1 a b cap_cmim w=9u l=9u m=1
+.ends
+"""
+
+
+def test_continued_header_is_joined():
+    from furl import netlist as module
+
+    assert module.check("long", LONG, ["a", "b", "c", "vss"]) == LONG
+
+
+def test_continued_header_with_a_wrong_port_fails():
+    from furl import netlist as module
+
+    with pytest.raises(module.NetlistError, match="expected"):
+        module.check("long", LONG, ["a", "b", "d", "vss"])

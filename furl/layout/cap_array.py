@@ -1,0 +1,322 @@
+# ----------------------------------------------------------------------------
+# cap_array.py    cap_cmim unit array with a dummy ring and centroid order
+# ----------------------------------------------------------------------------
+
+# Every unit is the kit's cmim PCell with the same two straps: its top plate
+# leaves on TopMetal1 into the channel on its left, its bottom plate on Metal5
+# into the channel on its right. Each channel holds, from left to right, a
+# Metal4 track for the bottom plate of every active row, a vss shield, and a
+# track for the top plate of every active row. Bottom-plate tracks rise to
+# Metal3 buses above the array, top-plate tracks fall to buses below it, and
+# every track crosses its whole bus region and every bus spans the array, so
+# that the wiring of a capacitor does not depend on where its halves sit.
+
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from furl import kit
+from furl.layout import guard_ring, route
+
+MODEL       = "cap_cmim"
+PCELL       = "cmim"
+GAP         = 1.0    # Metal5 plate to plate between rows
+CHANNEL     = 5.0    # Metal5 plate to plate between columns
+TRACK       = 0.25   # Metal4 track width
+TRACK_SPACE = 0.25
+STUB        = 0.3    # Metal5 strap and stub width
+LEAD        = 0.4    # plate edge to the first track's centre
+BUS         = 0.3    # Metal3 bus width
+BUS_SPACE   = 0.3
+BUS_GAP     = 1.0    # plate edge to the first bus's centre
+CLEARANCE   = 1.0    # wiring to the guard ring
+OVERLAP     = 0.5    # TopMetal1 strap into the top plate
+BOTTOM_AT   = 0.3    # strap heights as fractions of the plate height
+TOP_AT      = 0.7
+
+
+@dataclass
+class Group:
+    name: str
+    top: str
+    bottom: str
+    devices: list
+
+
+# ============================================================================
+# Case and devices
+# ============================================================================
+
+def count(case, key):
+    value = case.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ValueError(f"case entry '{key}' must be a whole number of at least 1, got {value!r}")
+    return value
+
+
+def length(case, key, default, minimum=0.0):
+    value = case.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value < minimum - 1e-9:
+        raise ValueError(f"case entry '{key}' must be a length of at least {minimum:g} um, "
+                         f"got {value!r}")
+    return float(value)
+
+
+def unit_size(devices):
+    """Width and length of the one unit that every device must be, in um."""
+    sizes = {(device.w_um, device.l_um) for device in devices}
+    if len(sizes) != 1:
+        raise ValueError(f"units of unequal size: {sorted(sizes)}; the array holds one unit")
+    width, height = sizes.pop()
+    minimum = kit.length("cmim_minLW")
+    if min(width, height) < minimum - 1e-9:
+        raise ValueError(f"unit {width:g} x {height:g} um is below the kit's minimum side of "
+                         f"{minimum:g} um")
+    return width, height
+
+
+def groups(case, subcircuit):
+    """The named groups in centroid order, each a capacitor drawn as half units."""
+    entries = case.get("groups")
+    if not isinstance(entries, list) or not entries:
+        raise ValueError(f"case entry 'groups' must be a list of groups, got {entries!r}")
+    found, nets = [], set()
+    for entry in entries:
+        if (not isinstance(entry, dict) or not isinstance(entry.get("name"), str)
+                or not isinstance(entry.get("devices"), list) or not entry["devices"]):
+            raise ValueError(f"group {entry!r} must have a name and a list of devices")
+        devices = [subcircuit.device(name) for name in entry["devices"]]
+        for device in devices:
+            if device.model != MODEL:
+                raise ValueError(f"{device.name}: model {device.model}, the array holds {MODEL} only")
+        if len({tuple(device.nets) for device in devices}) != 1:
+            raise ValueError(f"group {entry['name']}: its half units are not on the same two nets")
+        top, bottom = devices[0].nets
+        if top == bottom:
+            raise ValueError(f"group {entry['name']}: both plates on {top}")
+        if len(devices) % 2:
+            raise ValueError(f"group {entry['name']} has {len(devices)} half units, an odd count "
+                             f"cannot be placed in pairs about the array centre")
+        if {top, bottom} & nets:
+            raise ValueError(f"group {entry['name']}: net {top} or {bottom} is used by another group")
+        nets |= {top, bottom}
+        found.append(Group(entry["name"], top, bottom, devices))
+    return found
+
+
+def dummies(case, subcircuit, needed):
+    """The netlist's dummy units, both plates on the dummy net, as many as drawn."""
+    net = case.get("dummy_net")
+    if not isinstance(net, str) or not net:
+        raise ValueError(f"case entry 'dummy_net' must name a net, got {net!r}")
+    found = [device for device in subcircuit.devices.values()
+             if device.model == MODEL and set(device.nets) == {net}]
+    if len(found) != needed:
+        raise ValueError(f"the array draws {needed} dummy units, the netlist holds {len(found)} "
+                         f"{MODEL} with both plates on {net}")
+    return net, found
+
+
+# ============================================================================
+# Floor plan
+# ============================================================================
+
+def plan(columns, rows, pairs):
+    """Active positions by row (bottom first), each a group name or None.
+
+    pairs is a list of (name, pair count) in centroid order. The positions of
+    the first half under point symmetry are taken in reading order and given
+    to the groups in turn; each position's image about the centre gets the
+    same group. A centre position of an odd grid stays a dummy.
+    """
+    first_half = [(row, column) for row in range(rows) for column in range(columns)
+                  if row * columns + column < (rows - 1 - row) * columns + (columns - 1 - column)]
+    wanted = sum(number for _, number in pairs)
+    if wanted > len(first_half):
+        raise ValueError(f"a grid of {columns} x {rows} active units holds {len(first_half)} pairs "
+                         f"of half units, the groups need {wanted}")
+    grid = [[None] * columns for _ in range(rows)]
+    left = dict(pairs)
+    order = [name for name, _ in pairs]
+    positions = iter(first_half)
+    while any(left.values()):
+        for name in order:
+            if left[name]:
+                row, column = next(positions)
+                grid[row][column] = name
+                grid[rows - 1 - row][columns - 1 - column] = name
+                left[name] -= 1
+    return grid
+
+
+def full_grid(grid):
+    """The active plan inside a ring of dummies (None)."""
+    columns = len(grid[0])
+    return [[None] * (columns + 2)] + [[None] + row + [None] for row in grid] + [[None] * (columns + 2)]
+
+
+# ============================================================================
+# Layout
+# ============================================================================
+
+def layer_box(cell, name):
+    box = cell.dbbox_per_layer(route.layer_index(cell.layout(), name))
+    if box.empty():
+        raise ValueError(f"the kit's {PCELL} PCell drew nothing on {name}")
+    return box
+
+
+def draw(top, case, subcircuit):
+    columns, rows = count(case, "columns"), count(case, "rows")
+    found = groups(case, subcircuit)
+    grid = plan(columns, rows, [(group.name, len(group.devices) // 2) for group in found])
+    layout_array(top, case, subcircuit, found, grid)
+
+
+def layout_array(top, case, subcircuit, found, grid):
+    """Units, straps, tracks, buses, ring and pins for a given active plan."""
+    layout = top.layout()
+    rows, columns = len(grid), len(grid[0])
+    full = full_grid(grid)
+    by_name = {group.name: group for group in found}
+    dummy_count = sum(name is None for row in full for name in row)
+    net, _ = dummies(case, subcircuit, dummy_count)
+    width, height = unit_size([device for group in found for device in group.devices])
+
+    gap = length(case, "gap", GAP, kit.rule("Mn_b"))
+    channel = length(case, "channel", CHANNEL)
+    enclosure = kit.rule("Mim_c")
+
+    # the unit and its plates
+    unit = kit.pcell(layout, PCELL, model=MODEL, w=f"{width}u", l=f"{height}u")
+    mim = layer_box(unit, "MIM.drawing")
+    plate = layer_box(unit, "Metal5.drawing")
+    top_plate = layer_box(unit, "TopMetal1.drawing")
+    inset = min(top_plate.left - mim.left, mim.right - top_plate.right,
+                top_plate.bottom - mim.bottom, mim.top - top_plate.top)
+    if abs(plate.left - (mim.left - enclosure)) > 1e-6:
+        raise ValueError(f"the kit's {PCELL} PCell plate does not enclose its MIM by {enclosure} um")
+
+    # rows: top plates of two rows kept a TopMetal1 space apart
+    row_space = kit.rule("TM1_b") - 2 * (enclosure + inset)
+    if gap < row_space - 1e-9:
+        raise ValueError(f"gap of {gap:g} um leaves the top plates closer than "
+                         f"{kit.rule('TM1_b'):g} um, at least {route.snap_up(row_space):g} um is needed")
+    pitch_x = route.snap(plate.width() + channel)
+    pitch_y = route.snap(plate.height() + gap)
+
+    # channel content, from the left plate's edge
+    track_pitch = TRACK + TRACK_SPACE
+    bottom_slot = [LEAD + slot * track_pitch for slot in range(rows)]
+    shield_slot = LEAD + rows * track_pitch
+    top_slot = [LEAD + (rows + 1 + slot) * track_pitch for slot in range(rows)]
+    pad_half = kit.rule("TV1_a") / 2 + kit.rule("TV1_c")
+    pad_x = route.snap(channel - kit.rule("Mn_b") - pad_half)
+    strap_left = pad_x - kit.rule("TV1_a") / 2 - kit.rule("TV1_d")
+    needed = top_slot[-1] + TRACK / 2 + kit.rule("Mn_b")
+    if channel < needed - 1e-9:
+        raise ValueError(f"channel of {channel:g} um cannot hold {2 * rows + 1} tracks, "
+                         f"at least {route.snap_up(needed):g} um is needed")
+    if strap_left + enclosure + inset < kit.rule("TM1_b") - 1e-9:
+        raise ValueError(f"channel of {channel:g} um brings a top strap within "
+                         f"{kit.rule('TM1_b'):g} um of the next top plate")
+
+    def plate_box(row, column):
+        x, y = column * pitch_x, row * pitch_y
+        return kdb.DBox(x, y, x + plate.width(), y + plate.height())
+
+    def channel_left(column):
+        """Left edge of the channel right of column (column -1 is left of the array)."""
+        return column * pitch_x + plate.width()
+
+    # buses, nets in group order under the array (top plates) and over it (bottoms)
+    bus_pitch = BUS + BUS_SPACE
+    array_top = len(full) * pitch_y - gap
+    low = [route.snap(-BUS_GAP - index * bus_pitch) for index in range(len(found) + 1)]
+    high = [route.snap(array_top + BUS_GAP + index * bus_pitch) for index in range(len(found) + 1)]
+    low_bus = {net: low[0], **{group.top: low[index + 1] for index, group in enumerate(found)}}
+    high_bus = {net: high[0], **{group.bottom: high[index + 1] for index, group in enumerate(found)}}
+    track_low = low[-1] - BUS / 2
+    track_high = high[-1] + BUS / 2
+    left_edge = channel_left(-1)
+    right_edge = channel_left(len(full[0]) - 1) + channel
+
+    # units and straps
+    for row_index, row in enumerate(full):
+        for column, name in enumerate(row):
+            box = plate_box(row_index, column)
+            # the PCell's origin is its MIM corner
+            top.insert(kdb.DCellInstArray(unit.cell_index(), kdb.DTrans(
+                box.left - plate.left, box.bottom - plate.bottom)))
+            group = by_name.get(name)
+            slot = row_index - 1
+
+            # bottom plate: Metal5 strap right to its track
+            y = route.snap(box.bottom + BOTTOM_AT * plate.height())
+            x = channel_left(column) + (bottom_slot[slot] if group else shield_slot)
+            end = x + kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+            route.box(top, "Metal5.drawing", box.right - 0.1, y - STUB / 2, end, y + STUB / 2)
+            route.cut(top, x, y, "Metal4")
+            if group:
+                track(top, x, y, track_high)
+
+            # top plate: TopMetal1 strap left to a TopVia1, Metal5 stub to its track
+            y = route.snap(box.bottom + TOP_AT * plate.height())
+            base = channel_left(column - 1)
+            via_x = base + pad_x
+            plate_edge = box.left + (top_plate.left - plate.left)
+            strap_half = kit.rule("TM1_a") / 2
+            route.box(top, "TopMetal1.drawing", base + strap_left, y - strap_half,
+                      plate_edge + OVERLAP, y + strap_half)
+            size = kit.rule("TV1_a") / 2
+            route.box(top, "TopVia1.drawing", via_x - size, y - size, via_x + size, y + size)
+            route.box(top, "Metal5.drawing", via_x - pad_half, y - pad_half, via_x + pad_half,
+                      y + pad_half)
+            x = base + (top_slot[slot] if group else shield_slot)
+            end = x - kit.rule("Vn_a") / 2 - kit.rule("Vn_c1")
+            route.box(top, "Metal5.drawing", end, y - STUB / 2, via_x, y + STUB / 2)
+            route.cut(top, x, y, "Metal4")
+            if group:
+                track(top, x, y, track_low)
+
+    # shields, one in every channel, from the lowest bus to the highest
+    for column in range(-1, len(full[0])):
+        x = channel_left(column) + shield_slot
+        route.box(top, "Metal4.drawing", x - TRACK / 2, track_low, x + TRACK / 2, track_high)
+        for y in (low_bus[net], high_bus[net]):
+            route.cut(top, x, y, "Metal3")
+
+    # drops from the tracks onto their buses
+    for row_index, row in enumerate(full):
+        for column, name in enumerate(row):
+            group = by_name.get(name)
+            if group:
+                slot = row_index - 1
+                route.cut(top, channel_left(column) + bottom_slot[slot], high_bus[group.bottom], "Metal3")
+                route.cut(top, channel_left(column - 1) + top_slot[slot], low_bus[group.top], "Metal3")
+
+    # buses across the whole array, a pin at the left end of each
+    pin_length = 2 * bus_pitch
+    for bus_net, y in [*low_bus.items(), *high_bus.items()]:
+        route.box(top, "Metal3.drawing", left_edge, y - BUS / 2, right_edge, y + BUS / 2)
+        if bus_net != net:
+            route.pin(top, "Metal3", bus_net, left_edge, y - BUS / 2, left_edge + pin_length, y + BUS / 2)
+
+    # guard ring around it all, tied to the dummy net from both vss buses
+    clear = kdb.DBox(left_edge - CLEARANCE, track_low - CLEARANCE, right_edge + CLEARANCE,
+                     track_high + CLEARANCE)
+    ring_width = length(case, "ring_width", guard_ring.WIDTH)
+    outer = guard_ring.ring(top, clear, "p", None, ring_width)
+    ring_x = outer.left + ring_width / 2
+    for y in (low_bus[net], high_bus[net]):
+        route.box(top, "Metal3.drawing", ring_x - BUS / 2, y - BUS / 2, left_edge, y + BUS / 2)
+        route.via_stack(top, ring_x, y, "Metal1", "Metal3")
+    y = low_bus[net]
+    route.pin(top, "Metal3", net, left_edge, y - BUS / 2, left_edge + pin_length, y + BUS / 2)
+
+
+def track(cell, x, y, end):
+    """A Metal4 track from a strap's via at (x, y) to the far side of its bus region."""
+    reach = kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+    low, high = (y - reach, end) if end > y else (end, y + reach)
+    route.box(cell, "Metal4.drawing", x - TRACK / 2, low, x + TRACK / 2, high)

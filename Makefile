@@ -12,9 +12,9 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells layout check signoff test clean
+.PHONY: all setup netlists cells layout check ratio signoff test clean
 
-all: netlists layout check signoff
+all: netlists layout check ratio signoff
 
 # ============================================================================
 # Set-up
@@ -49,6 +49,11 @@ build/gds/%.gds: tests/cases/%.json cells/%.spice furl/layout/*.py furl/kit.py f
 # Guard rings, dummies and centroids of every drawn cell
 check: layout
 	$(PYTHON) -m furl.checks.structure --gds build/gds $(CASES)
+
+# Capacitor values of the extracted array, against the charge bench at tt
+ratio: build/gds/furl_cap_array.gds
+	signoff extract signoff/furl.toml furl_cap_array
+	$(PYTHON) -m furl.studies.cap_ratio --bench build/ratio
 
 # ============================================================================
 # Sign-off and tests

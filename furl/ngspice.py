@@ -21,13 +21,13 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(corner="tt", temp=27, vdd=1.2, seed=None):
+def header(corner="tt", temp=27, vdd=1.2, seed=None, capacitors="cap_typ"):
     """Model sections and conditions for a deck; corner is a cornerMOSlv section.
 
     A seed fixes the mismatch draw of a *_mismatch section: agauss follows
     .option seed, not the rndseed variable.
     """
-    lines = [f".lib cornerMOSlv.lib mos_{corner}"]
+    lines = [f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerCAP.lib {capacitors}"]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"])

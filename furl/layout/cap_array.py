@@ -117,6 +117,19 @@ def dummies(case, subcircuit, needed):
     return net, found
 
 
+def bus_sets(case, found):
+    """Groups whose buses lie side by side; a vss bus separates two sets."""
+    by_name = {group.name: group for group in found}
+    sets = case.get("bus_sets", [[group.name for group in found]])
+    if (not isinstance(sets, list) or not sets
+            or any(not isinstance(members, list) or not members for members in sets)):
+        raise ValueError(f"case entry 'bus_sets' must be a list of group name lists, got {sets!r}")
+    names = [name for members in sets for name in members]
+    if sorted(map(str, names)) != sorted(by_name) or len(set(names)) != len(names):
+        raise ValueError(f"case entry 'bus_sets' must name every group once, got {sets!r}")
+    return [[by_name[name] for name in members] for members in sets]
+
+
 # ============================================================================
 # Floor plan
 # ============================================================================
@@ -229,13 +242,17 @@ def layout_array(top, case, subcircuit, found, grid):
         """Left edge of the channel right of column (column -1 is left of the array)."""
         return column * pitch_x + plate.width()
 
-    # buses, nets in group order under the array (top plates) and over it (bottoms)
+    # buses in sets, a vss shield bus before each set, top plates under the array
     bus_pitch = BUS + BUS_SPACE
     array_top = len(full) * pitch_y - gap
-    low = [route.snap(-BUS_GAP - index * bus_pitch) for index in range(len(found) + 1)]
-    high = [route.snap(array_top + BUS_GAP + index * bus_pitch) for index in range(len(found) + 1)]
-    low_bus = {net: low[0], **{group.top: low[index + 1] for index, group in enumerate(found)}}
-    high_bus = {net: high[0], **{group.bottom: high[index + 1] for index, group in enumerate(found)}}
+    order = []
+    for members in bus_sets(case, found):
+        order += [None] + members
+    low = [route.snap(-BUS_GAP - index * bus_pitch) for index in range(len(order))]
+    high = [route.snap(array_top + BUS_GAP + index * bus_pitch) for index in range(len(order))]
+    shields = [index for index, group in enumerate(order) if group is None]
+    low_bus = {group.top: low[index] for index, group in enumerate(order) if group}
+    high_bus = {group.bottom: high[index] for index, group in enumerate(order) if group}
     track_low = low[-1] - BUS / 2
     track_high = high[-1] + BUS / 2
     left_edge = channel_left(-1)
@@ -283,8 +300,9 @@ def layout_array(top, case, subcircuit, found, grid):
     for column in range(-1, len(full[0])):
         x = channel_left(column) + shield_slot
         route.box(top, "Metal4.drawing", x - TRACK / 2, track_low, x + TRACK / 2, track_high)
-        for y in (low_bus[net], high_bus[net]):
-            route.cut(top, x, y, "Metal3")
+        for index in shields:
+            route.cut(top, x, low[index], "Metal3")
+            route.cut(top, x, high[index], "Metal3")
 
     # drops from the tracks onto their buses
     for row_index, row in enumerate(full):
@@ -299,8 +317,7 @@ def layout_array(top, case, subcircuit, found, grid):
     pin_length = 2 * bus_pitch
     for bus_net, y in [*low_bus.items(), *high_bus.items()]:
         route.box(top, "Metal3.drawing", left_edge, y - BUS / 2, right_edge, y + BUS / 2)
-        if bus_net != net:
-            route.pin(top, "Metal3", bus_net, left_edge, y - BUS / 2, left_edge + pin_length, y + BUS / 2)
+        route.pin(top, "Metal3", bus_net, left_edge, y - BUS / 2, left_edge + pin_length, y + BUS / 2)
 
     # guard ring around it all, tied to the dummy net from both vss buses
     clear = kdb.DBox(left_edge - CLEARANCE, track_low - CLEARANCE, right_edge + CLEARANCE,
@@ -308,12 +325,11 @@ def layout_array(top, case, subcircuit, found, grid):
     ring_width = length(case, "ring_width", guard_ring.WIDTH)
     outer = guard_ring.ring(top, clear, "p", None, ring_width)
     ring_x = outer.left + ring_width / 2
-    for y in (low_bus[net], high_bus[net]):
-        route.box(top, "Metal3.drawing", ring_x - BUS / 2, y - BUS / 2, left_edge, y + BUS / 2)
+    for y in [low[index] for index in shields] + [high[index] for index in shields]:
+        route.box(top, "Metal3.drawing", ring_x - BUS / 2, y - BUS / 2, right_edge, y + BUS / 2)
         route.via_stack(top, ring_x, y, "Metal1", "Metal3")
-    y = low_bus[net]
+    y = low[shields[0]]
     route.pin(top, "Metal3", net, left_edge, y - BUS / 2, left_edge + pin_length, y + BUS / 2)
-
 
 def track(cell, x, y, end):
     """A Metal4 track from a strap's via at (x, y) to the far side of its bus region."""

@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# test_cap_ratio.py    capacitor ratio study and its charge bench
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from furl.studies import cap_ratio
+
+CASES = Path(__file__).resolve().parent / "cases"
+ARRAY = CASES / "cap_array_extracted.spice"
+UNIT  = 9.075
+
+
+def edited(tmp_path, change):
+    path = tmp_path / "array.spice"
+    path.write_text(change(ARRAY.read_text()))
+    return path
+
+
+# ============================================================================
+# Values
+# ============================================================================
+
+def test_values_by_name():
+    values = cap_ratio.values(ARRAY)
+    assert sorted(values) == sorted(cap_ratio.NAMES)
+    unit = 1.5e-15 * UNIT ** 2 + 2 * 40e-18 * 2 * UNIT
+    assert values["c2a"] == pytest.approx(2 * unit + 2e-15, rel=1e-9)
+    assert values["c1a"] == pytest.approx(unit + 1.5e-15 * UNIT * 9.2554 + 40e-18 * 2 * (UNIT + 9.2554)
+                                          + 2e-15 + 0.5e-15, rel=1e-9)
+
+
+def test_kit_density_is_the_plan_figure():
+    area, perimeter = cap_ratio.model_constants()
+    assert area == pytest.approx(1.5e-15)
+    assert perimeter == pytest.approx(40e-18)
+
+
+def test_values_near_drawn_area():
+    ratios = cap_ratio.against_drawn(cap_ratio.read(ARRAY))
+    assert all(1.0 < ratio < 1.03 for ratio in ratios.values())
+
+
+def test_doubled_value_fails_against_drawn(tmp_path):
+    path = edited(tmp_path, lambda text: text.replace("Cw0 c1a_bot c1a_top 2.0e-15",
+                                                      "Cw0 c1a_bot c1a_top 2.6e-13"))
+    with pytest.raises(cap_ratio.RatioError, match="c1a is 2.0"):
+        cap_ratio.against_drawn(cap_ratio.read(path))
+
+
+def test_own_wiring_is_not_counted_to_ground():
+    found = cap_ratio.read(ARRAY)
+    assert found["c3b"].top_ground == pytest.approx(12e-15)
+    assert found["c3b"].bottom_ground == pytest.approx(13e-15)
+    assert found["c1a"].coupled == pytest.approx(0.5e-15)
+    assert found["c1b"].coupled == 0
+
+
+# ============================================================================
+# Worst ratio
+# ============================================================================
+
+def stage(**changes):
+    value = {name: 250e-15 for name in cap_ratio.NAMES}
+    value.update({name: 250e-15 * (1 + change) for name, change in changes.items()})
+    return cap_ratio.ratios(value)
+
+
+@pytest.mark.parametrize("changes, name, error", [
+    ({"c1a": 0.002, "c2b": 0.001},  "(c2a+c4a)/c1a", 100 * (1 / 1.002 - 1)),
+    ({"c1a": 0.001, "c2b": 0.002},  "(c4b+c1b)/c2b", 100 * (1 / 1.002 - 1)),
+    ({"c3a": -0.003, "c3b": 0.001}, "c3a/c4a",       -0.3),
+    ({"c3a": 0.001, "c3b": -0.003}, "c3b/c4b",       -0.3),
+])
+def test_worst_ratio_in_both_orders(changes, name, error):
+    worst = cap_ratio.worst_stage(stage(**changes))
+    assert worst[0] == name
+    assert worst[1] == pytest.approx(error, rel=1e-6)
+
+
+def test_worst_keeps_its_sign():
+    assert cap_ratio.worst_stage(stage(c3a=-0.002, c3b=0.001))[1] < 0
+    assert cap_ratio.worst_stage(stage(c3a=0.002, c3b=-0.001))[1] > 0
+
+
+def test_hold_and_side_ratios_are_not_stage_ratios():
+    assert cap_ratio.worst_stage(stage(sh1a=0.01))[1] == pytest.approx(0)
+
+
+# ============================================================================
+# Charge bench
+# ============================================================================
+
+def test_bench_agrees_with_the_study(tmp_path):
+    found = cap_ratio.read(ARRAY)
+    measured, worst = cap_ratio.bench(tmp_path / "bench", ARRAY)
+    name, difference = cap_ratio.against_bench(found, measured)
+    assert abs(difference) < 1e-3
+    assert worst == pytest.approx(cap_ratio.worst_stage(cap_ratio.ratios(
+        {key: item.value for key, item in found.items()}))[1], abs=0.01)
+    assert worst < -1.0
+
+
+@pytest.mark.parametrize("scale", [1.0101, 0.9899])
+def test_bench_difference_just_past_the_limit_fails(scale):
+    found = cap_ratio.read(ARRAY)
+    measured = {name: item.value for name, item in found.items()}
+    measured["c2b"] *= scale
+    with pytest.raises(cap_ratio.RatioError, match="c2b"):
+        cap_ratio.against_bench(found, measured)
+
+
+def test_bench_difference_just_inside_the_limit_passes():
+    found = cap_ratio.read(ARRAY)
+    measured = {name: item.value for name, item in found.items()}
+    measured["c2b"] *= 1.0099
+    assert cap_ratio.against_bench(found, measured)[0] == "c2b"
+
+
+def test_bench_on_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(cap_ratio.RatioError, match="missing"):
+        cap_ratio.bench(tmp_path / "bench", tmp_path / "absent.spice")
+
+
+# ============================================================================
+# Bad netlists
+# ============================================================================
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(cap_ratio.RatioError, match="missing"):
+        cap_ratio.read(tmp_path / "absent.spice")
+
+
+def test_missing_capacitor_fails(tmp_path):
+    path = edited(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if "c3b_top c3b_bot cap_cmim" not in line))
+    with pytest.raises(cap_ratio.RatioError, match="c3b has no cap_cmim"):
+        cap_ratio.read(path)
+
+
+def test_missing_pin_fails(tmp_path):
+    path = edited(tmp_path, lambda text: text.replace(" sh2b_top", "", 1))
+    with pytest.raises(cap_ratio.RatioError, match="sh2b"):
+        cap_ratio.read(path)
+
+
+@pytest.mark.parametrize("line", [
+    "Cw99 c1a_bot 3e-16",
+    "X99 c1a_top c1a_bot cap_cmim w=9u",
+    "X99 c1a_top c1a_bot cap_rfcmim w=9u l=9u",
+    "R1 c1a_top vss 10",
+    "Cw99 c1a_bot vss fF",
+])
+def test_garbled_line_fails(tmp_path, line):
+    path = edited(tmp_path, lambda text: text.replace(".ends", f"{line}\n.ends"))
+    with pytest.raises((cap_ratio.RatioError, cap_ratio.spice.NetlistError)):
+        cap_ratio.read(path)
+
+
+def test_zero_capacitor_fails(tmp_path):
+    path = edited(tmp_path, lambda text: text.replace("X0 c1a_top c1a_bot cap_cmim l=9.075u w=9.2554u",
+                                                      "X0 c1a_top c1a_bot cap_cmim l=9.075u w=0u"))
+    with pytest.raises(cap_ratio.RatioError, match="zero size"):
+        cap_ratio.read(path)
+
+
+def test_device_on_no_capacitor_fails(tmp_path):
+    path = edited(tmp_path, lambda text: text.replace(".ends", "X99 c1a_top c2a_bot cap_cmim l=9u w=9u\n.ends"))
+    with pytest.raises(cap_ratio.RatioError, match="belongs to no capacitor"):
+        cap_ratio.read(path)
+
+
+def test_wrong_subcircuit_fails(tmp_path):
+    path = edited(tmp_path, lambda text: text.replace(".subckt furl_cap_array", ".subckt other"))
+    with pytest.raises(cap_ratio.RatioError, match="no subcircuit"):
+        cap_ratio.read(path)
+
+
+def test_trailing_unit_letters_are_read_as_spice_does(tmp_path):
+    # SPICE ignores letters after a number's scale, so 3e-16x is 3e-16 F.
+    path = edited(tmp_path, lambda text: text.replace(".ends", "Cw99 c1a_bot vss 3e-16x\n.ends"))
+    assert cap_ratio.read(path)["c1a"].bottom_ground == pytest.approx(13.3e-15)

@@ -528,7 +528,299 @@ sources (tests/cases/ideal_pair_plus.spice and ideal_pair_minus.spice), whose
 offsets of +3 mV and -3 mV must come back with their sign.
 
 
-5. Structure check
+5. Capacitor array
+==================
+
+5.1 Design
+----------
+
+furl_cap_array holds every capacitor of the stage: C1 to C4 of the x2 stage and
+C1 and C2 of the sample-and-hold, each on side a and side b. Each capacitor is
+two half units of the kit's cmim PCell in parallel, and its two halves sit at
+positions that are images of each other under a turn of 180 degrees about the
+array centre, so every capacitor has its centroid on the centre. A full ring of
+dummy units of the same size surrounds the active units, and both plates of
+every dummy are on vss. A p+ tap ring on vss surrounds the whole array.
+
+Every unit has the same two straps. The top plate (TopMetal1) leaves to the
+left on a 1.64 um TopMetal1 strap that drops through a TopVia1 to Metal5, and
+the bottom plate (Metal5) leaves to the right on a Metal5 strap. Each
+5.0 um channel between two columns holds, from left to right, one Metal4
+track for the bottom plate of every active row, a vss shield track, and one
+track for the top plate of every active row. Bottom-plate tracks rise to Metal3
+buses above the array and top-plate tracks fall to buses below it. Every track
+crosses its whole bus region and every bus spans the array, so a capacitor's
+wiring does not depend on where its halves sit. The buses are drawn in four
+sets (the x2 stage's top plates of side a, those of side b, and the two
+sample-and-hold sides), with a vss bus before each set, because the stage
+joins the top plates of a set at one summing node and coupling inside a set
+does not move charge between capacitors. Each bus carries its pin at its left
+end.
+
+The generator reads the unit size and the nets from the netlist and the groups
+from the test case, in the order in which they take positions. It takes the
+positions of the lower half of the active grid in reading order, gives them to
+the groups in turn, and gives each position's image the same group. It refuses
+a group with an odd count of half units, a grid that cannot hold the groups, a
+unit side below the kit's 1.14 um, units of unequal size, a dummy count in the
+netlist that differs from the drawn ring, a row gap that brings two top plates
+closer than the TopMetal1 space (1.64 um), a channel too narrow for its tracks,
+and a missing or garbled test case.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - c1a_top ... c4b_top
+     - top plates of the x2 stage capacitors, to the OTA inputs
+   * - c1a_bot ... c4b_bot
+     - bottom plates of the x2 stage capacitors, to the switches
+   * - sh1a_top ... sh2b_top, sh1a_bot ... sh2b_bot
+     - plates of the sample-and-hold capacitors
+   * - vss
+     - dummies, shield tracks and buses, guard ring
+
+The top plates face the summing nodes because their only wiring to the
+substrate is the bus below the array, and the bottom plate (Metal5) lies
+closer to the substrate.
+
+5.2 Floor plan
+--------------
+
+The floor plan of the test case is listed below, with row 5 at the top and D
+for a dummy. Each capacitor appears twice, at positions point-symmetric about
+the centre, and no capacitor has its two halves in one row or column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - 5
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+   * - 4
+     - D
+     - sh2b
+     - c4b
+     - c3a
+     - c2b
+     - c1a
+     - sh1a
+     - D
+   * - 3
+     - D
+     - sh1b
+     - c1b
+     - c2a
+     - c3b
+     - c4a
+     - sh2a
+     - D
+   * - 2
+     - D
+     - sh2a
+     - c4a
+     - c3b
+     - c2a
+     - c1b
+     - sh1b
+     - D
+   * - 1
+     - D
+     - sh1a
+     - c1a
+     - c2b
+     - c3a
+     - c4b
+     - sh2b
+     - D
+   * - 0
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+
+5.3 Test case
+-------------
+
+The unit is a 9.075 um square of MIM (82.36 um2), 125.0 fF by the kit's model
+(1.5 fF/um2 of area and 0.04 fF/um of perimeter), so each capacitor is
+250.0 fF before wiring. The Metal5 plates are 10.275 um square, 5.0 um apart
+across a channel and 1.0 um apart between rows, and the ring width is
+0.36 um. The cell is 129.98 um by 89.73 um (11,663 um2). It has no DRC marker on
+the kit's full deck, and LVS matches twelve capacitors and 25 ports, because
+the two half units of each capacitor merge into one device and the shorted
+dummies are dropped.
+
+5.4 Capacitor values
+--------------------
+
+``make ratio`` extracts the array (``signoff extract signoff/furl.toml
+furl_cap_array``, which writes build/extracted/furl_cap_array.spice) and runs
+``python3 -m furl.studies.cap_ratio``. The study sums, for each capacitor, its
+cap_cmim devices, the wiring between its own two plates, and the wiring from
+its bottom plate to the other top plates of its summing node. That sum is the
+charge the capacitor moves onto its summing node per volt on its bottom plate.
+The study also prints each plate's wiring to vss, which loads the summing node
+but does not enter a ratio. The values at cap_typ are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Range over the twelve capacitors
+   * - cap_cmim devices (area and perimeter)
+     - 249.97 fF
+   * - wiring between its own plates
+     - 1.876 to 2.079 fF
+   * - bottom plate to the other top plates of its node
+     - 0.143 to 0.452 fF
+   * - value
+     - 252.18 to 252.30 fF
+   * - top plate to vss
+     - 3.97 to 30.86 fF
+   * - bottom plate to vss
+     - 5.23 to 31.99 fF
+
+The own wiring takes two values, 2.07 fF for the capacitors whose halves sit
+in rows 1 and 4 and 1.88 fF for those in rows 2 and 3, and this sets the
+systematic ratio errors. The function ``cap_ratio.values()`` returns the
+values by name (c1a to sh2b) in farads for the behavioural RSD loop. The
+ratios that the stage uses are listed below, with the ideal value 2 for a gain
+ratio and 1 for the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Side a
+     - Side b
+   * - (C1 + C2) / C4, cycle 1
+     - -0.0189 %
+     - +0.0223 %
+   * - (C2 + C4) / C1, cycle 2
+     - +0.0378 %
+     - -0.0330 %
+   * - (C4 + C1) / C2, cycle 0
+     - -0.0189 %
+     - +0.0107 %
+   * - C3 / C4
+     - -0.0378 %
+     - +0.0455 %
+   * - C3 / C1
+     - +0.0000 %
+     - +0.0087 %
+   * - C3 / C2
+     - -0.0378 %
+     - +0.0378 %
+   * - sample-and-hold C2 / C1
+     - +0.0368 %
+     - -0.0368 %
+
+Side a against side b differs by at most 0.046 % (C4). The worst x2 stage
+ratio is C3 / C4 of side b at +0.0455 %.
+
+5.5 Ratio bench and mismatch
+----------------------------
+
+The cap_ratio bench holds the top plates of each summing node on one 0 V
+source, steps every bottom plate by 0.4 V in a 20 ns slot of its own, and
+divides the charge that the node's source takes in that slot by the step. It
+prints each capacitor in fF, the cycle 1 gain error of each side, and
+worst_error_pct, the signed error of the x2 stage ratio (gain or reference,
+three cycles, two sides) that lies furthest from its ideal. The project's
+stretch row cap_ratio_sigma limits the sigma of worst_error_pct over 40
+mismatch samples to 0.1 %: the 9-bit DNL allows a stage gain error of about
+0.3 %, and this keeps the worst ratio inside it at 3 sigma. The figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Command
+   * - C1a, tt
+     - 252.20 fF
+     - ``signoff sim signoff/furl.toml cap_ratio --samples 0``
+   * - C1a, ss_cold and ss_hot (cap wcs)
+     - 276.84 and 276.96 fF
+     - the same
+   * - C1a, ff_cold and ff_hot (cap bcs)
+     - 227.44 and 227.54 fF
+     - the same
+   * - worst_error_pct, five corners
+     - +0.041 to +0.050 %
+     - the same
+   * - C1a, schematic, tt
+     - 249.97 fF
+     - the same with ``--schematic --corner tt``
+   * - sigma of one capacitor, 40 samples
+     - 0.155 to 0.230 fF (0.06 to 0.09 %)
+     - ``signoff sim signoff/furl.toml cap_ratio --samples 40``
+   * - sigma of the cycle 1 gain error, 40 samples
+     - 0.094 % (side a), 0.104 % (side b)
+     - the same
+   * - worst_error_pct, 40 samples
+     - -0.288 to +0.274 %, sigma 0.194 %
+     - the same, and ``signoff run signoff/furl.toml`` for the row
+
+The row is not met. The kit draws one area factor for each cap_cmim with a
+sigma of 1 % divided by the square root of its area in um2, which is 0.110 %
+for a half unit and 0.078 % for a capacitor. A gain ratio (C1 + C2) / C4 then
+has a sigma of 0.078 % x sqrt(1/2 + 1) = 0.095 %, which the samples confirm,
+and the largest of twelve such ratios has a sigma near 0.19 %. Only more area
+per capacitor lowers it, about four times the unit for 0.1 %, which the noise
+and settling budget of the plan does not allow. With 0.194 % the worst ratio
+stays inside 0.3 % in about 88 % of arrays. The rotation of section 5.6 of the
+plan is meant to spread this error over three cycles, and the behavioural RSD
+loop on these values will show whether the 9-bit DNL holds. The row stays in
+signoff/pending until then.
+
+5.6 Hand calculation
+--------------------
+
+The drawn area of a capacitor is two units of 82.36 um2, so the plan's
+1.5 fF/um2 gives 247.07 fF. The study's values are 1.0207 to 1.0212 times that
+figure: the perimeter term of the kit's model adds 2.90 fF (1.2 %), the own
+wiring about 2 fF (0.8 %) and the node wiring up to 0.45 fF. ``make ratio``
+fails when a value is more than 5 % from its drawn figure. It also runs the
+charge bench at tt on the same extracted netlist with ngspice and fails when
+any capacitor differs from the study by more than 1 %. The largest difference
+is +0.0032 % (sh2b), and the bench's worst ratio is +0.0456 % against the
+study's +0.0455 %. tests/test_cap_ratio.py repeats that comparison on a small
+netlist of the same form in tests/cases, in which one half unit of C1a has
+2 % more area and one of C4b 2 % less, and holds the study to an exact sum of
+its devices and wires.
+
+Two faults of ``signoff/furl.toml`` edit the generator. cap_spacing_cut draws
+the rows 0.5 um apart, below the kit's 0.6 um MIM space, and sign-off requires
+DRC to fail. array_dummy_removed leaves out the unit in column 3 of the bottom
+edge, and sign-off requires the structure check to catch it.
+
+
+6. Structure check
 ==================
 
 ``make check`` draws every test case and runs ``python3 -m furl.checks.structure``

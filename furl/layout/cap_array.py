@@ -146,8 +146,8 @@ def plan(columns, rows, pairs):
                   if row * columns + column < (rows - 1 - row) * columns + (columns - 1 - column)]
     wanted = sum(number for _, number in pairs)
     if wanted > len(first_half):
-        raise ValueError(f"a grid of {columns} x {rows} active units holds {len(first_half)} pairs "
-                         f"of half units, the groups need {wanted}")
+        raise ValueError(f"a grid of {columns} x {rows} active units has room for {len(first_half)} "
+                         f"of the {wanted} pairs of half units that the groups need")
     grid = [[None] * columns for _ in range(rows)]
     left = dict(pairs)
     order = [name for name, _ in pairs]
@@ -209,6 +209,13 @@ def layout_array(top, case, subcircuit, found, grid):
                 top_plate.bottom - mim.bottom, mim.top - top_plate.top)
     if abs(plate.left - (mim.left - enclosure)) > 1e-6:
         raise ValueError(f"the kit's {PCELL} PCell plate does not enclose its MIM by {enclosure} um")
+
+    # both straps must land on their plates
+    strap_half = kit.rule("TM1_a") / 2
+    strap_y = plate.bottom + TOP_AT * plate.height()
+    if strap_y - strap_half < top_plate.bottom - 1e-9 or strap_y + strap_half > top_plate.top + 1e-9:
+        raise ValueError(f"unit of {width:g} x {height:g} um is too small for the "
+                         f"{kit.rule('TM1_a'):g} um TopMetal1 strap on its top plate")
 
     # rows: top plates of two rows kept a TopMetal1 space apart
     row_space = kit.rule("TM1_b") - 2 * (enclosure + inset)
@@ -282,7 +289,6 @@ def layout_array(top, case, subcircuit, found, grid):
             base = channel_left(column - 1)
             via_x = base + pad_x
             plate_edge = box.left + (top_plate.left - plate.left)
-            strap_half = kit.rule("TM1_a") / 2
             route.box(top, "TopMetal1.drawing", base + strap_left, y - strap_half,
                       plate_edge + OVERLAP, y + strap_half)
             size = kit.rule("TV1_a") / 2

@@ -13,6 +13,7 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 | furl_mirror_cascode | low-voltage cascode mirror, NMOS 1:2 of 5/2 um units, dummies at both row ends, in a ring | clean | match | mirror at five corners |
 | furl_mirror_cascode_p | the same generator's PMOS 1:2 mirror of 5/2 um units, in an n+ ring | clean | match | mirror_p, printed by signoff sim only |
 | furl_diffpair | NMOS input pair of 20/0.5 um halves in crossed ABBA rows with end dummies, in a p+ ring | clean | match | pair_offset, 40 mismatch samples at tt |
+| furl_cap_array | twelve 250 fF capacitors of two cap_cmim half units each, point-symmetric about the centre, in a ring of dummies and a p+ ring | clean | match | cap_ratio, 40 mismatch samples at tt |
 
 Every other cell, view, study and fault of the three releases is still open and is listed in signoff/pending under a release: key.
 
@@ -22,10 +23,10 @@ A fresh machine needs two commands, run from the project root.
 
 | Command | Action |
 |---|---|
-| `make` | netlists every schematic, draws every layout, runs the structure check and `signoff run signoff/furl.toml` |
+| `make` | netlists every schematic, draws every layout, runs the structure check and the ratio study and `signoff run signoff/furl.toml` |
 | `make test` | runs the tests (pytest) |
 
-`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 5) on it. `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check and the sign-off whole, and prints signoff/pending.
+`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check, the ratio study and the sign-off whole, and prints signoff/pending.
 
 ## 3. Tools
 

@@ -6,6 +6,7 @@ import argparse
 import json
 import math
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,9 +21,10 @@ GDS        = ROOT / "build" / "gds"
 GRID_NM    = round(route.GRID * 1000, 3)
 SIZE_TOL   = 0.01
 KINDS      = {"nmos": "NMOS", "pmos": "PMOS"}
+UNIT_KIND  = "cmim"
 RING_KINDS = ("p", "n")
-METALS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-CUTS       = ("Via1", "Via2", "Via3", "Via4")
+METALS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+CUTS       = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
 
 class StructureError(RuntimeError):
@@ -61,6 +63,39 @@ class Transistor:
         return f"{self.kind.upper()} {self.width:g}/{self.length:g} um at ({self.x:.3f}, {self.y:.3f})"
 
 
+@dataclass(frozen=True)
+class Unit:
+    top: str
+    bottom: str
+    box: kdb.DBox
+    rectangle: bool = True
+    kind: str = UNIT_KIND
+
+    @property
+    def active(self):
+        return self.box
+
+    @property
+    def x(self):
+        return self.box.center().x
+
+    @property
+    def y(self):
+        return self.box.center().y
+
+    @property
+    def shorted(self):
+        return self.top == self.bottom
+
+    @property
+    def size(self):
+        return round(self.box.width() * 1000), round(self.box.height() * 1000), self.rectangle
+
+    def label(self):
+        return (f"{self.kind} {self.box.width():g} x {self.box.height():g} um "
+                f"at ({self.x:.3f}, {self.y:.3f})")
+
+
 # ============================================================================
 # Inputs
 # ============================================================================
@@ -78,8 +113,18 @@ def load_case(path):
     structure = case.get("structure")
     if not isinstance(structure, dict):
         raise StructureError(f"case file {path} has no structure section")
+    array = structure.get("array")
+    if array is not None and (not isinstance(array, dict)
+                              or not isinstance(array.get("dummy_net"), str)
+                              or not array["dummy_net"] or array.get("ring") not in RING_KINDS):
+        raise StructureError(f"case file {path}: structure array must name a dummy net and "
+                             f"a ring of p or n")
+
+    # an array case needs no transistor rings
     rings = structure.get("rings")
-    if not isinstance(rings, dict) or not rings:
+    if array is not None and rings is None:
+        rings = {}
+    elif not isinstance(rings, dict) or not rings:
         raise StructureError(f"case file {path}: structure names no guard rings")
     for kind, ring in rings.items():
         if kind not in KINDS or ring not in RING_KINDS:
@@ -119,6 +164,12 @@ def read_layout(path, cell):
 
 def extract(layout, top):
     """Transistors with their nets, and the openings of the p+ and n+ tap rings."""
+    transistors, _, openings = extract_cell(layout, top)
+    return transistors, openings
+
+
+def extract_cell(layout, top):
+    """Transistors and MIM units with their nets, and the openings of the tap rings."""
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
 
     def polygons(name):
@@ -136,6 +187,8 @@ def extract(layout, top):
     implant = polygons("pSD.drawing")
     metals = [polygons(f"{metal}.drawing") for metal in METALS]
     cuts = [polygons(f"{cut}.drawing") for cut in CUTS]
+    mim = polygons("MIM.drawing")
+    mim_via = polygons("Vmim.drawing")
 
     gate = active & poly
     diffusion = active - poly
@@ -151,7 +204,7 @@ def extract(layout, top):
     extractor.extract_devices(kdb.DeviceExtractorMOS3Transistor(KINDS["pmos"]),
                               {"SD": p_diffusion, "G": p_gate, "P": poly})
 
-    for region in (n_diffusion, p_diffusion, poly, contact, *metals, *cuts):
+    for region in (n_diffusion, p_diffusion, poly, contact, *metals, *cuts, mim, mim_via):
         extractor.connect(region)
     for region in (n_diffusion, p_diffusion, poly):
         extractor.connect(region, contact)
@@ -159,6 +212,10 @@ def extract(layout, top):
     for lower, cut, upper in zip(metals, cuts, metals[1:]):
         extractor.connect(lower, cut)
         extractor.connect(cut, upper)
+
+    # MIM top plate through Vmim to TopMetal1, never to the Metal5 below it
+    extractor.connect(mim, mim_via)
+    extractor.connect(mim_via, metals[METALS.index("TopMetal1")])
     for metal, region in zip(METALS, metals):
         label = texts(f"{metal}.pin")
         if label is not None:
@@ -195,10 +252,23 @@ def extract(layout, top):
                                       device.parameter("L"), shape.bbox().to_dtype(dbu),
                                       diffusion.bbox().to_dtype(dbu)))
 
+    # units, probed at their centres
+    bottom_plate = metals[METALS.index("Metal5")]
+    units = []
+    for polygon in region_of(layout, top, "MIM.drawing").merged().each():
+        box = polygon.bbox().to_dtype(dbu)
+        centre = box.center()
+        nets = []
+        for plate in (mim, bottom_plate):
+            net = extractor.probe_net(plate, centre)
+            nets.append(net.expanded_name() if net is not None
+                        else f"open:{centre.x:.3f},{centre.y:.3f}")
+        units.append(Unit(nets[0], nets[1], box, polygon.is_box()))
+
     well = region_of(layout, top, "NWell.drawing")
     implant = region_of(layout, top, "pSD.drawing")
     taps = {"p": (actives & implant) - well, "n": (actives & well) - implant}
-    return transistors, {kind: holes(tap, dbu) for kind, tap in taps.items()}
+    return transistors, units, {kind: holes(tap, dbu) for kind, tap in taps.items()}
 
 
 def region_of(layout, top, name):
@@ -313,6 +383,103 @@ def check_centroids(transistors, groups):
 
 
 # ============================================================================
+# Capacitor arrays
+# ============================================================================
+
+def lattice(units):
+    """Column x and row y centres in um, with a miss for each uneven axis."""
+    columns = sorted({round(unit.x * 2000) for unit in units})
+    rows = sorted({round(unit.y * 2000) for unit in units})
+    misses = []
+    for name, keys in (("columns", columns), ("rows", rows)):
+        pitches = sorted({upper - lower for lower, upper in zip(keys, keys[1:])})
+        if len(pitches) > 1:
+            listed = [f"{pitch / 2000:g}" for pitch in pitches]
+            listed = ", ".join(listed[:-1]) + " and " + listed[-1]
+            misses.append(f"array {name} are not evenly spaced (pitches of {listed} um)")
+    return [key / 2000 for key in columns], [key / 2000 for key in rows], misses
+
+
+def edge_place(column, row, columns, rows):
+    """An outer lattice position by its edge, counted from the left or the bottom."""
+    vertical = "bottom" if row == 0 else "top" if row == rows - 1 else None
+    horizontal = "left" if column == 0 else "right" if column == columns - 1 else None
+    if vertical and horizontal:
+        return f"its {vertical} {horizontal} corner"
+    if vertical:
+        return f"column {column + 1} of the {vertical} edge"
+    return f"row {row + 1} of the {horizontal} edge"
+
+
+def check_array(units, dummy_net):
+    """One unit size on a regular lattice, a dummy ring on dummy_net and centred groups."""
+    sizes = Counter(unit.size for unit in units)
+    if len(sizes) > 1:
+        listed = ", ".join(f"{width / 1000:g} x {height / 1000:g} um"
+                           f"{'' if rectangle else ' (not a rectangle)'} ({number})"
+                           for (width, height, rectangle), number in sorted(sizes.items()))
+        return [f"array holds units of {len(sizes)} sizes: {listed}"]
+    columns, rows, misses = lattice(units)
+    if misses:
+        return misses
+
+    # dummy ring, and holes inside it
+    placed = {(round(unit.x * 2000), round(unit.y * 2000)): unit for unit in units}
+    ring = set()
+    for row, y in enumerate(rows):
+        for column, x in enumerate(columns):
+            unit = placed.get((round(x * 2000), round(y * 2000)))
+            if row not in (0, len(rows) - 1) and column not in (0, len(columns) - 1):
+                if unit is None:
+                    misses.append(f"array has no unit at column {column + 1}, row {row + 1}")
+                continue
+            ring.add(unit)
+            where = f"array has no dummy at {edge_place(column, row, len(columns), len(rows))}"
+            if unit is None:
+                misses.append(where)
+            elif not unit.shorted:
+                misses.append(f"{where} (the unit there is on {unit.top} and {unit.bottom})")
+            elif unit.top != dummy_net:
+                misses.append(f"{where} (both plates of the unit there are on {unit.top}, "
+                              f"not {dummy_net})")
+
+    # dummies inside the ring
+    for unit in units:
+        if unit not in ring and unit.shorted and unit.top != dummy_net:
+            misses.append(f"{unit.label()} has both plates on {unit.top}, dummies must be "
+                          f"on {dummy_net}")
+
+    active = [unit for unit in units if not unit.shorted]
+    if not active:
+        return misses + ["array holds no active unit"]
+    centre = kdb.DPoint((columns[0] + columns[-1]) / 2, (rows[0] + rows[-1]) / 2)
+    return misses + check_groups(active, centre)
+
+
+def check_groups(units, centre):
+    """The units of each plate net pair average to the centre to under one grid step."""
+    groups = {}
+    for unit in units:
+        groups.setdefault((unit.top, unit.bottom), []).append(unit)
+    misses = []
+    for (top, bottom), members in sorted(groups.items()):
+        x = sum(unit.x for unit in members) / len(members)
+        y = sum(unit.y for unit in members) / len(members)
+        dx, dy = (signed(round((value - middle) * 1000, 3)) for value, middle in
+                  ((x, centre.x), (y, centre.y)))
+        distance = round(math.hypot(x - centre.x, y - centre.y) * 1000, 3)
+        if distance >= GRID_NM:
+            misses.append(f"centroid of the units on {top} and {bottom} lies {distance:g} nm "
+                          f"from the array centre (x {dx} nm, y {dy} nm), one grid step "
+                          f"is {GRID_NM:g} nm")
+    return misses
+
+
+def signed(value):
+    return "0" if value == 0 else f"{value:+g}"
+
+
+# ============================================================================
 # Cells
 # ============================================================================
 
@@ -321,15 +488,26 @@ def check_cell(case_path, gds_folder=GDS):
     case = load_case(case_path)
     cell = case["cell"]
     layout, top = read_layout(Path(gds_folder) / f"{cell}.gds", cell)
-    transistors, openings = extract(layout, top)
-    if not transistors:
-        raise StructureError(f"{cell}: no transistor found in the layout")
+    transistors, units, openings = extract_cell(layout, top)
     structure = case["structure"]
-    misses = (check_rings(transistors, openings, structure["rings"])
+    array = structure.get("array")
+    if array is None and not transistors:
+        raise StructureError(f"{cell}: no transistor found in the layout")
+    if array is not None and not units:
+        raise StructureError(f"{cell}: no {UNIT_KIND} unit (MIM) found in the layout")
+    misses = (check_rings(transistors, openings, structure.get("rings", {}))
               + check_rows(transistors, structure.get("matched", []))
               + check_centroids(transistors, structure.get("centroid", [])))
-    summary = (f"{len(transistors)} devices, {len(structure.get('matched', []))} matched groups, "
-               f"{len(structure.get('centroid', []))} centroid pairs")
+    if array is None:
+        summary = (f"{len(transistors)} devices, {len(structure.get('matched', []))} matched "
+                   f"groups, {len(structure.get('centroid', []))} centroid pairs")
+        return cell, misses, summary
+
+    misses += (check_rings(units, openings, {UNIT_KIND: array["ring"]})
+               + check_array(units, array["dummy_net"]))
+    dummies = sum(unit.shorted and unit.top == array["dummy_net"] for unit in units)
+    groups = len({(unit.top, unit.bottom) for unit in units if not unit.shorted})
+    summary = f"{len(units)} units, {dummies} dummies on {array['dummy_net']}, {groups} groups"
     return cell, misses, summary
 
 

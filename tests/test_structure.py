@@ -11,13 +11,15 @@ import pytest
 
 from furl import kit
 from furl.checks import structure
-from furl.checks.structure import StructureError, Transistor
+from furl.checks.structure import StructureError, Transistor, Unit
 
 ROOT       = Path(__file__).resolve().parents[1]
 CASES      = ROOT / "tests" / "cases"
 GUARD_RING = CASES / "furl_guard_ring.json"
 MIRROR     = CASES / "furl_mirror_cascode.json"
 PAIR       = CASES / "furl_diffpair.json"
+ARRAY      = CASES / "furl_cap_array.json"
+SWAP       = CASES / "layout" / "cap_array_swap.py"
 
 
 def copy_case(case_path, built_gds, folder):
@@ -42,6 +44,28 @@ def device(x, y, gate="a", source="s", drain="d", width=5.0, length=0.5, kind="n
 
 def dummy(x, y, **sizes):
     return device(x, y, gate="vss", source="vss", drain="vss", **sizes)
+
+
+def ring_cut(side, step=0.005):
+    """An edit that cuts a slot of one grid step through one side of the Activ ring."""
+    def cut(layout, top):
+        index = layout.find_layer(*kit.layer("Activ.drawing"))
+        ring = kdb.Region(top.shapes(index)).merged()
+        outer = ring.bbox().to_dtype(layout.dbu)
+        middle = outer.center()
+        slots = {
+            "left":   kdb.DBox(outer.left - 0.1, middle.y, outer.left + 1.0, middle.y + step),
+            "right":  kdb.DBox(outer.right - 1.0, middle.y, outer.right + 0.1, middle.y + step),
+            "bottom": kdb.DBox(middle.x, outer.bottom - 0.1, middle.x + step, outer.bottom + 0.5),
+            "top":    kdb.DBox(middle.x, outer.top - 0.5, middle.x + step, outer.top + 0.1),
+        }
+        slot = kdb.Region(slots[side].to_itype(layout.dbu))
+        assert not (ring & slot).is_empty()
+        cut_ring = ring - slot
+        top.shapes(index).clear()
+        top.shapes(index).insert(cut_ring)
+
+    return cut
 
 
 # ============================================================================
@@ -70,26 +94,7 @@ def test_command_passes_clean_cells(built_gds, tmp_path, capsys):
 @pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
 def test_ring_gap_of_one_grid_step(built_gds, tmp_path, capsys, side):
     gds = copy_case(GUARD_RING, built_gds, tmp_path)
-    step = 0.005
-
-    def cut(layout, top):
-        index = layout.find_layer(*kit.layer("Activ.drawing"))
-        ring = kdb.Region(top.shapes(index)).merged()
-        outer = ring.bbox().to_dtype(layout.dbu)
-        middle = outer.center()
-        slots = {
-            "left":   kdb.DBox(outer.left - 0.1, middle.y, outer.left + 1.0, middle.y + step),
-            "right":  kdb.DBox(outer.right - 1.0, middle.y, outer.right + 0.1, middle.y + step),
-            "bottom": kdb.DBox(middle.x, outer.bottom - 0.1, middle.x + step, outer.bottom + 0.5),
-            "top":    kdb.DBox(middle.x, outer.top - 0.5, middle.x + step, outer.top + 0.1),
-        }
-        slot = kdb.Region(slots[side].to_itype(layout.dbu))
-        assert not (ring & slot).is_empty()
-        cut_ring = ring - slot
-        top.shapes(index).clear()
-        top.shapes(index).insert(cut_ring)
-
-    edit(gds, cut)
+    edit(gds, ring_cut(side))
     _, misses, _ = structure.check_cell(GUARD_RING, gds.parent)
     assert any("is not inside a closed p+ guard ring" in miss for miss in misses), misses
     assert structure.main(["--gds", str(gds.parent), str(GUARD_RING)]) == 1
@@ -221,6 +226,242 @@ def test_centroid_half_missing():
 
 
 # ============================================================================
+# Capacitor array
+# ============================================================================
+
+PITCH = 10.0
+SIDE  = 9.0
+CLEAN = ["......",
+         ".abba.",
+         ".baab.",
+         "......"]
+
+
+def unit(x, y, top="a_top", bottom="a_bot", width=SIDE, height=SIDE):
+    return Unit(top, bottom, kdb.DBox(x - width / 2, y - height / 2, x + width / 2, y + height / 2))
+
+
+def floor(rows):
+    """Units of a plan given bottom row first: "." a vss dummy, a letter a group, " " none."""
+    units = []
+    for row, line in enumerate(rows):
+        for column, mark in enumerate(line):
+            if mark == ".":
+                units.append(unit(column * PITCH, row * PITCH, "vss", "vss"))
+            elif mark != " ":
+                units.append(unit(column * PITCH, row * PITCH, f"{mark}_top", f"{mark}_bot"))
+    return units
+
+
+def replace(units, column, row, **change):
+    """The units with the one at (column, row) moved, resized or put on other nets."""
+    found = []
+    for each in units:
+        if (each.x, each.y) == (column * PITCH, row * PITCH):
+            fields = {"x": each.x, "y": each.y, "top": each.top, "bottom": each.bottom, **change}
+            found.append(unit(**fields))
+        else:
+            found.append(each)
+    return found
+
+
+def remove_unit(column, row):
+    """An edit that deletes the cmim instance at a lattice position of the built array."""
+    def remove(layout, top):
+        instances = list(top.each_inst())
+        columns = sorted({round(each.dbbox().center().x, 3) for each in instances})
+        rows = sorted({round(each.dbbox().center().y, 3) for each in instances})
+        target = [each for each in instances
+                  if (round(each.dbbox().center().x, 3), round(each.dbbox().center().y, 3))
+                  == (columns[column], rows[row])]
+        assert len(columns) == 8 and len(rows) == 6 and len(target) == 1
+        target[0].delete()
+
+    return remove
+
+
+@pytest.fixture(scope="session")
+def swapped_gds(tmp_path_factory, run_klayout):
+    """The array drawn from its own plan with the first two units of row 0 swapped."""
+    out = tmp_path_factory.mktemp("swapped") / "furl_cap_array.gds"
+    done = run_klayout(SWAP, case=ARRAY, out=out, row=0, column=0)
+    assert done.returncode == 0, done.stderr
+    return out
+
+
+def test_array_plate_nets(built_gds, tmp_path):
+    gds = copy_case(ARRAY, built_gds, tmp_path)
+    _, misses, summary = structure.check_cell(ARRAY, gds.parent)
+    assert misses == [] and summary == "48 units, 24 dummies on vss, 12 groups", (misses, summary)
+
+
+@pytest.mark.parametrize("column, row, where", [
+    (2, 0, "column 3 of the bottom edge"),
+    (4, 5, "column 5 of the top edge"),
+    (0, 2, "row 3 of the left edge"),
+    (7, 3, "row 4 of the right edge"),
+    (0, 0, "its bottom left corner"),
+    (7, 5, "its top right corner"),
+])
+def test_array_edge_dummy_removed(built_gds, tmp_path, capsys, column, row, where):
+    gds = copy_case(ARRAY, built_gds, tmp_path)
+    edit(gds, remove_unit(column, row))
+    _, misses, _ = structure.check_cell(ARRAY, gds.parent)
+    assert misses == [f"array has no dummy at {where}"], misses
+    assert structure.main(["--gds", str(gds.parent), str(ARRAY)]) == 1
+    printed = capsys.readouterr().out
+    assert f"structure: FAIL furl_cap_array: array has no dummy at {where}\n" in printed
+
+
+def test_array_group_off_centre(swapped_gds, capsys):
+    _, misses, _ = structure.check_cell(ARRAY, swapped_gds.parent)
+    assert misses == [
+        "centroid of the units on c1a_top and c1a_bot lies 7637.5 nm from the array centre "
+        "(x -7637.5 nm, y 0 nm), one grid step is 5 nm",
+        "centroid of the units on sh1a_top and sh1a_bot lies 7637.5 nm from the array centre "
+        "(x +7637.5 nm, y 0 nm), one grid step is 5 nm",
+    ], misses
+    assert structure.main(["--gds", str(swapped_gds.parent), str(ARRAY)]) == 1
+    assert "0 of 1 cells pass" in capsys.readouterr().out
+
+
+def test_array_ring_gap(built_gds, tmp_path):
+    gds = copy_case(ARRAY, built_gds, tmp_path)
+    edit(gds, ring_cut("top"))
+    _, misses, _ = structure.check_cell(ARRAY, gds.parent)
+    assert len(misses) == 48 and all(
+        miss.startswith("cmim 9.075 x 9.075 um at (") and miss.endswith(
+            "is not inside a closed p+ guard ring") for miss in misses), misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_array_plan_passes(order):
+    assert structure.check_array(floor(CLEAN)[::order], "vss") == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("column, row, where", [
+    (2, 0, "column 3 of the bottom edge"),
+    (3, 3, "column 4 of the top edge"),
+    (0, 1, "row 2 of the left edge"),
+    (5, 2, "row 3 of the right edge"),
+    (0, 0, "its bottom left corner"),
+    (5, 0, "its bottom right corner"),
+    (0, 3, "its top left corner"),
+    (5, 3, "its top right corner"),
+])
+def test_array_ring_position_empty(order, column, row, where):
+    rows = [list(line) for line in CLEAN]
+    rows[row][column] = " "
+    misses = structure.check_array(floor(rows)[::order], "vss")
+    assert misses == [f"array has no dummy at {where}"], misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_array_active_unit_on_ring(order):
+    rows = ["a.....", ".abba.", ".baab.", ".....a"]
+    misses = structure.check_array(floor(rows)[::order], "vss")
+    assert misses == [
+        "array has no dummy at its bottom left corner (the unit there is on a_top and a_bot)",
+        "array has no dummy at its top right corner (the unit there is on a_top and a_bot)",
+    ], misses
+
+
+def test_array_dummy_on_other_net():
+    units = replace(floor(CLEAN), 3, 0, top="vdd", bottom="vdd")
+    assert structure.check_array(units, "vss") == [
+        "array has no dummy at column 4 of the bottom edge (both plates of the unit there "
+        "are on vdd, not vss)"]
+    units = replace(floor([".....", ".a.a.", "....."]), 2, 1, top="vdd", bottom="vdd")
+    assert structure.check_array(units, "vss") == [
+        "cmim 9 x 9 um at (20.000, 10.000) has both plates on vdd, dummies must be on vss"]
+
+
+def test_array_group_missing_whole():
+    # a group that is missing both halves still balances, so only the holes show
+    rows = ["......", ". bcd.", ".dcb .", "......"]
+    assert structure.check_array(floor(rows), "vss") == [
+        "array has no unit at column 2, row 2", "array has no unit at column 5, row 3"]
+
+
+def test_array_without_active_unit():
+    units = floor(["...", "...", "..."])
+    assert structure.check_array(units, "vss") == ["array holds no active unit"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_array_group_off_by_one_column(order):
+    rows = ["......", ".abab.", ".baab.", "......"]
+    misses = structure.check_array(floor(rows)[::order], "vss")
+    assert misses == [
+        "centroid of the units on a_top and a_bot lies 2500 nm from the array centre "
+        "(x -2500 nm, y 0 nm), one grid step is 5 nm",
+        "centroid of the units on b_top and b_bot lies 2500 nm from the array centre "
+        "(x +2500 nm, y 0 nm), one grid step is 5 nm",
+    ], misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("offset_nm, passes", [(0, True), (9.9, True), (10, False), (-10, False)])
+def test_array_centroid_limit(order, axis, offset_nm, passes):
+    # one of two units moved, so the group's centroid moves by half the offset
+    shift = offset_nm / 1000
+    moved = unit(shift, 0) if axis == "x" else unit(0, shift)
+    units = [moved, unit(PITCH, 0)][::order]
+    misses = structure.check_groups(units, kdb.DPoint(PITCH / 2, 0))
+    assert (misses == []) == passes, misses
+    if not passes:
+        half = f"{offset_nm / 2:+g}"
+        where = f"(x {half} nm, y 0 nm)" if axis == "x" else f"(x 0 nm, y {half} nm)"
+        assert misses == [f"centroid of the units on a_top and a_bot lies 5 nm from the array "
+                          f"centre {where}, one grid step is 5 nm"], misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("change, size", [
+    ({"width": SIDE + 0.001},  "9.001 x 9 um (1)"),
+    ({"height": SIDE + 0.001}, "9 x 9.001 um (1)"),
+])
+def test_array_units_of_unequal_size(order, change, size):
+    units = replace(floor(CLEAN), 2, 1, **change)[::order]
+    misses = structure.check_array(units, "vss")
+    assert len(misses) == 1 and misses[0].startswith("array holds units of 2 sizes: ") \
+        and size in misses[0] and "9 x 9 um (23)" in misses[0], misses
+
+
+def test_array_unit_not_a_rectangle():
+    units = floor(CLEAN)
+    units[7] = Unit(units[7].top, units[7].bottom, units[7].box, rectangle=False)
+    assert structure.check_array(units, "vss") == [
+        "array holds units of 2 sizes: 9 x 9 um (not a rectangle) (1), 9 x 9 um (23)"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("axis, message", [
+    ("x", "array columns are not evenly spaced (pitches of 10 and 10.001 um)"),
+    ("y", "array rows are not evenly spaced (pitches of 10 and 10.001 um)"),
+])
+def test_array_lattice_one_nm_uneven(order, axis, message):
+    # the last column or row as a whole, one nanometre out
+    units = []
+    for each in floor(CLEAN):
+        if axis == "x":
+            x, y = each.x + (0.001 if each.x == 5 * PITCH else 0.0), each.y
+        else:
+            x, y = each.x, each.y + (0.001 if each.y == 3 * PITCH else 0.0)
+        units.append(unit(x, y, each.top, each.bottom))
+    assert structure.check_array(units[::order], "vss") == [message]
+
+
+def test_array_unit_off_lattice():
+    units = replace(floor(CLEAN), 2, 1, x=2 * PITCH + 0.005)
+    misses = structure.check_array(units, "vss")
+    assert misses == ["array columns are not evenly spaced "
+                      "(pitches of 0.005, 9.995 and 10 um)"], misses
+
+
+# ============================================================================
 # Inputs that cannot be checked
 # ============================================================================
 
@@ -229,6 +470,22 @@ def test_missing_gds(tmp_path, capsys):
         structure.check_cell(GUARD_RING, tmp_path)
     assert structure.main(["--gds", str(tmp_path), str(GUARD_RING)]) == 1
     assert "layout missing" in capsys.readouterr().out
+
+
+def test_missing_array_gds(tmp_path, capsys):
+    with pytest.raises(StructureError, match="layout missing"):
+        structure.check_cell(ARRAY, tmp_path)
+    assert structure.main(["--gds", str(tmp_path), str(ARRAY)]) == 1
+    assert "structure: FAIL furl_cap_array.json: layout missing" in capsys.readouterr().out
+
+
+def test_array_case_on_cell_without_units(built_gds, tmp_path):
+    gds = copy_case(GUARD_RING, built_gds, tmp_path)
+    case_path = tmp_path / "array.json"
+    case_path.write_text(json.dumps({"cell": "furl_guard_ring",
+                                     "structure": {"array": {"dummy_net": "vss", "ring": "p"}}}))
+    with pytest.raises(StructureError, match="furl_guard_ring: no cmim unit"):
+        structure.check_cell(case_path, gds.parent)
 
 
 def test_garbled_gds(tmp_path):
@@ -252,6 +509,13 @@ def test_case_names_cell_not_in_gds(built_gds, tmp_path):
     ('{"cell": "x", "structure": {"rings": {"nmos": "q"}}}',      "is not nmos or pmos"),
     ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, "matched": "a"}}', "list of net lists"),
     ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, "centroid": [["a"]]}}', "two halves"),
+    ('{"cell": "x", "structure": {"array": "vss"}}',                       "dummy net and a ring"),
+    ('{"cell": "x", "structure": {"array": {"dummy_net": "vss"}}}',        "dummy net and a ring"),
+    ('{"cell": "x", "structure": {"array": {"dummy_net": "", "ring": "p"}}}', "must name a dummy net"),
+    ('{"cell": "x", "structure": {"array": {"dummy_net": 0, "ring": "p"}}}',  "must name a dummy net"),
+    ('{"cell": "x", "structure": {"array": {"dummy_net": "v", "ring": "q"}}}', "ring of p or n"),
+    ('{"cell": "x", "structure": {"array": {"dummy_net": "v", "ring": "p"}, "rings": {}}}',
+     "names no guard rings"),
 ])
 def test_bad_case(tmp_path, text, message):
     path = tmp_path / "case.json"

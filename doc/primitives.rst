@@ -532,12 +532,12 @@ offsets of +3 mV and -3 mV must come back with their sign.
 ==================
 
 ``make check`` draws every test case and runs ``python3 -m furl.checks.structure``
-on each built GDS. The check extracts the transistors and their nets from the
-layout with KLayout (diffusion, poly, contacts, Metal1 to Metal5 and the pin
-labels) and holds every cell to the structure section of its test case. It
-prints one line for each miss, names the cell and the reason, and exits
-non-zero on any miss or on an input that it cannot read. Its rules are listed
-below.
+on each built GDS. The check extracts the transistors, the MIM units and their
+nets from the layout with KLayout (diffusion, poly, contacts, Metal1 to
+TopMetal1, MIM with Vmim, and the pin labels) and holds every cell to the
+structure section of its test case. It prints one line for each miss, names the
+cell and the reason, and exits non-zero on any miss or on an input that it
+cannot read. Its rules are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -559,6 +559,27 @@ below.
        must lie less than one grid step (5 nm) apart, and their gate areas must
        agree within 1 %.
 
+The capacitor array (furl_cap_array) has an array entry in its structure section
+instead, which names the dummy net and the kind of the guard ring. Every MIM
+shape is a unit. Its top plate is on the net of the MIM itself, which reaches
+TopMetal1 through Vmim, and its bottom plate on the net of the Metal5 under its
+centre. A unit with both plates on the dummy net is a dummy, and the other units
+form one group for each pair of plate nets. The units must be of one size to the
+nanometre, and their centres must fall on a lattice of evenly spaced columns and
+rows. Every position of the first and last row and column, corners included,
+must hold a dummy, and every position inside them a unit. A miss on the outer
+ring is named by its edge and its place counted from the left or the bottom
+(column 3 of the bottom edge). The unit centres of each group must average to
+the centre of the lattice to less than one grid step (5 nm), and every MIM shape
+must lie inside the opening of a closed tap ring of the named kind.
+
+The array rules do not compare the groups with the netlist or the test case, so
+a group drawn on the wrong nets is left to LVS. The plates are probed at the
+unit centre only, the ring rule holds the MIM shape rather than its Metal5
+plate, and the strap and track capacitance, which differs between positions, is
+not weighed. A whole edge of missing dummies moves the edge of the lattice
+inward, and it is then reported as active units on the new edge.
+
 Note that a dummy which shares its diffusion with an active device is not
 recognised, because one of its terminals is then on a signal net. None of the
 generators draws one. The ring rule looks at the tap diffusion only, so a ring
@@ -566,7 +587,9 @@ without contacts would pass, and the net of the ring is left to LVS.
 tests/test_structure.py runs the check on copies of the built cells with a gap
 of one grid step cut into each side of a ring, with the left or right dummy
 removed from either mirror row, with one half of the pair moved by one grid
-step either way, and on missing, garbled and mismatched inputs.
+step either way, with a dummy removed from each edge and from two corners of
+the array, with two neighbouring units of the array plan swapped, and on
+missing, garbled and mismatched inputs.
 Two planted faults of ``signoff/furl.toml`` (guard_ring_removed on the mirror
 and pair_dummy_removed on the pair) edit the generators, and sign-off requires
 the check to catch both.

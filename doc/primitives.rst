@@ -590,7 +590,8 @@ closer to the substrate.
 5.2 Floor plan
 --------------
 
-The floor plan of the test case is listed below, with row 5 at the top and D
+The floor plan of the test case is listed below, with rows counted from the
+bottom and columns from the left as the structure check counts them, and D
 for a dummy. Each capacitor appears twice, at positions point-symmetric about
 the centre, and no capacitor has its two halves in one row or column.
 
@@ -598,7 +599,6 @@ the centre, and no capacitor has its two halves in one row or column.
    :header-rows: 1
 
    * - Row
-     - 0
      - 1
      - 2
      - 3
@@ -606,43 +606,44 @@ the centre, and no capacitor has its two halves in one row or column.
      - 5
      - 6
      - 7
+     - 8
+   * - 6
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
    * - 5
      - D
-     - D
-     - D
-     - D
-     - D
-     - D
-     - D
+     - sh2b
+     - c4b
+     - c3a
+     - c2b
+     - c1a
+     - sh1a
      - D
    * - 4
      - D
-     - sh2b
-     - c4b
-     - c3a
-     - c2b
-     - c1a
-     - sh1a
+     - sh1b
+     - c1b
+     - c2a
+     - c3b
+     - c4a
+     - sh2a
      - D
    * - 3
      - D
-     - sh1b
-     - c1b
-     - c2a
-     - c3b
-     - c4a
      - sh2a
+     - c4a
+     - c3b
+     - c2a
+     - c1b
+     - sh1b
      - D
    * - 2
-     - D
-     - sh2a
-     - c4a
-     - c3b
-     - c2a
-     - c1b
-     - sh1b
-     - D
-   * - 1
      - D
      - sh1a
      - c1a
@@ -651,7 +652,7 @@ the centre, and no capacitor has its two halves in one row or column.
      - c4b
      - sh2b
      - D
-   * - 0
+   * - 1
      - D
      - D
      - D
@@ -704,7 +705,7 @@ but does not enter a ratio. The values at cap_typ are listed below.
      - 5.23 to 31.99 fF
 
 The own wiring takes two values, 2.07 fF for the capacitors whose halves sit
-in rows 1 and 4 and 1.88 fF for those in rows 2 and 3, and this sets the
+in rows 2 and 5 and 1.88 fF for those in rows 3 and 4, and this sets the
 systematic ratio errors. The function ``cap_ratio.values()`` returns the
 values by name (c1a to sh2b) in farads for the behavioural RSD loop. The
 ratios that the stage uses are listed below, with the ideal value 2 for a gain
@@ -816,7 +817,7 @@ its devices and wires.
 
 Two faults of ``signoff/furl.toml`` edit the generator. cap_spacing_cut draws
 the rows 0.5 um apart, below the kit's 0.6 um MIM space, and sign-off requires
-DRC to fail. array_dummy_removed leaves out the unit in column 3 of the bottom
+DRC to fail. array_dummy_removed leaves out the unit in column 4 of the bottom
 edge, and sign-off requires the structure check to catch it.
 
 
@@ -882,6 +883,6 @@ removed from either mirror row, with one half of the pair moved by one grid
 step either way, with a dummy removed from each edge and from two corners of
 the array, with two neighbouring units of the array plan swapped, and on
 missing, garbled and mismatched inputs.
-Two planted faults of ``signoff/furl.toml`` (guard_ring_removed on the mirror
-and pair_dummy_removed on the pair) edit the generators, and sign-off requires
-the check to catch both.
+Three planted faults of ``signoff/furl.toml`` (guard_ring_removed on the
+mirror, pair_dummy_removed on the pair and array_dummy_removed on the array)
+edit the generators, and sign-off requires the check to catch each.

@@ -141,6 +141,15 @@ def test_guard_ring_closed(built):
     ("mirror_ratio_wrong.json",  "not the ratio 1:3 of the case"),
     ("mirror_small.json",        "finger width 0.1 um is below the kit's minimum of 0.15 um"),
     ("mirror_odd_dummy.json",    "3 dummy units cannot be split over both row ends"),
+    ("array_odd.json",           "group p has 3 half units, an odd count"),
+    ("array_small_grid.json",    "a grid of 2 x 1 active units has room for 1 of the 2 pairs"),
+    ("array_tiny.json",          "unit 1.13 x 1.13 um is below the kit's minimum side of 1.14 um"),
+    ("array_kit_minimum.json",   "unit of 1.14 x 1.14 um is too small for the 1.64 um TopMetal1 strap"),
+    ("array_unequal.json",       "units of unequal size"),
+    ("array_dummies.json",       "the array draws 12 dummy units, the netlist holds 11"),
+    ("array_groups_text.json",   "case entry 'groups' must be a list of groups"),
+    ("array_channel_narrow.json", "channel of 2.73 um cannot hold 5 tracks, at least 2.735 um"),
+    ("array_gap_narrow.json",    "case entry 'gap' must be a length of at least 0.21 um"),
 ])
 def test_bad_case_fails(build_layout, tmp_path, name, message):
     out = tmp_path / "bad.gds"

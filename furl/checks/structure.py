@@ -31,8 +31,20 @@ class StructureError(RuntimeError):
     pass
 
 
+class Centred:
+    """Position of a found device: the centre of its box."""
+
+    @property
+    def x(self):
+        return self.box.center().x
+
+    @property
+    def y(self):
+        return self.box.center().y
+
+
 @dataclass(frozen=True)
-class Transistor:
+class Transistor(Centred):
     kind: str
     gate: str
     source: str
@@ -46,14 +58,6 @@ class Transistor:
     def dummy(self):
         return self.gate == self.source == self.drain
 
-    @property
-    def x(self):
-        return self.box.center().x
-
-    @property
-    def y(self):
-        return self.box.center().y
-
     def same_size(self, other):
         return (self.kind == other.kind
                 and abs(self.width - other.width) <= SIZE_TOL * other.width
@@ -64,7 +68,7 @@ class Transistor:
 
 
 @dataclass(frozen=True)
-class Unit:
+class Unit(Centred):
     top: str
     bottom: str
     box: kdb.DBox
@@ -74,14 +78,6 @@ class Unit:
     @property
     def active(self):
         return self.box
-
-    @property
-    def x(self):
-        return self.box.center().x
-
-    @property
-    def y(self):
-        return self.box.center().y
 
     @property
     def shorted(self):

@@ -217,9 +217,9 @@ def test_range_ends_pass(nmos_tt):
             assert nmos_tt.at(length, vds, 10.0)["id_w"] > 0
 
 
-@pytest.mark.parametrize("vsb", [-0.01, 0.61])
+@pytest.mark.parametrize("vsb", [-0.01, 0.81])
 def test_body_bias_outside_fails(nmos_tt, vsb):
-    with pytest.raises(gmid.TableError, match="0 to 0.6 V"):
+    with pytest.raises(gmid.TableError, match="0 to 0.8 V"):
         nmos_tt.vth_shift(0.5, vsb)
 
 

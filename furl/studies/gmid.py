@@ -42,10 +42,10 @@ WIDTH      = 10.0
 VDD        = 1.2
 LENGTHS    = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0)
 DRAINS     = (0.15, 0.2, 0.3, 0.4, 0.5, 0.6)
-BODIES     = (0.0, 0.2, 0.4, 0.6)
+BODIES     = (0.0, 0.2, 0.4, 0.6, 0.8)
 GATE_STOP  = 1.2
 GATE_STEP  = 0.005
-GRID       = tuple(4.0 + 0.5 * step for step in range(53))
+GRID       = tuple(4.0 + 0.5 * step for step in range(83))
 BODY_VDS   = 0.3
 BODY_GM_ID = 15.0
 

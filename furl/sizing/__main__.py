@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------
+# __main__.py    OTA and bias sizing with every budget per corner
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+from furl import kit
+from furl.sizing import bias, ota
+from furl.sizing.devices import MODELS, SizingError, Tables, thermal_voltage
+from furl.studies import cap_ratio, gmid, leakage
+
+ROOT    = Path(__file__).resolve().parents[2]
+SIZES   = ROOT / "furl" / "sizing" / "sizes.json"
+CORNERS = tuple(gmid.CORNERS)
+SLOWEST = ("ss_hot", "ss_cold")
+
+
+# Limits that the printout judges, each from the plan's budgets
+LIMITS = {
+    "gain_db":         (">=", 66.0),      # smallest gain over -R/2 to +R/2
+    "booster_margin":  (">=", 0.03),      # V, booster output above the cascode gate
+    "saturation":      (">",  0.0),       # V, Vds - Vdsat at the swing edges
+    "current":         ("<=", 60e-6),     # A, the active current row
+    "noise_lsb":       ("<=", 0.5),
+    "settling":        ("<=", 330e-9),    # s, schematic budget of the 400 ns row
+    "wake":            ("<=", 250e-9),    # s, each bias line at the slowest corners
+    "leakage":         ("<=", 50e-9),     # A, at ff and 27 C
+}
+
+
+def meets(name, value):
+    if name not in LIMITS:
+        raise SizingError(f"no limit named {name}")
+    sense, limit = LIMITS[name]
+    return {">=": value >= limit, ">": value > limit, "<=": value <= limit}[sense]
+
+
+def booster_ok(figures, loop):
+    """Margin kept, and the unity gain between the loop bandwidth and the OTA's pole."""
+    return meets("booster_margin", figures["margin"]) and loop < figures["unity"] < figures["pole"]
+
+
+def verdict(ok):
+    return "met" if ok else "MISSED"
+
+
+# ============================================================================
+# Corners
+# ============================================================================
+
+def corners(targets, folder=None):
+    """Tables, bias current scale and capacitor scale of every corner."""
+    passives = bias.passive_corners()
+    typical = cap_ratio.model_constants("cap_typ")[0]
+    found = {}
+    tt = Tables("tt", folder)
+    core = bias.size_core(tt)
+    reference = bias.core_current(core, tt, "typ")
+    slope_tt = bias.slope_factor(tt) * thermal_voltage(tt.temp)
+    for name in CORNERS:
+        tables = tt if name == "tt" else Tables(name, folder)
+        res, cap = passives[name]
+        scale = bias.core_current(core, tables, res) / reference
+        cap_scale = cap_ratio.model_constants(f"cap_{cap}")[0] / typical
+        slope = bias.slope_factor(tables) * thermal_voltage(tables.temp)
+        found[name] = ota.Corner(name, tables, scale, cap_scale, slope, slope_tt)
+    return found, core
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def table(title, header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    lines = ["", title, "  ".join(str(item).rjust(width) for item, width in zip(header, widths))]
+    lines += ["  ".join(str(item).rjust(width) for item, width in zip(row, widths)) for row in rows]
+    return lines
+
+
+def report(targets, sizes, found, core):
+    out = []
+    tt = found["tt"]
+    currents = {"x2": ota.branch_currents(targets, targets.tail_x2),
+                "hold": ota.branch_currents(targets, targets.tail_hold)}
+
+    currents["x2"]["replica_x2"] = currents["hold"]["replica_hold"] = ota.REPLICA_CURRENT
+    rows = [[role, MODELS[sizes.kinds[role]], f"{sizes.widths[role]:g}", f"{sizes.lengths[role]:g}",
+             f"{currents['x2'].get(role, 0) * 1e6:.3g}", f"{currents['hold'].get(role, 0) * 1e6:.3g}"]
+            for role in sizes.widths]
+    out += table("Sizes at tt (W and L in um, currents in uA)",
+                 ["role", "model", "W", "L", "x2", "hold"], rows)
+    out += [f"note: {note}" for note in sizes.notes]
+    out.append(f"bias loop: {bias.CORE_CURRENT * 1e6:g} uA, K = {bias.RATIO}, rppd "
+               f"{core.resistance / 1e3:.1f} kOhm ({core.squares:.0f} squares), n = {core.slope:.3f}, "
+               f"NMOS {core.nmos_width:g} and {bias.RATIO} x {core.nmos_width:g} / {bias.CORE_LENGTH:g} um, "
+               f"PMOS {core.pmos_width:g} / {bias.CORE_LENGTH:g} um")
+    out.append(f"start-up: {bias.STARTUP_CHAIN} PMOS {bias.STARTUP_PULLUP[0]:g}/{bias.STARTUP_PULLUP[1]:g} um "
+               f"in series as pull-up, sense NMOS {core.nmos_width:g}/{bias.CORE_LENGTH:g} um, injector "
+               f"NMOS {bias.STARTUP_INJECTOR[0]:g}/{bias.STARTUP_INJECTOR[1]:g} um")
+
+    # gain
+    smallest = {}
+    for title, options in (("DC gain of the x2 OTA by equation 5.89, dB", {}),
+                           ("Model-risk gain, PMOS gm/gds derated to NMOS, dB (gates nothing)",
+                            {"pmos_from_nmos": True}),
+                           ("Estimate with every cascode L at 0.13 um (the planted fault), dB",
+                            {"cascode_length": 0.13})):
+        rows = []
+        for name, corner in found.items():
+            figures = ota.gains(targets, sizes, corner, targets.tail_x2, **options)
+            smallest.setdefault(title, {})[name] = figures["smallest"]
+            rows.append([name] + [f"{figures[key]:.1f}" for key in ("-R", "-R/2", "0", "+R/2", "+R",
+                                                                   "smallest")]
+                        + [verdict(meets("gain_db", figures["smallest"])) if not options else ""])
+        out += table(title, ["corner", "-R", "-R/2", "0", "+R/2", "+R", "smallest",
+                             f"against {LIMITS['gain_db'][1]:g}" if not options else ""], rows)
+    for title, figures in smallest.items():
+        corner, value = ota.weakest(figures)
+        out.append(f"weakest corner: {corner}, {value:.1f} dB ({title.split(',')[0].split(' by')[0]})")
+    hold = [[name, f"{ota.gains(targets, sizes, corner, targets.tail_hold)['smallest']:.1f}"]
+            for name, corner in found.items()]
+    out += table("DC gain of the sample-and-hold OTA, smallest over -R/2 to +R/2, dB",
+                 ["corner", "gain"], hold)
+
+    # boosters
+    rows = []
+    for name, corner in found.items():
+        figures = ota.booster_figures(targets, sizes, corner, targets.tail_x2)
+        loop = ota.settling(targets, sizes, corner)["bandwidth"]
+        ok = booster_ok(figures, loop)
+        rows.append([name, f"{figures['gate']:.3f}", f"{figures['margin'] * 1e3:.0f}",
+                     f"{figures['booster_gain']:.1f}", f"{figures['unity'] / 1e6:.1f}",
+                     f"{loop / 1e6:.1f}", f"{figures['pole'] / 1e6:.0f}", verdict(ok)])
+    out += table("Boosters of the x2 OTA at the low swing edge (margin above 30 mV, "
+                 "loop bandwidth < booster unity gain < non-dominant pole)",
+                 ["corner", "gate V", "margin mV", "gain", "unity MHz", "loop MHz", "pole MHz", ""], rows)
+
+    # saturation
+    roles = list(ota.saturation(targets, sizes, tt, targets.tail_x2))
+    rows = []
+    for name, corner in found.items():
+        margins = ota.saturation(targets, sizes, corner, targets.tail_x2)
+        rows.append([name] + [f"{margins[role] * 1e3:.0f}" for role in roles]
+                    + [verdict(meets("saturation", min(margins.values())))])
+    out += table("Saturation margin Vds - Vdsat of the x2 OTA at outputs of 0.4 and 0.8 V, mV",
+                 ["corner"] + roles + [""], rows)
+
+    # start-up
+    rows, starts = [], {}
+    for name, corner in found.items():
+        with tempfile.TemporaryDirectory(prefix="furl_startup_") as folder:
+            figures = bias.startup(core, corner.tables, folder)
+        starts[name] = figures
+        ok = (figures["sense"] < 0.1 and figures["running"] < 0.01 * bias.CORE_CURRENT * corner.scale
+              and figures["injected"] > bias.CORE_CURRENT * corner.scale)
+        rows.append([name, f"{figures['pullup'] * 1e9:.0f}", f"{figures['sense'] * 1e3:.1f}",
+                     f"{figures['running'] * 1e12:.1f}", f"{figures['injected'] * 1e6:.2f}", verdict(ok)])
+    out += table("Start-up of the bias loop (ngspice operating points): static pull-up nA, sense node mV "
+                 "and injector pA while running, injector uA from the zero state",
+                 ["corner", "pull-up", "sense", "running", "injected", ""], rows)
+
+    # current
+    replica, reference = ota.REPLICA_CURRENT, ota.SINK_CURRENT
+    parts = list(bias.budget(targets, 1.0, replica, reference))
+    rows = []
+    for name, corner in found.items():
+        figures = bias.budget(targets, corner.scale, replica, reference, starts[name]["pullup"])
+        rows.append([name] + [f"{figures[part] * 1e6:.2f}" for part in parts]
+                    + [verdict(meets("current", figures["total"]))])
+    out += table("Supply current by part, uA, against 60 uA",
+                 ["corner"] + parts + [""], rows)
+    hot = bias.budget(targets, found["ff_hot"].scale, replica, reference,
+                      starts["ff_hot"]["pullup"])["total"]
+    if hot > bias.FALLBACK:
+        out.append(f"ff_hot draws {hot * 1e6:.1f} uA, above 57 uA: the plan's fallback is the combined "
+                   f"sample-and-hold and x2 stage with one amplifier (figure 5.26), after a design review")
+    else:
+        out.append(f"ff_hot draws {hot * 1e6:.1f} uA, within the 57 uA that keeps the two-amplifier stage")
+
+    # noise
+    lsb = 2 * targets.full_scale / 2 ** targets.bits
+    rows = []
+    for name, corner in found.items():
+        switch = ota.ktc_noise(targets, corner.tables.temp, targets.unit * corner.cap_scale)
+        amplifier, _ = ota.amplifier_noise(targets, sizes, corner)
+        total = (switch ** 2 + amplifier ** 2) ** 0.5
+        rows.append([name, f"{switch * 1e3:.3f}", f"{amplifier * 1e3:.3f}", f"{total * 1e3:.3f}",
+                     f"{total / lsb:.3f}", verdict(meets("noise_lsb", total / lsb))])
+    out += table("Input-referred noise, mV rms: kT/C by equation 5.68 with C_SH = C, amplifiers "
+                 "over their noise bandwidth (equations 5.83 and 5.88)",
+                 ["corner", "kT/C", "amplifiers", "total", "LSB", "against 0.5 LSB"], rows)
+
+    # settling
+    rows, times = [], {}
+    for name, corner in found.items():
+        figures = ota.settling(targets, sizes, corner)
+        times[name] = -figures["total"]
+        rows.append([name, f"{figures['beta']:.3f}", f"{figures['load'] * 1e12:.3f}",
+                     f"{figures['gm'] * 1e6:.0f}", f"{figures['tau'] * 1e9:.1f}",
+                     f"{figures['slewing'] * 1e9:.1f}", f"{figures['linear'] * 1e9:.1f}",
+                     f"{figures['total'] * 1e9:.1f}", verdict(meets("settling", figures["total"]))])
+    out += table("Settling of a 0.9 R step to 0.1 % (estimate), ns, against 330 ns",
+                 ["corner", "beta", "C_L pF", "gm uS", "tau", "slewing", "linear", "total", ""], rows)
+    corner, value = ota.weakest(times)
+    out.append(f"slowest corner: {corner}, {-value * 1e9:.1f} ns")
+
+    # bias lines
+    multipliers = None
+    for name, corner in found.items():
+        lines = bias_lines(targets, sizes, corner, multipliers)
+        if multipliers is None:
+            multipliers = {line.name: line.note for line in lines}
+        rows = [[line.name, f"{line.capacitance * 1e15:.0f}", f"{line.swing:.3f}",
+                 f"{line.drive * 1e6:.2f}", f"{line.time * 1e9:.0f}",
+                 verdict(meets("wake", line.time)) if name in SLOWEST else ""] for line in lines]
+        out += table(f"Bias lines at {name}: capacitance fF, swing V, drive uA, time ns "
+                     f"(250 ns at the slowest corners)",
+                     ["line", "C", "swing", "drive", "time", ""], rows)
+
+    # leakage
+    for process in ("ff", "tt"):
+        paths = bias.leakage_sum(sizes, core, process)
+        rows = [[path, f"{value * 1e9:.2f}"] for path, value in paths.items()]
+        rows[-1].append(verdict(meets("leakage", paths["total"])) if process == "ff" else "")
+        out += table(f"Power-down leakage at {process}, 27 C, nA (50 nA at ff)", ["path", "nA", ""],
+                     [row + [""] * (3 - len(row)) for row in rows])
+    return "\n".join(out)
+
+
+def bias_lines(targets, sizes, corner, multipliers=None):
+    """Every bias line of both OTAs with its wake drive, sized at tt."""
+    lines = []
+    reference = bias.REFERENCE * corner.scale
+    for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
+        half = ota.half_circuit(targets, sizes, corner, tail, targets.vcm)
+        devices = half["devices"]
+        entries = [
+            (f"tail {level}", devices["tail"], 1, devices["tail"].vgs),
+            (f"folding sources {level}", devices["fold"], 2, devices["fold"].vgs),
+            (f"sink reset {level}", devices["sink"], 2, devices["sink"].vgs),
+        ]
+        for name, device, count, swing in entries:
+            capacitance = count * device.cgg * (1 + reference / device.current)
+            if name.startswith("sink"):
+                capacitance += 2 * targets.cmfb_sense
+            gm = device.gm_id * reference
+            lines.append(wake_line(name, capacitance, swing, reference, gm, multipliers))
+        cascode = devices["pcascode"]
+        share = ota.REPLICA_CURRENT / (tail / 2)
+        capacitance = cascode.cgg * (2 + share)
+        swing = targets.vdd - half["fold"] + cascode.vgs
+        lines.append(wake_line(f"PMOS cascodes {level}", capacitance, swing,
+                               ota.REPLICA_CURRENT * corner.scale, cascode.gm * share, multipliers))
+        booster_input = half["booster"][0]
+        lines.append(bias.Line(f"NMOS cascode gate {level}", devices["ncascode"].cgg, half["gate"],
+                               targets.booster_tail * corner.scale, booster_input.gm, "booster tail"))
+    return lines
+
+
+def wake_line(name, capacitance, swing, current, gm, multipliers):
+    if multipliers is None:
+        multiple = bias.wake_multiplier(capacitance, swing, current, gm)
+    else:
+        multiple = int(multipliers[name].split()[0])
+    return bias.Line(name, capacitance, swing, current * multiple, gm * multiple,
+                     f"{multiple} x reference")
+
+
+# ============================================================================
+# Sizes file
+# ============================================================================
+
+def fingers(width):
+    """Fingers of at most the tables' width, whose devices the tables describe."""
+    return max(1, math.ceil(width / gmid.WIDTH - 1e-9))
+
+
+def resistor(ohm):
+    """An rppd of the sizes file: width, length at the tt sheet resistance, value."""
+    squares = ohm / bias.sheet_resistance("typ")
+    return {"w": bias.RESISTOR_W, "l": round(squares * bias.RESISTOR_W, 2), "ohm": round(ohm, 1)}
+
+
+def sizes_file(targets, sizes, core, lines, path=SIZES):
+    devices = {role: {"model": MODELS[sizes.kinds[role]], "w": sizes.widths[role],
+                      "l": sizes.lengths[role], "ng": fingers(sizes.widths[role])}
+               for role in sizes.widths}
+    data = {
+        "generated_by": "python3 -m furl.sizing; do not edit",
+        "ota": {"devices": devices,
+                "tail": {"x2": targets.tail_x2, "hold": targets.tail_hold},
+                "booster_tail": targets.booster_tail,
+                "fold_node": targets.fold_node, "sink_drain": targets.sink_drain,
+                "replica_current": ota.REPLICA_CURRENT,
+                "replica_rppd": resistor(sizes.replica_resistance),
+                "sink_current": ota.SINK_CURRENT,
+                "sink_rppd": resistor(sizes.reference_resistance)},
+        "bias": {"core_current": bias.CORE_CURRENT, "ratio": bias.RATIO,
+                 "core_nmos": {"model": MODELS["nmos"], "w": core.nmos_width, "l": bias.CORE_LENGTH},
+                 "core_pmos": {"model": MODELS["pmos"], "w": core.pmos_width, "l": bias.CORE_LENGTH},
+                 "startup": {"pullup": {"model": MODELS["pmos"], "w": bias.STARTUP_PULLUP[0],
+                                        "l": bias.STARTUP_PULLUP[1], "count": bias.STARTUP_CHAIN},
+                             "sense": {"model": MODELS["nmos"], "w": core.nmos_width,
+                                       "l": bias.CORE_LENGTH},
+                             "injector": {"model": MODELS["nmos"], "w": bias.STARTUP_INJECTOR[0],
+                                          "l": bias.STARTUP_INJECTOR[1]}},
+                 "rppd": resistor(core.resistance),
+                 "reference": bias.REFERENCE,
+                 "wake": {line.name: int(line.note.split()[0]) for line in lines
+                          if line.note.endswith("reference")}},
+    }
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m furl.sizing",
+                                     description="Size the OTA and its bias and print every budget.")
+    parser.add_argument("--tables", type=Path, help="gm/ID table folder (default: committed tables)")
+    parser.add_argument("--sizes", type=Path, default=SIZES)
+    arguments = parser.parse_args(argv)
+    targets = ota.Targets()
+    try:
+        found, core = corners(targets, arguments.tables)
+        sizes = ota.size(targets, found["tt"].tables)
+        print(report(targets, sizes, found, core))
+        sizes_file(targets, sizes, core, bias_lines(targets, sizes, found["tt"]), arguments.sizes)
+    except (SizingError, gmid.TableError, leakage.LeakageError, kit.KitError,
+            cap_ratio.RatioError) as error:
+        print(f"sizing: FAILED {error}", file=sys.stderr)
+        return 1
+    print(f"\nwrote {arguments.sizes}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

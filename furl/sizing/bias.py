@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# bias.py    constant-gm bias, bias lines, current budget and leakage
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from furl import kit, ngspice
+from furl.sizing.devices import SizingError, thermal_voltage
+from furl.studies import leakage
+
+ROOT    = Path(__file__).resolve().parents[2]
+LIMITS  = ROOT / "signoff" / "furl.limits.toml"
+
+CORE_CURRENT = 0.5e-6
+RATIO        = 4          # K of the constant-gm loop
+CORE_LENGTH  = 2.0
+RESISTOR_W   = 0.5        # rppd width, um
+REFERENCE    = 0.15e-6    # each reference branch below
+LOGIC        = 0.5e-6     # comparators, latches and clock drivers at 1 MHz
+WAKE_WINDOW  = 150e-9     # wake drive sized at tt to settle a line within this
+SETTLE       = math.log(100)   # time constants from the end of slewing to 1 %
+FALLBACK     = 57e-6       # above it at ff_hot the plan moves to one amplifier
+
+
+# ============================================================================
+# Passives of each corner
+# ============================================================================
+
+def passive_corners(path=LIMITS):
+    """Resistor and capacitor sections (typ, wcs, bcs) of each locked corner."""
+    if not Path(path).is_file():
+        raise SizingError(f"limits file missing: {path}")
+    try:
+        corners = tomllib.loads(Path(path).read_text())["corner"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"{path}: no corners: {error}") from error
+    table = {entry["name"]: (entry.get("res", "typ"), entry.get("cap", "typ")) for entry in corners}
+    table.setdefault("sf", ("typ", "typ"))
+    table.setdefault("fs", ("typ", "typ"))
+    return table
+
+
+def sheet_resistance(section):
+    """rppd sheet resistance of a cornerRES.lib section, ohm per square."""
+    path = kit.model_file("cornerRES.lib")
+    if not path.is_file():
+        raise SizingError(f"model file missing: {path}")
+    match = re.search(rf"^\.LIB\s+res_{section}\s*$(.*?)^\.ENDL", path.read_text(), re.M | re.S | re.I)
+    value = match and re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", match.group(1))
+    if not value:
+        raise SizingError(f"{path}: no rsh_rppd in section res_{section}")
+    return float(value.group(1))
+
+
+def temperature_factor(temp_c):
+    """rppd temperature coefficients of the kit's res_rppd model."""
+    text = kit.model_file("resistors_mod.lib").read_text()
+    model = re.search(r"\.model\s+res_rppd\b(.*?)(?=^\.model|\Z)", text, re.S | re.I | re.M)
+    first = model and re.search(r"\btc1\s*=\s*([0-9.eE+-]+)", model.group(1))
+    second = model and re.search(r"\btc2\s*=\s*([0-9.eE+-]+)", model.group(1))
+    if not first or not second:
+        raise SizingError("tc1 or tc2 of res_rppd not found in the kit's models")
+    delta = temp_c - 27.0
+    return 1 + float(first.group(1)) * delta + float(second.group(1)) * delta ** 2
+
+
+# ============================================================================
+# Constant-gm loop
+# ============================================================================
+
+@dataclass
+class Core:
+    resistance: float    # ohm at tt
+    squares: float
+    slope: float         # n at tt
+    nmos_width: float    # narrow NMOS of the loop; the wide one is RATIO of them
+    pmos_width: float    # each PMOS of the mirror on top
+
+
+CORE_GM_ID   = (22.0, 12.0)  # NMOS and PMOS of the loop at tt
+
+# Start-up: a chain of long PMOS, always on, pulls the sense node up; a copy of
+# the loop's narrow NMOS pulls it down once the loop runs; the sense node drives
+# the injector that pulls the PMOS gate line down from the zero state.
+STARTUP_CHAIN    = 16               # PMOS 0.15/4 um in series, gates on VSS
+STARTUP_PULLUP   = (0.15, 4.0)
+STARTUP_INJECTOR = (0.15, 2.0)      # NMOS W and L
+STARTUP_SWITCH   = (0.15, 0.13)     # PMOS W and L that opens the chain in power-down
+
+
+def slope_factor(tables, length=CORE_LENGTH):
+    """Weak-inversion slope n from the largest gm/ID the table reaches."""
+    return 1.0 / (thermal_voltage(tables.temp) * tables.limit("nmos", length, 0.3))
+
+
+def size_core(tables):
+    """rppd of the loop for the core current at tt, I = n UT ln(K) / R."""
+    slope = slope_factor(tables)
+    resistance = slope * thermal_voltage(tables.temp) * math.log(RATIO) / CORE_CURRENT
+    nmos = tables.width_for("nmos", CORE_LENGTH, 0.3, CORE_GM_ID[0], CORE_CURRENT)
+    pmos = tables.width_for("pmos", CORE_LENGTH, 0.3, CORE_GM_ID[1], CORE_CURRENT)
+    return Core(resistance, resistance / sheet_resistance("typ"), slope, nmos, pmos)
+
+
+def startup_deck(core, tables, vn, vp):
+    """One corner's start-up branch, running (sense gate at vn) and in the zero state."""
+    width, length = STARTUP_PULLUP
+    chain = [f"Xu{index} n{index} 0 n{index + 1} vdd sg13_lv_pmos w={width}u l={length}u"
+             for index in range(STARTUP_CHAIN)]
+    chain[0] = chain[0].replace("n0 0", "x 0", 1)
+    lines = [f"start-up at {tables.corner}", ngspice.header(tables.process, tables.temp),
+             "Vdd vdd 0 1.2", f"Vtop n{STARTUP_CHAIN} 0 1.2", *chain,
+             f"Vn gn 0 {vn:.4f}",
+             f"Xsense x gn 0 0 sg13_lv_nmos w={core.nmos_width}u l={CORE_LENGTH}u",
+             f"Vline line 0 {vp:.4f}",
+             f"Xinject line x 0 0 sg13_lv_nmos w={STARTUP_INJECTOR[0]}u l={STARTUP_INJECTOR[1]}u",
+             ".control", "op",
+             "let pullup = abs(i(vtop))", "let sense = v(x)", "let running = abs(i(vline))",
+             "print pullup sense running",
+             "alter vn dc = 0", "alter vline dc = 1.2", "op",
+             "let injected = abs(i(vline))", "print injected", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def startup(core, tables, folder):
+    """Static current, sense level and injector currents of the start-up at a corner."""
+    vn = tables.point("nmos", core.nmos_width, CORE_LENGTH, CORE_CURRENT, 0.3).vgs
+    vp = 1.2 - tables.point("pmos", core.pmos_width, CORE_LENGTH, CORE_CURRENT, 0.3).vgs
+    output = ngspice.run(startup_deck(core, tables, vn, vp), folder)
+    return ngspice.figures(output, ("pullup", "sense", "running", "injected"))
+
+
+def core_current(core, tables, res_section):
+    """Loop current at a corner: slope, thermal voltage and rppd all move."""
+    slope = slope_factor(tables)
+    resistance = (core.resistance * sheet_resistance(res_section) / sheet_resistance("typ")
+                  * temperature_factor(tables.temp))
+    return slope * thermal_voltage(tables.temp) * math.log(RATIO) / resistance
+
+
+# ============================================================================
+# Current budget
+# ============================================================================
+
+REFERENCES = ("tail_x2", "tail_hold", "fold_x2", "fold_hold", "booster_tail", "sink_x2", "sink_hold")
+
+
+def budget(targets, scale, replica, sink_reference, startup=0.0):
+    """Supply current by part, for a bias current scale against tt."""
+    parts = {
+        "x2 OTA (two folding sources)":        2 * targets.tail_x2 * scale,
+        "sample-and-hold OTA":                 2 * targets.tail_hold * scale,
+        "gain boosters, four":                 4 * targets.booster_tail * scale,
+        "bias loop and reference branches":    (2 * CORE_CURRENT + len(REFERENCES) * REFERENCE
+                                                + 2 * replica + sink_reference) * scale + startup,
+        "comparators, latches, clocks":        LOGIC,
+    }
+    parts["total"] = sum(parts.values())
+    return parts
+
+
+# ============================================================================
+# Bias lines at wake-up
+# ============================================================================
+
+@dataclass
+class Line:
+    name: str
+    capacitance: float   # F
+    swing: float         # V from its power-down rail
+    drive: float         # A at pd release
+    gm: float            # S of the device that holds the line
+    note: str = ""
+
+    @property
+    def time(self):
+        return self.capacitance * self.swing / self.drive + SETTLE * self.capacitance / self.gm
+
+
+def wake_multiplier(capacitance, swing, current, gm):
+    """Width and current multiple of a reference diode during wake-up.
+
+    The wake device is a copy of the diode at the same current density, so the
+    line heads for its final level while the copy is on and keeps it after.
+    """
+    window = capacitance * swing / current + SETTLE * capacitance / gm
+    return max(1, math.ceil(window / WAKE_WINDOW))
+
+
+# ============================================================================
+# Leakage in power-down
+# ============================================================================
+
+SWITCHES_FROM_PINS = {
+    # pin: (off transmission gates to a node held at VSS, their voltage)
+    "vcm":   (12, 0.6),
+    "vrefp": (2, 0.8),
+    "vrefm": (2, 0.4),
+}
+SWITCH = (0.13, 1.0)         # L and W of each half of a transmission gate, um
+PULL_DEVICES = 24            # NMOS pd pull-downs and output clamps, gates at VDD
+PULL_SIZE = (0.13, 0.5)
+
+
+def path_leakage(table, process, stack, vds=1.2):
+    """A series stack of off devices leaks no more than its least leaky member."""
+    return min(leakage.channel(table, kind, process, length, vds) * width
+               for kind, length, width in stack)
+
+
+def leakage_sum(sizes, core, process, table=None):
+    """Every path from VDD, vcm and the references in power-down, with gate current."""
+    table = table or leakage.load()
+    width = sizes.widths
+    length = sizes.lengths
+
+    def device(role):
+        return sizes.kinds[role], nearest(length[role]), width[role]
+
+    paths = {}
+    for level in ("x2", "hold"):
+        paths[f"{level} OTA, folding source and cascode to the clamped output (2)"] = 2 * path_leakage(
+            table, process, [device("fold"), device("pcascode")])
+        paths[f"{level} OTA, folding source, input and tail (2)"] = 2 * path_leakage(
+            table, process, [device("fold"), device("tail")])
+        paths[f"{level} boosters, tail device (2)"] = 2 * path_leakage(
+            table, process, [device("booster_tail")])
+    paths["bias loop and reference branches, PMOS off"] = (2 + len(REFERENCES)) * path_leakage(
+        table, process, [("pmos", CORE_LENGTH, core.pmos_width)])
+    paths["start-up pull-up chain, cut by its pd switch"] = path_leakage(
+        table, process, [("pmos", STARTUP_SWITCH[1], STARTUP_SWITCH[0])])
+    for pin, (count, voltage) in SWITCHES_FROM_PINS.items():
+        each = sum(leakage.channel(table, kind, process, SWITCH[0], nearest_vds(voltage)) * SWITCH[1]
+                   for kind in ("nmos", "pmos"))
+        paths[f"{pin}, {count} open switches"] = count * each
+    area = PULL_DEVICES * PULL_SIZE[0] * PULL_SIZE[1]
+    paths[f"gate current, {PULL_DEVICES} NMOS pd devices"] = area * leakage.gate(table, "nmos", process)
+    paths["total"] = sum(paths.values())
+    return paths
+
+
+def nearest(length):
+    return min(leakage.LENGTHS, key=lambda value: abs(value - length))
+
+
+def nearest_vds(voltage):
+    return min(leakage.VOLTAGES, key=lambda value: abs(value - voltage) if value >= voltage else 9)

@@ -12,7 +12,7 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells layout check ratio signoff test clean
+.PHONY: all setup netlists cells layout check ratio tables sizing signoff test clean
 
 all: netlists layout check ratio signoff
 
@@ -54,6 +54,17 @@ check: layout
 ratio: build/gds/furl_cap_array.gds
 	signoff extract signoff/furl.toml furl_cap_array
 	$(PYTHON) -m furl.studies.cap_ratio --bench build/ratio
+
+# gm/ID and leakage tables of the kit's devices, committed with their generators
+tables:
+	$(PYTHON) -m furl.studies.gmid
+	$(PYTHON) -m furl.studies.leakage
+
+# OTA and bias sizes with every budget per corner, and the plain-deck check
+sizing:
+	@mkdir -p build
+	$(PYTHON) -m furl.sizing | tee build/sizing.txt
+	$(PYTHON) -m furl.sizing.plain
 
 # ============================================================================
 # Sign-off and tests

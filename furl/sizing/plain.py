@@ -15,7 +15,7 @@ from pathlib import Path
 
 from furl import ngspice
 from furl.sizing import ota
-from furl.sizing.devices import SizingError
+from furl.sizing.devices import SizingError, Tables
 
 ROOT      = Path(__file__).resolve().parents[2]
 SIZES     = ROOT / "furl" / "sizing" / "sizes.json"
@@ -227,16 +227,31 @@ def main(argv=None):
                                      description="Plain-deck gain and settling at tt from the sizes file.")
     parser.add_argument("--sizes", type=Path, default=SIZES)
     arguments = parser.parse_args(argv)
+    targets = ota.Targets()
     try:
         with tempfile.TemporaryDirectory(prefix="furl_plain_") as folder:
             figures = simulate(folder, arguments.sizes)
+        estimate, settling = estimates(targets)
     except (SizingError, ngspice.SimulationError) as error:
         print(f"plain: FAILED {error}", file=sys.stderr)
         return 1
     for name, value in figures["gains"].items():
         print(f"gain at {name}: {value:.2f} dB")
     print(f"settling of a {figures['step']:.3f} V step to 0.1 %: {figures['settling'] * 1e9:.1f} ns")
-    return 0
+    print(f"sizing code at tt: smallest gain {estimate:.2f} dB, settling {settling * 1e9:.1f} ns")
+    misses = compare(estimate, settling, figures)
+    for miss in misses:
+        print(f"plain: MISSED {miss}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+def estimates(targets):
+    """The sizing code's smallest gain and settling time at tt."""
+    tables = Tables("tt")
+    corner = ota.Corner("tt", tables, 1.0, 1.0, 1.0, 1.0)
+    sizes = ota.size(targets, tables)
+    return (ota.gains(targets, sizes, corner, targets.tail_x2)["smallest"],
+            ota.settling(targets, sizes, corner)["total"])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,262 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py    OTA and bias sizing code and its plain deck
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from furl.sizing import __main__ as report
+from furl.sizing import bias, ota, plain
+from furl.sizing.devices import SizingError, Tables
+from furl.studies import gmid, leakage
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def corners():
+    found, core = report.corners(ota.Targets())
+    return found, core
+
+
+@pytest.fixture(scope="module")
+def sizes(corners):
+    return ota.size(ota.Targets(), corners[0]["tt"].tables)
+
+
+# ============================================================================
+# Sizes file and second simulation
+# ============================================================================
+
+def test_committed_sizes_are_current(tmp_path):
+    path = tmp_path / "sizes.json"
+    assert report.main(["--sizes", str(path)]) == 0
+    committed = json.loads((ROOT / "furl" / "sizing" / "sizes.json").read_text())
+    assert json.loads(path.read_text()) == committed, "rerun python3 -m furl.sizing"
+
+
+def test_plain_deck_agrees_at_tt(tmp_path, corners, sizes):
+    targets = ota.Targets()
+    tt = corners[0]["tt"]
+    estimate = ota.gains(targets, sizes, tt, targets.tail_x2)["smallest"]
+    settling = ota.settling(targets, sizes, tt)["total"]
+    simulated = plain.simulate(tmp_path)
+    assert plain.compare(estimate, settling, simulated) == []
+    assert 60 < simulated["smallest"] < 90
+    assert simulated["step"] == pytest.approx(0.9 * targets.full_scale, rel=0.02)
+
+
+@pytest.mark.parametrize("gain, settling, misses", [
+    (80.00, 230e-9, 0),
+    (81.01, 230e-9, 1),
+    (74.99, 230e-9, 1),
+    (78.00, 230e-9 * 1.199, 0),
+    (78.00, 230e-9 * 1.201, 1),
+    (78.00, 230e-9 * 0.801, 0),
+    (78.00, 230e-9 * 0.799, 1),
+])
+def test_comparison_limits(gain, settling, misses):
+    simulated = {"smallest": 78.0, "settling": 230e-9}
+    assert len(plain.compare(gain, settling, simulated)) == misses
+
+
+def test_sizes_file_missing_garbled_or_short(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        plain.load(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{ota: ")
+    with pytest.raises(SizingError, match="garbled"):
+        plain.load(garbled)
+    data = json.loads((ROOT / "furl" / "sizing" / "sizes.json").read_text())
+    del data["ota"]["devices"]["ncascode"]
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps(data))
+    with pytest.raises(SizingError, match="lacks ncascode"):
+        plain.load(short)
+
+
+# ============================================================================
+# Targets and tables
+# ============================================================================
+
+@pytest.mark.parametrize("swing, ok", [
+    ((0.4, 0.8),     True),
+    ((0.4, 0.9),     True),
+    ((0.4, 0.901),   False),
+    ((0.3, 0.8),     True),
+    ((0.299, 0.8),   False),
+    ((-0.1, 1.3),    False),
+])
+def test_swing_against_the_supply(swing, ok):
+    targets = dataclasses.replace(ota.Targets(), swing=swing)
+    if ok:
+        ota.check(targets)
+    else:
+        with pytest.raises(SizingError, match="swing"):
+            ota.check(targets)
+
+
+def test_folding_node_too_close_to_vdd_fails():
+    with pytest.raises(SizingError, match="VDD above the folding node"):
+        ota.check(dataclasses.replace(ota.Targets(), fold_node=1.101))
+
+
+def test_gm_id_above_weak_inversion_fails(corners):
+    roles = dict(ota.ROLES)
+    roles["input"] = ("nmos", 0.5, 60.0, 0.6)
+    with pytest.raises(SizingError, match="weak-inversion limit"):
+        ota.size(ota.Targets(), corners[0]["tt"].tables, roles)
+
+
+def test_gm_id_just_below_the_limit_sizes(corners):
+    tables = corners[0]["tt"].tables
+    limit = tables.limit("nmos", 0.5, 0.6)
+    assert tables.width_for("nmos", 0.5, 0.6, limit - 0.01, 7.75e-6) > 0
+    with pytest.raises(SizingError, match="weak-inversion limit"):
+        tables.width_for("nmos", 0.5, 0.6, limit + 0.01, 7.75e-6)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(SizingError, match="xx_cold"):
+        Tables("xx_cold")
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        Tables("tt", tmp_path)
+
+
+def test_garbled_table_fails(tmp_path):
+    source = ROOT / "furl" / "sizing" / "tables"
+    for name in ("gmid_nmos.csv", "gmid_pmos.csv", "vth_nmos.csv", "vth_pmos.csv"):
+        shutil.copy(source / name, tmp_path / name)
+    lines = (tmp_path / "gmid_nmos.csv").read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("tt,"))
+    lines[index] = lines[index].replace(",", ",x", 1)
+    (tmp_path / "gmid_nmos.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SizingError):
+        Tables("tt", tmp_path)
+
+
+def test_sizing_only_at_tt(corners):
+    with pytest.raises(SizingError, match="sized at tt"):
+        ota.size(ota.Targets(), corners[0]["ss_hot"].tables)
+
+
+# ============================================================================
+# Weakest corner and limits
+# ============================================================================
+
+@pytest.mark.parametrize("figures, expected", [
+    ({"tt": 70.0, "ff_hot": 68.0}, ("ff_hot", 68.0)),
+    ({"ff_hot": 68.0, "tt": 70.0}, ("ff_hot", 68.0)),
+    ({"ss_hot": 67.5, "ff_hot": 68.0, "tt": 70.0}, ("ss_hot", 67.5)),
+])
+def test_weakest_corner_in_both_orders(figures, expected):
+    assert ota.weakest(figures) == expected
+
+
+def test_weakest_of_nothing_fails():
+    with pytest.raises(SizingError):
+        ota.weakest({})
+
+
+@pytest.mark.parametrize("name, inside, past", [
+    ("gain_db",        66.0,     65.99),
+    ("booster_margin", 0.030,    0.0299),
+    ("saturation",     0.0001,   0.0),
+    ("current",        60e-6,    60.01e-6),
+    ("noise_lsb",      0.5,      0.5001),
+    ("settling",       330e-9,   330.1e-9),
+    ("wake",           250e-9,   250.1e-9),
+    ("leakage",        50e-9,    50.01e-9),
+])
+def test_every_limit_just_inside_and_just_past(name, inside, past):
+    assert report.meets(name, inside)
+    assert not report.meets(name, past)
+
+
+def test_unknown_limit_fails():
+    with pytest.raises(SizingError):
+        report.meets("gain", 70)
+
+
+def test_booster_order_both_ways():
+    good = {"margin": 0.05, "unity": 10e6, "pole": 17e6}
+    assert report.booster_ok(good, 4e6)
+    assert not report.booster_ok(good, 11e6)
+    assert not report.booster_ok(dict(good, pole=9e6), 4e6)
+    assert not report.booster_ok(dict(good, margin=0.029), 4e6)
+
+
+# ============================================================================
+# Hand figures
+# ============================================================================
+
+def test_ktc_against_the_closed_form():
+    targets = ota.Targets()
+    kt = 1.380649e-23 * 300.15
+    unit = 250e-15
+    bits = targets.bits
+    closed = (10.5 * 4 ** bits - 48) / 3 * kt / unit / 4 ** (bits - 1)
+    assert ota.ktc_noise(targets, 27, unit) == pytest.approx(math.sqrt(closed), rel=1e-9)
+    assert ota.ktc_noise(targets, 27, unit) == pytest.approx(0.482e-3, rel=0.01)
+
+
+def test_bias_current_follows_n_ut_over_r(corners):
+    found, core = corners
+    tt = found["tt"].tables
+    expected = core.slope * 0.025865 * math.log(bias.RATIO) / core.resistance
+    assert bias.core_current(core, tt, "typ") == pytest.approx(expected, rel=0.01)
+    assert bias.core_current(core, tt, "typ") == pytest.approx(bias.CORE_CURRENT, rel=1e-6)
+    assert found["ss_cold"].scale < 1 < found["ff_hot"].scale
+
+
+def test_gain_of_equation_5_89_by_hand(corners, sizes):
+    targets = ota.Targets()
+    half = ota.half_circuit(targets, sizes, corners[0]["tt"], targets.tail_x2, targets.vcm)
+    devices = half["devices"]
+    ro = {role: 1 / item.gds for role, item in devices.items()}
+    upper = devices["pcascode"].gain * (ro["input"] * ro["fold"] / (ro["input"] + ro["fold"]))
+    lower = half["booster_gain"] * devices["ncascode"].gain * ro["sink"]
+    hand = devices["input"].gm * upper * lower / (upper + lower)
+    assert half["gm"] * half["resistance"] == pytest.approx(hand, rel=1e-9)
+
+
+def test_leakage_table_missing_or_garbled(tmp_path):
+    with pytest.raises(leakage.LeakageError, match="missing"):
+        leakage.load(tmp_path / "absent.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("kind,process,length_um,vds,channel_a_per_um,gate_a_per_um2\nnmos,tt,0.5,1.2,x,1e-10\n")
+    with pytest.raises(leakage.LeakageError, match="garbled"):
+        leakage.load(bad)
+
+
+def test_leakage_path_takes_the_least_leaky_device():
+    table = leakage.load()
+    alone = bias.path_leakage(table, "ff", [("pmos", 2.0, 100.0)])
+    stacked = bias.path_leakage(table, "ff", [("pmos", 2.0, 100.0), ("pmos", 0.13, 1.0)])
+    swapped = bias.path_leakage(table, "ff", [("pmos", 0.13, 1.0), ("pmos", 2.0, 100.0)])
+    assert stacked == swapped <= alone
+
+
+# ============================================================================
+# Generated tables
+# ============================================================================
+
+def test_committed_gmid_tables_are_current(tmp_path):
+    gmid.generate(tmp_path)
+    for name in ("gmid_nmos.csv", "gmid_pmos.csv", "vth_nmos.csv", "vth_pmos.csv"):
+        committed = (ROOT / "furl" / "sizing" / "tables" / name).read_text()
+        assert (tmp_path / name).read_text() == committed, f"{name} is stale, rerun python3 -m furl.studies.gmid"
+
+
+def test_committed_leakage_table_is_current(tmp_path):
+    path = leakage.generate(tmp_path / "leakage.csv")
+    committed = (ROOT / "furl" / "sizing" / "tables" / "leakage.csv").read_text()
+    assert path.read_text() == committed, "rerun python3 -m furl.studies.leakage"

@@ -26,7 +26,7 @@ A fresh machine needs two commands, run from the project root.
 | `make` | netlists every schematic, draws every layout, runs the structure check and the ratio study and `signoff run signoff/furl.toml` |
 | `make test` | runs the tests (pytest) |
 
-`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check, the ratio study and the sign-off whole, and prints signoff/pending.
+`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `make sizing` prints the OTA and bias sizes with every budget at every corner and checks them against a plain transistor-level deck (doc/ota.rst), and `make tables` regenerates the committed gm/ID and leakage tables (doc/gmid.rst). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check, the ratio study and the sign-off whole, and prints signoff/pending.
 
 ## 3. Tools
 
@@ -56,7 +56,7 @@ The project is laid out as follows.
 
 | Folder | Content |
 |---|---|
-| furl/ | Python package: kit access, netlisting, layout generators and routing, studies |
+| furl/ | Python package: kit access, netlisting, layout generators and routing, studies, the OTA sizing code with its tables and sizes file |
 | xschem/ | schematics, symbols and the project's xschemrc |
 | cells/ | netlists written by xschem, checked against fresh ones in sign-off |
 | benches/ | ngspice decks run by signoff |

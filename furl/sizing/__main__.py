@@ -4,7 +4,6 @@
 
 import argparse
 import json
-import math
 import sys
 import tempfile
 from pathlib import Path
@@ -91,10 +90,11 @@ def report(targets, sizes, found, core):
 
     currents["x2"]["replica_x2"] = currents["hold"]["replica_hold"] = ota.REPLICA_CURRENT
     rows = [[role, MODELS[sizes.kinds[role]], f"{sizes.widths[role]:g}", f"{sizes.lengths[role]:g}",
-             f"{currents['x2'].get(role, 0) * 1e6:.3g}", f"{currents['hold'].get(role, 0) * 1e6:.3g}"]
+             f"{sizes.fingers[role]}", f"{currents['x2'].get(role, 0) * 1e6:.3g}",
+             f"{currents['hold'].get(role, 0) * 1e6:.3g}"]
             for role in sizes.widths]
     out += table("Sizes at tt (W and L in um, currents in uA)",
-                 ["role", "model", "W", "L", "x2", "hold"], rows)
+                 ["role", "model", "W", "L", "fingers", "x2", "hold"], rows)
     out += [f"note: {note}" for note in sizes.notes]
     out.append(f"bias loop: {bias.CORE_CURRENT * 1e6:g} uA, K = {bias.RATIO}, rppd "
                f"{core.resistance / 1e3:.1f} kOhm ({core.squares:.0f} squares), n = {core.slope:.3f}, "
@@ -165,6 +165,11 @@ def report(targets, sizes, found, core):
                  "and injector pA while running, injector uA from the zero state",
                  ["corner", "pull-up", "sense", "running", "injected", ""], rows)
 
+    # reads at the table edge
+    for name, corner in found.items():
+        for role, notes in ota.edge_reads(targets, sizes, corner, targets.tail_x2).items():
+            out.append(f"table edge at {name}: {role} " + ", ".join(sorted(notes)))
+
     # current
     replica, reference = ota.REPLICA_CURRENT, ota.SINK_CURRENT
     parts = list(bias.budget(targets, 1.0, replica, reference))
@@ -211,17 +216,17 @@ def report(targets, sizes, found, core):
     out.append(f"slowest corner: {corner}, {-value * 1e9:.1f} ns")
 
     # bias lines
-    multipliers = None
+    buffers = {line.name: line.buffer for line in bias_lines(targets, sizes, tt)}
     for name, corner in found.items():
-        lines = bias_lines(targets, sizes, corner, multipliers)
-        if multipliers is None:
-            multipliers = {line.name: line.note for line in lines}
+        lines = bias_lines(targets, sizes, corner, buffers)
         rows = [[line.name, f"{line.capacitance * 1e15:.0f}", f"{line.swing:.3f}",
-                 f"{line.drive * 1e6:.2f}", f"{line.time * 1e9:.0f}",
+                 f"{line.buffer * 1e6:.1f}", f"{line.drive * 1e6:.2f}", f"{line.time * 1e9:.0f}",
                  verdict(meets("wake", line.time)) if name in SLOWEST else ""] for line in lines]
-        out += table(f"Bias lines at {name}: capacitance fF, swing V, drive uA, time ns "
-                     f"(250 ns at the slowest corners)",
-                     ["line", "C", "swing", "drive", "time", ""], rows)
+        out += table(f"Bias lines at {name}: capacitance fF, swing V, wake buffer and whole drive uA, "
+                     f"time ns (250 ns at the slowest corners)",
+                     ["line", "C", "swing", "buffer", "drive", "time", ""], rows)
+        out.append(f"wake buffers together: {sum(line.buffer for line in lines) * 1e6:.1f} uA, on for "
+                   f"the wake-up only and outside the budget above")
 
     # leakage
     for process in ("ff", "tt"):
@@ -233,8 +238,8 @@ def report(targets, sizes, found, core):
     return "\n".join(out)
 
 
-def bias_lines(targets, sizes, corner, multipliers=None):
-    """Every bias line of both OTAs with its wake drive, sized at tt."""
+def bias_lines(targets, sizes, corner, buffers=None):
+    """Every bias line of both OTAs with its wake buffer, sized at tt."""
     lines = []
     reference = bias.REFERENCE * corner.scale
     for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
@@ -246,40 +251,35 @@ def bias_lines(targets, sizes, corner, multipliers=None):
             (f"sink reset {level}", devices["sink"], 2, devices["sink"].vgs),
         ]
         for name, device, count, swing in entries:
-            capacitance = count * device.cgg * (1 + reference / device.current)
+            capacitance = count * device.cgg * (1 + reference / device.current / count)
             if name.startswith("sink"):
                 capacitance += 2 * targets.cmfb_sense
             gm = device.gm_id * reference
-            lines.append(wake_line(name, capacitance, swing, reference, gm, multipliers))
+            lines.append(wake_line(name, capacitance, swing, reference, gm, corner, buffers))
         cascode = devices["pcascode"]
         share = ota.REPLICA_CURRENT / (tail / 2)
         capacitance = cascode.cgg * (2 + share)
         swing = targets.vdd - half["fold"] + cascode.vgs
         lines.append(wake_line(f"PMOS cascodes {level}", capacitance, swing,
-                               ota.REPLICA_CURRENT * corner.scale, cascode.gm * share, multipliers))
+                               ota.REPLICA_CURRENT * corner.scale, cascode.gm * share, corner, buffers))
         booster_input = half["booster"][0]
         lines.append(bias.Line(f"NMOS cascode gate {level}", devices["ncascode"].cgg, half["gate"],
-                               targets.booster_tail * corner.scale, booster_input.gm, "booster tail"))
+                               targets.booster_tail * corner.scale, booster_input.gm))
     return lines
 
 
-def wake_line(name, capacitance, swing, current, gm, multipliers):
-    if multipliers is None:
-        multiple = bias.wake_multiplier(capacitance, swing, current, gm)
+def wake_line(name, capacitance, swing, current, gm, corner, buffers):
+    """A line with its wake buffer, sized at tt and scaled with the bias elsewhere."""
+    if buffers is None:
+        buffer = bias.wake_buffer(capacitance, swing, current, gm)
     else:
-        multiple = int(multipliers[name].split()[0])
-    return bias.Line(name, capacitance, swing, current * multiple, gm * multiple,
-                     f"{multiple} x reference")
+        buffer = buffers[name] * corner.scale
+    return bias.Line(name, capacitance, swing, current + buffer, gm + bias.BUFFER_GM_ID * buffer, buffer)
 
 
 # ============================================================================
 # Sizes file
 # ============================================================================
-
-def fingers(width):
-    """Fingers of at most the tables' width, whose devices the tables describe."""
-    return max(1, math.ceil(width / gmid.WIDTH - 1e-9))
-
 
 def resistor(ohm):
     """An rppd of the sizes file: width, length at the tt sheet resistance, value."""
@@ -289,7 +289,7 @@ def resistor(ohm):
 
 def sizes_file(targets, sizes, core, lines, path=SIZES):
     devices = {role: {"model": MODELS[sizes.kinds[role]], "w": sizes.widths[role],
-                      "l": sizes.lengths[role], "ng": fingers(sizes.widths[role])}
+                      "l": sizes.lengths[role], "ng": sizes.fingers[role]}
                for role in sizes.widths}
     data = {
         "generated_by": "python3 -m furl.sizing; do not edit",
@@ -306,14 +306,15 @@ def sizes_file(targets, sizes, core, lines, path=SIZES):
                  "core_pmos": {"model": MODELS["pmos"], "w": core.pmos_width, "l": bias.CORE_LENGTH},
                  "startup": {"pullup": {"model": MODELS["pmos"], "w": bias.STARTUP_PULLUP[0],
                                         "l": bias.STARTUP_PULLUP[1], "count": bias.STARTUP_CHAIN},
+                             "switch": {"model": MODELS["pmos"], "w": bias.STARTUP_SWITCH[0],
+                                        "l": bias.STARTUP_SWITCH[1]},
                              "sense": {"model": MODELS["nmos"], "w": core.nmos_width,
                                        "l": bias.CORE_LENGTH},
                              "injector": {"model": MODELS["nmos"], "w": bias.STARTUP_INJECTOR[0],
                                           "l": bias.STARTUP_INJECTOR[1]}},
                  "rppd": resistor(core.resistance),
                  "reference": bias.REFERENCE,
-                 "wake": {line.name: int(line.note.split()[0]) for line in lines
-                          if line.note.endswith("reference")}},
+                 "wake_buffer": {line.name: line.buffer for line in lines if line.buffer > 0}},
     }
     path.write_text(json.dumps(data, indent=2) + "\n")
     return path

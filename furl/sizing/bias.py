@@ -112,8 +112,11 @@ def startup_deck(core, tables, vn, vp):
     chain = [f"Xu{index} n{index} 0 n{index + 1} vdd sg13_lv_pmos w={width}u l={length}u"
              for index in range(STARTUP_CHAIN)]
     chain[0] = chain[0].replace("n0 0", "x 0", 1)
+    switch_width, switch_length = STARTUP_SWITCH
     lines = [f"start-up at {tables.corner}", ngspice.header(tables.process, tables.temp),
-             "Vdd vdd 0 1.2", f"Vtop n{STARTUP_CHAIN} 0 1.2", *chain,
+             "Vdd vdd 0 1.2", f"Vtop top 0 1.2", "Vpd pd 0 0",
+             f"Xswitch n{STARTUP_CHAIN} pd top vdd sg13_lv_pmos w={switch_width}u l={switch_length}u",
+             *chain,
              f"Vn gn 0 {vn:.4f}",
              f"Xsense x gn 0 0 sg13_lv_nmos w={core.nmos_width}u l={CORE_LENGTH}u",
              f"Vline line 0 {vp:.4f}",
@@ -170,25 +173,32 @@ def budget(targets, scale, replica, sink_reference, startup=0.0):
 @dataclass
 class Line:
     name: str
-    capacitance: float   # F
+    capacitance: float   # F, every gate on the line and its reference diode
     swing: float         # V from its power-down rail
-    drive: float         # A at pd release
-    gm: float            # S of the device that holds the line
-    note: str = ""
+    drive: float         # A, reference branch and wake buffer together
+    gm: float            # S that holds the line while the buffer is on
+    buffer: float = 0.0  # A, wake buffer current at this corner
 
     @property
     def time(self):
         return self.capacitance * self.swing / self.drive + SETTLE * self.capacitance / self.gm
 
 
-def wake_multiplier(capacitance, swing, current, gm):
-    """Width and current multiple of a reference diode during wake-up.
+# Each large line gets a follower that copies the level of its reference diode
+# during wake-up and then lets go, so no extra gate hangs on the line.
+BUFFER_GM_ID = 10.0
 
-    The wake device is a copy of the diode at the same current density, so the
-    line heads for its final level while the copy is on and keeps it after.
-    """
-    window = capacitance * swing / current + SETTLE * capacitance / gm
-    return max(1, math.ceil(window / WAKE_WINDOW))
+
+def wake_buffer(capacitance, swing, current, gm):
+    """Buffer current, in steps of 0.5 uA, that brings a line in within WAKE_WINDOW at tt."""
+    step = 0.5e-6
+    if capacitance * swing / current + SETTLE * capacitance / gm <= WAKE_WINDOW:
+        return 0.0
+    buffer = step
+    while (capacitance * swing / (current + buffer)
+           + SETTLE * capacitance / (gm + BUFFER_GM_ID * buffer)) > WAKE_WINDOW:
+        buffer += step
+    return buffer
 
 
 # ============================================================================
@@ -203,7 +213,9 @@ SWITCHES_FROM_PINS = {
 }
 SWITCH = (0.13, 1.0)         # L and W of each half of a transmission gate, um
 PULL_DEVICES = 24            # NMOS pd pull-downs and output clamps, gates at VDD
+PULL_UPS = 16                # PMOS pd pull-ups of the PMOS lines, gates at VSS
 PULL_SIZE = (0.13, 0.5)
+THRESHOLD_GATES = 8.0        # um2 of comparator input gate on each threshold pin
 
 
 def path_leakage(table, process, stack, vds=1.2):
@@ -237,8 +249,14 @@ def leakage_sum(sizes, core, process, table=None):
         each = sum(leakage.channel(table, kind, process, SWITCH[0], nearest_vds(voltage)) * SWITCH[1]
                    for kind in ("nmos", "pmos"))
         paths[f"{pin}, {count} open switches"] = count * each
-    area = PULL_DEVICES * PULL_SIZE[0] * PULL_SIZE[1]
-    paths[f"gate current, {PULL_DEVICES} NMOS pd devices"] = area * leakage.gate(table, "nmos", process)
+    area = PULL_SIZE[0] * PULL_SIZE[1]
+    paths[f"gate current, {PULL_DEVICES} NMOS pd devices"] = (PULL_DEVICES * area
+                                                             * leakage.gate(table, "nmos", process))
+    paths[f"gate current, {PULL_UPS} PMOS pd devices"] = (PULL_UPS * area
+                                                         * leakage.gate(table, "pmos", process))
+    for pin in ("vthp", "vthn"):
+        paths[f"{pin}, comparator input gates ({THRESHOLD_GATES:g} um2, read at 1.2 V)"] = (
+            THRESHOLD_GATES * max(leakage.gate(table, kind, process) for kind in ("nmos", "pmos")))
     paths["total"] = sum(paths.values())
     return paths
 

@@ -52,6 +52,10 @@ REPLICA_CURRENT = 0.5e-6     # each of the two replicas, both through one rppd
 SINK_CURRENT    = 0.5e-6     # through rppd to VSS for the booster reference
 HEADROOM = 0.1          # least Vds of any device in the output stacks
 
+# The gm/ID tables were swept on 10 um devices, so no finger is wider
+FINGER_MAX  = 10.0
+FINGER_STEP = 0.05
+
 
 @dataclass
 class Sizes:
@@ -61,6 +65,7 @@ class Sizes:
     notes: list = field(default_factory=list)
     replica_resistance: float = 0.0
     reference_resistance: float = 0.0
+    fingers: dict = field(default_factory=dict)
 
     def device(self, role):
         return self.kinds[role], self.widths[role], self.lengths[role]
@@ -99,23 +104,34 @@ def size(targets, tables, roles=None):
         raise SizingError(f"the OTA is sized at tt, not at {tables.corner}")
     check(targets)
     currents = branch_currents(targets, targets.tail_x2)
-    widths, lengths, kinds, notes = {}, {}, {}, []
+    widths, lengths, kinds, fingers, notes = {}, {}, {}, {}, []
     for role, (kind, length, gm_id, vds) in (roles or ROLES).items():
         kinds[role], lengths[role] = kind, length
-        step = 2 * INPUT_UNIT if role == "input" else 0.5
-        widths[role] = tables.width_for(kind, length, vds, gm_id, currents[role], step)
+        if role == "input":
+            widths[role] = tables.width_for(kind, length, vds, gm_id, currents[role], 2 * INPUT_UNIT)
+            fingers[role] = round(widths[role] / INPUT_UNIT)
+        else:
+            wanted = tables.width_for(kind, length, vds, gm_id, currents[role], FINGER_STEP)
+            widths[role], fingers[role] = split(wanted)
 
     # replicas: diode copies of the PMOS cascode at its density, hung from rppd
     for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
         role = f"replica_{level}"
         kinds[role], lengths[role] = "pmos", lengths["pcascode"]
-        widths[role] = round(widths["pcascode"] * REPLICA_CURRENT / (tail / 2), 2)
+        widths[role], fingers[role] = split(widths["pcascode"] * REPLICA_CURRENT / (tail / 2))
     resistance = (targets.vdd - targets.fold_node) / (2 * REPLICA_CURRENT)
     reference = targets.sink_drain / SINK_CURRENT
     notes.append(f"replica rppd {resistance / 1e3:.0f} kOhm drops {targets.vdd - targets.fold_node:.2f} V "
                  f"at tt for a folding node at {targets.fold_node} V")
     notes.append(f"booster reference rppd {reference / 1e3:.0f} kOhm gives {targets.sink_drain} V at tt")
-    return Sizes(widths, lengths, kinds, notes, resistance, reference)
+    return Sizes(widths, lengths, kinds, notes, resistance, reference, fingers)
+
+
+def split(width):
+    """Fingers of at most FINGER_MAX, each on the FINGER_STEP grid, and their total."""
+    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    finger = FINGER_STEP * math.ceil(width / count / FINGER_STEP - 1e-9)
+    return round(finger * count, 4), count
 
 
 def branch_currents(targets, tail, booster_tail=None):
@@ -279,6 +295,19 @@ def booster_figures(targets, sizes, corner, tail):
     pole = cascode.gm / (2 * math.pi * fold_cap)
     return {"margin": half["margin"], "gate": half["gate"], "unity": unity, "pole": pole,
             "booster_gain": half["booster_gain"], "gate_load": gate_load}
+
+
+def edge_reads(targets, sizes, corner, tail):
+    """Devices read at the edge of the tables, at both swing edges and vcm."""
+    notes = {}
+    for output in (*targets.swing, targets.vcm):
+        half = half_circuit(targets, sizes, corner, tail, output)
+        items = dict(half["devices"])
+        items["booster_input"], items["booster_load"], items["booster_tail"] = half["booster"]
+        for role, item in items.items():
+            if item.note:
+                notes.setdefault(role, set()).add(item.note)
+    return notes
 
 
 def saturation(targets, sizes, corner, tail):

@@ -73,7 +73,7 @@ def test_sizes_file_missing_garbled_or_short(tmp_path):
     with pytest.raises(SizingError, match="garbled"):
         plain.load(garbled)
     data = json.loads((ROOT / "furl" / "sizing" / "sizes.json").read_text())
-    del data["ota"]["devices"]["ncascode"]
+    del data["ota"]["x2"]["devices"]["ncascode"]
     short = tmp_path / "short.json"
     short.write_text(json.dumps(data))
     with pytest.raises(SizingError, match="lacks ncascode"):
@@ -86,8 +86,8 @@ def test_sizes_file_missing_garbled_or_short(tmp_path):
 
 @pytest.mark.parametrize("swing, ok", [
     ((0.4, 0.8),     True),
-    ((0.4, 0.9),     True),
-    ((0.4, 0.901),   False),
+    ((0.4, 0.92),    True),
+    ((0.4, 0.921),   False),
     ((0.3, 0.8),     True),
     ((0.299, 0.8),   False),
     ((-0.1, 1.3),    False),
@@ -148,6 +148,26 @@ def test_sizing_only_at_tt(corners):
         ota.size(ota.Targets(), corners[0]["ss_hot"].tables)
 
 
+def test_unknown_level_fails(corners):
+    with pytest.raises(SizingError, match="level"):
+        ota.size(ota.Targets(), corners[0]["tt"].tables, level="x4")
+
+
+def test_hold_level_runs_at_the_x2_density(corners, sizes):
+    hold = ota.size(ota.Targets(), corners[0]["tt"].tables, level="hold")
+    ratio = ota.Targets().tail_hold / ota.Targets().tail_x2
+    for role in ("fold", "pcascode", "sink"):
+        assert hold.widths[role] == pytest.approx(sizes.widths[role] * ratio, rel=0.1)
+    assert hold.fingers["input"] == 4
+
+
+def test_every_finger_at_most_ten_um_and_on_the_grid(sizes):
+    for role, width in sizes.widths.items():
+        finger = width / sizes.fingers[role]
+        assert 0.15 - 1e-9 <= finger <= 10.0 + 1e-9, role
+        assert abs(finger / 0.05 - round(finger / 0.05)) < 1e-6, role
+
+
 # ============================================================================
 # Weakest corner and limits
 # ============================================================================
@@ -168,7 +188,8 @@ def test_weakest_of_nothing_fails():
 
 @pytest.mark.parametrize("name, inside, past", [
     ("gain_db",        66.0,     65.99),
-    ("booster_margin", 0.030,    0.0299),
+    ("gain_full_db",   63.0,     62.99),
+    ("booster_margin", 0.050,    0.0499),
     ("saturation",     0.0001,   0.0),
     ("current",        60e-6,    60.01e-6),
     ("noise_lsb",      0.5,      0.5001),
@@ -191,7 +212,20 @@ def test_booster_order_both_ways():
     assert report.booster_ok(good, 4e6)
     assert not report.booster_ok(good, 11e6)
     assert not report.booster_ok(dict(good, pole=9e6), 4e6)
-    assert not report.booster_ok(dict(good, margin=0.029), 4e6)
+    assert not report.booster_ok(dict(good, margin=0.049), 4e6)
+
+
+def test_wake_copies_count_their_own_gates():
+    one = bias.wake_line("line", 1e-12, 10e-15, 0.5, 0.15e-6, 3e-6, 1)
+    many = bias.wake_line("line", 1e-12, 10e-15, 0.5, 0.15e-6, 3e-6, 20)
+    assert many.capacitance == pytest.approx(1e-12 + 20 * 10e-15)
+    assert many.time < one.time
+    assert bias.wake_copies("line", 1e-12, 10e-15, 0.5, 0.15e-6, 3e-6) > 1
+
+
+def test_wake_copies_that_cannot_help_fail():
+    with pytest.raises(SizingError, match="diode copies"):
+        bias.wake_copies("line", 1e-12, 1e-12, 0.5, 0.15e-6, 3e-6)
 
 
 # ============================================================================

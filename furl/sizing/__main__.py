@@ -22,7 +22,8 @@ SLOWEST = ("ss_hot", "ss_cold")
 # Limits that the printout judges, each from the plan's budgets
 LIMITS = {
     "gain_db":         (">=", 66.0),      # smallest gain over -R/2 to +R/2
-    "booster_margin":  (">=", 0.03),      # V, booster output above the cascode gate
+    "gain_full_db":    (">=", 63.0),      # at -R and +R, 0.3 % of stage gain error
+    "booster_margin":  (">=", 0.05),      # V, booster output above the cascode gate
     "saturation":      (">",  0.0),       # V, Vds - Vdsat at the swing edges
     "current":         ("<=", 60e-6),     # A, the active current row
     "noise_lsb":       ("<=", 0.5),
@@ -82,27 +83,27 @@ def table(title, header, rows):
     return lines
 
 
-def report(targets, sizes, found, core):
+def report(targets, levels, found, core):
     out = []
     tt = found["tt"]
-    currents = {"x2": ota.branch_currents(targets, targets.tail_x2),
-                "hold": ota.branch_currents(targets, targets.tail_hold)}
-
-    currents["x2"]["replica_x2"] = currents["hold"]["replica_hold"] = ota.REPLICA_CURRENT
-    rows = [[role, MODELS[sizes.kinds[role]], f"{sizes.widths[role]:g}", f"{sizes.lengths[role]:g}",
-             f"{sizes.fingers[role]}", f"{currents['x2'].get(role, 0) * 1e6:.3g}",
-             f"{currents['hold'].get(role, 0) * 1e6:.3g}"]
-            for role in sizes.widths]
-    out += table("Sizes at tt (W and L in um, currents in uA)",
-                 ["role", "model", "W", "L", "fingers", "x2", "hold"], rows)
-    out += [f"note: {note}" for note in sizes.notes]
+    sizes = levels["x2"]
+    for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
+        currents = ota.branch_currents(targets, tail)
+        currents["replica"] = ota.REPLICA_CURRENT
+        item = levels[level]
+        rows = [[role, MODELS[item.kinds[role]], f"{item.widths[role]:g}", f"{item.lengths[role]:g}",
+                 f"{item.fingers[role]}", f"{currents[role] * 1e6:.3g}"] for role in item.widths]
+        out += table(f"Sizes of the {level} OTA at tt (W and L in um, current in uA)",
+                     ["role", "model", "W", "L", "fingers", "current"], rows)
+        out += [f"note: {note}" for note in item.notes]
     out.append(f"bias loop: {bias.CORE_CURRENT * 1e6:g} uA, K = {bias.RATIO}, rppd "
                f"{core.resistance / 1e3:.1f} kOhm ({core.squares:.0f} squares), n = {core.slope:.3f}, "
                f"NMOS {core.nmos_width:g} and {bias.RATIO} x {core.nmos_width:g} / {bias.CORE_LENGTH:g} um, "
                f"PMOS {core.pmos_width:g} / {bias.CORE_LENGTH:g} um")
     out.append(f"start-up: {bias.STARTUP_CHAIN} PMOS {bias.STARTUP_PULLUP[0]:g}/{bias.STARTUP_PULLUP[1]:g} um "
                f"in series as pull-up, sense NMOS {core.nmos_width:g}/{bias.CORE_LENGTH:g} um, injector "
-               f"NMOS {bias.STARTUP_INJECTOR[0]:g}/{bias.STARTUP_INJECTOR[1]:g} um")
+               f"NMOS {bias.STARTUP_INJECTORS} x {bias.STARTUP_INJECTOR[0]:g}/{bias.STARTUP_INJECTOR[1]:g} um in series, "
+               f"pd switch and clear device {bias.STARTUP_SWITCH[0]:g}/{bias.STARTUP_SWITCH[1]:g} um")
 
     # gain
     smallest = {}
@@ -115,15 +116,18 @@ def report(targets, sizes, found, core):
         for name, corner in found.items():
             figures = ota.gains(targets, sizes, corner, targets.tail_x2, **options)
             smallest.setdefault(title, {})[name] = figures["smallest"]
+            ok = meets("gain_db", figures["smallest"]) and meets("gain_full_db", min(figures["-R"],
+                                                                                    figures["+R"]))
             rows.append([name] + [f"{figures[key]:.1f}" for key in ("-R", "-R/2", "0", "+R/2", "+R",
                                                                    "smallest")]
-                        + [verdict(meets("gain_db", figures["smallest"])) if not options else ""])
+                        + [verdict(ok) if not options else ""])
         out += table(title, ["corner", "-R", "-R/2", "0", "+R/2", "+R", "smallest",
-                             f"against {LIMITS['gain_db'][1]:g}" if not options else ""], rows)
+                             f"against {LIMITS['gain_db'][1]:g} and {LIMITS['gain_full_db'][1]:g} at R"
+                             if not options else ""], rows)
     for title, figures in smallest.items():
         corner, value = ota.weakest(figures)
         out.append(f"weakest corner: {corner}, {value:.1f} dB ({title.split(',')[0].split(' by')[0]})")
-    hold = [[name, f"{ota.gains(targets, sizes, corner, targets.tail_hold)['smallest']:.1f}"]
+    hold = [[name, f"{ota.gains(targets, levels['hold'], corner, targets.tail_hold)['smallest']:.1f}"]
             for name, corner in found.items()]
     out += table("DC gain of the sample-and-hold OTA, smallest over -R/2 to +R/2, dB",
                  ["corner", "gain"], hold)
@@ -137,7 +141,7 @@ def report(targets, sizes, found, core):
         rows.append([name, f"{figures['gate']:.3f}", f"{figures['margin'] * 1e3:.0f}",
                      f"{figures['booster_gain']:.1f}", f"{figures['unity'] / 1e6:.1f}",
                      f"{loop / 1e6:.1f}", f"{figures['pole'] / 1e6:.0f}", verdict(ok)])
-    out += table("Boosters of the x2 OTA at the low swing edge (margin above 30 mV, "
+    out += table("Boosters of the x2 OTA at the low swing edge (margin of 50 mV or more, "
                  "loop bandwidth < booster unity gain < non-dominant pole)",
                  ["corner", "gate V", "margin mV", "gain", "unity MHz", "loop MHz", "pole MHz", ""], rows)
 
@@ -180,20 +184,32 @@ def report(targets, sizes, found, core):
                     + [verdict(meets("current", figures["total"]))])
     out += table("Supply current by part, uA, against 60 uA",
                  ["corner"] + parts + [""], rows)
-    hot = bias.budget(targets, found["ff_hot"].scale, replica, reference,
-                      starts["ff_hot"]["pullup"])["total"]
+    copies = {line.name: line.copies for line in bias_lines(targets, levels, tt)}
+    rows, means = [], {}
+    for name, corner in found.items():
+        static = bias.budget(targets, corner.scale, replica, reference, starts[name]["pullup"])["total"]
+        charge = wake_charge(bias_lines(targets, levels, corner, copies), corner)
+        means[name] = static + charge / bias.CONVERSION
+        rows.append([name, f"{static * 1e6:.2f}", f"{charge * 1e12:.2f}", f"{means[name] * 1e6:.2f}",
+                     verdict(meets("current", means[name]))])
+    out += table("Mean supply current from pd release to the ninth residue (9 us): static current, "
+                 "charge of the wake copies in their 250 ns window, mean, against 60 uA",
+                 ["corner", "static uA", "wake pC", "mean uA", ""], rows)
+    hot = means["ff_hot"]
     if hot > bias.FALLBACK:
-        out.append(f"ff_hot draws {hot * 1e6:.1f} uA, above 57 uA: the plan's fallback is the combined "
-                   f"sample-and-hold and x2 stage with one amplifier (figure 5.26), after a design review")
+        out.append(f"ff_hot draws {hot * 1e6:.1f} uA over a conversion, above 57 uA: the plan's fallback "
+                   f"is the combined sample-and-hold and x2 stage with one amplifier (figure 5.26), "
+                   f"after a design review")
     else:
-        out.append(f"ff_hot draws {hot * 1e6:.1f} uA, within the 57 uA that keeps the two-amplifier stage")
+        out.append(f"ff_hot draws {hot * 1e6:.1f} uA over a conversion, within the 57 uA that keeps "
+                   f"the two-amplifier stage")
 
     # noise
     lsb = 2 * targets.full_scale / 2 ** targets.bits
     rows = []
     for name, corner in found.items():
         switch = ota.ktc_noise(targets, corner.tables.temp, targets.unit * corner.cap_scale)
-        amplifier, _ = ota.amplifier_noise(targets, sizes, corner)
+        amplifier, _ = ota.amplifier_noise(targets, levels, corner)
         total = (switch ** 2 + amplifier ** 2) ** 0.5
         rows.append([name, f"{switch * 1e3:.3f}", f"{amplifier * 1e3:.3f}", f"{total * 1e3:.3f}",
                      f"{total / lsb:.3f}", verdict(meets("noise_lsb", total / lsb))])
@@ -216,21 +232,19 @@ def report(targets, sizes, found, core):
     out.append(f"slowest corner: {corner}, {-value * 1e9:.1f} ns")
 
     # bias lines
-    buffers = {line.name: line.buffer for line in bias_lines(targets, sizes, tt)}
+    copies = {line.name: line.copies for line in bias_lines(targets, levels, tt)}
     for name, corner in found.items():
-        lines = bias_lines(targets, sizes, corner, buffers)
-        rows = [[line.name, f"{line.capacitance * 1e15:.0f}", f"{line.swing:.3f}",
-                 f"{line.buffer * 1e6:.1f}", f"{line.drive * 1e6:.2f}", f"{line.time * 1e9:.0f}",
+        lines = bias_lines(targets, levels, corner, copies)
+        rows = [[line.name, f"{line.capacitance * 1e15:.0f}", f"{line.swing:.3f}", f"{line.copies}",
+                 f"{line.drive * 1e6:.2f}", f"{line.time * 1e9:.0f}",
                  verdict(meets("wake", line.time)) if name in SLOWEST else ""] for line in lines]
-        out += table(f"Bias lines at {name}: capacitance fF, swing V, wake buffer and whole drive uA, "
-                     f"time ns (250 ns at the slowest corners)",
-                     ["line", "C", "swing", "buffer", "drive", "time", ""], rows)
-        out.append(f"wake buffers together: {sum(line.buffer for line in lines) * 1e6:.1f} uA, on for "
-                   f"the wake-up only and outside the budget above")
+        out += table(f"Bias lines at {name}: capacitance fF, swing V, diode copies while waking, "
+                     f"drive uA, time ns (250 ns at the slowest corners)",
+                     ["line", "C", "swing", "copies", "drive", "time", ""], rows)
 
     # leakage
     for process in ("ff", "tt"):
-        paths = bias.leakage_sum(sizes, core, process)
+        paths = bias.leakage_sum(levels, core, process)
         rows = [[path, f"{value * 1e9:.2f}"] for path, value in paths.items()]
         rows[-1].append(verdict(meets("leakage", paths["total"])) if process == "ff" else "")
         out += table(f"Power-down leakage at {process}, 27 C, nA (50 nA at ff)", ["path", "nA", ""],
@@ -238,43 +252,39 @@ def report(targets, sizes, found, core):
     return "\n".join(out)
 
 
-def bias_lines(targets, sizes, corner, buffers=None):
-    """Every bias line of both OTAs with its wake buffer, sized at tt."""
+def bias_lines(targets, levels, corner, copies=None):
+    """Every bias line of both OTAs with its wake copies, counted at tt."""
     lines = []
     reference = bias.REFERENCE * corner.scale
     for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
-        half = ota.half_circuit(targets, sizes, corner, tail, targets.vcm)
+        half = ota.half_circuit(targets, levels[level], corner, tail, targets.vcm)
         devices = half["devices"]
         entries = [
-            (f"tail {level}", devices["tail"], 1, devices["tail"].vgs),
-            (f"folding sources {level}", devices["fold"], 2, devices["fold"].vgs),
-            (f"sink reset {level}", devices["sink"], 2, devices["sink"].vgs),
+            (f"tail {level}", devices["tail"], 1, devices["tail"].vgs, reference),
+            (f"folding sources {level}", devices["fold"], 2, devices["fold"].vgs, reference),
+            (f"sink reset {level}", devices["sink"], 2, devices["sink"].vgs, reference),
         ]
-        for name, device, count, swing in entries:
-            capacitance = count * device.cgg * (1 + reference / device.current / count)
-            if name.startswith("sink"):
-                capacitance += 2 * targets.cmfb_sense
-            gm = device.gm_id * reference
-            lines.append(wake_line(name, capacitance, swing, reference, gm, corner, buffers))
         cascode = devices["pcascode"]
-        share = ota.REPLICA_CURRENT / (tail / 2)
-        capacitance = cascode.cgg * (2 + share)
         swing = targets.vdd - half["fold"] + cascode.vgs
-        lines.append(wake_line(f"PMOS cascodes {level}", capacitance, swing,
-                               ota.REPLICA_CURRENT * corner.scale, cascode.gm * share, corner, buffers))
+        entries.append((f"PMOS cascodes {level}", cascode, 2, swing, ota.REPLICA_CURRENT * corner.scale))
+        for name, device, count, swing, current in entries:
+            load = count * device.cgg
+            if name.startswith("sink"):
+                load += 2 * targets.cmfb_sense
+            diode = device.cgg * current / device.current
+            gm = device.gm_id * current
+            number = (bias.wake_copies(name, load, diode, swing, current, gm) if copies is None
+                      else copies[name])
+            lines.append(bias.wake_line(name, load, diode, swing, current, gm, number))
         booster_input = half["booster"][0]
         lines.append(bias.Line(f"NMOS cascode gate {level}", devices["ncascode"].cgg, half["gate"],
                                targets.booster_tail * corner.scale, booster_input.gm))
     return lines
 
 
-def wake_line(name, capacitance, swing, current, gm, corner, buffers):
-    """A line with its wake buffer, sized at tt and scaled with the bias elsewhere."""
-    if buffers is None:
-        buffer = bias.wake_buffer(capacitance, swing, current, gm)
-    else:
-        buffer = buffers[name] * corner.scale
-    return bias.Line(name, capacitance, swing, current + buffer, gm + bias.BUFFER_GM_ID * buffer, buffer)
+def wake_charge(lines, corner):
+    """Charge that the wake copies beyond each reference diode draw in one wake-up."""
+    return sum((line.copies - 1) * line.drive / line.copies for line in lines) * bias.WAKE_ON
 
 
 # ============================================================================
@@ -287,16 +297,20 @@ def resistor(ohm):
     return {"w": bias.RESISTOR_W, "l": round(squares * bias.RESISTOR_W, 2), "ohm": round(ohm, 1)}
 
 
-def sizes_file(targets, sizes, core, lines, path=SIZES):
-    devices = {role: {"model": MODELS[sizes.kinds[role]], "w": sizes.widths[role],
-                      "l": sizes.lengths[role], "ng": sizes.fingers[role]}
-               for role in sizes.widths}
+def sizes_file(targets, levels, core, lines, path=SIZES):
+    ota_levels = {}
+    for level, sizes in levels.items():
+        ota_levels[level] = {
+            "tail": getattr(targets, ota.LEVELS[level]),
+            "devices": {role: {"model": MODELS[sizes.kinds[role]], "w": sizes.widths[role],
+                               "l": sizes.lengths[role], "ng": sizes.fingers[role]}
+                        for role in sizes.widths}}
+    sizes = levels["x2"]
     data = {
         "generated_by": "python3 -m furl.sizing; do not edit",
-        "ota": {"devices": devices,
-                "tail": {"x2": targets.tail_x2, "hold": targets.tail_hold},
+        "ota": {**ota_levels,
                 "booster_tail": targets.booster_tail,
-                "fold_node": targets.fold_node, "sink_drain": targets.sink_drain,
+                "fold_node": targets.fold_node, "sink_margin": targets.sink_margin,
                 "replica_current": ota.REPLICA_CURRENT,
                 "replica_rppd": resistor(sizes.replica_resistance),
                 "sink_current": ota.SINK_CURRENT,
@@ -308,13 +322,16 @@ def sizes_file(targets, sizes, core, lines, path=SIZES):
                                         "l": bias.STARTUP_PULLUP[1], "count": bias.STARTUP_CHAIN},
                              "switch": {"model": MODELS["pmos"], "w": bias.STARTUP_SWITCH[0],
                                         "l": bias.STARTUP_SWITCH[1]},
+                             "clear": {"model": MODELS["nmos"], "w": bias.STARTUP_SWITCH[0],
+                                       "l": bias.STARTUP_SWITCH[1]},
                              "sense": {"model": MODELS["nmos"], "w": core.nmos_width,
                                        "l": bias.CORE_LENGTH},
                              "injector": {"model": MODELS["nmos"], "w": bias.STARTUP_INJECTOR[0],
-                                          "l": bias.STARTUP_INJECTOR[1]}},
+                                          "l": bias.STARTUP_INJECTOR[1],
+                                          "count": bias.STARTUP_INJECTORS}},
                  "rppd": resistor(core.resistance),
                  "reference": bias.REFERENCE,
-                 "wake_buffer": {line.name: line.buffer for line in lines if line.buffer > 0}},
+                 "wake_copies": {line.name: line.copies for line in lines if line.copies > 1}},
     }
     path.write_text(json.dumps(data, indent=2) + "\n")
     return path
@@ -329,9 +346,9 @@ def main(argv=None):
     targets = ota.Targets()
     try:
         found, core = corners(targets, arguments.tables)
-        sizes = ota.size(targets, found["tt"].tables)
-        print(report(targets, sizes, found, core))
-        sizes_file(targets, sizes, core, bias_lines(targets, sizes, found["tt"]), arguments.sizes)
+        levels = {level: ota.size(targets, found["tt"].tables, level=level) for level in ota.LEVELS}
+        print(report(targets, levels, found, core))
+        sizes_file(targets, levels, core, bias_lines(targets, levels, found["tt"]), arguments.sizes)
     except (SizingError, gmid.TableError, leakage.LeakageError, kit.KitError,
             cap_ratio.RatioError) as error:
         print(f"sizing: FAILED {error}", file=sys.stderr)

@@ -22,6 +22,8 @@ RESISTOR_W   = 0.5        # rppd width, um
 REFERENCE    = 0.15e-6    # each reference branch below
 LOGIC        = 0.5e-6     # comparators, latches and clock drivers at 1 MHz
 WAKE_WINDOW  = 150e-9     # wake drive sized at tt to settle a line within this
+WAKE_ON      = 250e-9     # the one-shot that holds the wake copies on after pd release
+CONVERSION   = 9e-6       # pd release to the ninth residue at 1 MHz
 SETTLE       = math.log(100)   # time constants from the end of slewing to 1 %
 FALLBACK     = 57e-6       # above it at ff_hot the plan moves to one amplifier
 
@@ -88,8 +90,10 @@ CORE_GM_ID   = (22.0, 12.0)  # NMOS and PMOS of the loop at tt
 # the injector that pulls the PMOS gate line down from the zero state.
 STARTUP_CHAIN    = 16               # PMOS 0.15/4 um in series, gates on VSS
 STARTUP_PULLUP   = (0.15, 4.0)
-STARTUP_INJECTOR = (0.15, 2.0)      # NMOS W and L
-STARTUP_SWITCH   = (0.15, 0.13)     # PMOS W and L that opens the chain in power-down
+STARTUP_INJECTOR = (0.15, 2.0)      # NMOS W and L, two in series
+STARTUP_INJECTORS = 2
+STARTUP_SWITCH   = (0.15, 0.13)     # W and L of the PMOS that opens the chain at the sense
+                                    # node in power-down and the NMOS that clears the node
 
 
 def slope_factor(tables, length=CORE_LENGTH):
@@ -111,16 +115,18 @@ def startup_deck(core, tables, vn, vp):
     width, length = STARTUP_PULLUP
     chain = [f"Xu{index} n{index} 0 n{index + 1} vdd sg13_lv_pmos w={width}u l={length}u"
              for index in range(STARTUP_CHAIN)]
-    chain[0] = chain[0].replace("n0 0", "x 0", 1)
     switch_width, switch_length = STARTUP_SWITCH
+    injector_width, injector_length = STARTUP_INJECTOR
+    stack = [f"Xi{index} {'line' if index == 0 else f'i{index}'} x "
+             f"{'0' if index == STARTUP_INJECTORS - 1 else f'i{index + 1}'} 0 sg13_lv_nmos "
+             f"w={injector_width}u l={injector_length}u" for index in range(STARTUP_INJECTORS)]
     lines = [f"start-up at {tables.corner}", ngspice.header(tables.process, tables.temp),
-             "Vdd vdd 0 1.2", f"Vtop top 0 1.2", "Vpd pd 0 0",
-             f"Xswitch n{STARTUP_CHAIN} pd top vdd sg13_lv_pmos w={switch_width}u l={switch_length}u",
-             *chain,
+             "Vdd vdd 0 1.2", f"Vtop n{STARTUP_CHAIN} 0 1.2", "Vpd pd 0 0", *chain,
+             f"Xswitch x pd n0 vdd sg13_lv_pmos w={switch_width}u l={switch_length}u",
+             f"Xclear x pd 0 0 sg13_lv_nmos w={switch_width}u l={switch_length}u",
              f"Vn gn 0 {vn:.4f}",
              f"Xsense x gn 0 0 sg13_lv_nmos w={core.nmos_width}u l={CORE_LENGTH}u",
-             f"Vline line 0 {vp:.4f}",
-             f"Xinject line x 0 0 sg13_lv_nmos w={STARTUP_INJECTOR[0]}u l={STARTUP_INJECTOR[1]}u",
+             f"Vline line 0 {vp:.4f}", *stack,
              ".control", "op",
              "let pullup = abs(i(vtop))", "let sense = v(x)", "let running = abs(i(vline))",
              "print pullup sense running",
@@ -173,32 +179,36 @@ def budget(targets, scale, replica, sink_reference, startup=0.0):
 @dataclass
 class Line:
     name: str
-    capacitance: float   # F, every gate on the line and its reference diode
+    capacitance: float   # F, every gate on the line with its reference diode and wake copies
     swing: float         # V from its power-down rail
-    drive: float         # A, reference branch and wake buffer together
-    gm: float            # S that holds the line while the buffer is on
-    buffer: float = 0.0  # A, wake buffer current at this corner
+    drive: float         # A, reference branch and wake copies together
+    gm: float            # S that holds the line while the copies are on
+    copies: int = 1      # the reference diode counted once
 
     @property
     def time(self):
         return self.capacitance * self.swing / self.drive + SETTLE * self.capacitance / self.gm
 
 
-# Each large line gets a follower that copies the level of its reference diode
-# during wake-up and then lets go, so no extra gate hangs on the line.
-BUFFER_GM_ID = 10.0
+def wake_line(name, load, diode, swing, current, gm, copies):
+    """A line whose reference diode runs as copies parallel diodes during wake-up.
+
+    Each copy has the diode's width and current, so the line heads for the same
+    level with more drive, and each copy's gate adds to the line.
+    """
+    return Line(name, load + copies * diode, swing, copies * current, copies * gm, copies)
 
 
-def wake_buffer(capacitance, swing, current, gm):
-    """Buffer current, in steps of 0.5 uA, that brings a line in within WAKE_WINDOW at tt."""
-    step = 0.5e-6
-    if capacitance * swing / current + SETTLE * capacitance / gm <= WAKE_WINDOW:
-        return 0.0
-    buffer = step
-    while (capacitance * swing / (current + buffer)
-           + SETTLE * capacitance / (gm + BUFFER_GM_ID * buffer)) > WAKE_WINDOW:
-        buffer += step
-    return buffer
+def wake_copies(name, load, diode, swing, current, gm):
+    """Fewest diode copies that bring the line in within WAKE_WINDOW at tt."""
+    for copies in range(1, MAX_COPIES + 1):
+        if wake_line(name, load, diode, swing, current, gm, copies).time <= WAKE_WINDOW:
+            return copies
+    raise SizingError(f"{name}: {MAX_COPIES} diode copies do not bring the line in within "
+                      f"{WAKE_WINDOW * 1e9:.0f} ns")
+
+
+MAX_COPIES = 400
 
 
 # ============================================================================
@@ -224,23 +234,17 @@ def path_leakage(table, process, stack, vds=1.2):
                for kind, length, width in stack)
 
 
-def leakage_sum(sizes, core, process, table=None):
+def leakage_sum(levels, core, process, table=None):
     """Every path from VDD, vcm and the references in power-down, with gate current."""
     table = table or leakage.load()
-    width = sizes.widths
-    length = sizes.lengths
-
-    def device(role):
-        return sizes.kinds[role], nearest(length[role]), width[role]
-
     paths = {}
-    for level in ("x2", "hold"):
+    for level, sizes in levels.items():
         paths[f"{level} OTA, folding source and cascode to the clamped output (2)"] = 2 * path_leakage(
-            table, process, [device("fold"), device("pcascode")])
+            table, process, [off_device(sizes, "fold"), off_device(sizes, "pcascode")])
         paths[f"{level} OTA, folding source, input and tail (2)"] = 2 * path_leakage(
-            table, process, [device("fold"), device("tail")])
+            table, process, [off_device(sizes, "fold"), off_device(sizes, "tail")])
         paths[f"{level} boosters, tail device (2)"] = 2 * path_leakage(
-            table, process, [device("booster_tail")])
+            table, process, [off_device(sizes, "booster_tail")])
     paths["bias loop and reference branches, PMOS off"] = (2 + len(REFERENCES)) * path_leakage(
         table, process, [("pmos", CORE_LENGTH, core.pmos_width)])
     paths["start-up pull-up chain, cut by its pd switch"] = path_leakage(
@@ -259,6 +263,10 @@ def leakage_sum(sizes, core, process, table=None):
             THRESHOLD_GATES * max(leakage.gate(table, kind, process) for kind in ("nmos", "pmos")))
     paths["total"] = sum(paths.values())
     return paths
+
+
+def off_device(sizes, role):
+    return sizes.kinds[role], nearest(sizes.lengths[role]), sizes.widths[role]
 
 
 def nearest(length):

@@ -114,7 +114,7 @@ class Tables:
             shift = table.vth_shift(length, vsb) if vsb > 0 else 0.0
         except gmid.TableError as error:
             raise SizingError(f"{kind} {width:g}/{length:g} um at {self.corner}: {error}") from error
-        note = "" if held == vds else f"Vds {vds:.3f} V read at {held:g} V"
+        note = "" if abs(held - vds) < 1e-9 else f"Vds {vds:.3f} V read at {held:g} V"
         if beyond:
             note = (note + "; " if note else "") + "below the table's weakest density, read there"
         return Point(kind, width, length, current, vds, gm_id, gm, gm / row["gm_gds"],

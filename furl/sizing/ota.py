@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass, field
 
+from furl import kit
 from furl.sizing.devices import SizingError, Tables, thermal_voltage
 
 # Equation numbers refer to "Systematic design of analog low-power circuits in
@@ -17,8 +18,9 @@ class Targets:
     vcm: float          = 0.6
     full_scale: float   = 0.4       # R, differential
     swing: tuple        = (0.4, 0.8)
-    fold_node: float    = 1.0       # held by the tracking replica at tt
-    sink_drain: float   = 0.2       # booster reference
+    fold_node: float    = 1.02      # held by the tracking replica at tt
+    sink_drain: float   = 0.2       # booster reference at tt, for the headroom check
+    sink_margin: float  = 0.06      # sink Vds above its saturation voltage
     unit: float         = 250e-15
     load: float         = 1e-12     # specified load of each output
     wiring: float       = 80e-15
@@ -39,15 +41,16 @@ ROLES = {
     #  role            kind    L     gm/ID  Vds at tt (V)
     "input":          ("nmos", 0.5,  24.0, 0.6),
     "tail":           ("nmos", 2.0,  12.0, 0.27),
-    "fold":           ("pmos", 2.0,  18.0, 0.2),
-    "pcascode":       ("pmos", 2.0,  24.0, 0.4),
-    "ncascode":       ("nmos", 1.0,  20.0, 0.4),
+    "fold":           ("pmos", 1.0,  16.0, 0.2),
+    "pcascode":       ("pmos", 1.0,  22.0, 0.4),
+    "ncascode":       ("nmos", 1.0,  22.0, 0.4),
     "sink":           ("nmos", 4.0,  18.0, 0.2),
     "booster_input":  ("pmos", 1.0,  16.0, 0.3),
     "booster_load":   ("nmos", 2.0,  12.0, 0.3),
     "booster_tail":   ("pmos", 2.0,  12.0, 0.3),
 }
-INPUT_UNIT = 5.0        # the pair's finger, four fingers for each half at least
+INPUT_UNIT = 5.0        # the furl_diffpair finger; each half has four fingers or a multiple
+LEVELS = {"x2": "tail_x2", "hold": "tail_hold"}
 REPLICA_CURRENT = 0.5e-6     # each of the two replicas, both through one rppd
 SINK_CURRENT    = 0.5e-6     # through rppd to VSS for the booster reference
 HEADROOM = 0.1          # least Vds of any device in the output stacks
@@ -98,40 +101,51 @@ def weakest(figures):
     return name, figures[name]
 
 
-def size(targets, tables, roles=None):
-    """Every OTA device at tt from its role's gm/ID and current."""
+def size(targets, tables, roles=None, level="x2"):
+    """Every OTA device of one bias level at tt from its role's gm/ID and current."""
     if tables.corner != "tt":
         raise SizingError(f"the OTA is sized at tt, not at {tables.corner}")
+    if level not in LEVELS:
+        raise SizingError(f"level '{level}' is neither {' nor '.join(LEVELS)}")
     check(targets)
-    currents = branch_currents(targets, targets.tail_x2)
+    tail = getattr(targets, LEVELS[level])
+    currents = branch_currents(targets, tail)
     widths, lengths, kinds, fingers, notes = {}, {}, {}, {}, []
     for role, (kind, length, gm_id, vds) in (roles or ROLES).items():
         kinds[role], lengths[role] = kind, length
-        if role == "input":
-            widths[role] = tables.width_for(kind, length, vds, gm_id, currents[role], 2 * INPUT_UNIT)
+        if role == "input" and level == "x2":
+            widths[role] = tables.width_for(kind, length, vds, gm_id, currents[role], 4 * INPUT_UNIT)
             fingers[role] = round(widths[role] / INPUT_UNIT)
+        elif role == "input":
+            wanted = tables.width_for(kind, length, vds, gm_id, currents[role], FINGER_STEP)
+            unit = max(minimum_width(), FINGER_STEP * math.ceil(wanted / 4 / FINGER_STEP - 1e-9))
+            widths[role], fingers[role] = round(4 * unit, 4), 4
         else:
             wanted = tables.width_for(kind, length, vds, gm_id, currents[role], FINGER_STEP)
             widths[role], fingers[role] = split(wanted)
 
-    # replicas: diode copies of the PMOS cascode at its density, hung from rppd
-    for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
-        role = f"replica_{level}"
-        kinds[role], lengths[role] = "pmos", lengths["pcascode"]
-        widths[role], fingers[role] = split(widths["pcascode"] * REPLICA_CURRENT / (tail / 2))
+    # replica: a diode copy of the PMOS cascode at its density, hung from rppd
+    kinds["replica"], lengths["replica"] = "pmos", lengths["pcascode"]
+    widths["replica"], fingers["replica"] = split(widths["pcascode"] * REPLICA_CURRENT / (tail / 2))
     resistance = (targets.vdd - targets.fold_node) / (2 * REPLICA_CURRENT)
-    reference = targets.sink_drain / SINK_CURRENT
-    notes.append(f"replica rppd {resistance / 1e3:.0f} kOhm drops {targets.vdd - targets.fold_node:.2f} V "
+    reference = targets.sink_margin / SINK_CURRENT
+    notes.append(f"{level}: replica rppd {resistance / 1e3:.0f} kOhm drops {targets.vdd - targets.fold_node:.2f} V "
                  f"at tt for a folding node at {targets.fold_node} V")
-    notes.append(f"booster reference rppd {reference / 1e3:.0f} kOhm gives {targets.sink_drain} V at tt")
+    notes.append(f"{level}: booster reference, a sink replica at the edge of saturation plus "
+                 f"{targets.sink_margin * 1e3:.0f} mV across {reference / 1e3:.0f} kOhm of rppd")
     return Sizes(widths, lengths, kinds, notes, resistance, reference, fingers)
 
 
 def split(width):
     """Fingers of at most FINGER_MAX, each on the FINGER_STEP grid, and their total."""
     count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-    finger = FINGER_STEP * math.ceil(width / count / FINGER_STEP - 1e-9)
+    finger = max(minimum_width(), FINGER_STEP * math.ceil(width / count / FINGER_STEP - 1e-9))
     return round(finger * count, 4), count
+
+
+def minimum_width():
+    """The kit's least MOS width, which a finger never goes below."""
+    return max(kit.length("nmos_minW"), kit.length("pmos_minW"))
 
 
 def branch_currents(targets, tail, booster_tail=None):
@@ -171,9 +185,15 @@ def folding_node(targets, sizes, corner, currents):
     return targets.vdd - drop
 
 
-def sink_drain(targets, corner):
-    """Booster reference: a copy of the loop current across rppd, so it follows n UT too."""
-    return targets.sink_drain * corner.slope_ut / corner.reference
+def sink_drain(targets, sizes, corner, currents):
+    """Booster reference: a sink replica at the edge of saturation plus a fixed step.
+
+    The level follows the sink's own saturation voltage, so the sink keeps the
+    same margin at every corner and the cascode above it gets the rest.
+    """
+    kind, width, length = sizes.device("sink")
+    here = corner.tables.point(kind, width, length, currents["sink"], 0.2)
+    return here.vdsat + targets.sink_margin
 
 
 def half_circuit(targets, sizes, corner, tail, output, pmos_from_nmos=False, cascode_length=None):
@@ -181,7 +201,7 @@ def half_circuit(targets, sizes, corner, tail, output, pmos_from_nmos=False, cas
     tables = corner.tables
     currents = branch_currents(targets, tail * corner.scale, targets.booster_tail * corner.scale)
     fold = folding_node(targets, sizes, corner, currents)
-    drain = sink_drain(targets, corner)
+    drain = sink_drain(targets, sizes, corner, currents)
 
     def point(role, vds, vsb=0.0, length=None):
         kind, width, base = sizes.device(role)
@@ -332,7 +352,7 @@ def ktc_noise(targets, temp_c, unit):
     return math.sqrt(first + second) / 2 ** (cycles - 1)
 
 
-def amplifier_noise(targets, sizes, corner):
+def amplifier_noise(targets, levels, corner):
     """Input-referred thermal noise of both OTAs over their noise bandwidths, V rms.
 
     Each OTA's input density follows equation 5.88 with the channel noise of
@@ -343,6 +363,7 @@ def amplifier_noise(targets, sizes, corner):
     samples = {}
     for name, tail, beta, load in (("x2", targets.tail_x2, None, None),
                                    ("hold", targets.tail_hold, targets.hold_beta, targets.hold_load)):
+        sizes = levels[name]
         half = half_circuit(targets, sizes, corner, tail, targets.vcm)
         devices = half["devices"]
         slope = 1.0 / (thermal_voltage(corner.tables.temp) * corner.tables.limit(
@@ -351,7 +372,7 @@ def amplifier_noise(targets, sizes, corner):
         density = 2 * 4 * kt * slope * gamma / gm * (
             1 + devices["fold"].gm / gm + devices["sink"].gm / gm)
         if beta is None:
-            beta, load, _ = feedback(targets, sizes, corner)
+            beta, load, _ = feedback(targets, levels["x2"], corner)
         samples[name] = density * gm / (4 * beta * load)
     cycles = targets.bits - 1
     variance = samples["hold"] + sum((4 * samples["hold"] + samples["x2"]) / 4 ** k

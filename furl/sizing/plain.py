@@ -20,7 +20,7 @@ from furl.sizing.devices import SizingError, Tables
 ROOT      = Path(__file__).resolve().parents[2]
 SIZES     = ROOT / "furl" / "sizing" / "sizes.json"
 NEEDED    = ("input", "fold", "pcascode", "ncascode", "sink", "booster_input", "booster_load",
-             "booster_tail", "replica_x2")
+             "booster_tail", "replica")
 GAIN_TOL  = 3.0      # dB
 SETTLE_TOL = 0.20
 STOP      = 600e-9
@@ -33,7 +33,7 @@ def load(path=SIZES):
         raise SizingError(f"sizes file missing: {path}")
     try:
         data = json.loads(path.read_text())
-        devices = data["ota"]["devices"]
+        devices = data["ota"]["x2"]["devices"]
     except (ValueError, KeyError, TypeError) as error:
         raise SizingError(f"sizes file garbled: {path}: {error}") from error
     missing = [role for role in NEEDED if role not in devices]
@@ -52,16 +52,16 @@ def mos(name, drain, gate, source, bulk, entry):
             f"ng={entry.get('ng', 1)}")
 
 
-def amplifier(data, targets, tail):
+def amplifier(data, targets, tail, reference):
     """The OTA with real boosters, ideal currents and an ideal common-mode loop."""
-    devices = data["ota"]["devices"]
+    devices = data["ota"]["x2"]["devices"]
     booster = targets.booster_tail
     lines = [
         "* supplies and references",
         f"Vdd vdd 0 {targets.vdd}",
         f"Vcm cm 0 {targets.vcm}",
-        f"Iref 0 ref {data['ota']['sink_current']}",
-        f"Rref ref 0 {data['ota']['sink_rppd']['ohm']}",
+        "* booster reference at the sizing code's tt level",
+        f"Vref ref 0 {reference:.4f}",
         "* input pair and ideal tail",
         mos("min1", "f1", "inp", "tail", "0", devices["input"]),
         mos("min2", "f2", "inn", "tail", "0", devices["input"]),
@@ -73,7 +73,7 @@ def amplifier(data, targets, tail):
         mos("mfs2", "f2", "bf", "vdd", "vdd", devices["fold"]),
         "* PMOS cascodes on the tracking replica: rppd drop and a diode copy of the cascode",
         f"Rrep vdd rf {data['ota']['replica_rppd']['ohm']}",
-        mos("mrep", "bc", "bc", "rf", "vdd", devices["replica_x2"]),
+        mos("mrep", "bc", "bc", "rf", "vdd", devices["replica"]),
         f"Irep bc 0 {data['ota']['replica_current']}",
         f"Irep2 rf 0 {data['ota']['replica_current']}",
         mos("mpc1", "o1", "bc", "f1", "vdd", devices["pcascode"]),
@@ -106,10 +106,10 @@ def amplifier(data, targets, tail):
 PARAMETERS = ".param vg0=0.35 kcm=100"
 
 
-def gain_deck(data, targets, differential):
+def gain_deck(data, targets, differential, reference):
     """Open-loop gain at a differential output level, held there by a DC loop."""
     half = differential / 2
-    body = amplifier(data, targets, targets.tail_x2) + [
+    body = amplifier(data, targets, targets.tail_x2, reference) + [
         "* DC loop through inductors, the output level set by Vset",
         f"Vset1 o1x o1 {-half}",
         f"Vset2 o2x o2 {half}",
@@ -135,13 +135,13 @@ def gain_deck(data, targets, differential):
     return "\n".join([f"ota gain at {differential:+g} V", ngspice.header("tt", 27), PARAMETERS] + body)
 
 
-def settle_deck(data, targets, step):
+def settle_deck(data, targets, step, reference):
     """The x2 network in its amplify phase: a bottom-plate step makes a 0.9 R output step."""
     unit = targets.unit
     input_wiring = targets.summing_wiring
     load = targets.load + unit + targets.cmfb_sense + targets.wiring
     drive = step / 4
-    body = amplifier(data, targets, targets.tail_x2) + [
+    body = amplifier(data, targets, targets.tail_x2, reference) + [
         "* feedback capacitor, two sampling capacitors and C3 on each side",
         f"Cf1 inp o1 {unit}",
         f"Cf2 inn o2 {unit}",
@@ -200,12 +200,13 @@ def simulate(folder, sizes=SIZES, targets=None):
     targets = targets or ota.Targets()
     data = load(sizes)
     folder = Path(folder)
+    reference = booster_reference(targets)
     gains = {}
     for name, level in (("-R/2", -targets.full_scale / 2), ("0", 0.0), ("+R/2", targets.full_scale / 2)):
-        output = ngspice.run(gain_deck(data, targets, level), folder / f"gain{len(gains)}")
+        output = ngspice.run(gain_deck(data, targets, level, reference), folder / f"gain{len(gains)}")
         gains[name] = ngspice.figures(output, ("gain_db",))["gain_db"]
     step = targets.step * targets.full_scale
-    ngspice.run(settle_deck(data, targets, step), folder / "settle")
+    ngspice.run(settle_deck(data, targets, step, reference), folder / "settle")
     time, moved = settling_time(folder / "settle" / "settle.txt", targets.settle_band)
     return {"gains": gains, "smallest": min(gains.values()), "settling": time, "step": moved}
 
@@ -245,11 +246,22 @@ def main(argv=None):
     return 1 if misses else 0
 
 
+def tt_corner():
+    tables = Tables("tt")
+    return ota.Corner("tt", tables, 1.0, 1.0, 1.0, 1.0)
+
+
+def booster_reference(targets):
+    """The sink drain level that the bias sets at tt."""
+    corner = tt_corner()
+    sizes = ota.size(targets, corner.tables)
+    return ota.sink_drain(targets, sizes, corner, ota.branch_currents(targets, targets.tail_x2))
+
+
 def estimates(targets):
     """The sizing code's smallest gain and settling time at tt."""
-    tables = Tables("tt")
-    corner = ota.Corner("tt", tables, 1.0, 1.0, 1.0, 1.0)
-    sizes = ota.size(targets, tables)
+    corner = tt_corner()
+    sizes = ota.size(targets, corner.tables)
     return (ota.gains(targets, sizes, corner, targets.tail_x2)["smallest"],
             ota.settling(targets, sizes, corner)["total"])
 

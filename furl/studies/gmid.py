@@ -630,11 +630,14 @@ def print_summary(folder=None):
     print(f"|Vds| = {SUMMARY_VDS:g} V, id_w and gm/gds at gm/ID = {SUMMARY_GM_ID:g} 1/V")
     print(f"{'corner':<9}{'device':<8}{'L um':>6}{'vth V':>8}{'limit 1/V':>11}{'id_w uA/um':>12}"
           f"{'gm/gds':>8}")
+    capped = False
     for row in summary(folder):
+        capped = capped or row["limit"] >= GRID[-1]
         limit = f">={GRID[-1]:g}" if row["limit"] >= GRID[-1] else f"{row['limit']:.1f}"
         print(f"{row['corner']:<9}{row['device']:<8}{row['l']:>6g}{row['vth']:>8.3f}{limit:>11}"
               f"{row['id_w'] * 1e6:>12.3f}{row['gm_gds']:>8.1f}")
-    print(f"vth at gm/ID = {SUMMARY_GM_ID:g} 1/V, limits of >={GRID[-1]:g} 1/V end at the grid")
+    print(f"vth at gm/ID = {SUMMARY_GM_ID:g} 1/V" + (f", limits of >={GRID[-1]:g} 1/V end at the grid"
+                                                    if capped else ""))
 
 
 # ============================================================================

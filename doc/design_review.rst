@@ -66,8 +66,9 @@ table below.
        ff_hot exceeds 57 uA.
      - The sizing code's budget table, and the active_current row at every
        corner (stage_power bench).
-     - Not written yet. The budget table comes with step 4, stage_power with
-       steps 7 and 8. Open as ``release:test:current_budget`` and
+     - The sizing code prints the budget at every corner
+       (``python3 -m furl.sizing``), 56.5 uA at ff_hot over a conversion.
+       stage_power is not written yet and stays open as
        ``release:bench:stage_power``.
    * - R4
      - With the clock starting in the hold phase at pd release, bias start-up
@@ -300,9 +301,9 @@ in the table below.
        and 68.0 dB at ff_hot (the architecture, sections 4.5 and 5.2).
      - The booster margin in the sizing code at every corner, and the
        ota_dc_gain row (ota_ac bench).
-     - Not written yet. Both come with step 4, and ota_ac runs extracted from
-       step 5. Open as ``release:study:ota_sizing`` and
-       ``release:bench:ota_ac``.
+     - The sizing code prints the booster margin at every corner
+       (``python3 -m furl.sizing``, doc/ota.rst), 60 mV or more. ota_ac is
+       not written yet and stays open as ``release:bench:ota_ac``.
    * - D2
      - Power-down leaves every bias line at a rail. The cascode gates are
        310 fF (PMOS, x2 OTA) and 120 fF (NMOS) and the sample-and-hold sink
@@ -319,8 +320,10 @@ in the table below.
        architecture, section 4.8).
      - stage_wake at all five corners, and the sizing code's table of bias
        lines.
-     - Not written yet. The line table comes with step 4, stage_wake with
-       steps 7 and 8. Open as ``release:test:bias_wake_lines`` and
+     - The sizing code prints the line table at every corner
+       (``python3 -m furl.sizing``), every line within 250 ns at the slowest
+       corners. The wake drive moved outside the 3 uA (section 4, E1).
+       stage_wake is not written yet and stays open as
        ``release:bench:stage_wake``.
    * - D3
      - The x2 OTA draws twice its folding current, and the folding current
@@ -335,8 +338,9 @@ in the table below.
        architecture, sections 4.3 and 4.4).
      - The sizing code's budget table at every corner, and the active_current
        row at every corner (stage_power bench).
-     - Not written yet. The budget table comes with step 4, stage_power with
-       steps 7 and 8. Open as ``release:test:current_budget`` and
+     - The sizing code prints the budget at every corner
+       (``python3 -m furl.sizing``), 56.5 uA at ff_hot over a conversion.
+       stage_power is not written yet and stays open as
        ``release:bench:stage_power``.
    * - D4
      - A comparison of every decision and residue with one ideal recursion
@@ -391,8 +395,9 @@ in the table below.
        five corners with the fault (the architecture, section 4.5).
      - The ota_cascode_l_min fault entry, and the faulted gain in the sizing
        code's gain table.
-     - Not written yet. The gain table comes with step 4, the fault entry
-       with step 5. Open as ``release:study:ota_sizing`` and
+     - The sizing code prints the faulted gain as an equation estimate
+       (50.8 dB at ff_hot). The transistor-level run comes with the
+       schematic of step 4 and the fault entry with step 5. Open as
        ``release:fault:ota_cascode_l_min``.
    * - d4
      - With the boosters' unity-gain frequency at about 2 MHz, the pole-zero
@@ -409,3 +414,121 @@ in the table below.
      - Not written yet. ota_settle comes with step 4, stage_settle with
        steps 7 and 8. Open as ``release:bench:ota_settle`` and
        ``release:bench:stage_settle``.
+
+
+4. Review of the sizing change
+==============================
+
+The sizing code of step 4 changed the plan in four places: the folding node
+level and its replica, the booster reference, the wake-up drive of the bias
+lines, and the start-up. One reviewer read the requirements, the plan and the
+change as first written, and brought the findings in the table below. The
+sizing code was then changed as the fix column says, and
+``python3 -m furl.sizing`` on the commit that carries this file gives the
+figures quoted there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - The wake-up drive was a set of follower buffers drawing 57 to 107 uA
+       outside the static budget. If they ran through the first sampling
+       phase, a nine-cycle conversion from pd release would average 61.7 uA
+       at ff_hot against the 60 uA row, and a 250 ns window still gave
+       58.9 uA, past the 57 uA point of the one-amplifier fallback.
+     - serious
+     - The followers are gone. Each reference diode runs as parallel copies
+       of itself during a 250 ns one-shot after pd release, with the copies'
+       gates counted on the line. The sizing code prints the mean current
+       from pd release to the ninth residue, with the copies' charge, and
+       applies the 57 uA rule to it: 56.5 uA at ff_hot (5.6 pC of wake
+       charge).
+     - The mean-current table of the sizing code, and stage_power at all
+       five corners over the same window.
+     - Printed now. stage_power is open as ``release:bench:stage_power``.
+   * - E2
+     - A PTAT folding-node drop and a PTAT sink level left the two cascodes
+       0.16 V each at R and 85 C. The NMOS cascode dropped out of saturation
+       at -R, the booster with 31 mV of margin clipped, and the sinks got
+       0.155 V at ss_cold against the 0.15 V rule.
+     - serious
+     - The folding node sits at 1.02 V at tt (drop still PTAT, for the folding
+       sources in weak inversion). The sink level is the sink's own
+       saturation voltage plus 60 mV. PMOS devices are at L = 1 um and the
+       cascodes in weak inversion. The gain at R is held to 63 dB and the
+       booster margin to 50 mV: 67.7 dB at R and 60 mV or more at every
+       corner, and every saturation margin 31 mV or more.
+     - The sizing code's gain, booster and saturation tables, and ota_ac at
+       -R/2 to +R/2 and at R at all five corners and at the 1.08 V crossing.
+     - Printed now. ota_ac is open as ``release:bench:ota_ac``, and the
+       crossing as ``release:study:crossings``.
+   * - E3
+     - The sample-and-hold OTA as the same cell at a sixth of the current put
+       2.0 and 2.6 pF on its lines for no gain, and a buffer offset of 5 mV on
+       the x2 folding-source line shifted the folding current by about 15 %,
+       decaying only through the reference diode.
+     - serious
+     - The sample-and-hold OTA is sized at the x2 current density (a second
+       cell, furl_ota_hold, with its own gain row), and the offset-free diode
+       copies of E1 replace the followers.
+     - The sizing code's size tables of both levels, and stage_wake with a
+       fixed-seed Monte Carlo of the line levels.
+     - Sized now. The cell is open as ``release:cell:furl_ota_hold``, and
+       stage_wake as ``release:bench:stage_wake``.
+   * - E4
+     - The start-up chain was cut at its VDD end, so it discharged in
+       power-down and took about 0.4 us to recharge before the injector
+       conducted, and its sense node floated in power-down.
+     - serious
+     - The pd switch sits at the sense-node end, an NMOS clears the sense
+       node in power-down, and the injector is two 0.15/2 um devices in
+       series (3.1 nA at ff_hot while running, against 1 % of the loop
+       current). The wake copies must start only once the sense node has
+       fallen, which the bias schematic carries.
+     - The start-up table of the sizing code, stage_wake at ss_cold and
+       ss_hot with the loop current's 90 % time, and the power-down current
+       with the sense node started at 0 and 1.2 V.
+     - Printed now. The runs are open as ``release:bench:stage_wake``,
+       ``release:bench:stage_power`` and ``release:fault:startup_removed``.
+   * - e1
+     - The three rppd resistors (88, 180 and 120 kOhm) set levels by their
+       ratio.
+     - minor
+     - Draw them from one unit segment, interleaved, with dummy ends, and cut
+       every branch that feeds them in power-down.
+     - The bias layout of step 5 and the leakage sum.
+     - Open with ``release:cell:furl_bias``.
+   * - e2
+     - Halving the folding source length lowers the model-risk gain.
+     - minor
+     - The sizing code prints the derated gain: 47.4 dB at ss_hot, a model
+       risk that gates nothing.
+     - The model-risk table of the sizing code.
+     - Printed now.
+   * - e3
+     - Mirrors of about 1:100 from 0.15 uA diodes give roughly 8 % sigma on
+       the folding and tail currents.
+     - minor
+     - Run the settling bench in the OTA Monte Carlo.
+     - The 40-run fixed-seed Monte Carlo of the OTA.
+     - Open as ``release:study:ota_monte_carlo``.
+   * - e4
+     - The start-up injector leaked 6.7 nA at ff_hot while running.
+     - minor
+     - Two injectors in series (E4).
+     - The start-up table of the sizing code.
+     - Printed now, 3.1 nA at ff_hot.
+   * - e5
+     - 0.49 LSB of noise at ff_hot leaves no room in the 0.5 LSB budget.
+     - minor
+     - Confirm it with the noise bench at ff_hot.
+     - The noise sizing from .noise.
+     - Printed now (0.475 LSB at ff_hot). The bench is open as
+       ``release:study:noise_sizing``.

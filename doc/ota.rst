@@ -8,7 +8,7 @@ devices are sized at tt by the sizing code in furl/sizing from the gm/ID tables
 (gm/ID tables, section 1), and the same code prints the gain, current, noise,
 settling, wake-up and leakage figures of the sized circuit at every corner.
 ``python3 -m furl.sizing`` prints them and writes the sizes file,
-furl/sizing/sizes.json, in about 25 s. The figures below come from that run on
+furl/sizing/sizes.json, in about 30 s. The figures below come from that run on
 the commit that carries this file, unless a section names another command. They
 are estimates from the tables and from ngspice operating points, not results of
 sign-off.
@@ -73,13 +73,13 @@ own replica diode. The two levels are listed below.
      - 15.5 uA
      - 7.75 uA
      - 0.5 uA
-     - replica_x2, 11 / 2 um
+     - replica_x2, 11.1 / 2 um
    * - Sample-and-hold
      - 2.5 uA
      - 2.5 uA
      - 1.25 uA
      - 0.5 uA
-     - replica_hold, 68.2 / 2 um
+     - replica_hold, 68.6 / 2 um
 
 1.3 Bias generator
 ------------------
@@ -88,7 +88,10 @@ furl_bias is a constant-gm loop, a PMOS mirror over two NMOS devices of ratio
 K = 4 with an rppd resistor in the source of the wide one. In weak inversion
 the loop current is I = n UT ln(K) / R. The loop runs at 0.5 uA in each branch
 with R = 88.0 kOhm at tt. The slope factor n = 1.227 is taken from the largest
-gm/ID that the NMOS table reaches at L = 2 um and Vds = 0.3 V. The loop current
+gm/ID that the NMOS table reaches at L = 2 um and Vds = 0.3 V. The loop NMOS
+devices run at 22 1/V, below that limit of 31.5 1/V (gm/ID tables,
+section 2.2), so the expression is an estimate of the loop current until
+furl_bias is simulated. The loop current
 moves with n, UT and the rppd section and temperature coefficients of each
 corner (section 3.1).
 
@@ -108,13 +111,15 @@ the sheet resistance of rppd and rise with temperature.
 1.4 Start-up
 ------------
 
-A chain of 16 long PMOS devices in series, with their gates on VSS, is always
-on and pulls a sense node up. A sense NMOS, a copy of the loop's narrow NMOS on
-the same gate line, pulls that node down once the loop runs. The sense node
-drives an injector NMOS, which pulls the loop's PMOS gate line down from the
-zero state until the loop conducts. A short PMOS pd switch opens the chain in
-power-down, and pd holds the loop in its zero state. The chain draws a static
-current while the loop runs, which is counted in the supply current.
+A chain of 16 long PMOS devices in series, with their gates on VSS, pulls a
+sense node up. A PMOS pd switch of 0.15 / 0.13 um sits between VDD and the
+chain with its gate on pd, so it conducts while the stage runs and opens the
+chain in power-down. A sense NMOS, a copy of the loop's narrow NMOS on the same
+gate line, pulls the sense node down once the loop runs. The sense node drives
+an injector NMOS, which pulls the loop's PMOS gate line down from the zero
+state until the loop conducts. pd holds the loop in its zero state. The chain
+draws a static current while the loop runs, which is counted in the supply
+current.
 
 1.5 Wake drive
 --------------
@@ -122,14 +127,20 @@ current while the loop runs, which is counted in the supply current.
 Each bias line of the OTAs is pulled to a rail in power-down and must reach its
 level within 250 ns of pd release at the slowest corners (section 4.8 of the
 architecture). A reference branch of 0.15 uA cannot charge these lines in that
-time. During wake-up, each reference diode therefore gets a copy switched in
-beside it, run at the same current density, so the line heads for its final
-level while the copy is on and keeps it after the copy is switched off. The
-diode and its copy together carry a whole multiple of the branch current, chosen
-at tt so that the line settles within 150 ns, and the multiple of each line is
-written to the sizes file. The PMOS cascode lines take their multiple of the
-0.5 uA replica current. The NMOS cascode gates have no copy, because their
-boosters slew them with the booster tail current.
+time. Every line fed by a reference branch or a tracking replica therefore has
+a wake buffer, a follower that copies the level of the line's reference diode
+onto the line during wake-up and then lets go. The reference diode alone holds
+the line after the release, and the buffer output puts no gate on the line.
+
+The buffer current of each line is chosen at tt in steps of 0.5 uA, so that the
+line settles within 150 ns, and it is scaled with the loop current at the other
+corners. The buffer is taken to drive the line with its whole current and to
+hold it with a gm/ID of 10 1/V. Its circuit is not drawn yet. The buffer
+currents at tt are written to the sizes file. The NMOS cascode gates have no
+buffer, because their boosters slew them with the booster tail current.
+
+The buffers draw current only during wake-up, 80.0 uA together at tt, which is
+not part of the static supply current of section 3.9.
 
 1.6 Departures from the architecture
 ------------------------------------
@@ -148,40 +159,44 @@ below.
      - 1.0 V
    * - Folding sources
      - 80 / 4 um (section 4.5)
-     - 118 / 2 um
+     - 118.2 / 2 um
    * - PMOS cascodes
      - 20 / 2 um and 40 / 4 um in the probes (section 4.5)
-     - 170.5 / 2 um
+     - 171 / 2 um
    * - NMOS cascodes
      - 10 / 2 um and 8 / 2 um (sections 4.5 and 4.7)
-     - 11 / 1 um
+     - 10.9 / 1 um
    * - Sinks
      - 20 / 4 um (section 4.5)
-     - 29 / 4 um
+     - 28.65 / 4 um
    * - Bias loop
      - about 2 uA with R of about 23 kOhm (section 5.3)
      - 0.5 uA with R = 88.0 kOhm
    * - Bias generator and reference branches in the budget
      - 3 uA at tt with the wake-up drive (section 4.4)
-     - 3.64 uA at tt without the wake drive
+     - 3.64 uA at tt, and 80.0 uA of wake buffers during wake-up only
    * - Line fed by a reference branch
      - 0.3 uA (section 4.8)
-     - 0.15 uA (0.5 uA for the PMOS cascode lines), with wake multiples of 2 to 91
+     - 0.15 uA (0.5 uA for the PMOS cascode lines), with wake buffers of 0.5 to 24 uA at tt
    * - Finger width
      - not given
-     - at most 10 um
+     - at most 10 um, on a 50 nm grid
 
 The folding node is set by a 0.2 V drop on the replica rppd at tt, the same
 room that the sink drain has above VSS, and the drop scales with n UT over the
 corners. The sizing code also checks that the swing of 0.4 to 0.8 V leaves at
-least 0.1 V to every device of the output stacks. Fingers are limited to 10 um
-because the gm/ID tables were made on single 10 um devices, which are the
-devices that the tables describe. The other sizes follow from the role table of
-the sizing code, which gives the L, gm/ID and Vds of each role at tt without a
-recorded reason. The wider PMOS devices and sinks raise the capacitance of their
-bias lines well above the figures of section 4.8 of the architecture, for
-example 3554 fF at tt for the PMOS cascode line of the x2 OTA against about
-2 x 310 fF. The NMOS cascode gate is 59 fF against about 120 fF (section 3.12).
+least 0.1 V to every device of the output stacks. No finger is wider than the
+10 um device on which the gm/ID tables were made. Narrower fingers, down to the
+0.15 um of the booster load, are read from the same tables, so their
+narrow-width effects are not in the estimates. The other sizes follow from the
+role table of the sizing code, which gives the L, gm/ID and Vds of each role at
+tt without a recorded reason.
+
+The wider PMOS devices and sinks raise the capacitance of their bias lines well
+above the figures of section 4.8 of the architecture, for example 3562 fF at tt
+for the PMOS cascode line of the x2 OTA against about 2 x 310 fF. The NMOS
+cascode gate holds 58 fF against about 120 fF there. The wake buffers replace
+the wake drive that the architecture keeps within the 3 uA of the bias budget.
 
 
 2. Device sizes
@@ -190,11 +205,14 @@ example 3554 fF at tt for the PMOS cascode line of the x2 OTA against about
 2.1 Amplifier
 -------------
 
-Each OTA device is sized at tt for the gm/ID of its role at the x2 level, and
-its width is rounded up to 0.5 um (10 um for the input pair). The replica
-diodes are the PMOS cascode scaled to 0.5 uA at the cascode's current density.
-The sizes of ``python3 -m furl.sizing`` and the sizes file are listed below,
-with the current of one device at each level.
+Each OTA device is sized at tt for the gm/ID of its role at the x2 level. Its
+width is split into the fewest fingers of at most 10 um, and the finger width
+is rounded up to 50 nm. The input pair is rounded up to a multiple of 10 um
+per half and drawn in units of 5 / 0.5 um, which are the units of the
+furl_diffpair cell (FURL primitives, section 4). The replica diodes are the
+PMOS cascode scaled to 0.5 uA at the cascode's current density and then split
+in the same way. The sizes of ``python3 -m furl.sizing`` and the sizes file are
+listed below, with the current of one device at each level.
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +223,7 @@ with the current of one device at each level.
      - W (um)
      - L (um)
      - Fingers
+     - Finger W (um)
      - gm/ID target (1/V)
      - x2 (uA)
      - Hold (uA)
@@ -213,112 +232,122 @@ with the current of one device at each level.
      - sg13_lv_nmos
      - 20
      - 0.5
-     - 2
+     - 4
+     - 5
      - 24
      - 7.75
      - 1.25
    * - tail
      - tail device
      - sg13_lv_nmos
-     - 9
+     - 8.9
      - 2
      - 1
+     - 8.9
      - 12
      - 15.5
      - 2.5
    * - fold
      - folding source, each side
      - sg13_lv_pmos
-     - 118
+     - 118.2
      - 2
      - 12
+     - 9.85
      - 18
      - 15.5
      - 2.5
    * - pcascode
      - PMOS cascode, each side
      - sg13_lv_pmos
-     - 170.5
+     - 171
      - 2
      - 18
+     - 9.5
      - 24
      - 7.75
      - 1.25
    * - ncascode
      - NMOS cascode, each side
      - sg13_lv_nmos
-     - 11
+     - 10.9
      - 1
      - 2
+     - 5.45
      - 20
      - 7.75
      - 1.25
    * - sink
      - sink, each side
      - sg13_lv_nmos
-     - 29
+     - 28.65
      - 4
      - 3
+     - 9.55
      - 18
      - 7.75
      - 1.25
    * - booster_input
      - booster input pair, each half
      - sg13_lv_pmos
+     - 0.7
      - 1
      - 1
-     - 1
+     - 0.7
      - 16
      - 0.25
      - 0.25
    * - booster_load
      - booster mirror load, each half
      - sg13_lv_nmos
-     - 0.5
+     - 0.15
      - 2
      - 1
+     - 0.15
      - 12
      - 0.25
      - 0.25
    * - booster_tail
      - booster tail
      - sg13_lv_pmos
-     - 1.5
+     - 1.2
      - 2
      - 1
+     - 1.2
      - 12
      - 0.5
      - 0.5
    * - replica_x2
      - tracking replica, x2 level
      - sg13_lv_pmos
-     - 11
+     - 11.1
      - 2
      - 2
+     - 5.55
      - as pcascode
      - 0.5
      - 0
    * - replica_hold
      - tracking replica, hold level
      - sg13_lv_pmos
-     - 68.2
+     - 68.6
      - 2
      - 7
+     - 9.8
      - as pcascode
      - 0
      - 0.5
 
-The finger count of the sizes file divides each device into fingers of at most
-10 um. The furl_diffpair cell draws each half of the input pair as four units
-of 5 / 0.5 um instead (FURL primitives, section 4), so the layout of the pair
-does not follow the finger count of the sizes file.
+The sizes file gives the total width as w and the finger count as ng, which is
+how the kit's sg13_lv_nmos and sg13_lv_pmos take them. Because the input pair
+is rounded up to whole 10 um, it runs at a higher gm/ID than its target.
 
 2.2 Bias generator
 ------------------
 
 The devices of furl_bias are listed below. The loop devices are sized at tt for
-gm/ID of 22 1/V (NMOS) and 12 1/V (PMOS). The pd switch of the start-up chain is
-a constant of the sizing code and is not written to the sizes file.
+gm/ID of 22 1/V (NMOS) and 12 1/V (PMOS). Every device of the table is written
+to the sizes file.
 
 .. list-table::
    :header-rows: 1
@@ -348,6 +377,11 @@ a constant of the sizing code and is not written to the sizes file.
      - 0.15 / 4
      - 16 in series
      - 90 nA (section 3.8)
+   * - Start-up pd switch
+     - sg13_lv_pmos
+     - 0.15 / 0.13
+     - 1, in series with the chain
+     - the chain current
    * - Start-up sense
      - sg13_lv_nmos
      - 2 / 2
@@ -358,11 +392,6 @@ a constant of the sizing code and is not written to the sizes file.
      - 0.15 / 2
      - 1
      - off while the loop runs
-   * - Start-up pd switch
-     - sg13_lv_pmos
-     - 0.15 / 0.13
-     - 1
-     - the chain current
 
 The three rppd resistors are listed below. Their width is 0.5 um, and their
 lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
@@ -392,6 +421,9 @@ lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
      - 0.5 uA
      - 0.2 V
 
+The wake buffer currents at tt are also written to the sizes file and are
+listed in section 3.12. The sizes file holds no devices of the buffers.
+
 
 3. Figures per corner
 =====================
@@ -403,7 +435,7 @@ The sizing code reads the gm/ID tables of seven corners. The five locked
 corners take their rppd and cap_cmim sections from the limits file, and sf and
 fs run with typ passives. The corners are listed below with the loop current
 against tt, which is the x2 OTA column of section 3.9 over its tt value. Every
-bias current of the OTAs follows that factor.
+bias current of the OTAs and every wake buffer follows that factor.
 
 .. list-table::
    :header-rows: 1
@@ -457,9 +489,14 @@ bias current of the OTAs follows that factor.
      - typ
      - 1.000
 
+At ff_hot the NMOS curve that gives n has its largest gm/ID at Vgs = 0, where
+the sweeps of the tables begin (gm/ID tables, section 2.2), so n there is read
+at the end of the sweep rather than at a peak.
+
 The limits that the printout judges are listed below, each with its source. The
-model-risk gain, the faulted-cascode estimate and the
-gain of the sample-and-hold OTA are printed without a limit.
+model-risk gain, the faulted-cascode estimate, the gain of the sample-and-hold
+OTA, the line times outside ss_cold and ss_hot, the sum of the wake buffer
+currents and the leakage at tt are printed without a limit.
 
 .. list-table::
    :header-rows: 1
@@ -502,8 +539,8 @@ gain of the sample-and-hold OTA are printed without a limit.
      - architecture, section 4.7
 
 The printout judges every figure as met except the running current of the
-start-up injector at ff_hot (section 3.8). The bias line times are judged on a
-model that leaves out part of the line capacitance (section 3.12).
+start-up injector at ff_hot (section 3.8). The bias line times rest on a model
+of the wake buffers, not on a circuit (section 3.12).
 
 3.2 DC gain
 -----------
@@ -515,11 +552,8 @@ the lower side is the booster gain times the NMOS cascode's gm/gds times the
 sink's output resistance. Each half circuit is evaluated at its own output
 level with the folding node, the sink drain and the booster levels of the
 corner, and the two output resistances are averaged. The figures at -R and +R
-are therefore equal by construction, as are those at -R/2 and +R/2. Where a
-device sees more than 0.6 V of Vds (the input pair at tt, sf and the cold
-corners, and the cascodes at the swing edges of the cold corners), the tables
-are read at 0.6 V, their last point. The gain of the x2 OTA at differential
-outputs of -R to +R is listed below in dB.
+are therefore equal by construction, as are those at -R/2 and +R/2. The gain of
+the x2 OTA at differential outputs of -R to +R is listed below in dB.
 
 .. list-table::
    :header-rows: 1
@@ -533,65 +567,115 @@ outputs of -R to +R is listed below in dB.
      - Smallest
      - Result
    * - tt
-     - 76.3
+     - 76.7
+     - 77.4
+     - 77.6
+     - 77.4
+     - 76.7
+     - 77.4
+     - met
+   * - ss_cold
+     - 78.9
+     - 79.7
+     - 79.9
+     - 79.7
+     - 78.9
+     - 79.7
+     - met
+   * - ss_hot
+     - 73.2
+     - 75.4
+     - 75.8
+     - 75.4
+     - 73.2
+     - 75.4
+     - met
+   * - ff_cold
+     - 78.2
+     - 79.0
+     - 79.2
+     - 79.0
+     - 78.2
+     - 79.0
+     - met
+   * - ff_hot
+     - 71.9
+     - 74.3
+     - 74.8
+     - 74.3
+     - 71.9
+     - 74.3
+     - met
+   * - sf
+     - 76.2
      - 77.1
      - 77.4
      - 77.1
-     - 76.3
+     - 76.2
      - 77.1
-     - met
-   * - ss_cold
-     - 78.7
-     - 79.5
-     - 79.7
-     - 79.5
-     - 78.7
-     - 79.5
-     - met
-   * - ss_hot
-     - 72.7
-     - 75.0
-     - 75.5
-     - 75.0
-     - 72.7
-     - 75.0
-     - met
-   * - ff_cold
-     - 78.0
-     - 78.8
-     - 79.0
-     - 78.8
-     - 78.0
-     - 78.8
-     - met
-   * - ff_hot
-     - 71.5
-     - 74.1
-     - 74.5
-     - 74.1
-     - 71.5
-     - 74.1
-     - met
-   * - sf
-     - 75.9
-     - 76.8
-     - 77.1
-     - 76.8
-     - 75.9
-     - 76.8
      - met
    * - fs
-     - 76.6
-     - 77.3
+     - 76.9
      - 77.6
-     - 77.3
-     - 76.6
-     - 77.3
+     - 77.8
+     - 77.6
+     - 76.9
+     - 77.6
      - met
 
-The weakest corner is ff_hot, with 74.1 dB over -R/2 to +R/2 and 71.5 dB at
+The weakest corner is ff_hot, with 74.3 dB over -R/2 to +R/2 and 71.9 dB at
 plus and minus R. The unboosted upper side has the lower of the two output
 resistances at every corner and output level, so it limits the gain.
+
+The tables end at a Vds of 0.6 V. A device that sees more is read at 0.6 V in
+every figure of the x2 OTA, and the printout lists each such read at outputs of
+0.4, 0.6 and 0.8 V. The reads are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Device
+     - Vds (V)
+   * - tt
+     - input
+     - 0.621
+   * - tt
+     - ncascode
+     - 0.600
+   * - ss_cold
+     - input
+     - 0.757
+   * - ss_cold
+     - pcascode
+     - 0.644
+   * - ss_cold
+     - ncascode
+     - 0.644
+   * - ff_cold
+     - input
+     - 0.670
+   * - ff_cold
+     - pcascode
+     - 0.644
+   * - ff_cold
+     - ncascode
+     - 0.644
+   * - sf
+     - input
+     - 0.646
+   * - sf
+     - ncascode
+     - 0.600
+   * - fs
+     - ncascode
+     - 0.600
+
+The NMOS cascode entries at 0.600 V lie on the last table point at the 0.8 V
+output and are listed only because of floating-point rounding. The other reads
+lie beyond the table, for the cascodes at the cold corners, where the folding
+node is highest, and for the input pair also at tt and sf. The gds of those
+devices at their actual Vds is not known from the tables.
 
 3.3 Model-risk gain
 -------------------
@@ -599,9 +683,11 @@ resistances at every corner and output level, so it limits the gain.
 The PMOS self gain of the kit's models is suspect (section 4.5 of the
 architecture). The calculation of section 3.2 is therefore repeated with the
 gm/gds of the folding source, the PMOS cascode and the booster input replaced
-by the NMOS value at the same L, Vds and gm/ID. Sign-off holds the design to the
-kit's models, so this figure gates nothing and is stated as a model risk. It is
-listed below in dB.
+by the NMOS value at the same L, Vds and gm/ID. The booster gain is then taken
+as that NMOS gm/gds times the booster input's share of the booster output
+conductance with the kit's PMOS gds, which is an approximation. Sign-off holds
+the design to the kit's models, so this figure gates nothing and is stated as a
+model risk. It is listed below in dB.
 
 .. list-table::
    :header-rows: 1
@@ -614,56 +700,56 @@ listed below in dB.
      - +R
      - Smallest
    * - tt
-     - 52.7
-     - 52.5
-     - 52.5
-     - 52.5
-     - 52.7
-     - 52.5
+     - 52.8
+     - 52.6
+     - 52.6
+     - 52.6
+     - 52.8
+     - 52.6
    * - ss_cold
-     - 55.0
+     - 55.1
+     - 55.2
+     - 55.2
      - 55.2
      - 55.1
      - 55.2
-     - 55.0
-     - 55.1
    * - ss_hot
-     - 49.7
-     - 49.9
-     - 49.9
-     - 49.9
-     - 49.7
-     - 49.9
+     - 49.8
+     - 50.0
+     - 50.0
+     - 50.0
+     - 49.8
+     - 50.0
    * - ff_cold
      - 55.7
+     - 55.9
      - 55.8
-     - 55.8
-     - 55.8
+     - 55.9
      - 55.7
      - 55.8
    * - ff_hot
-     - 50.0
+     - 50.1
      - 50.5
      - 50.5
      - 50.5
-     - 50.0
+     - 50.1
      - 50.5
    * - sf
-     - 52.5
+     - 52.6
      - 52.4
-     - 52.3
      - 52.4
-     - 52.5
-     - 52.3
+     - 52.4
+     - 52.6
+     - 52.4
    * - fs
+     - 53.0
      - 52.9
      - 52.8
-     - 52.7
-     - 52.8
      - 52.9
-     - 52.7
+     - 53.0
+     - 52.8
 
-The weakest corner is ss_hot, with 49.9 dB. The figure lies below the 60 dB of
+The weakest corner is ss_hot, with 50.0 dB. The figure lies below the 60 dB of
 the ota_dc_gain row at every corner and below the 58 dB that section 4.5 of the
 architecture estimated. With derated PMOS figures the unboosted upper side
 falls far below the boosted lower side. Section 4.5 of the architecture adds a
@@ -677,11 +763,12 @@ The planted fault ota_cascode_l_min sets the L of every cascode to 0.13 um. The
 figures below are an estimate, not a simulation. They repeat the calculation of
 section 3.2 with both cascodes at 0.13 um and unchanged widths. The estimate
 does not check that the booster output stays in saturation, although the short
-NMOS cascode needs a higher gate voltage, and a cascode whose current density
-lies below the weakest point of the tables is read at that point, which applies
-to the PMOS cascode. Section 4.5 of the architecture asks for a transistor-level
-run of the faulted OTA. That run belongs to the next step and decides whether
-the fault fails the row. The estimate is listed below in dB.
+NMOS cascode needs a higher gate voltage. A cascode whose current density lies
+below the weakest point of the tables is read at that point, which applies to
+the PMOS cascode at most corners and output levels. Section 4.5 of the
+architecture asks for a transistor-level run of the faulted OTA. That run
+belongs to the next step and decides whether the fault fails the row. The
+estimate is listed below in dB.
 
 .. list-table::
    :header-rows: 1
@@ -695,11 +782,11 @@ the fault fails the row. The estimate is listed below in dB.
      - Smallest
    * - tt
      - 54.2
+     - 54.5
      - 54.6
-     - 54.6
-     - 54.6
+     - 54.5
      - 54.2
-     - 54.6
+     - 54.5
    * - ss_cold
      - 55.5
      - 55.6
@@ -708,12 +795,12 @@ the fault fails the row. The estimate is listed below in dB.
      - 55.5
      - 55.5
    * - ss_hot
-     - 52.5
-     - 53.4
+     - 52.4
+     - 53.3
      - 53.6
-     - 53.4
-     - 52.5
-     - 53.4
+     - 53.3
+     - 52.4
+     - 53.3
    * - ff_cold
      - 55.1
      - 55.3
@@ -722,12 +809,12 @@ the fault fails the row. The estimate is listed below in dB.
      - 55.1
      - 55.3
    * - ff_hot
-     - 51.4
-     - 52.6
-     - 52.8
-     - 52.6
-     - 51.4
-     - 52.6
+     - 51.3
+     - 52.5
+     - 52.7
+     - 52.5
+     - 51.3
+     - 52.5
    * - sf
      - 54.2
      - 54.6
@@ -743,7 +830,7 @@ the fault fails the row. The estimate is listed below in dB.
      - 54.4
      - 54.8
 
-The estimate ranges from 52.6 dB at ff_hot to 55.5 dB at ss_cold over -R/2 to
+The estimate ranges from 52.5 dB at ff_hot to 55.5 dB at ss_cold over -R/2 to
 +R/2, against 51.0 to 55.9 dB from the probe of section 4.5 of the
 architecture.
 
@@ -759,19 +846,19 @@ gain is printed. The smallest gain over -R/2, 0 and +R/2 is listed below.
    * - Corner
      - Smallest gain (dB)
    * - tt
-     - 84.0
+     - 84.7
    * - ss_cold
-     - 87.5
+     - 88.0
    * - ss_hot
-     - 81.0
+     - 81.8
    * - ff_cold
-     - 87.3
+     - 87.7
    * - ff_hot
-     - 80.8
+     - 81.3
    * - sf
-     - 83.9
+     - 84.6
    * - fs
-     - 84.2
+     - 84.8
 
 3.6 Boosters
 ------------
@@ -797,66 +884,67 @@ device). The figures are listed below.
      - Pole (MHz)
      - Result
    * - tt
-     - 0.481
-     - 74
-     - 24.1
-     - 11.8
+     - 0.482
+     - 83
+     - 27.3
+     - 10.6
      - 4.6
      - 17
      - met
    * - ss_cold
      - 0.501
-     - 98
-     - 26.8
-     - 11.9
+     - 105
+     - 29.5
+     - 10.7
      - 4.3
      - 16
      - met
    * - ss_hot
-     - 0.536
-     - 47
-     - 22.0
-     - 10.6
+     - 0.537
+     - 59
+     - 25.6
+     - 9.6
      - 4.1
      - 16
      - met
    * - ff_cold
      - 0.423
-     - 96
-     - 25.2
-     - 12.7
+     - 104
+     - 27.5
+     - 11.4
      - 5.2
      - 18
      - met
    * - ff_hot
      - 0.468
-     - 42
-     - 20.6
-     - 11.5
+     - 53
+     - 23.7
+     - 10.3
      - 5.0
      - 17
      - met
    * - sf
      - 0.504
-     - 31
-     - 19.8
-     - 11.8
+     - 40
+     - 22.6
+     - 10.6
      - 4.6
      - 17
      - met
    * - fs
-     - 0.460
-     - 115
-     - 25.9
-     - 11.7
+     - 0.461
+     - 125
+     - 29.7
+     - 10.5
      - 4.6
      - 17
      - met
 
-The smallest margin is 31 mV at sf, 1 mV above the limit. The unity-gain
+The smallest margin is 40 mV at sf, 10 mV above the limit. The unity-gain
 frequency lies between the loop bandwidth and the non-dominant pole at every
-corner. The non-dominant pole is only 3.4 to 3.9 times the loop bandwidth, and
-the phase margin is not computed by the sizing code.
+corner, 2.1 to 2.5 times the loop bandwidth and 1.5 to 1.7 times below the
+pole. The non-dominant pole is only about 3.4 to 3.8 times the loop
+bandwidth, and the phase margin is not computed by the sizing code.
 
 3.7 Saturation margins
 ----------------------
@@ -886,20 +974,20 @@ margins are listed below in mV.
      - 88
      - 74
      - 68
-     - 74
-     - 339
-     - 365
+     - 83
+     - 305
+     - 338
      - met
    * - ss_cold
      - 669
-     - 163
+     - 162
      - 58
      - 157
      - 148
      - 54
-     - 98
-     - 393
-     - 386
+     - 105
+     - 369
+     - 366
      - met
    * - ss_hot
      - 453
@@ -908,42 +996,42 @@ margins are listed below in mV.
      - 30
      - 13
      - 80
-     - 47
-     - 367
-     - 289
+     - 59
+     - 324
+     - 258
      - met
    * - ff_cold
      - 579
-     - 247
+     - 246
      - 55
      - 156
      - 145
      - 52
-     - 96
-     - 312
-     - 459
+     - 104
+     - 286
+     - 437
      - met
    * - ff_hot
      - 360
-     - 254
+     - 253
      - 90
      - 23
      - 4
-     - 81
-     - 42
-     - 294
-     - 353
+     - 80
+     - 53
+     - 246
+     - 320
      - met
    * - sf
      - 533
      - 188
-     - 73
+     - 74
      - 88
-     - 75
+     - 74
      - 68
-     - 31
-     - 361
-     - 387
+     - 40
+     - 327
+     - 360
      - met
    * - fs
      - 485
@@ -951,10 +1039,10 @@ margins are listed below in mV.
      - 73
      - 88
      - 74
-     - 69
-     - 115
-     - 318
-     - 344
+     - 68
+     - 125
+     - 284
+     - 316
      - met
 
 Every margin is positive. The NMOS cascode keeps only 4 mV at ff_hot and 13 mV
@@ -967,12 +1055,12 @@ give up the room that the folding source and the sink gain.
 
 The start-up branch is simulated by ngspice operating points at each corner,
 with the loop's gate lines held by sources at the levels that the tables give
-for the loop devices at 0.5 uA. The running case has the sense NMOS on the NMOS
-gate line and the injector's drain on the PMOS gate line. The zero state has
-the NMOS gate line at 0 V and the PMOS gate line at VDD, and the injector
-current is read there. The pd switch is not in this deck. The static pull-up
-current (nA), the sense node (mV) and the injector current (pA) while running,
-and the injector current from the zero state (uA), are listed below.
+for the loop devices at 0.5 uA. The deck holds the pull-up chain with its pd
+switch on (pd at 0 V), the sense NMOS on the NMOS gate line and the injector's
+drain on the PMOS gate line. The zero state has the NMOS gate line at 0 V and
+the PMOS gate line at VDD, and the injector current is read there. The static
+pull-up current (nA), the sense node (mV) and the injector current (pA) while
+running, and the injector current from the zero state (uA), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -986,53 +1074,53 @@ and the injector current from the zero state (uA), are listed below.
    * - tt
      - 90
      - 18.2
-     - 81.2
+     - 81.1
      - 10.72
      - met
    * - ss_cold
      - 98
-     - 26.2
+     - 26.1
      - 0.1
      - 10.67
      - met
    * - ss_hot
      - 64
      - 13.5
-     - 83.7
+     - 83.6
      - 7.29
      - met
    * - ff_cold
      - 132
-     - 29.0
-     - 70.0
+     - 28.9
+     - 69.8
      - 15.96
      - met
    * - ff_hot
      - 90
      - 16.7
-     - 6701.2
-     - 9.30
+     - 6696.4
+     - 9.29
      - missed
    * - sf
-     - 98
-     - 21.5
-     - 24.3
+     - 97
+     - 21.4
+     - 24.2
      - 9.71
      - met
    * - fs
      - 83
      - 15.5
-     - 267.4
+     - 267.1
      - 11.69
      - met
 
 The running current of the injector at ff_hot is missed. It is 6.70 nA against
 6.66 nA, which is 1 % of the loop current of 0.666 uA at ff_hot. The injector
-gate sits on the sense node at 16.7 mV there. The same deck with the injector
-gate on a source at -0.3 V gives 2.4 pA at ff_hot, so the current is channel
-current of the 0.15 / 2 um injector near Vgs = 0, not junction leakage of its
-drain. That variant of the start-up deck in furl/sizing/bias.py is not part of
-the sizing code, so its figure does not come from the committed run. The miss
+gate sits on the sense node at 16.7 mV there. The same deck at ff_hot with the
+injector gate moved from the sense node to a source gives 4.38 nA at 0 V and
+2.4 pA at -0.3 V, so the current is channel current of the 0.15 / 2 um injector
+near Vgs = 0, not junction leakage of its drain. That variant is not part of
+the sizing code, and its figures do not come from the committed run. The miss
 stays open (section 5). The injector delivers 7.3 to 16.0 uA from the zero
 state, well above the loop current at every corner.
 
@@ -1121,8 +1209,10 @@ the ff_hot total exceeded 57 uA, the stage would move to the combined
 sample-and-hold and x2 stage with one amplifier (figure 5.26 of the
 dissertation), after a design review (section 4.4 of the architecture).
 
-The wake copies of section 1.5 draw current only during wake-up and are not in
-this table. At tt their drives add up to 58.85 uA (section 3.12).
+The wake buffers of section 1.5 are not in this table. They draw 57.1 to
+106.5 uA together during wake-up (section 3.12). Whether the active_current
+row sees that current depends on how the stage_power bench averages the supply
+current, which is not decided yet.
 
 3.10 Noise
 ----------
@@ -1299,82 +1389,83 @@ range covers the whole step, so the output does not slew.
 Each line's charging time is its capacitance times its swing over its drive,
 plus ln(100) time constants C / gm to settle to 1 %. The capacitance is the
 gates on the line and the reference diode, and the sink reset lines add the two
-CMFB sense capacitances. The gate of the wake copy is not counted, although the
-copy sits on the line while it is switched in. The swing runs from the
-power-down rail to the line's level. The drive is the branch current times the
-wake multiple of section 1.5, which is fixed at tt and scaled with the loop
-current at other corners. The NMOS cascode gates are driven by the booster tail
-current instead. The lines at tt are listed below with their wake multiples.
+CMFB sense capacitances. The swing runs from the power-down rail to the line's
+level. The drive is the reference branch or replica current plus the wake
+buffer current, and gm is that of the reference diode plus 10 1/V times the
+buffer current. The
+NMOS cascode gates are driven by the booster tail current and held by the gm of
+the booster input instead. The lines at tt are listed below with their buffer
+currents.
 
 .. list-table::
    :header-rows: 1
 
    * - Line
-     - Wake multiple
      - C (fF)
      - Swing (V)
+     - Buffer (uA)
      - Drive (uA)
      - Time (ns)
    * - tail x2
-     - 5
-     - 127
-     - 0.333
-     - 0.75
-     - 121
-   * - folding sources x2
-     - 91
-     - 3119
-     - 0.400
-     - 13.65
+     - 126
+     - 0.334
+     - 0.5
+     - 0.65
      - 150
+   * - folding sources x2
+     - 3108
+     - 0.400
+     - 18.0
+     - 18.15
+     - 147
    * - sink reset x2
-     - 32
-     - 1402
-     - 0.243
-     - 4.80
-     - 145
+     - 1378
+     - 0.244
+     - 6.5
+     - 6.65
+     - 144
    * - PMOS cascodes x2
-     - 37
-     - 3554
+     - 3562
      - 0.581
-     - 18.50
-     - 148
-   * - NMOS cascode gate x2
-     - none
-     - 59
-     - 0.473
-     - 0.50
-     - 115
-   * - tail hold
-     - 2
-     - 87
-     - 0.219
-     - 0.30
-     - 125
-   * - folding sources hold
-     - 45
-     - 2059
-     - 0.319
-     - 6.75
+     - 24.0
+     - 24.50
      - 149
-   * - sink reset hold
-     - 14
-     - 905
-     - 0.162
-     - 2.10
-     - 143
-   * - PMOS cascodes hold
-     - 24
-     - 2620
-     - 0.514
-     - 12.00
-     - 146
-   * - NMOS cascode gate hold
-     - none
-     - 36
-     - 0.398
+   * - NMOS cascode gate x2
+     - 58
+     - 0.474
+     - 0.0
      - 0.50
-     - 65
+     - 121
+   * - tail hold
+     - 86
+     - 0.219
+     - 0.5
+     - 0.65
+     - 77
+   * - folding sources hold
+     - 2003
+     - 0.319
+     - 10.5
+     - 10.65
+     - 145
+   * - sink reset hold
+     - 856
+     - 0.163
+     - 3.5
+     - 3.65
+     - 139
+   * - PMOS cascodes hold
+     - 2626
+     - 0.514
+     - 16.5
+     - 17.00
+     - 147
+   * - NMOS cascode gate hold
+     - 36
+     - 0.399
+     - 0.0
+     - 0.50
+     - 69
 
 The lines at ss_cold, one of the two slowest corners, are listed below.
 
@@ -1384,68 +1475,79 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
    * - Line
      - C (fF)
      - Swing (V)
+     - Buffer (uA)
      - Drive (uA)
      - Time (ns)
      - Result
    * - tail x2
-     - 122
-     - 0.375
-     - 0.54
-     - 148
+     - 120
+     - 0.376
+     - 0.4
+     - 0.46
+     - 201
      - met
    * - folding sources x2
-     - 3010
+     - 2999
      - 0.463
-     - 9.75
-     - 203
+     - 12.9
+     - 12.96
+     - 212
      - met
    * - sink reset x2
-     - 1318
+     - 1295
      - 0.301
-     - 3.43
-     - 188
+     - 4.6
+     - 4.75
+     - 204
      - met
    * - PMOS cascodes x2
-     - 3404
+     - 3411
      - 0.603
-     - 13.21
-     - 193
+     - 17.1
+     - 17.49
+     - 204
      - met
    * - NMOS cascode gate x2
      - 54
-     - 0.494
+     - 0.495
+     - 0.0
      - 0.36
-     - 133
+     - 139
      - met
    * - tail hold
-     - 82
+     - 81
      - 0.292
-     - 0.21
-     - 171
+     - 0.4
+     - 0.46
+     - 107
      - met
    * - folding sources hold
-     - 1981
+     - 1928
      - 0.401
-     - 4.82
-     - 218
+     - 7.5
+     - 7.60
+     - 214
      - met
    * - sink reset hold
-     - 841
-     - 0.240
-     - 1.50
-     - 208
+     - 796
+     - 0.241
+     - 2.5
+     - 2.61
+     - 201
      - met
    * - PMOS cascodes hold
-     - 2505
+     - 2511
      - 0.552
-     - 8.57
-     - 196
+     - 11.8
+     - 12.14
+     - 202
      - met
    * - NMOS cascode gate hold
-     - 34
-     - 0.438
+     - 33
+     - 0.439
+     - 0.0
      - 0.36
-     - 77
+     - 81
      - met
 
 The lines at ss_hot are listed below.
@@ -1456,72 +1558,83 @@ The lines at ss_hot are listed below.
    * - Line
      - C (fF)
      - Swing (V)
+     - Buffer (uA)
      - Drive (uA)
      - Time (ns)
      - Result
    * - tail x2
-     - 125
-     - 0.361
-     - 0.80
-     - 130
+     - 124
+     - 0.363
+     - 0.5
+     - 0.69
+     - 147
      - met
    * - folding sources x2
-     - 2973
+     - 2963
      - 0.417
-     - 14.59
-     - 146
+     - 19.2
+     - 19.40
+     - 134
      - met
    * - sink reset x2
-     - 1388
-     - 0.248
-     - 5.13
-     - 152
+     - 1364
+     - 0.249
+     - 6.9
+     - 7.11
+     - 135
      - met
    * - PMOS cascodes x2
-     - 3402
+     - 3410
      - 0.633
-     - 19.77
-     - 148
+     - 25.6
+     - 26.18
+     - 141
      - met
    * - NMOS cascode gate x2
-     - 59
+     - 58
      - 0.527
+     - 0.0
      - 0.53
-     - 123
+     - 130
      - met
    * - tail hold
-     - 87
+     - 86
      - 0.221
-     - 0.32
-     - 131
+     - 0.5
+     - 0.69
+     - 76
      - met
    * - folding sources hold
-     - 1983
+     - 1929
      - 0.321
-     - 7.21
-     - 144
+     - 11.2
+     - 11.38
+     - 131
      - met
    * - sink reset hold
-     - 905
-     - 0.149
-     - 2.24
-     - 143
+     - 856
+     - 0.150
+     - 3.7
+     - 3.90
+     - 129
      - met
    * - PMOS cascodes hold
-     - 2569
+     - 2575
      - 0.554
-     - 12.82
-     - 148
+     - 17.6
+     - 18.17
+     - 141
      - met
    * - NMOS cascode gate hold
      - 36
      - 0.436
+     - 0.0
      - 0.53
-     - 70
+     - 74
      - met
 
 Every line at ss_cold and ss_hot is printed within 250 ns, the slowest being
-the folding sources of the sample-and-hold OTA at ss_cold with 218 ns. The
+the folding sources of the sample-and-hold OTA at ss_cold with 214 ns. The
 times at the other corners are listed below in ns and are not judged.
 
 .. list-table::
@@ -1533,76 +1646,100 @@ times at the other corners are listed below in ns and are not judged.
      - sf
      - fs
    * - tail x2
-     - 118
-     - 108
-     - 124
+     - 162
      - 119
-   * - folding sources x2
-     - 160
-     - 115
-     - 145
-     - 154
-   * - sink reset x2
+     - 153
      - 148
-     - 124
-     - 150
-     - 142
-   * - PMOS cascodes x2
-     - 154
-     - 119
-     - 144
-     - 151
-   * - NMOS cascode gate x2
-     - 111
-     - 105
-     - 117
-     - 114
-   * - tail hold
-     - 128
-     - 101
-     - 131
-     - 120
-   * - folding sources hold
-     - 164
+   * - folding sources x2
+     - 172
      - 106
      - 143
-     - 155
-   * - sink reset hold
-     - 154
-     - 107
-     - 150
-     - 137
-   * - PMOS cascodes hold
-     - 150
-     - 114
+     - 149
+   * - sink reset x2
+     - 167
+     - 109
+     - 147
+     - 142
+   * - PMOS cascodes x2
+     - 168
+     - 115
+     - 147
+     - 151
+   * - NMOS cascode gate x2
+     - 117
+     - 111
+     - 123
+     - 120
+   * - tail hold
+     - 84
+     - 60
+     - 80
+     - 75
+   * - folding sources hold
+     - 172
+     - 102
      - 141
+     - 148
+   * - sink reset hold
+     - 161
+     - 103
+     - 142
+     - 136
+   * - PMOS cascodes hold
+     - 162
+     - 112
+     - 144
      - 149
    * - NMOS cascode gate hold
+     - 67
      - 63
-     - 59
-     - 66
-     - 64
+     - 70
+     - 68
 
-The uncounted copy is large where the branch current is a large share of the
-device current. At a multiple of 24, the diode and copy of the hold replica are
-24 x 68.2 = 1637 um of PMOS on the line, against 341 um for the two PMOS
-cascodes that the table counts. A larger multiple adds gate capacitance in step
-with its drive, so the multiple cannot push a line's charging time down without
-limit. The printed line times are therefore low, most of all for the
-sample-and-hold OTA, and the printout does not show whether the lines wake
-within 250 ns. While the wake copies are on, the drives of the tt table add up
-to 58.85 uA, without the booster tails.
+The sum of the buffer currents of both OTAs at each corner is listed below. The
+buffers are on during wake-up only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake buffers together (uA)
+   * - tt
+     - 80.0
+   * - ss_cold
+     - 57.1
+   * - ss_hot
+     - 85.5
+   * - ff_cold
+     - 69.8
+   * - ff_hot
+     - 106.5
+   * - sf
+     - 80.0
+   * - fs
+     - 80.0
+
+The model leaves out the output capacitance of the buffers and their release.
+Once a buffer lets go, the reference diode alone holds the line, and any
+difference between the buffer's level and the diode's level decays with C over
+the diode's gm. For the folding source line of the x2 OTA at tt this is about
+1.15 us (3108 fF over 18 1/V times 0.15 uA), so most of that difference is
+still on the line 250 ns after pd release.
 
 3.13 Power-down leakage
 -----------------------
 
 The leakage sum takes every path from VDD, vcm and the references with pd
-asserted. A stack of off devices leaks as its least leaky member at 1.2 V, read
-from the project's leakage tables at the nearest table length. The path counts
-of the stage (twelve open switches on vcm, two on each reference and 24 NMOS
-pull-downs and clamps of 0.065 um2 gate area each) are estimates from the plan
-until the stage exists. The paths are listed below in nA at 27 C, each with its
-count of parallel paths in parentheses where it has more than one.
+asserted, and the gate current of the devices whose gates see a full rail or a
+threshold pin. A stack of off devices leaks as its least leaky member at 1.2 V,
+read from the project's leakage tables at the nearest table length. The stage
+counts are estimates from the plan until the stage exists. They are twelve open
+switches on vcm and two on each reference, 24 NMOS pull-downs and clamps and 16
+PMOS pull-ups of 0.065 um2 gate area each, and 8 um2 of comparator input gate
+on each of the threshold pins vthp and vthn. The gate current of the threshold
+pins is read at 1.2 V, the larger of the NMOS and PMOS values, as an upper
+bound. The paths are listed below in nA at 27 C, each with its count of
+parallel paths in parentheses where it has more than one.
 
 .. list-table::
    :header-rows: 1
@@ -1618,7 +1755,7 @@ count of parallel paths in parentheses where it has more than one.
      - 0.49
    * - x2 boosters, tail device (2)
      - 0.02
-     - 0.01
+     - 0.00
    * - hold OTA, folding source and cascode to the clamped output (2)
      - 1.89
      - 0.49
@@ -1627,7 +1764,7 @@ count of parallel paths in parentheses where it has more than one.
      - 0.49
    * - hold boosters, tail device (2)
      - 0.02
-     - 0.01
+     - 0.00
    * - bias loop and reference branches, PMOS off
      - 0.11
      - 0.03
@@ -1646,12 +1783,23 @@ count of parallel paths in parentheses where it has more than one.
    * - gate current, 24 NMOS pd devices
      - 2.28
      - 0.62
+   * - gate current, 16 PMOS pd devices
+     - 0.22
+     - 0.08
+   * - vthp, comparator input gates (8 um2, read at 1.2 V)
+     - 11.68
+     - 3.18
+   * - vthn, comparator input gates (8 um2, read at 1.2 V)
+     - 11.68
+     - 3.18
    * - total
-     - 16.99
-     - 3.60
+     - 40.58
+     - 10.04
 
-The sum at ff is 16.99 nA and is met. The open switches from the pins and the NMOS gate
-current take more than half of it.
+The sum at ff is 40.58 nA and is met, 9.42 nA below the limit. The two
+threshold pins take 23.36 nA of it as upper bounds, and the open switches from
+the pins and the gate current of the pd devices take more than half of the
+rest.
 
 
 4. Second simulation
@@ -1661,17 +1809,16 @@ current take more than half of it.
 --------------
 
 ``python3 -m furl.sizing.plain`` builds the OTA at transistor level from the
-sizes file and runs it in ngspice at tt and 27 C, in a few seconds. The deck has
-the same sizes with real boosters, the tracking replica of the x2 level on a
-resistor of the replica rppd's value, and the booster reference from its own
-resistor. The tail current, the reference currents and the current of the hold
-replica are ideal sources, and each folding source and booster tail sits on a
-diode of its own size. The CMFB is an
-ideal loop on the sink gates. Its gain is 100 for the operating point. In the
-transient the sink gate keeps its operating-point level and follows the output
-common mode with a gain of 0.5. A gain of 100 rings against the folding node
-pole in the transient, so the loop is run there as the switched-capacitor loop
-behaves.
+sizes file and runs it in ngspice at tt and 27 C, in about 3 s. The deck has
+the same sizes and finger counts with real boosters, the tracking replica of
+the x2 level on a resistor of the replica rppd's value, and the booster
+reference from its own resistor. The tail current, the reference currents and
+the current of the hold replica are ideal sources, and each folding source and
+booster tail sits on a diode of its own size. The CMFB is an ideal loop on the
+sink gates. Its gain is 100 for the operating point. In the transient the sink
+gate keeps its operating-point level and follows the output common mode with a
+gain of 0.5. A gain of 100 rings against the folding node pole in the
+transient, so the loop is run there as the switched-capacitor loop behaves.
 
 The gain deck holds the outputs at -R/2, 0 and +R/2 with a DC loop through
 large inductors and reads the differential gain at 10 Hz. The settling deck
@@ -1680,7 +1827,9 @@ two sampling capacitors, C3 and 70 fF of wiring on each summing node and
 1.38 pF on each output. A bottom-plate step of the sampling capacitors gives a
 0.36 V differential output step, and the settling time is the last time after
 the step at which the output lies outside 0.1 % of the step around its final
-value.
+value. The command also prints the sizing code's tt figures and exits non-zero
+when the smallest gain differs by more than 3 dB or the settling time by more
+than 20 %.
 
 4.2 Comparison
 --------------
@@ -1695,25 +1844,25 @@ The plain deck and the tt figures of the sizing code are listed below.
      - Plain deck
      - Difference
    * - Gain at -R/2
-     - 77.1 dB
-     - 77.81 dB
-     - 0.7 dB
-   * - Gain at 0
      - 77.4 dB
-     - 78.31 dB
+     - 78.32 dB
      - 0.9 dB
+   * - Gain at 0
+     - 77.6 dB
+     - 78.86 dB
+     - 1.2 dB
    * - Gain at +R/2
-     - 77.1 dB
-     - 77.81 dB
-     - 0.7 dB
+     - 77.4 dB
+     - 78.32 dB
+     - 0.9 dB
    * - Smallest gain
-     - 77.1 dB
-     - 77.81 dB
-     - 0.7 dB
+     - 77.42 dB
+     - 78.32 dB
+     - 0.90 dB
    * - Settling of 0.36 V to 0.1 %
      - 239.0 ns
-     - 229.7 ns
-     - estimate 4.0 % longer
+     - 230.5 ns
+     - estimate 3.7 % longer
 
 tests/test_sizing.py holds the smallest gain within 3 dB and the settling time
 within 20 % of the sizing code's tt figures. The comparison covers tt only and
@@ -1738,23 +1887,27 @@ The following items are not done yet:
 - the schematics, netlists and layouts of furl_ota and furl_bias, and the
   ota_ac, ota_settle and ota_wake benches of the next step, with the phase
   margin of at least 60 degrees that the loop-gain bench must show.
-- transistor-level checks of the booster margin and doublet, of the wake-up of
+- transistor-level runs of the booster margin and doublet, of the wake-up of
   every bias line and of the start-up from the zero state. The figures of
   sections 3.6, 3.8 and 3.12 are estimates from the tables and from operating
   points.
 - the running current of the start-up injector at ff_hot (section 3.8), which
   is missed and stays open.
-- the transistor-level gain of the faulted OTA (section 3.4).
+- the transistor-level gain of the faulted OTA, which belongs to the next step.
+  The figures of section 3.4 are an equation estimate.
 - the booster margin, saturation margins and settling of the sample-and-hold
   OTA, which the sizing code does not print, and its gm against the 27 uS of
   section 4.3 of the architecture.
-- the circuit of the wake copies, and their current during wake-up. The sizing
-  code does not state how the copy of a replica diode, at 37 and 24 times the
-  replica current, keeps the 0.2 V drop of the replica rppd.
-- the gate capacitance of the wake copies in the line times (section 3.12),
-  which the sizing code leaves out, and the wake-up of the booster tail line
-  and of the booster reference node, which the line table does not hold.
-- the leakage counts of the switches from the pins and of the pd devices, which
-  are estimates from the plan until the stage exists. The threshold pins vthp
-  and vthn and the gate current of PMOS devices are not in the sum.
+- the circuit of the wake buffers, with their output capacitance, their offset
+  at release (section 3.12) and the wake-up of the booster tail line and of the
+  booster reference node, which the line table does not hold.
+- whether the active_current row counts the wake buffer current (section 3.9),
+  which depends on how the stage_power bench averages.
+- the leakage counts of the switches from the pins, the pd devices and the
+  threshold pins (section 3.13), which are estimates from the plan until the
+  stage exists.
+- the booster gain of the model-risk figure (section 3.3), which is an
+  approximation.
+- the devices read at the table edge (section 3.2), whose figures beyond a Vds
+  of 0.6 V are those at 0.6 V.
 - the comparison of the switch noise with trnoise (section 4.3).

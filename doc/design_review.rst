@@ -302,7 +302,7 @@ in the table below.
      - The booster margin in the sizing code at every corner, and the
        ota_dc_gain row (ota_ac bench).
      - The sizing code prints the booster margin at every corner
-       (``python3 -m furl.sizing``, doc/ota.rst), 60 mV or more. ota_ac is
+       (``python3 -m furl.sizing``, the OTA datasheet), 60 mV or more. ota_ac is
        not written yet and stays open as ``release:bench:ota_ac``.
    * - D2
      - Power-down leaves every bias line at a rail. The cascode gates are

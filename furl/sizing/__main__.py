@@ -90,6 +90,7 @@ def report(targets, levels, found, core):
     for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
         currents = ota.branch_currents(targets, tail)
         currents["replica"] = ota.REPLICA_CURRENT
+        currents["sink_replica"] = ota.SINK_CURRENT
         item = levels[level]
         rows = [[role, MODELS[item.kinds[role]], f"{item.widths[role]:g}", f"{item.lengths[role]:g}",
                  f"{item.fingers[role]}", f"{currents[role] * 1e6:.3g}"] for role in item.widths]
@@ -291,6 +292,10 @@ def wake_charge(lines, corner):
 # Sizes file
 # ============================================================================
 
+def copies_of(lines, name):
+    return next(line.copies for line in lines if line.name == name)
+
+
 def resistor(ohm):
     """An rppd of the sizes file: width, length at the tt sheet resistance, value."""
     squares = ohm / bias.sheet_resistance("typ")
@@ -313,6 +318,9 @@ def sizes_file(targets, levels, core, lines, path=SIZES):
                 "fold_node": targets.fold_node, "sink_margin": targets.sink_margin,
                 "replica_current": ota.REPLICA_CURRENT,
                 "replica_rppd": resistor(sizes.replica_resistance),
+                "wake_replica_rppd": {level: resistor(2 * sizes.replica_resistance
+                                                      / copies_of(lines, f"PMOS cascodes {level}"))
+                                      for level in levels},
                 "sink_current": ota.SINK_CURRENT,
                 "sink_rppd": resistor(sizes.reference_resistance)},
         "bias": {"core_current": bias.CORE_CURRENT, "ratio": bias.RATIO,

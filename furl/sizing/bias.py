@@ -194,7 +194,9 @@ def wake_line(name, load, diode, swing, current, gm, copies):
     """A line whose reference diode runs as copies parallel diodes during wake-up.
 
     Each copy has the diode's width and current, so the line heads for the same
-    level with more drive, and each copy's gate adds to the line.
+    level with more drive, and each copy's gate adds to the line. The copies of
+    a PMOS cascode replica hang from an rppd of their own, the replica branch's
+    resistance divided by the copies, so that they see the same drop.
     """
     return Line(name, load + copies * diode, swing, copies * current, copies * gm, copies)
 

@@ -19,8 +19,8 @@ class Targets:
     full_scale: float   = 0.4       # R, differential
     swing: tuple        = (0.4, 0.8)
     fold_node: float    = 1.02      # held by the tracking replica at tt
-    sink_drain: float   = 0.2       # booster reference at tt, for the headroom check
-    sink_margin: float  = 0.06      # sink Vds above its saturation voltage
+    sink_drain: float   = 0.2       # headroom allowance for the sinks in check()
+    sink_margin: float  = 0.06      # sink Vds above its saturation voltage at tt
     unit: float         = 250e-15
     load: float         = 1e-12     # specified load of each output
     wiring: float       = 80e-15
@@ -127,6 +127,10 @@ def size(targets, tables, roles=None, level="x2"):
     # replica: a diode copy of the PMOS cascode at its density, hung from rppd
     kinds["replica"], lengths["replica"] = "pmos", lengths["pcascode"]
     widths["replica"], fingers["replica"] = split(widths["pcascode"] * REPLICA_CURRENT / (tail / 2))
+
+    # sink replica of the booster reference, at the sink's density
+    kinds["sink_replica"], lengths["sink_replica"] = "nmos", lengths["sink"]
+    widths["sink_replica"], fingers["sink_replica"] = split(widths["sink"] * SINK_CURRENT / (tail / 2))
     resistance = (targets.vdd - targets.fold_node) / (2 * REPLICA_CURRENT)
     reference = targets.sink_margin / SINK_CURRENT
     notes.append(f"{level}: replica rppd {resistance / 1e3:.0f} kOhm drops {targets.vdd - targets.fold_node:.2f} V "
@@ -186,14 +190,15 @@ def folding_node(targets, sizes, corner, currents):
 
 
 def sink_drain(targets, sizes, corner, currents):
-    """Booster reference: a sink replica at the edge of saturation plus a fixed step.
+    """Booster reference: a sink replica at the edge of saturation plus a step.
 
-    The level follows the sink's own saturation voltage, so the sink keeps the
-    same margin at every corner and the cascode above it gets the rest.
+    The replica follows the sink's own saturation voltage, and the step is a
+    copy of the loop current across rppd, so it follows n UT like the replica
+    drop of the folding node.
     """
     kind, width, length = sizes.device("sink")
     here = corner.tables.point(kind, width, length, currents["sink"], 0.2)
-    return here.vdsat + targets.sink_margin
+    return here.vdsat + targets.sink_margin * corner.slope_ut / corner.reference
 
 
 def half_circuit(targets, sizes, corner, tail, output, pmos_from_nmos=False, cascode_length=None):

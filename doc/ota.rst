@@ -2,16 +2,19 @@
 FURL OTA and bias
 =================
 
-furl_ota is the boosted folded-cascode amplifier of the stage, and furl_bias is
-its constant-gm bias generator with start-up. Neither cell is drawn yet. Their
+furl_ota is the boosted folded-cascode amplifier of the x2 stage, furl_ota_hold
+is the same circuit for the sample-and-hold, and furl_bias is their constant-gm
+bias generator with start-up. None of the three cells is drawn yet. Their
 devices are sized at tt by the sizing code in furl/sizing from the gm/ID tables
 (gm/ID tables, section 1), and the same code prints the gain, current, noise,
-settling, wake-up and leakage figures of the sized circuit at every corner.
+settling, wake-up and leakage figures of the sized circuits at every corner.
 ``python3 -m furl.sizing`` prints them and writes the sizes file,
 furl/sizing/sizes.json, in about 30 s. The figures below come from that run on
 the commit that carries this file, unless a section names another command. They
 are estimates from the tables and from ngspice operating points, not results of
-sign-off.
+sign-off. The folding node level, the booster reference, the second OTA cell,
+the wake drive and the start-up follow the review of the sizing change (FURL
+design review, section 4).
 
 
 1. Design
@@ -28,58 +31,76 @@ PMOS cascode carries the remaining half of that current down to the output, and
 an NMOS cascode over an NMOS sink carries it on to VSS. The sink gates are
 driven by the switched-capacitor CMFB of figure 5.23 of the dissertation
 "Systematic design of analog low-power circuits in CMOS using a capacitive
-sensor readout", in the full-reset form of section 5.2 of the architecture.
+sensor readout", in the full-reset form of section 5.2 of the architecture. The
+folding sources and both cascodes have L = 1 um, and the cascodes run in weak
+inversion at a gm/ID of 22 1/V.
 
 The PMOS cascodes are not boosted. Their gates come from a tracking replica. A
 copy of the loop current flows from VDD through an rppd resistor, and a
 diode-connected copy of the PMOS cascode, run at the cascode's current density,
 hangs from the lower end of that resistor. The cascodes therefore hold the
-folding nodes at the level of that node, 1.0 V at tt. The drop across the
-resistor is n UT ln(K) times the ratio of two rppd resistors, so it follows
-n UT with temperature, as the saturation voltage of the folding source does in
-weak inversion. Section 4.5 of the architecture gives the reason for leaving
-the PMOS side unboosted. An NMOS-input booster cannot bring its output down to
-the gate level that the PMOS cascode needs.
+folding nodes at the level of that node, 1.02 V at tt. The drop across the
+resistor, 0.18 V at tt, is n UT ln(K) times the ratio of two rppd resistors, so
+it follows n UT with temperature, as the saturation voltage of the folding
+source does in weak inversion. The folding node lies between 0.982 V at ff_hot
+and 1.06 V at the cold corners. Section 4.5 of the architecture gives the
+reason for leaving the PMOS side unboosted. An NMOS-input booster cannot bring
+its output down to the gate level that the PMOS cascode needs.
 
 Each NMOS cascode gate is driven by its own gain booster. The booster's PMOS
-input pair compares the sink drain with a reference of 0.2 V, its NMOS mirror
+input pair compares the sink drain with the booster reference, its NMOS mirror
 load turns the difference into one output, and that output drives the cascode
 gate. The booster holds the sink drain at the reference and multiplies the
-output resistance of the lower side by its gain.
+output resistance of the lower side by its gain. The reference is the sink's
+own saturation voltage at the corner plus 60 mV. It is 0.192 V at tt and lies
+between 0.161 V at ss_cold and 0.223 V at ff_hot. The sink therefore keeps the
+same margin at every corner, and the NMOS cascode above it takes the rest of
+the room. The levels of the folding node and the sink drain at each corner come
+from the functions folding_node and sink_drain of the sizing code and are not
+in its printout.
 
 In power-down (pd high), every PMOS bias gate is pulled to VDD and every NMOS
 bias gate and sink gate to VSS through short devices. The tail is opened, the
 boosters are switched off and the outputs are clamped to VSS, as section 5.2 of
 the architecture describes.
 
-1.2 Bias levels
----------------
+1.2 Two cells
+-------------
 
-The x2 stage and the sample-and-hold use the same cell with the same device
-sizes. Only the currents that furl_bias delivers differ, and each level has its
-own replica diode. The two levels are listed below.
+The sample-and-hold OTA is a cell of its own, furl_ota_hold, with the circuit of
+furl_ota. It is sized at its own currents for the same gm/ID of every role, so
+both cells run at the same current densities (FURL design review, section 4,
+E3). Its input pair has four fingers of 0.5 / 0.5 um per half, against the
+5 / 0.5 um units of furl_diffpair in furl_ota. The boosters are the same in
+both cells. Each cell has its own reference diodes for the tail, the folding
+sources and the sink reset line, and its own replica diode. Both replicas hang
+from one rppd, and the two cells share the booster tail reference and the
+booster reference. The currents of the two cells are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Level
+     - Cell
      - Tail
      - Each folding source
      - Each input device and cascode
      - Each booster tail
      - Replica diode
    * - x2 stage
+     - furl_ota
      - 15.5 uA
      - 15.5 uA
      - 7.75 uA
      - 0.5 uA
-     - replica_x2, 11.1 / 2 um
+     - 3.85 / 1 um
    * - Sample-and-hold
+     - furl_ota_hold
      - 2.5 uA
      - 2.5 uA
      - 1.25 uA
      - 0.5 uA
-     - replica_hold, 68.6 / 2 um
+     - 3.8 / 1 um
 
 1.3 Bias generator
 ------------------
@@ -91,35 +112,46 @@ with R = 88.0 kOhm at tt. The slope factor n = 1.227 is taken from the largest
 gm/ID that the NMOS table reaches at L = 2 um and Vds = 0.3 V. The loop NMOS
 devices run at 22 1/V, below that limit of 31.5 1/V (gm/ID tables,
 section 2.2), so the expression is an estimate of the loop current until
-furl_bias is simulated. The loop current
-moves with n, UT and the rppd section and temperature coefficients of each
-corner (section 3.1).
+furl_bias is simulated. The loop current moves with n, UT and the rppd section
+and temperature coefficients of each corner (section 3.1).
 
 Copies of the loop current feed the following branches:
 
 - seven reference branches of 0.15 uA, one each for the tails, the folding
-  sources and the sink replicas of both levels and one for the booster tails.
+  sources and the sink replicas of both cells and one for the booster tails.
   Each drives a diode at the current density of the devices that it biases.
 - the two tracking replicas of section 1.1, 0.5 uA each, both through one rppd
-  of 200 kOhm, which drops 0.2 V at tt.
-- the booster reference, 0.5 uA across an rppd of 400 kOhm to VSS, which gives
-  0.2 V at tt.
+  of 180 kOhm, which drops 0.18 V at tt.
+- the booster reference, 0.5 uA through an rppd of 120 kOhm, which adds 60 mV
+  at tt to the saturation voltage of a sink replica.
 
-Both rppd drops are a resistor ratio times n UT ln(K), so they do not depend on
-the sheet resistance of rppd and rise with temperature.
+The sizing code takes that saturation voltage as the PSP vdss of the sink at
+the corner's current. The circuit that holds a sink replica at that level is
+not drawn yet. Because the replica drop is a resistor ratio times n UT ln(K),
+the folding node does not depend on the sheet resistance of rppd. The 60 mV
+step of the booster reference is made the same way and therefore also follows
+n UT. Scaled as the replica drop is, it would be about 47 mV at the cold
+corners and 73 mV at ff_hot, which is an estimate outside the printout. The
+sizing code holds the step at 60 mV at every corner, and the figures of
+section 3 do not include this change.
 
 1.4 Start-up
 ------------
 
-A chain of 16 long PMOS devices in series, with their gates on VSS, pulls a
-sense node up. A PMOS pd switch of 0.15 / 0.13 um sits between VDD and the
-chain with its gate on pd, so it conducts while the stage runs and opens the
-chain in power-down. A sense NMOS, a copy of the loop's narrow NMOS on the same
-gate line, pulls the sense node down once the loop runs. The sense node drives
-an injector NMOS, which pulls the loop's PMOS gate line down from the zero
-state until the loop conducts. pd holds the loop in its zero state. The chain
-draws a static current while the loop runs, which is counted in the supply
-current.
+A chain of 16 long PMOS devices in series, with their gates on VSS, runs from
+VDD towards a sense node. A PMOS pd switch of 0.15 / 0.13 um joins the chain to
+the sense node and opens in power-down, and an NMOS of the same size with its
+gate on pd clears the sense node to VSS. The chain therefore stays charged in
+power-down, and the sense node does not float (FURL design review, section 4,
+E4). A sense NMOS, a copy of the loop's narrow NMOS on the same gate line, pulls
+the sense node down once the loop runs. The sense node drives the injector, two
+0.15 / 2 um NMOS devices in series, which pulls the loop's PMOS gate line down
+from the zero state until the loop conducts. pd holds the loop in its zero
+state. The chain draws a static current while the loop runs, which is counted
+in the supply current.
+
+The wake copies of section 1.5 must start only after the sense node has fallen.
+The bias schematic must carry that condition.
 
 1.5 Wake drive
 --------------
@@ -127,20 +159,66 @@ current.
 Each bias line of the OTAs is pulled to a rail in power-down and must reach its
 level within 250 ns of pd release at the slowest corners (section 4.8 of the
 architecture). A reference branch of 0.15 uA cannot charge these lines in that
-time. Every line fed by a reference branch or a tracking replica therefore has
-a wake buffer, a follower that copies the level of the line's reference diode
-onto the line during wake-up and then lets go. The reference diode alone holds
-the line after the release, and the buffer output puts no gate on the line.
+time. During a one-shot of 250 ns after pd release, every reference diode and
+replica diode that feeds a line of section 3.12 therefore runs as a number of
+parallel copies of itself, each with the diode's width and current. The copies
+head for the line's own level with more current, and their gates are counted on
+the line. When the one-shot ends, the copies turn off and the reference diode
+alone holds the line. As no other circuit sets the level, the line is left with
+no offset apart from the mismatch between the copies and the diode (FURL design
+review, section 4, E1 and E3).
 
-The buffer current of each line is chosen at tt in steps of 0.5 uA, so that the
-line settles within 150 ns, and it is scaled with the loop current at the other
-corners. The buffer is taken to drive the line with its whole current and to
-hold it with a gm/ID of 10 1/V. Its circuit is not drawn yet. The buffer
-currents at tt are written to the sizes file. The NMOS cascode gates have no
-buffer, because their boosters slew them with the booster tail current.
+The copy count of each line is the fewest, up to 400, that settle the line
+within 150 ns at tt. The same counts are used at every corner, with the
+currents scaled by the loop. A count includes the reference diode itself, and
+the sizes file lists the lines with more than one. The NMOS cascode gates have
+no copies, because their boosters slew them with the booster tail current. The
+counts and the current of each line during the one-shot at tt are listed below.
 
-The buffers draw current only during wake-up, 80.0 uA together at tt, which is
-not part of the static supply current of section 3.9.
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Copies
+     - Each copy (uA)
+     - Line while waking (uA)
+   * - tail x2
+     - 5
+     - 0.15
+     - 0.75
+   * - folding sources x2
+     - 22
+     - 0.15
+     - 3.30
+   * - sink reset x2
+     - 42
+     - 0.15
+     - 6.30
+   * - PMOS cascodes x2
+     - 10
+     - 0.5
+     - 5.00
+   * - tail hold
+     - 1
+     - 0.15
+     - 0.15
+   * - folding sources hold
+     - 4
+     - 0.15
+     - 0.60
+   * - sink reset hold
+     - 10
+     - 0.15
+     - 1.50
+   * - PMOS cascodes hold
+     - 2
+     - 0.5
+     - 1.00
+
+The copies beyond each reference diode draw 16.7 uA together at tt during the
+one-shot, which is a charge of 4.17 pC for each wake-up. That charge is not part
+of the static supply current. It is counted in the mean supply current over a
+conversion (section 3.9).
 
 1.6 Departures from the architecture
 ------------------------------------
@@ -156,63 +234,77 @@ below.
      - Sizing code
    * - Folding node at tt
      - about 0.97 V (sections 4.5 and 5.2)
-     - 1.0 V
+     - 1.02 V
    * - Folding sources
      - 80 / 4 um (section 4.5)
-     - 118.2 / 2 um
+     - 42.5 / 1 um in furl_ota
    * - PMOS cascodes
      - 20 / 2 um and 40 / 4 um in the probes (section 4.5)
-     - 171 / 2 um
+     - 59.1 / 1 um in furl_ota
    * - NMOS cascodes
      - 10 / 2 um and 8 / 2 um (sections 4.5 and 4.7)
-     - 10.9 / 1 um
+     - 15.8 / 1 um in furl_ota
    * - Sinks
      - 20 / 4 um (section 4.5)
-     - 28.65 / 4 um
+     - 28.65 / 4 um in furl_ota
+   * - Sample-and-hold OTA
+     - the same cell as the x2 stage
+     - furl_ota_hold, a cell of its own at the current densities of furl_ota
    * - Bias loop
      - about 2 uA with R of about 23 kOhm (section 5.3)
      - 0.5 uA with R = 88.0 kOhm
    * - Bias generator and reference branches in the budget
      - 3 uA at tt with the wake-up drive (section 4.4)
-     - 3.64 uA at tt, and 80.0 uA of wake buffers during wake-up only
+     - 3.64 uA at tt, and wake copies of 4.17 pC for each wake-up outside it,
+       counted in the mean over a conversion
    * - Line fed by a reference branch
      - 0.3 uA (section 4.8)
-     - 0.15 uA (0.5 uA for the PMOS cascode lines), with wake buffers of 0.5 to 24 uA at tt
+     - 0.15 uA (0.5 uA for the PMOS cascode lines), run as 1 to 42 diode
+       copies during wake-up
    * - Finger width
      - not given
-     - at most 10 um, on a 50 nm grid
+     - 0.15 um to 10 um, on a 50 nm grid
 
-The folding node is set by a 0.2 V drop on the replica rppd at tt, the same
-room that the sink drain has above VSS, and the drop scales with n UT over the
-corners. The sizing code also checks that the swing of 0.4 to 0.8 V leaves at
-least 0.1 V to every device of the output stacks. No finger is wider than the
-10 um device on which the gm/ID tables were made. Narrower fingers, down to the
-0.15 um of the booster load, are read from the same tables, so their
-narrow-width effects are not in the estimates. The other sizes follow from the
-role table of the sizing code, which gives the L, gm/ID and Vds of each role at
-tt without a recorded reason.
+The folding node is set by a 0.18 V drop on the replica rppd at tt, and the
+drop scales with n UT over the corners. A PTAT folding node and a PTAT sink
+level left each cascode only about 0.16 V at R and 85 C in the earlier sizing,
+so the PMOS devices moved to L = 1 um, the cascodes into weak inversion and the
+booster reference onto the sink's saturation voltage. The gain at R is held to
+63 dB and the booster margin to 50 mV for the same reason (FURL design review,
+section 4, E2). The sizing code also checks that the swing of 0.4 to 0.8 V
+leaves at least 0.1 V to every device of the output stacks, with the sink drain
+taken at 0.2 V. No finger is wider than the 10 um device on which the gm/ID
+tables were made, and none is narrower than the kit's minimum width of
+0.15 um. Narrower fingers, down to the 0.15 um of the booster load, are read
+from the same tables, so their narrow-width effects are not in the estimates.
+The other sizes follow from the role table of the sizing code, which gives the
+L, gm/ID and Vds of each role at tt without a recorded reason.
 
-The wider PMOS devices and sinks raise the capacitance of their bias lines well
-above the figures of section 4.8 of the architecture, for example 3562 fF at tt
-for the PMOS cascode line of the x2 OTA against about 2 x 310 fF. The NMOS
-cascode gate holds 58 fF against about 120 fF there. The wake buffers replace
-the wake drive that the architecture keeps within the 3 uA of the bias budget.
+The PMOS cascode line of furl_ota holds 919 fF at tt with its copies, against
+about 2 x 310 fF in section 4.8 of the architecture, and the NMOS cascode gate
+holds 76 fF against about 120 fF there. The wake copies replace the wake drive
+that the architecture keeps within the 3 uA of the bias budget. Their charge is
+counted in the mean supply current over a conversion, and the 57 uA rule of
+section 4.4 of the architecture is applied to that mean (section 3.9).
 
 
 2. Device sizes
 ===============
 
-2.1 Amplifier
--------------
+2.1 Amplifiers
+--------------
 
-Each OTA device is sized at tt for the gm/ID of its role at the x2 level. Its
-width is split into the fewest fingers of at most 10 um, and the finger width
-is rounded up to 50 nm. The input pair is rounded up to a multiple of 10 um
-per half and drawn in units of 5 / 0.5 um, which are the units of the
-furl_diffpair cell (FURL primitives, section 4). The replica diodes are the
-PMOS cascode scaled to 0.5 uA at the cascode's current density and then split
-in the same way. The sizes of ``python3 -m furl.sizing`` and the sizes file are
-listed below, with the current of one device at each level.
+Each OTA device is sized at tt for the gm/ID of its role at the currents of its
+cell. Its width is split into the fewest fingers of at most 10 um, and the
+finger width is rounded up to 50 nm and kept at or above the kit's minimum of
+0.15 um. The input pair of furl_ota is rounded up to a multiple of 20 um per
+half and drawn in units of 5 / 0.5 um, which are the units of the furl_diffpair
+cell (FURL primitives, section 4). Because of that rounding, it runs at a higher
+gm/ID than its target. The input pair of furl_ota_hold has four fingers per
+half, each rounded up to 50 nm, and runs close to its target. The replica diode
+is the PMOS cascode scaled to 0.5 uA at the cascode's current density and then
+split in the same way. The sizes of furl_ota from ``python3 -m furl.sizing``
+and the sizes file are listed below, with the current of one device.
 
 .. list-table::
    :header-rows: 1
@@ -225,8 +317,7 @@ listed below, with the current of one device at each level.
      - Fingers
      - Finger W (um)
      - gm/ID target (1/V)
-     - x2 (uA)
-     - Hold (uA)
+     - Current (uA)
    * - input
      - input pair, each half
      - sg13_lv_nmos
@@ -236,7 +327,6 @@ listed below, with the current of one device at each level.
      - 5
      - 24
      - 7.75
-     - 1.25
    * - tail
      - tail device
      - sg13_lv_nmos
@@ -246,37 +336,33 @@ listed below, with the current of one device at each level.
      - 8.9
      - 12
      - 15.5
-     - 2.5
    * - fold
      - folding source, each side
      - sg13_lv_pmos
-     - 118.2
-     - 2
-     - 12
-     - 9.85
-     - 18
+     - 42.5
+     - 1
+     - 5
+     - 8.5
+     - 16
      - 15.5
-     - 2.5
    * - pcascode
      - PMOS cascode, each side
      - sg13_lv_pmos
-     - 171
-     - 2
-     - 18
-     - 9.5
-     - 24
+     - 59.1
+     - 1
+     - 6
+     - 9.85
+     - 22
      - 7.75
-     - 1.25
    * - ncascode
      - NMOS cascode, each side
      - sg13_lv_nmos
-     - 10.9
+     - 15.8
      - 1
      - 2
-     - 5.45
-     - 20
+     - 7.9
+     - 22
      - 7.75
-     - 1.25
    * - sink
      - sink, each side
      - sg13_lv_nmos
@@ -286,7 +372,6 @@ listed below, with the current of one device at each level.
      - 9.55
      - 18
      - 7.75
-     - 1.25
    * - booster_input
      - booster input pair, each half
      - sg13_lv_pmos
@@ -295,7 +380,6 @@ listed below, with the current of one device at each level.
      - 1
      - 0.7
      - 16
-     - 0.25
      - 0.25
    * - booster_load
      - booster mirror load, each half
@@ -306,7 +390,6 @@ listed below, with the current of one device at each level.
      - 0.15
      - 12
      - 0.25
-     - 0.25
    * - booster_tail
      - booster tail
      - sg13_lv_pmos
@@ -316,31 +399,92 @@ listed below, with the current of one device at each level.
      - 1.2
      - 12
      - 0.5
-     - 0.5
-   * - replica_x2
-     - tracking replica, x2 level
+   * - replica
+     - tracking replica diode
      - sg13_lv_pmos
-     - 11.1
-     - 2
-     - 2
-     - 5.55
+     - 3.85
+     - 1
+     - 1
+     - 3.85
      - as pcascode
-     - 0.5
-     - 0
-   * - replica_hold
-     - tracking replica, hold level
-     - sg13_lv_pmos
-     - 68.6
-     - 2
-     - 7
-     - 9.8
-     - as pcascode
-     - 0
      - 0.5
 
-The sizes file gives the total width as w and the finger count as ng, which is
-how the kit's sg13_lv_nmos and sg13_lv_pmos take them. Because the input pair
-is rounded up to whole 10 um, it runs at a higher gm/ID than its target.
+The sizes of furl_ota_hold are listed below. Its roles, models and gm/ID
+targets are those of furl_ota.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - W (um)
+     - L (um)
+     - Fingers
+     - Finger W (um)
+     - Current (uA)
+   * - input
+     - 2
+     - 0.5
+     - 4
+     - 0.5
+     - 1.25
+   * - tail
+     - 1.45
+     - 2
+     - 1
+     - 1.45
+     - 2.5
+   * - fold
+     - 6.85
+     - 1
+     - 1
+     - 6.85
+     - 2.5
+   * - pcascode
+     - 9.5
+     - 1
+     - 1
+     - 9.5
+     - 1.25
+   * - ncascode
+     - 2.55
+     - 1
+     - 1
+     - 2.55
+     - 1.25
+   * - sink
+     - 4.65
+     - 4
+     - 1
+     - 4.65
+     - 1.25
+   * - booster_input
+     - 0.7
+     - 1
+     - 1
+     - 0.7
+     - 0.25
+   * - booster_load
+     - 0.15
+     - 2
+     - 1
+     - 0.15
+     - 0.25
+   * - booster_tail
+     - 1.2
+     - 2
+     - 1
+     - 1.2
+     - 0.5
+   * - replica
+     - 3.8
+     - 1
+     - 1
+     - 3.8
+     - 0.5
+
+The sizes file holds each cell under its level (x2 and hold) with its tail
+current. It gives the total width as w and the finger count as ng, which is how
+the kit's sg13_lv_nmos and sg13_lv_pmos take them.
 
 2.2 Bias generator
 ------------------
@@ -376,12 +520,17 @@ to the sizes file.
      - sg13_lv_pmos
      - 0.15 / 4
      - 16 in series
-     - 90 nA (section 3.8)
+     - 89 nA (section 3.8)
    * - Start-up pd switch
      - sg13_lv_pmos
      - 0.15 / 0.13
-     - 1, in series with the chain
+     - 1, between the chain and the sense node
      - the chain current
+   * - Start-up clear device
+     - sg13_lv_nmos
+     - 0.15 / 0.13
+     - 1, from the sense node to VSS
+     - off while the stage runs
    * - Start-up sense
      - sg13_lv_nmos
      - 2 / 2
@@ -390,7 +539,7 @@ to the sizes file.
    * - Start-up injector
      - sg13_lv_nmos
      - 0.15 / 2
-     - 1
+     - 2 in series
      - off while the loop runs
 
 The three rppd resistors are listed below. Their width is 0.5 um, and their
@@ -410,19 +559,19 @@ lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
      - 88.02 kOhm (339 squares)
      - 0.5 uA
      - 44 mV
-   * - Tracking replicas, both levels
-     - 384.62
-     - 200 kOhm
+   * - Tracking replicas, both cells
+     - 346.15
+     - 180 kOhm
      - 1.0 uA
-     - 0.2 V
+     - 0.18 V
    * - Booster reference
-     - 769.23
-     - 400 kOhm
+     - 230.77
+     - 120 kOhm
      - 0.5 uA
-     - 0.2 V
+     - 60 mV
 
-The wake buffer currents at tt are also written to the sizes file and are
-listed in section 3.12. The sizes file holds no devices of the buffers.
+The copy counts of section 1.5 are also written to the sizes file. It holds no
+devices of the one-shot or of the switches that connect the copies.
 
 
 3. Figures per corner
@@ -435,7 +584,7 @@ The sizing code reads the gm/ID tables of seven corners. The five locked
 corners take their rppd and cap_cmim sections from the limits file, and sf and
 fs run with typ passives. The corners are listed below with the loop current
 against tt, which is the x2 OTA column of section 3.9 over its tt value. Every
-bias current of the OTAs and every wake buffer follows that factor.
+bias current of the OTAs and every wake copy follows that factor.
 
 .. list-table::
    :header-rows: 1
@@ -494,9 +643,9 @@ the sweeps of the tables begin (gm/ID tables, section 2.2), so n there is read
 at the end of the sweep rather than at a peak.
 
 The limits that the printout judges are listed below, each with its source. The
-model-risk gain, the faulted-cascode estimate, the gain of the sample-and-hold
-OTA, the line times outside ss_cold and ss_hot, the sum of the wake buffer
-currents and the leakage at tt are printed without a limit.
+model-risk gain, the faulted-cascode estimate, the gain of furl_ota_hold, the
+line times outside ss_cold and ss_hot and the leakage at tt are printed without
+a limit.
 
 .. list-table::
    :header-rows: 1
@@ -507,9 +656,12 @@ currents and the leakage at tt are printed without a limit.
    * - Smallest x2 gain over -R/2, 0 and +R/2
      - at least 66 dB
      - architecture, section 4.5
+   * - x2 gain at -R and +R
+     - at least 63 dB
+     - FURL design review, section 4 (E2)
    * - Booster margin
-     - at least 30 mV
-     - architecture, section 4.5
+     - at least 50 mV
+     - FURL design review, section 4 (E2)
    * - Booster unity-gain frequency
      - above the loop bandwidth and below the non-dominant pole
      - architecture, section 4.5
@@ -522,9 +674,13 @@ currents and the leakage at tt are printed without a limit.
    * - Start-up from the zero state
      - injector above the loop current
      - sizing code
-   * - Supply current
-     - at most 60 uA, and 57 uA at ff_hot for two amplifiers
+   * - Static supply current, and its mean over a conversion
+     - at most 60 uA
      - architecture, section 4.4
+   * - Mean supply current at ff_hot for two amplifiers
+     - at most 57 uA
+     - architecture, section 4.4, applied to the mean by the FURL design
+       review, section 4 (E1)
    * - Input-referred noise
      - at most 0.5 LSB rms (1 LSB = 2R / 512 = 1.5625 mV)
      - architecture, section 4.2
@@ -538,9 +694,8 @@ currents and the leakage at tt are printed without a limit.
      - at most 50 nA at ff, 27 C
      - architecture, section 4.7
 
-The printout judges every figure as met except the running current of the
-start-up injector at ff_hot (section 3.8). The bias line times rest on a model
-of the wake buffers, not on a circuit (section 3.12).
+The printout judges every figure as met. The bias line times rest on a model of
+the wake copies, not on a circuit (section 3.12).
 
 3.2 DC gain
 -----------
@@ -553,7 +708,7 @@ sink's output resistance. Each half circuit is evaluated at its own output
 level with the folding node, the sink drain and the booster levels of the
 corner, and the two output resistances are averaged. The figures at -R and +R
 are therefore equal by construction, as are those at -R/2 and +R/2. The gain of
-the x2 OTA at differential outputs of -R to +R is listed below in dB.
+furl_ota at differential outputs of -R to +R is listed below in dB.
 
 .. list-table::
    :header-rows: 1
@@ -567,69 +722,70 @@ the x2 OTA at differential outputs of -R to +R is listed below in dB.
      - Smallest
      - Result
    * - tt
-     - 76.7
-     - 77.4
-     - 77.6
-     - 77.4
-     - 76.7
-     - 77.4
+     - 70.3
+     - 70.9
+     - 71.0
+     - 70.9
+     - 70.3
+     - 70.9
      - met
    * - ss_cold
-     - 78.9
-     - 79.7
-     - 79.9
-     - 79.7
-     - 78.9
-     - 79.7
+     - 72.5
+     - 73.3
+     - 73.4
+     - 73.3
+     - 72.5
+     - 73.3
      - met
    * - ss_hot
-     - 73.2
-     - 75.4
-     - 75.8
-     - 75.4
-     - 73.2
-     - 75.4
+     - 68.8
+     - 69.7
+     - 69.9
+     - 69.7
+     - 68.8
+     - 69.7
      - met
    * - ff_cold
-     - 78.2
-     - 79.0
-     - 79.2
-     - 79.0
-     - 78.2
-     - 79.0
+     - 71.7
+     - 72.5
+     - 72.5
+     - 72.5
+     - 71.7
+     - 72.5
      - met
    * - ff_hot
-     - 71.9
-     - 74.3
-     - 74.8
-     - 74.3
-     - 71.9
-     - 74.3
+     - 67.7
+     - 68.7
+     - 68.9
+     - 68.7
+     - 67.7
+     - 68.7
      - met
    * - sf
-     - 76.2
-     - 77.1
-     - 77.4
-     - 77.1
-     - 76.2
-     - 77.1
+     - 70.3
+     - 70.9
+     - 71.0
+     - 70.9
+     - 70.3
+     - 70.9
      - met
    * - fs
-     - 76.9
-     - 77.6
-     - 77.8
-     - 77.6
-     - 76.9
-     - 77.6
+     - 70.4
+     - 71.0
+     - 71.1
+     - 71.0
+     - 70.4
+     - 71.0
      - met
 
-The weakest corner is ff_hot, with 74.3 dB over -R/2 to +R/2 and 71.9 dB at
+The weakest corner is ff_hot, with 68.7 dB over -R/2 to +R/2 and 67.7 dB at
 plus and minus R. The unboosted upper side has the lower of the two output
 resistances at every corner and output level, so it limits the gain.
 
-The tables end at a Vds of 0.6 V. A device that sees more is read at 0.6 V in
-every figure of the x2 OTA, and the printout lists each such read at outputs of
-0.4, 0.6 and 0.8 V. The reads are listed below.
+The tables hold Vds from 0.15 to 0.6 V. A device that sees more than 0.6 V is
+read at 0.6 V, and one that sees less than 0.15 V is read at 0.15 V, in every
+figure of furl_ota. The printout lists each such read at outputs of 0.4, 0.6
+and 0.8 V. The reads are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -637,45 +793,86 @@ every figure of the x2 OTA, and the printout lists each such read at outputs of
    * - Corner
      - Device
      - Vds (V)
+     - Read at (V)
    * - tt
      - input
-     - 0.621
+     - 0.641
+     - 0.6
+   * - tt
+     - pcascode
+     - 0.620
+     - 0.6
    * - tt
      - ncascode
-     - 0.600
+     - 0.608
+     - 0.6
    * - ss_cold
      - input
-     - 0.757
+     - 0.773
+     - 0.6
+   * - ss_cold
+     - fold
+     - 0.140
+     - 0.15
    * - ss_cold
      - pcascode
-     - 0.644
+     - 0.660
+     - 0.6
    * - ss_cold
      - ncascode
-     - 0.644
+     - 0.639
+     - 0.6
+   * - ss_hot
+     - input
+     - 0.609
+     - 0.6
    * - ff_cold
      - input
-     - 0.670
+     - 0.685
+     - 0.6
+   * - ff_cold
+     - fold
+     - 0.140
+     - 0.15
    * - ff_cold
      - pcascode
-     - 0.644
+     - 0.660
+     - 0.6
    * - ff_cold
      - ncascode
-     - 0.644
+     - 0.637
+     - 0.6
    * - sf
      - input
-     - 0.646
+     - 0.666
+     - 0.6
+   * - sf
+     - pcascode
+     - 0.620
+     - 0.6
    * - sf
      - ncascode
-     - 0.600
+     - 0.608
+     - 0.6
+   * - fs
+     - input
+     - 0.619
+     - 0.6
+   * - fs
+     - pcascode
+     - 0.620
+     - 0.6
    * - fs
      - ncascode
-     - 0.600
+     - 0.608
+     - 0.6
 
-The NMOS cascode entries at 0.600 V lie on the last table point at the 0.8 V
-output and are listed only because of floating-point rounding. The other reads
-lie beyond the table, for the cascodes at the cold corners, where the folding
-node is highest, and for the input pair also at tt and sf. The gds of those
-devices at their actual Vds is not known from the tables.
+The input pair lies beyond the table at every corner except ff_hot. The PMOS
+cascode at the 0.4 V output and the NMOS cascode at the 0.8 V output lie beyond
+it at every corner except ss_hot and ff_hot. At the cold corners the folding
+node is highest, and the folding source sees 0.140 V, below the first table
+point. The gds of those devices at their actual Vds is not known from the
+tables.
 
 3.3 Model-risk gain
 -------------------
@@ -700,61 +897,62 @@ model risk. It is listed below in dB.
      - +R
      - Smallest
    * - tt
-     - 52.8
-     - 52.6
-     - 52.6
-     - 52.6
-     - 52.8
-     - 52.6
+     - 49.7
+     - 49.7
+     - 49.6
+     - 49.7
+     - 49.7
+     - 49.6
    * - ss_cold
-     - 55.1
-     - 55.2
-     - 55.2
-     - 55.2
-     - 55.1
-     - 55.2
+     - 52.5
+     - 52.7
+     - 52.7
+     - 52.7
+     - 52.5
+     - 52.7
    * - ss_hot
-     - 49.8
-     - 50.0
-     - 50.0
-     - 50.0
-     - 49.8
-     - 50.0
+     - 47.4
+     - 47.5
+     - 47.4
+     - 47.5
+     - 47.4
+     - 47.4
    * - ff_cold
-     - 55.7
-     - 55.9
-     - 55.8
-     - 55.9
-     - 55.7
-     - 55.8
+     - 53.0
+     - 53.2
+     - 53.2
+     - 53.2
+     - 53.0
+     - 53.2
    * - ff_hot
-     - 50.1
-     - 50.5
-     - 50.5
-     - 50.5
-     - 50.1
-     - 50.5
+     - 47.7
+     - 47.9
+     - 47.9
+     - 47.9
+     - 47.7
+     - 47.9
    * - sf
-     - 52.6
-     - 52.4
-     - 52.4
-     - 52.4
-     - 52.6
-     - 52.4
+     - 49.6
+     - 49.6
+     - 49.5
+     - 49.6
+     - 49.6
+     - 49.5
    * - fs
-     - 53.0
-     - 52.9
-     - 52.8
-     - 52.9
-     - 53.0
-     - 52.8
+     - 49.9
+     - 49.9
+     - 49.9
+     - 49.9
+     - 49.9
+     - 49.9
 
-The weakest corner is ss_hot, with 50.0 dB. The figure lies below the 60 dB of
-the ota_dc_gain row at every corner and below the 58 dB that section 4.5 of the
+The weakest corner is ss_hot, with 47.4 dB. The shorter folding sources lower
+this figure (FURL design review, section 4, e2). It lies below the 60 dB of the
+ota_dc_gain row at every corner and below the 58 dB that section 4.5 of the
 architecture estimated. With derated PMOS figures the unboosted upper side
 falls far below the boosted lower side. Section 4.5 of the architecture adds a
 booster for the PMOS cascodes if the current budget at ff_hot leaves room for
-it. About 1.1 uA remains below the 57 uA of section 3.9.
+it. About 0.5 uA remains below the 57 uA of the mean at ff_hot (section 3.9).
 
 3.4 Faulted cascodes
 --------------------
@@ -763,12 +961,10 @@ The planted fault ota_cascode_l_min sets the L of every cascode to 0.13 um. The
 figures below are an estimate, not a simulation. They repeat the calculation of
 section 3.2 with both cascodes at 0.13 um and unchanged widths. The estimate
 does not check that the booster output stays in saturation, although the short
-NMOS cascode needs a higher gate voltage. A cascode whose current density lies
-below the weakest point of the tables is read at that point, which applies to
-the PMOS cascode at most corners and output levels. Section 4.5 of the
-architecture asks for a transistor-level run of the faulted OTA. That run
-belongs to the next step and decides whether the fault fails the row. The
-estimate is listed below in dB.
+NMOS cascode needs a higher gate voltage. Section 4.5 of the architecture asks
+for a transistor-level run of the faulted OTA. That run belongs to the next
+step and decides whether the fault fails the row. The estimate is listed below
+in dB.
 
 .. list-table::
    :header-rows: 1
@@ -781,64 +977,65 @@ estimate is listed below in dB.
      - +R
      - Smallest
    * - tt
-     - 54.2
-     - 54.5
-     - 54.6
-     - 54.5
-     - 54.2
-     - 54.5
+     - 51.6
+     - 52.0
+     - 52.1
+     - 52.0
+     - 51.6
+     - 52.0
    * - ss_cold
-     - 55.5
-     - 55.6
-     - 55.5
-     - 55.6
-     - 55.5
-     - 55.5
+     - 53.1
+     - 53.2
+     - 53.3
+     - 53.2
+     - 53.1
+     - 53.2
    * - ss_hot
-     - 52.4
-     - 53.3
-     - 53.6
-     - 53.3
-     - 52.4
-     - 53.3
+     - 50.7
+     - 51.4
+     - 51.5
+     - 51.4
+     - 50.7
+     - 51.4
    * - ff_cold
-     - 55.1
-     - 55.3
-     - 55.3
-     - 55.3
-     - 55.1
-     - 55.3
-   * - ff_hot
-     - 51.3
-     - 52.5
      - 52.7
-     - 52.5
-     - 51.3
-     - 52.5
+     - 52.9
+     - 53.0
+     - 52.9
+     - 52.7
+     - 52.9
+   * - ff_hot
+     - 49.9
+     - 50.8
+     - 51.0
+     - 50.8
+     - 49.9
+     - 50.8
    * - sf
-     - 54.2
-     - 54.6
-     - 54.7
-     - 54.6
-     - 54.2
-     - 54.6
+     - 51.6
+     - 52.0
+     - 52.1
+     - 52.0
+     - 51.6
+     - 52.0
    * - fs
-     - 54.4
-     - 54.8
-     - 54.8
-     - 54.8
-     - 54.4
-     - 54.8
+     - 51.8
+     - 52.1
+     - 52.2
+     - 52.1
+     - 51.8
+     - 52.1
 
-The estimate ranges from 52.5 dB at ff_hot to 55.5 dB at ss_cold over -R/2 to
+The estimate ranges from 50.8 dB at ff_hot to 53.2 dB at ss_cold over -R/2 to
 +R/2, against 51.0 to 55.9 dB from the probe of section 4.5 of the
 architecture.
 
 3.5 Sample-and-hold OTA
 -----------------------
 
-The sample-and-hold OTA is the same circuit with a tail of 2.5 uA. Only its
-gain is printed. The smallest gain over -R/2, 0 and +R/2 is listed below.
+furl_ota_hold is evaluated by the calculation of section 3.2 at its own sizes
+and a tail of 2.5 uA. Only its gain is printed, without a limit. The smallest
+gain over -R/2, 0 and +R/2 is listed below.
 
 .. list-table::
    :header-rows: 1
@@ -846,24 +1043,26 @@ gain is printed. The smallest gain over -R/2, 0 and +R/2 is listed below.
    * - Corner
      - Smallest gain (dB)
    * - tt
-     - 84.7
+     - 70.3
    * - ss_cold
-     - 88.0
+     - 72.7
    * - ss_hot
-     - 81.8
+     - 69.1
    * - ff_cold
-     - 87.7
+     - 71.9
    * - ff_hot
-     - 81.3
+     - 68.2
    * - sf
-     - 84.6
+     - 70.3
    * - fs
-     - 84.8
+     - 70.4
+
+The weakest corner is ff_hot, with 68.2 dB.
 
 3.6 Boosters
 ------------
 
-The boosters of the x2 OTA are evaluated with the output at 0.4 V. The margin is
+The boosters of furl_ota are evaluated with the output at 0.4 V. The margin is
 Vds - Vdsat of the booster input device whose drain is the booster output, and
 the gain is its gm over the sum of its own and the load's gds. The unity-gain
 frequency is that gm over 2 pi times the NMOS cascode's gate capacitance. The
@@ -884,73 +1083,73 @@ device). The figures are listed below.
      - Pole (MHz)
      - Result
    * - tt
-     - 0.482
-     - 83
-     - 27.3
-     - 10.6
+     - 0.455
+     - 103
+     - 28.3
+     - 8.1
      - 4.6
-     - 17
+     - 72
      - met
    * - ss_cold
-     - 0.501
-     - 105
-     - 29.5
-     - 10.7
+     - 0.494
+     - 117
+     - 30.1
+     - 8.2
      - 4.3
-     - 16
+     - 71
      - met
    * - ss_hot
-     - 0.537
-     - 59
-     - 25.6
-     - 9.6
+     - 0.493
+     - 86
+     - 27.6
+     - 7.3
      - 4.1
-     - 16
+     - 68
      - met
    * - ff_cold
-     - 0.423
-     - 104
-     - 27.5
-     - 11.4
+     - 0.418
+     - 115
+     - 28.1
+     - 8.7
      - 5.2
-     - 18
+     - 76
      - met
    * - ff_hot
-     - 0.468
-     - 53
-     - 23.7
-     - 10.3
+     - 0.423
+     - 81
+     - 25.9
+     - 7.9
      - 5.0
-     - 17
+     - 75
      - met
    * - sf
-     - 0.504
-     - 40
-     - 22.6
-     - 10.6
+     - 0.477
+     - 60
+     - 25.1
+     - 8.1
      - 4.6
-     - 17
+     - 72
      - met
    * - fs
-     - 0.461
-     - 125
-     - 29.7
-     - 10.5
+     - 0.433
+     - 145
+     - 30.2
+     - 8.0
      - 4.6
-     - 17
+     - 72
      - met
 
-The smallest margin is 40 mV at sf, 10 mV above the limit. The unity-gain
+The smallest margin is 60 mV at sf, 10 mV above the limit. The unity-gain
 frequency lies between the loop bandwidth and the non-dominant pole at every
-corner, 2.1 to 2.5 times the loop bandwidth and 1.5 to 1.7 times below the
-pole. The non-dominant pole is only about 3.4 to 3.8 times the loop
-bandwidth, and the phase margin is not computed by the sizing code.
+corner, about 1.6 to 1.9 times the loop bandwidth and 8.7 to 9.5 times below
+the pole. The phase margin is not computed by the sizing code, and the boosters
+of furl_ota_hold are not evaluated.
 
 3.7 Saturation margins
 ----------------------
 
 The margin is Vds minus the PSP saturation voltage vdss of each device of one
-half of the x2 OTA, the smaller of the values at outputs of 0.4 and 0.8 V. The
+half of furl_ota, the smaller of the values at outputs of 0.4 and 0.8 V. The
 margins are listed below in mV.
 
 .. list-table::
@@ -968,87 +1167,88 @@ margins are listed below in mV.
      - booster_tail
      - Result
    * - tt
-     - 507
+     - 527
      - 213
-     - 73
-     - 88
-     - 74
-     - 68
-     - 83
-     - 305
-     - 338
+     - 44
+     - 103
+     - 87
+     - 60
+     - 103
+     - 278
+     - 345
      - met
    * - ss_cold
-     - 669
+     - 685
      - 162
-     - 58
-     - 157
-     - 148
-     - 54
-     - 105
-     - 369
-     - 366
+     - 35
+     - 170
+     - 146
+     - 59
+     - 117
+     - 362
+     - 361
      - met
    * - ss_hot
-     - 453
+     - 477
      - 177
-     - 89
-     - 30
-     - 13
-     - 80
-     - 59
-     - 324
-     - 258
+     - 55
+     - 49
+     - 39
+     - 60
+     - 86
+     - 280
+     - 276
      - met
    * - ff_cold
-     - 579
+     - 594
      - 246
-     - 55
-     - 156
-     - 145
-     - 52
-     - 104
-     - 286
-     - 437
+     - 31
+     - 168
+     - 141
+     - 60
+     - 115
+     - 282
+     - 430
      - met
    * - ff_hot
-     - 360
+     - 384
      - 253
-     - 90
-     - 23
-     - 4
-     - 80
-     - 53
-     - 246
-     - 320
+     - 54
+     - 42
+     - 31
+     - 60
+     - 81
+     - 200
+     - 338
      - met
    * - sf
-     - 533
+     - 553
      - 188
-     - 74
-     - 88
-     - 74
-     - 68
-     - 40
-     - 327
-     - 360
+     - 44
+     - 103
+     - 87
+     - 60
+     - 60
+     - 300
+     - 367
      - met
    * - fs
-     - 485
+     - 505
      - 237
-     - 73
-     - 88
-     - 74
-     - 68
-     - 125
-     - 284
-     - 316
+     - 44
+     - 103
+     - 87
+     - 60
+     - 145
+     - 257
+     - 324
      - met
 
-Every margin is positive. The NMOS cascode keeps only 4 mV at ff_hot and 13 mV
-at ss_hot, and the PMOS cascode 23 mV at ff_hot. At 85 C both rppd drops rise
-with n UT, so the folding node falls and the sink drain rises, and the cascodes
-give up the room that the folding source and the sink gain.
+Every margin is 31 mV or more. The sinks keep 59 to 60 mV at every corner,
+because the booster reference follows their saturation voltage. The folding
+sources keep 31 to 35 mV at the cold corners, where the folding node is
+highest. At the hot corners the folding node falls and the sink drain rises, so
+the cascodes keep 31 to 49 mV there, the least being the NMOS cascode at ff_hot.
 
 3.8 Start-up
 ------------
@@ -1056,11 +1256,12 @@ give up the room that the folding source and the sink gain.
 The start-up branch is simulated by ngspice operating points at each corner,
 with the loop's gate lines held by sources at the levels that the tables give
 for the loop devices at 0.5 uA. The deck holds the pull-up chain with its pd
-switch on (pd at 0 V), the sense NMOS on the NMOS gate line and the injector's
-drain on the PMOS gate line. The zero state has the NMOS gate line at 0 V and
-the PMOS gate line at VDD, and the injector current is read there. The static
-pull-up current (nA), the sense node (mV) and the injector current (pA) while
-running, and the injector current from the zero state (uA), are listed below.
+switch on and the clear device off (pd at 0 V), the sense NMOS on the NMOS gate
+line and the two injectors in series from the PMOS gate line. The zero state
+has the NMOS gate line at 0 V and the PMOS gate line at VDD, and the injector
+current is read there. The static pull-up current (nA), the sense node (mV) and
+the injector current (pA) while running, and the injector current from the zero
+state (uA), are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1072,69 +1273,65 @@ running, and the injector current from the zero state (uA), are listed below.
      - Injected (uA)
      - Result
    * - tt
-     - 90
-     - 18.2
-     - 81.1
-     - 10.72
+     - 89
+     - 18.0
+     - 37.1
+     - 5.58
      - met
    * - ss_cold
-     - 98
-     - 26.1
-     - 0.1
-     - 10.67
+     - 96
+     - 25.3
+     - 0.0
+     - 5.81
      - met
    * - ss_hot
      - 64
-     - 13.5
-     - 83.6
-     - 7.29
+     - 13.3
+     - 38.4
+     - 3.75
      - met
    * - ff_cold
-     - 132
-     - 28.9
-     - 69.8
-     - 15.96
+     - 131
+     - 28.6
+     - 31.5
+     - 8.53
      - met
    * - ff_hot
      - 90
-     - 16.7
-     - 6696.4
-     - 9.29
-     - missed
+     - 16.6
+     - 3071.0
+     - 4.67
+     - met
    * - sf
      - 97
-     - 21.4
-     - 24.2
-     - 9.71
+     - 21.2
+     - 11.1
+     - 5.08
      - met
    * - fs
-     - 83
-     - 15.5
-     - 267.1
-     - 11.69
+     - 82
+     - 15.3
+     - 122.5
+     - 6.07
      - met
 
-The running current of the injector at ff_hot is missed. It is 6.70 nA against
-6.66 nA, which is 1 % of the loop current of 0.666 uA at ff_hot. The injector
-gate sits on the sense node at 16.7 mV there. The same deck at ff_hot with the
-injector gate moved from the sense node to a source gives 4.38 nA at 0 V and
-2.4 pA at -0.3 V, so the current is channel current of the 0.15 / 2 um injector
-near Vgs = 0, not junction leakage of its drain. That variant is not part of
-the sizing code, and its figures do not come from the committed run. The miss
-stays open (section 5). The injector delivers 7.3 to 16.0 uA from the zero
-state, well above the loop current at every corner.
+Every corner is met. The largest running current of the injector is 3.07 nA at
+ff_hot, against 6.66 nA, which is 1 % of the loop current of 0.666 uA there.
+The injector delivers 3.75 to 8.53 uA from the zero state, at least seven times
+the loop current at every corner. The time from pd release to a running loop is
+not estimated, because the deck holds operating points only.
 
 3.9 Supply current
 ------------------
 
-The supply current is the sum of the parts below, with every bias current
-scaled by the loop current of the corner. The x2 OTA draws twice its tail,
-because each of its two folding sources carries the tail current. The bias part
-holds both loop branches, the seven reference branches, the two replica
-currents, the booster reference and the static current of the start-up chain
-from section 3.8. The logic part is the 0.5 uA of the comparators, latches and
-clock drivers at 1 MHz from section 4.4 of the architecture, not scaled. The
-figures are listed below in uA.
+The static supply current is the sum of the parts below, with every bias
+current scaled by the loop current of the corner. furl_ota draws twice its
+tail, because each of its two folding sources carries the tail current. The
+bias part holds both loop branches, the seven reference branches, the two
+replica currents, the booster reference and the static current of the start-up
+chain from section 3.8. The logic part is the 0.5 uA of the comparators,
+latches and clock drivers at 1 MHz from section 4.4 of the architecture, not
+scaled. The figures are listed below in uA.
 
 .. list-table::
    :header-rows: 1
@@ -1204,15 +1401,62 @@ figures are listed below in uA.
      - 42.13
      - met
 
-ff_hot draws 55.90 uA, within the 57 uA that keeps the two-amplifier stage. If
-the ff_hot total exceeded 57 uA, the stage would move to the combined
-sample-and-hold and x2 stage with one amplifier (figure 5.26 of the
-dissertation), after a design review (section 4.4 of the architecture).
+The mean supply current from pd release to the ninth residue adds the charge of
+the wake copies (section 1.5) to the static current over the 9 us of a
+conversion (FURL design review, section 4, E1). Only the copies beyond each
+reference diode are counted, for their 250 ns one-shot. The figures are listed
+below.
 
-The wake buffers of section 1.5 are not in this table. They draw 57.1 to
-106.5 uA together during wake-up (section 3.12). Whether the active_current
-row sees that current depends on how the stage_power bench averages the supply
-current, which is not decided yet.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Static (uA)
+     - Wake copies (pC)
+     - Mean (uA)
+     - Result
+   * - tt
+     - 42.14
+     - 4.17
+     - 42.60
+     - met
+   * - ss_cold
+     - 30.26
+     - 2.98
+     - 30.59
+     - met
+   * - ss_hot
+     - 44.97
+     - 4.46
+     - 45.46
+     - met
+   * - ff_cold
+     - 36.89
+     - 3.64
+     - 37.29
+     - met
+   * - ff_hot
+     - 55.90
+     - 5.56
+     - 56.52
+     - met
+   * - sf
+     - 42.15
+     - 4.17
+     - 42.61
+     - met
+   * - fs
+     - 42.13
+     - 4.17
+     - 42.60
+     - met
+
+ff_hot draws 56.52 uA over a conversion, within the 57 uA that keeps the
+two-amplifier stage. If that mean exceeded 57 uA, the stage would move to the
+combined sample-and-hold and x2 stage with one amplifier (figure 5.26 of the
+dissertation), after a design review (section 4.4 of the architecture). The
+active_current row sees the same mean only if the stage_power bench averages
+the supply current over the same window.
 
 3.10 Noise
 ----------
@@ -1231,10 +1475,10 @@ The amplifier noise is the thermal noise of both OTAs. Each input-referred
 density follows equations 5.88 and 5.83 of the dissertation, with the input
 pair, the folding sources and the sinks, a channel noise factor of 2/3 times
 the slope factor of the input device, and a single-pole noise bandwidth of
-beta gm / (4 C_L). The x2 OTA uses the beta and C_L of section 3.11, and the
-sample-and-hold OTA beta = 0.46 and C_L = 0.6 pF. The samples of the loop add
-as the sample-and-hold once plus (4 S_hold + S_x2) / 4^k for k = 1 to 8. The
-figures are listed below, the total being the root sum of squares.
+beta gm / (4 C_L). furl_ota uses the beta and C_L of section 3.11, and
+furl_ota_hold its own sizes with beta = 0.46 and C_L = 0.6 pF. The samples of
+the loop add as the sample-and-hold once plus (4 S_hold + S_x2) / 4^k for k = 1
+to 8. The figures are listed below, the total being the root sum of squares.
 
 .. list-table::
    :header-rows: 1
@@ -1247,49 +1491,50 @@ figures are listed below, the total being the root sum of squares.
      - Result
    * - tt
      - 0.482
-     - 0.484
-     - 0.683
-     - 0.437
+     - 0.445
+     - 0.656
+     - 0.420
      - met
    * - ss_cold
      - 0.405
-     - 0.423
-     - 0.586
-     - 0.375
+     - 0.388
+     - 0.561
+     - 0.359
      - met
    * - ss_hot
      - 0.502
-     - 0.519
-     - 0.722
-     - 0.462
+     - 0.482
+     - 0.696
+     - 0.445
      - met
    * - ff_cold
      - 0.448
-     - 0.435
-     - 0.624
-     - 0.399
+     - 0.396
+     - 0.598
+     - 0.383
      - met
    * - ff_hot
      - 0.555
-     - 0.533
-     - 0.769
-     - 0.492
+     - 0.493
+     - 0.742
+     - 0.475
      - met
    * - sf
      - 0.482
-     - 0.479
-     - 0.679
-     - 0.435
+     - 0.441
+     - 0.653
+     - 0.418
      - met
    * - fs
      - 0.482
-     - 0.484
-     - 0.683
-     - 0.437
+     - 0.445
+     - 0.656
+     - 0.420
      - met
 
 Flicker noise, the CMFB and the comparators are not in this sum. The largest
-total is 0.492 LSB at ff_hot.
+total is 0.475 LSB at ff_hot, which the noise bench is to confirm (FURL design
+review, section 4, e5).
 
 3.11 Settling
 -------------
@@ -1337,11 +1582,11 @@ within the 400 ns of the residue_settling row. The figures are listed below.
    * - ss_hot
      - 0.226
      - 1.618
-     - 182
-     - 39.2
+     - 183
+     - 39.1
      - 0.0
-     - 270.6
-     - 270.6
+     - 270.3
+     - 270.3
      - met
    * - ff_cold
      - 0.221
@@ -1358,8 +1603,8 @@ within the 400 ns of the residue_settling row. The figures are listed below.
      - 217
      - 31.9
      - 0.0
-     - 220.7
-     - 220.7
+     - 220.3
+     - 220.3
      - met
    * - sf
      - 0.224
@@ -1380,7 +1625,7 @@ within the 400 ns of the residue_settling row. The figures are listed below.
      - 238.9
      - met
 
-The slowest corner is ss_hot, with 270.6 ns. At ss_hot and ff_hot the linear
+The slowest corner is ss_hot, with 270.3 ns. At ss_hot and ff_hot the linear
 range covers the whole step, so the output does not slew.
 
 3.12 Bias lines at wake-up
@@ -1388,14 +1633,13 @@ range covers the whole step, so the output does not slew.
 
 Each line's charging time is its capacitance times its swing over its drive,
 plus ln(100) time constants C / gm to settle to 1 %. The capacitance is the
-gates on the line and the reference diode, and the sink reset lines add the two
-CMFB sense capacitances. The swing runs from the power-down rail to the line's
-level. The drive is the reference branch or replica current plus the wake
-buffer current, and gm is that of the reference diode plus 10 1/V times the
-buffer current. The
+gates on the line plus the gates of its copies, and the sink reset lines add
+the two CMFB sense capacitances. The swing runs from the power-down rail to the
+line's level. The drive is the copy count times the reference branch or replica
+current, and gm is the copy count times the gm of the reference diode. The
 NMOS cascode gates are driven by the booster tail current and held by the gm of
-the booster input instead. The lines at tt are listed below with their buffer
-currents.
+the booster input instead. The lines at tt are listed below with their copy
+counts.
 
 .. list-table::
    :header-rows: 1
@@ -1403,69 +1647,69 @@ currents.
    * - Line
      - C (fF)
      - Swing (V)
-     - Buffer (uA)
+     - Copies
      - Drive (uA)
      - Time (ns)
    * - tail x2
-     - 126
+     - 131
      - 0.334
-     - 0.5
-     - 0.65
-     - 150
+     - 5
+     - 0.75
+     - 125
    * - folding sources x2
-     - 3108
-     - 0.400
-     - 18.0
-     - 18.15
-     - 147
-   * - sink reset x2
-     - 1378
-     - 0.244
-     - 6.5
-     - 6.65
-     - 144
-   * - PMOS cascodes x2
-     - 3562
-     - 0.581
-     - 24.0
-     - 24.50
+     - 688
+     - 0.427
+     - 22
+     - 3.30
      - 149
-   * - NMOS cascode gate x2
-     - 58
-     - 0.474
-     - 0.0
-     - 0.50
-     - 121
-   * - tail hold
-     - 86
-     - 0.219
-     - 0.5
-     - 0.65
-     - 77
-   * - folding sources hold
-     - 2003
-     - 0.319
-     - 10.5
-     - 10.65
+   * - sink reset x2
+     - 1884
+     - 0.244
+     - 42
+     - 6.30
+     - 150
+   * - PMOS cascodes x2
+     - 919
+     - 0.579
+     - 10
+     - 5.00
      - 145
-   * - sink reset hold
-     - 856
-     - 0.163
-     - 3.5
-     - 3.65
-     - 139
-   * - PMOS cascodes hold
-     - 2626
-     - 0.514
-     - 16.5
-     - 17.00
-     - 147
-   * - NMOS cascode gate hold
-     - 36
-     - 0.399
-     - 0.0
+   * - NMOS cascode gate x2
+     - 76
+     - 0.447
+     - 1
      - 0.50
-     - 69
+     - 154
+   * - tail hold
+     - 22
+     - 0.334
+     - 1
+     - 0.15
+     - 102
+   * - folding sources hold
+     - 112
+     - 0.427
+     - 4
+     - 0.60
+     - 134
+   * - sink reset hold
+     - 429
+     - 0.244
+     - 10
+     - 1.50
+     - 143
+   * - PMOS cascodes hold
+     - 156
+     - 0.579
+     - 2
+     - 1.00
+     - 123
+   * - NMOS cascode gate hold
+     - 12
+     - 0.447
+     - 1
+     - 0.50
+     - 25
 
 The lines at ss_cold, one of the two slowest corners, are listed below.
 
@@ -1475,79 +1719,79 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
    * - Line
      - C (fF)
      - Swing (V)
-     - Buffer (uA)
+     - Copies
      - Drive (uA)
      - Time (ns)
      - Result
    * - tail x2
-     - 120
+     - 125
      - 0.376
-     - 0.4
-     - 0.46
-     - 201
+     - 5
+     - 0.54
+     - 152
      - met
    * - folding sources x2
-     - 2999
-     - 0.463
-     - 12.9
-     - 12.96
-     - 212
+     - 666
+     - 0.484
+     - 22
+     - 2.36
+     - 199
      - met
    * - sink reset x2
-     - 1295
+     - 1764
      - 0.301
-     - 4.6
-     - 4.75
-     - 204
+     - 42
+     - 4.50
+     - 192
      - met
    * - PMOS cascodes x2
-     - 3411
-     - 0.603
-     - 17.1
-     - 17.49
-     - 204
+     - 885
+     - 0.602
+     - 10
+     - 3.57
+     - 188
      - met
    * - NMOS cascode gate x2
-     - 54
-     - 0.495
-     - 0.0
+     - 70
+     - 0.487
+     - 1
      - 0.36
-     - 139
+     - 181
      - met
    * - tail hold
-     - 81
-     - 0.292
-     - 0.4
-     - 0.46
-     - 107
+     - 21
+     - 0.376
+     - 1
+     - 0.11
+     - 125
      - met
    * - folding sources hold
-     - 1928
-     - 0.401
-     - 7.5
-     - 7.60
-     - 214
+     - 109
+     - 0.484
+     - 4
+     - 0.43
+     - 179
      - met
    * - sink reset hold
-     - 796
-     - 0.241
-     - 2.5
-     - 2.61
-     - 201
+     - 407
+     - 0.301
+     - 10
+     - 1.07
+     - 185
      - met
    * - PMOS cascodes hold
-     - 2511
-     - 0.552
-     - 11.8
-     - 12.14
-     - 202
+     - 151
+     - 0.602
+     - 2
+     - 0.71
+     - 160
      - met
    * - NMOS cascode gate hold
-     - 33
-     - 0.439
-     - 0.0
+     - 11
+     - 0.487
+     - 1
      - 0.36
-     - 81
+     - 29
      - met
 
 The lines at ss_hot are listed below.
@@ -1558,84 +1802,84 @@ The lines at ss_hot are listed below.
    * - Line
      - C (fF)
      - Swing (V)
-     - Buffer (uA)
+     - Copies
      - Drive (uA)
      - Time (ns)
      - Result
    * - tail x2
-     - 124
+     - 129
      - 0.363
-     - 0.5
-     - 0.69
-     - 147
-     - met
-   * - folding sources x2
-     - 2963
-     - 0.417
-     - 19.2
-     - 19.40
+     - 5
+     - 0.80
      - 134
      - met
+   * - folding sources x2
+     - 659
+     - 0.446
+     - 22
+     - 3.53
+     - 146
+     - met
    * - sink reset x2
-     - 1364
-     - 0.249
-     - 6.9
-     - 7.11
-     - 135
+     - 1866
+     - 0.250
+     - 42
+     - 6.73
+     - 157
      - met
    * - PMOS cascodes x2
-     - 3410
-     - 0.633
-     - 25.6
-     - 26.18
-     - 141
+     - 883
+     - 0.630
+     - 10
+     - 5.34
+     - 145
      - met
    * - NMOS cascode gate x2
-     - 58
-     - 0.527
-     - 0.0
+     - 76
+     - 0.484
+     - 1
      - 0.53
-     - 130
+     - 164
      - met
    * - tail hold
-     - 86
-     - 0.221
-     - 0.5
-     - 0.69
-     - 76
+     - 21
+     - 0.362
+     - 1
+     - 0.16
+     - 110
      - met
    * - folding sources hold
-     - 1929
-     - 0.321
-     - 11.2
-     - 11.38
+     - 108
+     - 0.446
+     - 4
+     - 0.64
      - 131
      - met
    * - sink reset hold
-     - 856
-     - 0.150
-     - 3.7
-     - 3.90
-     - 129
+     - 426
+     - 0.249
+     - 10
+     - 1.60
+     - 150
      - met
    * - PMOS cascodes hold
-     - 2575
-     - 0.554
-     - 17.6
-     - 18.17
-     - 141
+     - 150
+     - 0.630
+     - 2
+     - 1.07
+     - 124
      - met
    * - NMOS cascode gate hold
-     - 36
-     - 0.436
-     - 0.0
+     - 12
+     - 0.483
+     - 1
      - 0.53
-     - 74
+     - 26
      - met
 
 Every line at ss_cold and ss_hot is printed within 250 ns, the slowest being
-the folding sources of the sample-and-hold OTA at ss_cold with 214 ns. The
-times at the other corners are listed below in ns and are not judged.
+the folding sources of furl_ota at ss_cold with 199 ns. The times at the other
+corners are listed below in ns and are not judged.
 
 .. list-table::
    :header-rows: 1
@@ -1646,85 +1890,59 @@ times at the other corners are listed below in ns and are not judged.
      - sf
      - fs
    * - tail x2
-     - 162
-     - 119
-     - 153
-     - 148
+     - 122
+     - 112
+     - 128
+     - 122
    * - folding sources x2
-     - 172
-     - 106
-     - 143
-     - 149
+     - 158
+     - 116
+     - 145
+     - 153
    * - sink reset x2
-     - 167
-     - 109
-     - 147
-     - 142
+     - 152
+     - 128
+     - 154
+     - 146
    * - PMOS cascodes x2
-     - 168
-     - 115
-     - 147
-     - 151
-   * - NMOS cascode gate x2
-     - 117
-     - 111
-     - 123
-     - 120
-   * - tail hold
-     - 84
-     - 60
-     - 80
-     - 75
-   * - folding sources hold
-     - 172
-     - 102
+     - 150
+     - 116
      - 141
      - 148
-   * - sink reset hold
-     - 161
-     - 103
+   * - NMOS cascode gate x2
+     - 153
+     - 140
+     - 157
+     - 152
+   * - tail hold
+     - 100
+     - 92
+     - 105
+     - 100
+   * - folding sources hold
      - 142
-     - 136
-   * - PMOS cascodes hold
-     - 162
-     - 112
+     - 104
+     - 131
+     - 137
+   * - sink reset hold
      - 144
-     - 149
+     - 120
+     - 147
+     - 139
+   * - PMOS cascodes hold
+     - 128
+     - 99
+     - 120
+     - 126
    * - NMOS cascode gate hold
-     - 67
-     - 63
-     - 70
-     - 68
+     - 25
+     - 23
+     - 25
+     - 25
 
-The sum of the buffer currents of both OTAs at each corner is listed below. The
-buffers are on during wake-up only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Wake buffers together (uA)
-   * - tt
-     - 80.0
-   * - ss_cold
-     - 57.1
-   * - ss_hot
-     - 85.5
-   * - ff_cold
-     - 69.8
-   * - ff_hot
-     - 106.5
-   * - sf
-     - 80.0
-   * - fs
-     - 80.0
-
-The model leaves out the output capacitance of the buffers and their release.
-Once a buffer lets go, the reference diode alone holds the line, and any
-difference between the buffer's level and the diode's level decays with C over
-the diode's gm. For the folding source line of the x2 OTA at tt this is about
-1.15 us (3108 fF over 18 1/V times 0.15 uA), so most of that difference is
-still on the line 250 ns after pd release.
+The model leaves out the one-shot, the switches that connect the copies and the
+charge that they leave on the line when they turn off. The booster tail lines
+and the booster reference node are not in the table.
 
 3.13 Power-down leakage
 -----------------------
@@ -1748,20 +1966,20 @@ parallel paths in parentheses where it has more than one.
      - ff (nA)
      - tt (nA)
    * - x2 OTA, folding source and cascode to the clamped output (2)
-     - 1.89
-     - 0.49
+     - 1.01
+     - 0.25
    * - x2 OTA, folding source, input and tail (2)
-     - 1.89
-     - 0.49
+     - 1.01
+     - 0.25
    * - x2 boosters, tail device (2)
      - 0.02
      - 0.00
    * - hold OTA, folding source and cascode to the clamped output (2)
-     - 1.89
-     - 0.49
+     - 0.16
+     - 0.04
    * - hold OTA, folding source, input and tail (2)
-     - 1.89
-     - 0.49
+     - 0.16
+     - 0.04
    * - hold boosters, tail device (2)
      - 0.02
      - 0.00
@@ -1793,13 +2011,12 @@ parallel paths in parentheses where it has more than one.
      - 11.68
      - 3.18
    * - total
-     - 40.58
-     - 10.04
+     - 35.35
+     - 8.67
 
-The sum at ff is 40.58 nA and is met, 9.42 nA below the limit. The two
-threshold pins take 23.36 nA of it as upper bounds, and the open switches from
-the pins and the gate current of the pd devices take more than half of the
-rest.
+The sum at ff is 35.35 nA and is met, 14.65 nA below the limit. The two
+threshold pins take 23.36 nA of it as upper bounds, and most of the rest is
+the open switches from the pins and the gate current of the pd devices.
 
 
 4. Second simulation
@@ -1808,12 +2025,13 @@ rest.
 4.1 Plain deck
 --------------
 
-``python3 -m furl.sizing.plain`` builds the OTA at transistor level from the
-sizes file and runs it in ngspice at tt and 27 C, in about 3 s. The deck has
-the same sizes and finger counts with real boosters, the tracking replica of
-the x2 level on a resistor of the replica rppd's value, and the booster
-reference from its own resistor. The tail current, the reference currents and
-the current of the hold replica are ideal sources, and each folding source and
+``python3 -m furl.sizing.plain`` builds furl_ota at transistor level from the
+sizes file and runs it in ngspice at tt and 27 C, in about 4 s. The deck has
+the same sizes and finger counts with real boosters, and the tracking replica
+of the x2 level on a resistor of the replica rppd's value. The booster
+reference is an ideal source at the sink drain level that the sizing code gives
+at tt (0.192 V, section 1.1). The tail current, the reference currents and the
+current of the hold replica are ideal sources, and each folding source and
 booster tail sits on a diode of its own size. The CMFB is an ideal loop on the
 sink gates. Its gain is 100 for the operating point. In the transient the sink
 gate keeps its operating-point level and follows the output common mode with a
@@ -1844,29 +2062,30 @@ The plain deck and the tt figures of the sizing code are listed below.
      - Plain deck
      - Difference
    * - Gain at -R/2
-     - 77.4 dB
-     - 78.32 dB
-     - 0.9 dB
+     - 70.9 dB
+     - 72.41 dB
+     - 1.5 dB
    * - Gain at 0
-     - 77.6 dB
-     - 78.86 dB
-     - 1.2 dB
+     - 71.0 dB
+     - 72.95 dB
+     - 2.0 dB
    * - Gain at +R/2
-     - 77.4 dB
-     - 78.32 dB
-     - 0.9 dB
+     - 70.9 dB
+     - 72.41 dB
+     - 1.5 dB
    * - Smallest gain
-     - 77.42 dB
-     - 78.32 dB
-     - 0.90 dB
+     - 70.92 dB
+     - 72.41 dB
+     - 1.49 dB
    * - Settling of 0.36 V to 0.1 %
      - 239.0 ns
-     - 230.5 ns
-     - estimate 3.7 % longer
+     - 257.7 ns
+     - deck 7.8 % longer
 
 tests/test_sizing.py holds the smallest gain within 3 dB and the settling time
 within 20 % of the sizing code's tt figures. The comparison covers tt only and
-the x2 level only.
+furl_ota only. The deck settles 7.8 % slower than the estimate at tt, and it is
+not run at ss_hot, where the estimate leaves 59.7 ns to the limit.
 
 4.3 Switch noise against the architecture
 -----------------------------------------
@@ -1884,30 +2103,37 @@ not reproduced. The comparison of the kT/C estimate with a trnoise run
 
 The following items are not done yet:
 
-- the schematics, netlists and layouts of furl_ota and furl_bias, and the
-  ota_ac, ota_settle and ota_wake benches of the next step, with the phase
-  margin of at least 60 degrees that the loop-gain bench must show.
-- transistor-level runs of the booster margin and doublet, of the wake-up of
-  every bias line and of the start-up from the zero state. The figures of
-  sections 3.6, 3.8 and 3.12 are estimates from the tables and from operating
-  points.
-- the running current of the start-up injector at ff_hot (section 3.8), which
-  is missed and stays open.
-- the transistor-level gain of the faulted OTA, which belongs to the next step.
-  The figures of section 3.4 are an equation estimate.
-- the booster margin, saturation margins and settling of the sample-and-hold
-  OTA, which the sizing code does not print, and its gm against the 27 uS of
-  section 4.3 of the architecture.
-- the circuit of the wake buffers, with their output capacitance, their offset
-  at release (section 3.12) and the wake-up of the booster tail line and of the
-  booster reference node, which the line table does not hold.
-- whether the active_current row counts the wake buffer current (section 3.9),
-  which depends on how the stage_power bench averages.
+- the schematics, netlists and layouts of furl_ota, furl_ota_hold and
+  furl_bias, and the ota_ac, ota_settle and ota_wake benches of the next step,
+  with the phase margin of at least 60 degrees that the loop-gain bench must
+  show.
+- transistor-level runs of the boosters (margin and doublet), of the start-up
+  from the zero state, of the wake-up of every bias line with its copies and
+  one-shot, and of the faulted OTA. The figures of sections 3.4, 3.6, 3.8 and
+  3.12 are estimates from the tables and from operating points.
+- the condition that the wake copies start only after the start-up sense node
+  has fallen (section 1.4), which the bias schematic must carry.
+- the circuit of the wake copies and their one-shot, and the wake-up of the
+  booster tail lines and of the booster reference node, which the line table
+  does not hold. The sizing code does not say how the copies of a replica diode
+  reach the replica's level, whose rppd is sized for the 1 uA of the two
+  replicas alone.
+- the circuit that holds the sink replica of the booster reference at its
+  saturation voltage, and the 60 mV step, which the sizing code holds fixed
+  while the rppd drop follows n UT (section 1.3).
+- the booster margin, saturation margins and settling of furl_ota_hold, which
+  the sizing code does not print, and its gm against the 27 uS of section 4.3
+  of the architecture.
+- the averaging window of the stage_power bench, which must match the mean of
+  section 3.9 for the active_current row.
 - the leakage counts of the switches from the pins, the pd devices and the
   threshold pins (section 3.13), which are estimates from the plan until the
   stage exists.
 - the booster gain of the model-risk figure (section 3.3), which is an
   approximation.
 - the devices read at the table edge (section 3.2), whose figures beyond a Vds
-  of 0.6 V are those at 0.6 V.
+  of 0.6 V are those at 0.6 V and below 0.15 V those at 0.15 V.
+- the three rppd resistors, which set levels by their ratio and are to be drawn
+  from one unit segment (FURL design review, section 4, e1), and the mismatch
+  of the reference mirrors, which the OTA Monte Carlo is to cover (e3).
 - the comparison of the switch noise with trnoise (section 4.3).

@@ -14,30 +14,32 @@ command below.
    git clone <project> furl && cd furl
    HOME=<empty folder> taskset -c 0,1 bash .ci/run
 
-The times of the run on the commit that added the capacitor array, its ratio
-study and its two faults are listed in the table below, as printed by the script
-and by signoff.
+The times of the run on the commit that added the OTA sizing code and its
+design review are listed in the table below, as printed by the script and by
+signoff.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - make test (379 tests)
-     - 123 s
+   * - make test (499 tests and one listed miss), with the sizing printout,
+       the plain OTA deck and the regenerated gm/ID and leakage tables
+     - 161 s
    * - DRC of six cells
-     - 13 s
+     - 14 s
    * - Extraction and LVS of six cells
      - 7 s
    * - Benches (switch_ron and mirror at five corners, pair_offset and
        cap_ratio over 40 mismatch samples each)
-     - 25 s
+     - 28 s
    * - Four planted faults, each drawn and checked in a copy
-     - 47 s
+     - 56 s
    * - Whole script, with netlists, layouts, the structure check and make ratio
-     - 220 s
+     - 267 s
 
-The run on the commit that added the differential pair took 213 s in all.
+The run on the commit that added the capacitor array took 220 s in all, and the
+one on the commit that added the differential pair 213 s.
 
 The run ended in SIGNOFF OPEN, with only the locked binding rows open. The
 stage is not built yet, so this time says nothing about the 35-minute budget of

@@ -319,8 +319,9 @@ def sizes_file(targets, levels, core, lines, path=SIZES):
                 "replica_current": ota.REPLICA_CURRENT,
                 "replica_rppd": resistor(sizes.replica_resistance),
                 "wake_replica_rppd": {level: resistor(2 * sizes.replica_resistance
-                                                      / copies_of(lines, f"PMOS cascodes {level}"))
-                                      for level in levels},
+                                                      / (copies_of(lines, f"PMOS cascodes {level}") - 1))
+                                      for level in levels
+                                      if copies_of(lines, f"PMOS cascodes {level}") > 1},
                 "sink_current": ota.SINK_CURRENT,
                 "sink_rppd": resistor(sizes.reference_resistance)},
         "bias": {"core_current": bias.CORE_CURRENT, "ratio": bias.RATIO,

@@ -195,8 +195,9 @@ def wake_line(name, load, diode, swing, current, gm, copies):
 
     Each copy has the diode's width and current, so the line heads for the same
     level with more drive, and each copy's gate adds to the line. The copies of
-    a PMOS cascode replica hang from an rppd of their own, the replica branch's
-    resistance divided by the copies, so that they see the same drop.
+    a PMOS cascode replica beyond the replica itself hang from an rppd of their
+    own, the replica branch's resistance divided by their number, so that they
+    see the same drop.
     """
     return Line(name, load + copies * diode, swing, copies * current, copies * gm, copies)
 

@@ -128,15 +128,19 @@ def size(targets, tables, roles=None, level="x2"):
     kinds["replica"], lengths["replica"] = "pmos", lengths["pcascode"]
     widths["replica"], fingers["replica"] = split(widths["pcascode"] * REPLICA_CURRENT / (tail / 2))
 
-    # sink replica of the booster reference, at the sink's density
-    kinds["sink_replica"], lengths["sink_replica"] = "nmos", lengths["sink"]
-    widths["sink_replica"], fingers["sink_replica"] = split(widths["sink"] * SINK_CURRENT / (tail / 2))
+    # sink replica of the booster reference, at the sink's density; both cells
+    # run their sinks at that density, so the x2 cell's replica serves both
+    if level == "x2":
+        kinds["sink_replica"], lengths["sink_replica"] = "nmos", lengths["sink"]
+        widths["sink_replica"], fingers["sink_replica"] = split(widths["sink"] * SINK_CURRENT
+                                                                / (tail / 2))
     resistance = (targets.vdd - targets.fold_node) / (2 * REPLICA_CURRENT)
     reference = targets.sink_margin / SINK_CURRENT
     notes.append(f"{level}: replica rppd {resistance / 1e3:.0f} kOhm drops {targets.vdd - targets.fold_node:.2f} V "
                  f"at tt for a folding node at {targets.fold_node} V")
-    notes.append(f"{level}: booster reference, a sink replica at the edge of saturation plus "
-                 f"{targets.sink_margin * 1e3:.0f} mV across {reference / 1e3:.0f} kOhm of rppd")
+    if level == "x2":
+        notes.append(f"booster reference of both cells: a sink replica at the edge of saturation "
+                     f"plus {targets.sink_margin * 1e3:.0f} mV across {reference / 1e3:.0f} kOhm of rppd")
     return Sizes(widths, lengths, kinds, notes, resistance, reference, fingers)
 
 

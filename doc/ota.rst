@@ -52,12 +52,12 @@ input pair compares the sink drain with the booster reference, its NMOS mirror
 load turns the difference into one output, and that output drives the cascode
 gate. The booster holds the sink drain at the reference and multiplies the
 output resistance of the lower side by its gain. The reference is the sink's
-own saturation voltage at the corner plus 60 mV. It is 0.192 V at tt and lies
-between 0.161 V at ss_cold and 0.223 V at ff_hot. The sink therefore keeps the
-same margin at every corner, and the NMOS cascode above it takes the rest of
-the room. The levels of the folding node and the sink drain at each corner come
-from the functions folding_node and sink_drain of the sizing code and are not
-in its printout.
+own saturation voltage at the corner plus a step of 60 mV at tt, which follows
+n UT as the replica drop does. It is 0.192 V at tt and lies between 0.147 V at
+ss_cold and 0.235 V at ff_hot. The sink margin therefore follows n UT, and the
+NMOS cascode above the sink takes the rest of the room. The levels of the
+folding node and the sink drain at each corner come from the functions
+folding_node and sink_drain of the sizing code and are not in its printout.
 
 In power-down (pd high), every PMOS bias gate is pulled to VDD and every NMOS
 bias gate and sink gate to VSS through short devices. The tail is opened, the
@@ -73,9 +73,11 @@ both cells run at the same current densities (FURL design review, section 4,
 E3). Its input pair has four fingers of 0.5 / 0.5 um per half, against the
 5 / 0.5 um units of furl_diffpair in furl_ota. The boosters are the same in
 both cells. Each cell has its own reference diodes for the tail, the folding
-sources and the sink reset line, and its own replica diode. Both replicas hang
-from one rppd, and the two cells share the booster tail reference and the
-booster reference. The currents of the two cells are listed below.
+sources and the sink reset line, its own replica diode and its own sink
+replica. Both replica diodes hang from one rppd, and the two cells share the
+booster tail reference. The booster reference is one branch of 0.5 uA through
+one rppd, although the sizes file holds a sink replica in each cell
+(section 5). The currents of the two cells are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +89,7 @@ booster reference. The currents of the two cells are listed below.
      - Each input device and cascode
      - Each booster tail
      - Replica diode
+     - Sink replica
    * - x2 stage
      - furl_ota
      - 15.5 uA
@@ -94,6 +97,7 @@ booster reference. The currents of the two cells are listed below.
      - 7.75 uA
      - 0.5 uA
      - 3.85 / 1 um
+     - 1.85 / 4 um
    * - Sample-and-hold
      - furl_ota_hold
      - 2.5 uA
@@ -101,6 +105,7 @@ booster reference. The currents of the two cells are listed below.
      - 1.25 uA
      - 0.5 uA
      - 3.8 / 1 um
+     - 1.9 / 4 um
 
 1.3 Bias generator
 ------------------
@@ -118,7 +123,7 @@ and temperature coefficients of each corner (section 3.1).
 Copies of the loop current feed the following branches:
 
 - seven reference branches of 0.15 uA, one each for the tails, the folding
-  sources and the sink replicas of both cells and one for the booster tails.
+  sources and the sink reset lines of both cells and one for the booster tails.
   Each drives a diode at the current density of the devices that it biases.
 - the two tracking replicas of section 1.1, 0.5 uA each, both through one rppd
   of 180 kOhm, which drops 0.18 V at tt.
@@ -130,10 +135,8 @@ the corner's current. The circuit that holds a sink replica at that level is
 not drawn yet. Because the replica drop is a resistor ratio times n UT ln(K),
 the folding node does not depend on the sheet resistance of rppd. The 60 mV
 step of the booster reference is made the same way and therefore also follows
-n UT. Scaled as the replica drop is, it would be about 47 mV at the cold
-corners and 73 mV at ff_hot, which is an estimate outside the printout. The
-sizing code holds the step at 60 mV at every corner, and the figures of
-section 3 do not include this change.
+n UT. The sizing code scales it as it scales the replica drop, from 47 mV at
+the cold corners to 73 mV at ff_hot, and the figures of section 3 include it.
 
 1.4 Start-up
 ------------
@@ -166,7 +169,9 @@ head for the line's own level with more current, and their gates are counted on
 the line. When the one-shot ends, the copies turn off and the reference diode
 alone holds the line. As no other circuit sets the level, the line is left with
 no offset apart from the mismatch between the copies and the diode (FURL design
-review, section 4, E1 and E3).
+review, section 4, E1 and E3). The copies of each replica diode hang from an
+rppd of their own, whose value is that of the replica rppd times two over the
+line's copy count (section 2.2).
 
 The copy count of each line is the fewest, up to 400, that settle the line
 within 150 ns at tt. The same counts are used at every corner, with the
@@ -299,12 +304,14 @@ cell. Its width is split into the fewest fingers of at most 10 um, and the
 finger width is rounded up to 50 nm and kept at or above the kit's minimum of
 0.15 um. The input pair of furl_ota is rounded up to a multiple of 20 um per
 half and drawn in units of 5 / 0.5 um, which are the units of the furl_diffpair
-cell (FURL primitives, section 4). Because of that rounding, it runs at a higher
-gm/ID than its target. The input pair of furl_ota_hold has four fingers per
-half, each rounded up to 50 nm, and runs close to its target. The replica diode
-is the PMOS cascode scaled to 0.5 uA at the cascode's current density and then
-split in the same way. The sizes of furl_ota from ``python3 -m furl.sizing``
-and the sizes file are listed below, with the current of one device.
+cell (FURL primitives, section 4). Because of that rounding, it runs at a
+higher gm/ID than its target. The input pair of furl_ota_hold has four fingers
+per half, each rounded up to 50 nm, and runs close to its target. The replica
+diode is the PMOS cascode scaled to 0.5 uA at the cascode's current density and
+then split in the same way. The sink replica of the booster reference is the
+sink scaled in the same way to 0.5 uA at the sink's current density. The sizes
+of furl_ota from ``python3 -m furl.sizing`` and the sizes file are listed
+below, with the current of one device.
 
 .. list-table::
    :header-rows: 1
@@ -408,6 +415,15 @@ and the sizes file are listed below, with the current of one device.
      - 3.85
      - as pcascode
      - 0.5
+   * - sink_replica
+     - sink replica of the booster reference
+     - sg13_lv_nmos
+     - 1.85
+     - 4
+     - 1
+     - 1.85
+     - as sink
+     - 0.5
 
 The sizes of furl_ota_hold are listed below. Its roles, models and gm/ID
 targets are those of furl_ota.
@@ -481,6 +497,12 @@ targets are those of furl_ota.
      - 1
      - 3.8
      - 0.5
+   * - sink_replica
+     - 1.9
+     - 4
+     - 1
+     - 1.9
+     - 0.5
 
 The sizes file holds each cell under its level (x2 and hold) with its tail
 current. It gives the total width as w and the finger count as ng, which is how
@@ -542,7 +564,7 @@ to the sizes file.
      - 2 in series
      - off while the loop runs
 
-The three rppd resistors are listed below. Their width is 0.5 um, and their
+The rppd resistors are listed below. Their width is 0.5 um, and their
 lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
 260 Ohm per square.
 
@@ -564,11 +586,27 @@ lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
      - 180 kOhm
      - 1.0 uA
      - 0.18 V
+   * - Wake copies of the x2 replica
+     - 69.23
+     - 36 kOhm
+     - 4.5 uA in the one-shot
+     - 0.162 V
+   * - Wake copies of the hold replica
+     - 346.15
+     - 180 kOhm
+     - 0.5 uA in the one-shot
+     - 90 mV
    * - Booster reference
      - 230.77
      - 120 kOhm
      - 0.5 uA
      - 60 mV
+
+The value of each wake rppd counts the replica diode among the copies of its
+line, although that diode stays on the replica rppd. The copies beyond it (9 in
+furl_ota and 1 in furl_ota_hold) therefore drop less than 0.18 V, and they head
+for a cascode gate level nearer VDD than the replica's while the one-shot
+lasts.
 
 The copy counts of section 1.5 are also written to the sizes file. It holds no
 devices of the one-shot or of the switches that connect the copies.
@@ -819,8 +857,12 @@ and 0.8 V. The reads are listed below.
      - 0.660
      - 0.6
    * - ss_cold
+     - sink
+     - 0.147
+     - 0.15
+   * - ss_cold
      - ncascode
-     - 0.639
+     - 0.653
      - 0.6
    * - ss_hot
      - input
@@ -840,7 +882,7 @@ and 0.8 V. The reads are listed below.
      - 0.6
    * - ff_cold
      - ncascode
-     - 0.637
+     - 0.650
      - 0.6
    * - sf
      - input
@@ -871,8 +913,8 @@ The input pair lies beyond the table at every corner except ff_hot. The PMOS
 cascode at the 0.4 V output and the NMOS cascode at the 0.8 V output lie beyond
 it at every corner except ss_hot and ff_hot. At the cold corners the folding
 node is highest, and the folding source sees 0.140 V, below the first table
-point. The gds of those devices at their actual Vds is not known from the
-tables.
+point. At ss_cold the sink drain is lowest, and the sink sees 0.147 V. The gds
+of those devices at their actual Vds is not known from the tables.
 
 3.3 Model-risk gain
 -------------------
@@ -1005,11 +1047,11 @@ in dB.
      - 52.7
      - 52.9
    * - ff_hot
-     - 49.9
+     - 49.8
      - 50.8
      - 51.0
      - 50.8
-     - 49.9
+     - 49.8
      - 50.8
    * - sf
      - 51.6
@@ -1051,13 +1093,13 @@ gain over -R/2, 0 and +R/2 is listed below.
    * - ff_cold
      - 71.9
    * - ff_hot
-     - 68.2
+     - 68.3
    * - sf
      - 70.3
    * - fs
      - 70.4
 
-The weakest corner is ff_hot, with 68.2 dB.
+The weakest corner is ff_hot, with 68.3 dB.
 
 3.6 Boosters
 ------------
@@ -1091,33 +1133,33 @@ device). The figures are listed below.
      - 72
      - met
    * - ss_cold
-     - 0.494
-     - 117
+     - 0.479
+     - 120
      - 30.1
      - 8.2
      - 4.3
      - 71
      - met
    * - ss_hot
-     - 0.493
-     - 86
+     - 0.506
+     - 82
      - 27.6
      - 7.3
      - 4.1
      - 68
      - met
    * - ff_cold
-     - 0.418
-     - 115
-     - 28.1
+     - 0.403
+     - 119
+     - 28.0
      - 8.7
      - 5.2
      - 76
      - met
    * - ff_hot
-     - 0.423
-     - 81
-     - 25.9
+     - 0.437
+     - 78
+     - 25.8
      - 7.9
      - 5.0
      - 75
@@ -1182,44 +1224,44 @@ margins are listed below in mV.
      - 162
      - 35
      - 170
-     - 146
-     - 59
-     - 117
-     - 362
-     - 361
+     - 159
+     - 46
+     - 120
+     - 347
+     - 373
      - met
    * - ss_hot
      - 477
      - 177
      - 55
      - 49
-     - 39
-     - 60
-     - 86
-     - 280
-     - 276
+     - 27
+     - 72
+     - 82
+     - 293
+     - 266
      - met
    * - ff_cold
      - 594
      - 246
      - 31
      - 168
-     - 141
-     - 60
-     - 115
-     - 282
-     - 430
+     - 154
+     - 47
+     - 119
+     - 267
+     - 442
      - met
    * - ff_hot
      - 384
      - 253
      - 54
      - 42
-     - 31
-     - 60
-     - 81
-     - 200
-     - 338
+     - 18
+     - 73
+     - 78
+     - 215
+     - 327
      - met
    * - sf
      - 553
@@ -1244,11 +1286,12 @@ margins are listed below in mV.
      - 324
      - met
 
-Every margin is 31 mV or more. The sinks keep 59 to 60 mV at every corner,
-because the booster reference follows their saturation voltage. The folding
-sources keep 31 to 35 mV at the cold corners, where the folding node is
-highest. At the hot corners the folding node falls and the sink drain rises, so
-the cascodes keep 31 to 49 mV there, the least being the NMOS cascode at ff_hot.
+Every margin is 18 mV or more. The sinks keep 46 to 47 mV at the cold corners
+and 72 to 73 mV at the hot corners, because the step of the booster reference
+above their saturation voltage follows n UT. The folding sources keep 31 to
+35 mV at the cold corners, where the folding node is highest. At the hot
+corners the folding node falls and the sink drain rises, so the cascodes keep
+18 to 49 mV there, the least being the NMOS cascode at ff_hot.
 
 3.8 Start-up
 ------------
@@ -1738,8 +1781,8 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
      - 199
      - met
    * - sink reset x2
-     - 1764
-     - 0.301
+     - 1766
+     - 0.302
      - 42
      - 4.50
      - 192
@@ -1753,10 +1796,10 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
      - met
    * - NMOS cascode gate x2
      - 70
-     - 0.487
+     - 0.472
      - 1
      - 0.36
-     - 181
+     - 177
      - met
    * - tail hold
      - 21
@@ -1777,7 +1820,7 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
      - 0.301
      - 10
      - 1.07
-     - 185
+     - 186
      - met
    * - PMOS cascodes hold
      - 151
@@ -1788,7 +1831,7 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
      - met
    * - NMOS cascode gate hold
      - 11
-     - 0.487
+     - 0.472
      - 1
      - 0.36
      - 29
@@ -1821,11 +1864,11 @@ The lines at ss_hot are listed below.
      - 146
      - met
    * - sink reset x2
-     - 1866
-     - 0.250
+     - 1863
+     - 0.249
      - 42
      - 6.73
-     - 157
+     - 156
      - met
    * - PMOS cascodes x2
      - 883
@@ -1835,11 +1878,11 @@ The lines at ss_hot are listed below.
      - 145
      - met
    * - NMOS cascode gate x2
-     - 76
-     - 0.484
+     - 77
+     - 0.497
      - 1
      - 0.53
-     - 164
+     - 166
      - met
    * - tail hold
      - 21
@@ -1856,11 +1899,11 @@ The lines at ss_hot are listed below.
      - 131
      - met
    * - sink reset hold
-     - 426
+     - 425
      - 0.249
      - 10
      - 1.60
-     - 150
+     - 149
      - met
    * - PMOS cascodes hold
      - 150
@@ -1871,10 +1914,10 @@ The lines at ss_hot are listed below.
      - met
    * - NMOS cascode gate hold
      - 12
-     - 0.483
+     - 0.496
      - 1
      - 0.53
-     - 26
+     - 27
      - met
 
 Every line at ss_cold and ss_hot is printed within 250 ns, the slowest being
@@ -1901,7 +1944,7 @@ corners are listed below in ns and are not judged.
      - 153
    * - sink reset x2
      - 152
-     - 128
+     - 127
      - 154
      - 146
    * - PMOS cascodes x2
@@ -1910,8 +1953,8 @@ corners are listed below in ns and are not judged.
      - 141
      - 148
    * - NMOS cascode gate x2
-     - 153
-     - 140
+     - 150
+     - 142
      - 157
      - 152
    * - tail hold
@@ -1925,7 +1968,7 @@ corners are listed below in ns and are not judged.
      - 131
      - 137
    * - sink reset hold
-     - 144
+     - 145
      - 120
      - 147
      - 139
@@ -1935,7 +1978,7 @@ corners are listed below in ns and are not judged.
      - 120
      - 126
    * - NMOS cascode gate hold
-     - 25
+     - 24
      - 23
      - 25
      - 25
@@ -2115,12 +2158,13 @@ The following items are not done yet:
   has fallen (section 1.4), which the bias schematic must carry.
 - the circuit of the wake copies and their one-shot, and the wake-up of the
   booster tail lines and of the booster reference node, which the line table
-  does not hold. The sizing code does not say how the copies of a replica diode
-  reach the replica's level, whose rppd is sized for the 1 uA of the two
-  replicas alone.
+  does not hold.
+- the value of the wake rppd of each replica, which counts the replica diode
+  among the copies, so the copies beyond it drop 0.162 V in furl_ota and 90 mV
+  in furl_ota_hold at tt instead of 0.18 V (section 2.2).
 - the circuit that holds the sink replica of the booster reference at its
-  saturation voltage, and the 60 mV step, which the sizing code holds fixed
-  while the rppd drop follows n UT (section 1.3).
+  saturation voltage, and which of the two sink replicas of the sizes file the
+  one booster reference branch feeds (section 1.2).
 - the booster margin, saturation margins and settling of furl_ota_hold, which
   the sizing code does not print, and its gm against the 27 uS of section 4.3
   of the architecture.
@@ -2133,7 +2177,7 @@ The following items are not done yet:
   approximation.
 - the devices read at the table edge (section 3.2), whose figures beyond a Vds
   of 0.6 V are those at 0.6 V and below 0.15 V those at 0.15 V.
-- the three rppd resistors, which set levels by their ratio and are to be drawn
+- the rppd resistors, which set levels by their ratio and are to be drawn
   from one unit segment (FURL design review, section 4, e1), and the mismatch
   of the reference mirrors, which the OTA Monte Carlo is to cover (e3).
 - the comparison of the switch noise with trnoise (section 4.3).

@@ -73,11 +73,11 @@ both cells run at the same current densities (FURL design review, section 4,
 E3). Its input pair has four fingers of 0.5 / 0.5 um per half, against the
 5 / 0.5 um units of furl_diffpair in furl_ota. The boosters are the same in
 both cells. Each cell has its own reference diodes for the tail, the folding
-sources and the sink reset line, its own replica diode and its own sink
-replica. Both replica diodes hang from one rppd, and the two cells share the
-booster tail reference. The booster reference is one branch of 0.5 uA through
-one rppd, although the sizes file holds a sink replica in each cell
-(section 5). The currents of the two cells are listed below.
+sources and the sink reset line, and its own replica diode. Both replica diodes
+hang from one rppd, and the two cells share the booster tail reference and the
+booster reference, one branch of 0.5 uA through one rppd on the sink replica of
+furl_ota, because the sinks of both cells run at the same density. The currents
+of the two cells are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ one rppd, although the sizes file holds a sink replica in each cell
      - 1.25 uA
      - 0.5 uA
      - 3.8 / 1 um
-     - 1.9 / 4 um
+     - the x2 cell's
 
 1.3 Bias generator
 ------------------
@@ -497,12 +497,6 @@ targets are those of furl_ota.
      - 1
      - 3.8
      - 0.5
-   * - sink_replica
-     - 1.9
-     - 4
-     - 1
-     - 1.9
-     - 0.5
 
 The sizes file holds each cell under its level (x2 and hold) with its tail
 current. It gives the total width as w and the finger count as ng, which is how
@@ -587,26 +581,24 @@ lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
      - 1.0 uA
      - 0.18 V
    * - Wake copies of the x2 replica
-     - 69.23
-     - 36 kOhm
+     - 76.92
+     - 40 kOhm
      - 4.5 uA in the one-shot
-     - 0.162 V
+     - 0.18 V
    * - Wake copies of the hold replica
-     - 346.15
-     - 180 kOhm
+     - 692.31
+     - 360 kOhm
      - 0.5 uA in the one-shot
-     - 90 mV
+     - 0.18 V
    * - Booster reference
      - 230.77
      - 120 kOhm
      - 0.5 uA
      - 60 mV
 
-The value of each wake rppd counts the replica diode among the copies of its
-line, although that diode stays on the replica rppd. The copies beyond it (9 in
-furl_ota and 1 in furl_ota_hold) therefore drop less than 0.18 V, and they head
-for a cascode gate level nearer VDD than the replica's while the one-shot
-lasts.
+Each wake rppd is the replica branch's resistance divided by the copies beyond
+the replica diode itself (9 in furl_ota and 1 in furl_ota_hold), so the copies
+see the replica's 0.18 V drop and head for the same cascode gate level.
 
 The copy counts of section 1.5 are also written to the sizes file. It holds no
 devices of the one-shot or of the switches that connect the copies.
@@ -2159,12 +2151,9 @@ The following items are not done yet:
 - the circuit of the wake copies and their one-shot, and the wake-up of the
   booster tail lines and of the booster reference node, which the line table
   does not hold.
-- the value of the wake rppd of each replica, which counts the replica diode
-  among the copies, so the copies beyond it drop 0.162 V in furl_ota and 90 mV
-  in furl_ota_hold at tt instead of 0.18 V (section 2.2).
 - the circuit that holds the sink replica of the booster reference at its
-  saturation voltage, and which of the two sink replicas of the sizes file the
-  one booster reference branch feeds (section 1.2).
+  saturation voltage. One replica, in the x2 cell, serves both cells, whose
+  sinks run at the same density (section 1.2).
 - the booster margin, saturation margins and settling of furl_ota_hold, which
   the sizing code does not print, and its gm against the 27 uS of section 4.3
   of the architecture.

@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from furl import kit
+from furl import kit, ngspice
 from furl.sizing import bias, ota
 from furl.sizing.devices import MODELS, SizingError, Tables, thermal_voltage
 from furl.studies import cap_ratio, gmid, leakage
@@ -359,7 +359,7 @@ def main(argv=None):
         print(report(targets, levels, found, core))
         sizes_file(targets, levels, core, bias_lines(targets, levels, found["tt"]), arguments.sizes)
     except (SizingError, gmid.TableError, leakage.LeakageError, kit.KitError,
-            cap_ratio.RatioError) as error:
+            cap_ratio.RatioError, ngspice.SimulationError) as error:
         print(f"sizing: FAILED {error}", file=sys.stderr)
         return 1
     print(f"\nwrote {arguments.sizes}")

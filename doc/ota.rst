@@ -996,9 +996,11 @@ figures below are an estimate, not a simulation. They repeat the calculation of
 section 3.2 with both cascodes at 0.13 um and unchanged widths. The estimate
 does not check that the booster output stays in saturation, although the short
 NMOS cascode needs a higher gate voltage. Section 4.5 of the architecture asks
-for a transistor-level run of the faulted OTA. That run belongs to the next
-step and decides whether the fault fails the row. The estimate is listed below
-in dB.
+for a transistor-level run of the faulted OTA. The plain deck of section 4 runs
+it at tt and gives 53.45 dB as the smallest gain over -R/2 to +R/2, against
+52.0 dB from the estimate, so the fault fails the 60 dB row there. The run on
+the schematic at every corner belongs to the next step. The estimate is listed
+below in dB.
 
 .. list-table::
    :header-rows: 1
@@ -2080,7 +2082,8 @@ two sampling capacitors, C3 and 70 fF of wiring on each summing node and
 1.38 pF on each output. A bottom-plate step of the sampling capacitors gives a
 0.36 V differential output step, and the settling time is the last time after
 the step at which the output lies outside 0.1 % of the step around its final
-value. The command also prints the sizing code's tt figures and exits non-zero
+value. The command then runs the gain deck once more with every cascode at 0.13 um.
+It also prints the sizing code's tt figures and exits non-zero
 when the smallest gain differs by more than 3 dB or the settling time by more
 than 20 %.
 
@@ -2116,9 +2119,14 @@ The plain deck and the tt figures of the sizing code are listed below.
      - 239.0 ns
      - 257.7 ns
      - deck 7.8 % longer
+   * - Smallest gain, every cascode at 0.13 um
+     - 52.0 dB (estimate, section 3.4)
+     - 53.45 dB
+     - 1.45 dB
 
 tests/test_sizing.py holds the smallest gain within 3 dB and the settling time
-within 20 % of the sizing code's tt figures. The comparison covers tt only and
+within 20 % of the sizing code's tt figures, and the faulted gain of the deck
+below 60 dB. The comparison covers tt only and
 furl_ota only. The deck settles 7.8 % slower than the estimate at tt, and it is
 not run at ss_hot, where the estimate leaves 59.7 ns to the limit.
 

@@ -49,6 +49,7 @@ def test_plain_deck_agrees_at_tt(tmp_path, corners, sizes):
     assert plain.compare(estimate, settling, simulated) == []
     assert 60 < simulated["smallest"] < 90
     assert simulated["step"] == pytest.approx(0.9 * targets.full_scale, rel=0.02)
+    assert simulated["faulted"] < 60 < simulated["smallest"]
 
 
 @pytest.mark.parametrize("gain, settling, misses", [

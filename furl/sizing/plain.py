@@ -24,6 +24,7 @@ NEEDED    = ("input", "fold", "pcascode", "ncascode", "sink", "booster_input", "
 GAIN_TOL  = 3.0      # dB
 SETTLE_TOL = 0.20
 STOP      = 600e-9
+FAULT_LENGTH = 0.13
 STEP_AT   = 50e-9
 
 
@@ -195,20 +196,36 @@ def settling_time(path, band):
     return last - STEP_AT, step
 
 
+def faulted(data):
+    """The sizes with every cascode of the OTA at 0.13 um, as the planted fault sets them."""
+    copy = json.loads(json.dumps(data))
+    for role in ("pcascode", "ncascode"):
+        copy["ota"]["x2"]["devices"][role]["l"] = FAULT_LENGTH
+    return copy
+
+
+def gains(folder, data, targets, reference):
+    """Open-loop gain at -R/2, 0 and +R/2 at tt."""
+    found = {}
+    for name, level in (("-R/2", -targets.full_scale / 2), ("0", 0.0), ("+R/2", targets.full_scale / 2)):
+        output = ngspice.run(gain_deck(data, targets, level, reference), Path(folder) / f"gain{len(found)}")
+        found[name] = ngspice.figures(output, ("gain_db",))["gain_db"]
+    return found
+
+
 def simulate(folder, sizes=SIZES, targets=None):
     """Gain at -R/2, 0 and +R/2 and the settling time of a 0.9 R step, at tt."""
     targets = targets or ota.Targets()
     data = load(sizes)
     folder = Path(folder)
     reference = booster_reference(targets)
-    gains = {}
-    for name, level in (("-R/2", -targets.full_scale / 2), ("0", 0.0), ("+R/2", targets.full_scale / 2)):
-        output = ngspice.run(gain_deck(data, targets, level, reference), folder / f"gain{len(gains)}")
-        gains[name] = ngspice.figures(output, ("gain_db",))["gain_db"]
+    found = gains(folder, data, targets, reference)
+    fault = gains(folder / "fault", faulted(data), targets, reference)
     step = targets.step * targets.full_scale
     ngspice.run(settle_deck(data, targets, step, reference), folder / "settle")
     time, moved = settling_time(folder / "settle" / "settle.txt", targets.settle_band)
-    return {"gains": gains, "smallest": min(gains.values()), "settling": time, "step": moved}
+    return {"gains": found, "smallest": min(found.values()), "settling": time, "step": moved,
+            "faulted": min(fault.values())}
 
 
 def compare(estimate_db, estimate_settling, simulated):
@@ -239,6 +256,7 @@ def main(argv=None):
     for name, value in figures["gains"].items():
         print(f"gain at {name}: {value:.2f} dB")
     print(f"settling of a {figures['step']:.3f} V step to 0.1 %: {figures['settling'] * 1e9:.1f} ns")
+    print(f"every cascode at {FAULT_LENGTH} um: smallest gain {figures['faulted']:.2f} dB")
     print(f"sizing code at tt: smallest gain {estimate:.2f} dB, settling {settling * 1e9:.1f} ns")
     misses = compare(estimate, settling, figures)
     for miss in misses:

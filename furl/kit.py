@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -53,6 +54,18 @@ def spiceinit(kit=None):
 
 def model_file(name, kit=None):
     return kit_root(kit) / "libs.tech" / "ngspice" / "models" / name
+
+
+def model_section(name, section, kit=None):
+    """The text of one .LIB section of a kit model library."""
+    path = model_file(name, kit)
+    if not path.is_file():
+        raise KitError(f"model file missing: {path}")
+    match = re.search(rf"^\.LIB\s+{re.escape(section)}\s*$(.*?)^\.ENDL", path.read_text(),
+                      re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"{path}: no section {section}")
+    return match.group(1)
 
 
 # ============================================================================

@@ -182,3 +182,22 @@ def test_garbled_technology_file(monkeypatch, tmp_path, text):
 def test_text_rule_is_a_kit_error():
     with pytest.raises(kit.KitError, match="not a number"):
         kit.rule("techName")
+
+
+# ============================================================================
+# Model library sections
+# ============================================================================
+
+def test_model_section_holds_its_parameters():
+    assert "rsh_rppd" in kit.model_section("cornerRES.lib", "res_wcs")
+    assert "cap_carea" in kit.model_section("cornerCAP.lib", "cap_bcs")
+
+
+def test_missing_model_section_fails():
+    with pytest.raises(KitError, match="no section cap_nokit"):
+        kit.model_section("cornerCAP.lib", "cap_nokit")
+
+
+def test_missing_model_file_fails():
+    with pytest.raises(KitError, match="model file missing"):
+        kit.model_section("nokit.lib", "cap_typ")

@@ -48,13 +48,13 @@ def passive_corners(path=LIMITS):
 
 def sheet_resistance(section):
     """rppd sheet resistance of a cornerRES.lib section, ohm per square."""
-    path = kit.model_file("cornerRES.lib")
-    if not path.is_file():
-        raise SizingError(f"model file missing: {path}")
-    match = re.search(rf"^\.LIB\s+res_{section}\s*$(.*?)^\.ENDL", path.read_text(), re.M | re.S | re.I)
-    value = match and re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", match.group(1))
+    try:
+        text = kit.model_section("cornerRES.lib", f"res_{section}")
+    except kit.KitError as error:
+        raise SizingError(str(error)) from error
+    value = re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", text)
     if not value:
-        raise SizingError(f"{path}: no rsh_rppd in section res_{section}")
+        raise SizingError(f"no rsh_rppd in section res_{section} of cornerRES.lib")
     return float(value.group(1))
 
 

@@ -60,16 +60,14 @@ class Capacitor:
 
 def model_constants(corner="cap_typ"):
     """Area and perimeter capacitance of cap_cmim, F/um2 and F/um, from the kit."""
-    library = kit.model_file("cornerCAP.lib")
     models = kit.model_file("capacitors_mod.lib")
-    for path in (library, models):
-        if not path.is_file():
-            raise RatioError(f"model file missing: {path}")
-    section = re.search(rf"^\.LIB\s+{corner}\s*$(.*?)^\.ENDL", library.read_text(),
-                        re.M | re.S | re.I)
-    if not section:
-        raise RatioError(f"{library}: no section {corner}")
-    area = re.search(r"cap_carea\s*=\s*([-+0-9.eE*]+)", section.group(1))
+    if not models.is_file():
+        raise RatioError(f"model file missing: {models}")
+    try:
+        section = kit.model_section("cornerCAP.lib", corner)
+    except kit.KitError as error:
+        raise RatioError(str(error)) from error
+    area = re.search(r"cap_carea\s*=\s*([-+0-9.eE*]+)", section)
     perimeter = re.search(r"\.model\s+cmim_core\s+C\s*\(.*?CJSW\s*=\s*([-+0-9.eE]+)",
                           models.read_text(), re.I | re.S)
     if not area or not perimeter:

@@ -8,7 +8,6 @@
 
 import argparse
 import json
-import math
 import sys
 import tempfile
 from pathlib import Path

@@ -12,7 +12,7 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells layout check ratio tables sizing signoff test clean
+.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault signoff test clean
 
 all: netlists layout check ratio signoff
 
@@ -37,6 +37,10 @@ netlists:
 
 cells:
 	$(PYTHON) -m furl.netlist --out cells
+
+# OTA and bias schematics from the sizing code's sizes file
+schematics:
+	$(PYTHON) -m furl.schematic
 
 layout: $(GDS)
 
@@ -65,6 +69,16 @@ sizing:
 	@mkdir -p build
 	$(PYTHON) -m furl.sizing | tee build/sizing.txt
 	$(PYTHON) -m furl.sizing.plain
+
+# The planted cascode fault on the schematics: every cascode L at 0.13 um in a
+# copy of the tree, the schematics and netlists made again, and the gain bench
+# run at every corner
+ota-fault:
+	rm -rf build/fault && mkdir -p build/fault
+	rsync -a --exclude build --exclude .git ./ build/fault/
+	cd build/fault && patch -p1 --quiet < tests/faults/ota_cascode_l_min.patch
+	cd build/fault && $(PYTHON) -m furl.schematic && $(PYTHON) -m furl.netlist --out cells
+	cd build/fault && signoff sim signoff/furl.toml ota_ac --schematic | tee ../ota_fault.txt
 
 # ============================================================================
 # Sign-off and tests

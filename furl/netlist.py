@@ -98,7 +98,32 @@ def netlist_cell(name, folder, work, env):
     if not netlist.is_file() or netlist.stat().st_size == 0:
         raise NetlistError(f"{name}: xschem wrote no netlist")
 
-    return check(name, netlist.read_text(), symbol_ports(folder / f"{name}.sym"))
+    text = own_cells_dropped(netlist.read_text(), name, cells(folder))
+    return check(name, text, symbol_ports(folder / f"{name}.sym"))
+
+
+def own_cells_dropped(text, name, own):
+    """The netlist without the definitions of the project's other cells.
+
+    xschem writes the definition of every subcircuit a schematic places. The
+    project's own cells have their own netlists in cells/, so a cell that places
+    one keeps only the instance, and no definition stands twice.
+    """
+    out, skipping, done = [], False, False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if done and line.startswith("*"):
+            continue
+        if words[:1] == [".ends"] and not skipping:
+            done = True
+        if (len(words) > 1 and words[0].lower() == ".subckt" and words[1] != name
+                and words[1] in own):
+            skipping = True
+        if not skipping:
+            out.append(line)
+        elif words and words[0].lower() == ".ends":
+            skipping = False
+    return "".join(out)
 
 
 def joined(lines):

@@ -243,13 +243,38 @@ def test_ktc_against_the_closed_form():
     assert ota.ktc_noise(targets, 27, unit) == pytest.approx(0.482e-3, rel=0.01)
 
 
-def test_bias_current_follows_n_ut_over_r(corners):
+def test_loop_carries_its_current_at_tt(tmp_path, corners):
     found, core = corners
-    tt = found["tt"].tables
-    expected = core.slope * 0.025865 * math.log(bias.RATIO) / core.resistance
-    assert bias.core_current(core, tt, "typ") == pytest.approx(expected, rel=0.01)
-    assert bias.core_current(core, tt, "typ") == pytest.approx(bias.CORE_CURRENT, rel=1e-6)
+    current, drop = bias.simulate_loop(core, [core.squares * bias.RESISTOR_W], "tt", 27, "typ", tmp_path)[0]
+    assert current == pytest.approx(bias.CORE_CURRENT, rel=0.01)
+    assert drop == pytest.approx(current * core.resistance, rel=0.05)
+    # moderate inversion: the loop needs more rppd than n UT ln(K) / I
+    weak = core.slope * 0.025865 * math.log(bias.RATIO) / bias.CORE_CURRENT
+    assert 1.2 < core.resistance / weak < 2.0
     assert found["ss_cold"].scale < 1 < found["ff_hot"].scale
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_loop_rppd_is_read_where_the_current_crosses(monkeypatch, rising):
+    core = bias.Core(100e3, 200.0, 1.3, 2.0, 1.5)
+    start = core.resistance / bias.sheet_resistance("typ") * bias.RESISTOR_W
+
+    def simulate(core, lengths, *rest):
+        # the current crosses its target at twice the expression's length,
+        # falling with length as the loop does, or rising
+        ratio = [length / (2 * start) for length in lengths]
+        return [(bias.CORE_CURRENT * (value if rising else 1 / value), 0.0) for value in ratio]
+
+    monkeypatch.setattr(bias, "simulate_loop", simulate)
+    assert bias.calibrate_core(core, "unused") == pytest.approx(2 * start, rel=0.01)
+
+
+def test_loop_with_no_crossing_is_refused(monkeypatch):
+    core = bias.Core(100e3, 200.0, 1.3, 2.0, 1.5)
+    monkeypatch.setattr(bias, "simulate_loop",
+                        lambda core, lengths, *rest: [(2 * bias.CORE_CURRENT, 0.0) for _ in lengths])
+    with pytest.raises(SizingError, match="no rppd between"):
+        bias.calibrate_core(core, "unused")
 
 
 def test_gain_of_equation_5_89_by_hand(corners, sizes):

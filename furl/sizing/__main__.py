@@ -4,12 +4,13 @@
 
 import argparse
 import json
+import math
 import sys
 import tempfile
 from pathlib import Path
 
 from furl import kit, ngspice
-from furl.sizing import bias, ota
+from furl.sizing import bias, cells, ota
 from furl.sizing.devices import MODELS, SizingError, Tables, thermal_voltage
 from furl.studies import cap_ratio, gmid, leakage
 
@@ -54,21 +55,29 @@ def verdict(ok):
 # ============================================================================
 
 def corners(targets, folder=None):
-    """Tables, bias current scale and capacitor scale of every corner."""
+    """Tables, bias current scale and capacitor scale of every corner.
+
+    The loop's rppd is chosen by simulation for CORE_CURRENT at tt, and each
+    corner's bias current and rppd drop come from simulating the loop there.
+    """
     passives = bias.passive_corners()
     typical = cap_ratio.model_constants("cap_typ")[0]
     found = {}
     tt = Tables("tt", folder)
-    core = bias.size_core(tt)
-    reference = bias.core_current(core, tt, "typ")
-    slope_tt = bias.slope_factor(tt) * thermal_voltage(tt.temp)
+    tables = {name: tt if name == "tt" else Tables(name, folder) for name in CORNERS}
+    with tempfile.TemporaryDirectory(prefix="furl_loop_") as scratch:
+        core = bias.size_core(tt)
+        core = core.calibrated(bias.calibrate_core(core, Path(scratch) / "calibrate"))
+        loop = {name: bias.simulate_loop(core, [core.squares * bias.RESISTOR_W], item.process, item.temp,
+                                         passives[name][0], Path(scratch) / name)[0]
+                for name, item in tables.items()}
+    current_tt, drop_tt = loop["tt"]
     for name in CORNERS:
-        tables = tt if name == "tt" else Tables(name, folder)
-        res, cap = passives[name]
-        scale = bias.core_current(core, tables, res) / reference
+        current, drop = loop[name]
+        cap = passives[name][1]
         cap_scale = cap_ratio.model_constants(f"cap_{cap}")[0] / typical
-        slope = bias.slope_factor(tables) * thermal_voltage(tables.temp)
-        found[name] = ota.Corner(name, tables, scale, cap_scale, slope, slope_tt)
+        found[name] = ota.Corner(name, tables[name], current / current_tt, cap_scale,
+                                 drop / math.log(bias.RATIO), drop_tt / math.log(bias.RATIO))
     return found, core
 
 
@@ -89,8 +98,7 @@ def report(targets, levels, found, core):
     sizes = levels["x2"]
     for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
         currents = ota.branch_currents(targets, tail)
-        currents["replica"] = ota.REPLICA_CURRENT
-        currents["sink_replica"] = ota.SINK_CURRENT
+        currents["replica"] = ota.REPLICA_CURRENTS[level]
         item = levels[level]
         rows = [[role, MODELS[item.kinds[role]], f"{item.widths[role]:g}", f"{item.lengths[role]:g}",
                  f"{item.fingers[role]}", f"{currents[role] * 1e6:.3g}"] for role in item.widths]
@@ -176,11 +184,13 @@ def report(targets, levels, found, core):
             out.append(f"table edge at {name}: {role} " + ", ".join(sorted(notes)))
 
     # current
-    replica, reference = ota.REPLICA_CURRENT, ota.SINK_CURRENT
-    parts = list(bias.budget(targets, 1.0, replica, reference))
+    replica, reference = sum(ota.REPLICA_CURRENTS.values()) / 2, ota.SINK_CURRENT
+    branches = (len(cells.LINES) + 2 * len(levels)) * bias.REFERENCE
+    parts = list(bias.budget(targets, 1.0, replica, reference, references=branches))
     rows = []
     for name, corner in found.items():
-        figures = bias.budget(targets, corner.scale, replica, reference, starts[name]["pullup"])
+        figures = bias.budget(targets, corner.scale, replica, reference, starts[name]["pullup"],
+                              branches)
         rows.append([name] + [f"{figures[part] * 1e6:.2f}" for part in parts]
                     + [verdict(meets("current", figures["total"]))])
     out += table("Supply current by part, uA, against 60 uA",
@@ -188,7 +198,8 @@ def report(targets, levels, found, core):
     copies = {line.name: line.copies for line in bias_lines(targets, levels, tt)}
     rows, means = [], {}
     for name, corner in found.items():
-        static = bias.budget(targets, corner.scale, replica, reference, starts[name]["pullup"])["total"]
+        static = bias.budget(targets, corner.scale, replica, reference, starts[name]["pullup"],
+                             branches)["total"]
         charge = wake_charge(bias_lines(targets, levels, corner, copies), corner)
         means[name] = static + charge / bias.CONVERSION
         rows.append([name, f"{static * 1e6:.2f}", f"{charge * 1e12:.2f}", f"{means[name] * 1e6:.2f}",
@@ -256,10 +267,10 @@ def report(targets, levels, found, core):
 def bias_lines(targets, levels, corner, copies=None):
     """Every bias line of both OTAs with its wake copies, counted at tt."""
     lines = []
-    reference = bias.REFERENCE * corner.scale
     for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
         half = ota.half_circuit(targets, levels[level], corner, tail, targets.vcm)
         devices = half["devices"]
+        reference = bias.REFERENCE * corner.scale
         entries = [
             (f"tail {level}", devices["tail"], 1, devices["tail"].vgs, reference),
             (f"folding sources {level}", devices["fold"], 2, devices["fold"].vgs, reference),
@@ -267,12 +278,21 @@ def bias_lines(targets, levels, corner, copies=None):
         ]
         cascode = devices["pcascode"]
         swing = targets.vdd - half["fold"] + cascode.vgs
-        entries.append((f"PMOS cascodes {level}", cascode, 2, swing, ota.REPLICA_CURRENT * corner.scale))
+        entries.append((f"PMOS cascodes {level}", cascode, 2, swing,
+                        ota.REPLICA_CURRENTS[level] * corner.scale))
         for name, device, count, swing, current in entries:
             load = count * device.cgg
             if name.startswith("sink"):
                 load += 2 * targets.cmfb_sense
-            diode = device.cgg * current / device.current
+            # the diode is a stack of S fingers of the role's N, each with the role's gate
+            roles = {"tail": "tail", "folding": "fold", "sink": "sink", "PMOS": "pcascode"}
+            role = roles[name.split()[0]]
+            fingers = levels[level].fingers[role]
+            if role == "pcascode":
+                diode = device.cgg * levels[level].fingers["replica"] / fingers
+            else:
+                stack = cells.line_counts(targets, level)[role] // fingers
+                diode = device.cgg * stack / fingers
             gm = device.gm_id * current
             number = (bias.wake_copies(name, load, diode, swing, current, gm) if copies is None
                       else copies[name])
@@ -302,7 +322,11 @@ def resistor(ohm):
     return {"w": bias.RESISTOR_W, "l": round(squares * bias.RESISTOR_W, 2), "ohm": round(ohm, 1)}
 
 
-def sizes_file(targets, levels, core, lines, path=SIZES):
+def sizes_file(targets, levels, core, lines, tt, plans, path=SIZES):
+    copies = {line.name: line.copies for line in lines}
+    constants = cap_ratio.model_constants("cap_typ")
+    sink_gates = {level: ota.half_circuit(targets, levels[level], tt, getattr(targets, ota.LEVELS[level]),
+                                          targets.vcm)["devices"]["sink"].cgg for level in levels}
     ota_levels = {}
     for level, sizes in levels.items():
         ota_levels[level] = {
@@ -316,14 +340,11 @@ def sizes_file(targets, levels, core, lines, path=SIZES):
         "ota": {**ota_levels,
                 "booster_tail": targets.booster_tail,
                 "fold_node": targets.fold_node, "sink_margin": targets.sink_margin,
-                "replica_current": ota.REPLICA_CURRENT,
+                "replica_currents": ota.REPLICA_CURRENTS,
                 "replica_rppd": resistor(sizes.replica_resistance),
-                "wake_replica_rppd": {level: resistor(2 * sizes.replica_resistance
-                                                      / (copies_of(lines, f"PMOS cascodes {level}") - 1))
-                                      for level in levels
-                                      if copies_of(lines, f"PMOS cascodes {level}") > 1},
-                "sink_current": ota.SINK_CURRENT,
-                "sink_rppd": resistor(sizes.reference_resistance)},
+                "booster_reference": {"current": ota.SINK_CURRENT,
+                                      "rppd": resistor(sizes.reference_resistance),
+                                      "level": round(sizes.reference_level, 4)}},
         "bias": {"core_current": bias.CORE_CURRENT, "ratio": bias.RATIO,
                  "core_nmos": {"model": MODELS["nmos"], "w": core.nmos_width, "l": bias.CORE_LENGTH},
                  "core_pmos": {"model": MODELS["pmos"], "w": core.pmos_width, "l": bias.CORE_LENGTH},
@@ -341,6 +362,9 @@ def sizes_file(targets, levels, core, lines, path=SIZES):
                  "rppd": resistor(core.resistance),
                  "reference": bias.REFERENCE,
                  "wake_copies": {line.name: line.copies for line in lines if line.copies > 1}},
+        "cells": {"furl_ota": cells.ota_cell(sink_gates["x2"], constants),
+                  "furl_ota_hold": cells.ota_cell(sink_gates["hold"], constants),
+                  "furl_bias": cells.bias_cell(targets, levels, core, copies, resistor)},
     }
     path.write_text(json.dumps(data, indent=2) + "\n")
     return path
@@ -356,8 +380,10 @@ def main(argv=None):
     try:
         found, core = corners(targets, arguments.tables)
         levels = {level: ota.size(targets, found["tt"].tables, level=level) for level in ota.LEVELS}
+        plans = {level: cells.apply_units(targets, levels[level], level) for level in levels}
         print(report(targets, levels, found, core))
-        sizes_file(targets, levels, core, bias_lines(targets, levels, found["tt"]), arguments.sizes)
+        sizes_file(targets, levels, core, bias_lines(targets, levels, found["tt"]), found["tt"], plans,
+                   arguments.sizes)
     except (SizingError, gmid.TableError, leakage.LeakageError, kit.KitError,
             cap_ratio.RatioError, ngspice.SimulationError) as error:
         print(f"sizing: FAILED {error}", file=sys.stderr)

@@ -15,11 +15,15 @@ from furl.studies import leakage
 ROOT    = Path(__file__).resolve().parents[2]
 LIMITS  = ROOT / "signoff" / "furl.limits.toml"
 
-CORE_CURRENT = 0.5e-6
+# The loop current is the x2 tail over 32, so that every reference line, a
+# third of it, divides the currents of both OTAs into whole numbers of units
+# (cells.py): the x2 tail and folding sources are 96 lines, its sinks 48.
+CORE_CURRENT = 15.5e-6 / 32
+COPY_STACK   = 3          # each line's loop copy: three loop devices in series
 RATIO        = 4          # K of the constant-gm loop
 CORE_LENGTH  = 2.0
 RESISTOR_W   = 0.5        # rppd width, um
-REFERENCE    = 0.15e-6    # each reference branch below
+REFERENCE    = CORE_CURRENT / COPY_STACK   # each reference branch below
 LOGIC        = 0.5e-6     # comparators, latches and clock drivers at 1 MHz
 WAKE_WINDOW  = 150e-9     # wake drive sized at tt to settle a line within this
 WAKE_ON      = 250e-9     # the one-shot that holds the wake copies on after pd release
@@ -58,18 +62,6 @@ def sheet_resistance(section):
     return float(value.group(1))
 
 
-def temperature_factor(temp_c):
-    """rppd temperature coefficients of the kit's res_rppd model."""
-    text = kit.model_file("resistors_mod.lib").read_text()
-    model = re.search(r"\.model\s+res_rppd\b(.*?)(?=^\.model|\Z)", text, re.S | re.I | re.M)
-    first = model and re.search(r"\btc1\s*=\s*([0-9.eE+-]+)", model.group(1))
-    second = model and re.search(r"\btc2\s*=\s*([0-9.eE+-]+)", model.group(1))
-    if not first or not second:
-        raise SizingError("tc1 or tc2 of res_rppd not found in the kit's models")
-    delta = temp_c - 27.0
-    return 1 + float(first.group(1)) * delta + float(second.group(1)) * delta ** 2
-
-
 # ============================================================================
 # Constant-gm loop
 # ============================================================================
@@ -81,6 +73,12 @@ class Core:
     slope: float         # n at tt
     nmos_width: float    # narrow NMOS of the loop; the wide one is RATIO of them
     pmos_width: float    # each PMOS of the mirror on top
+
+    def calibrated(self, length):
+        """The same loop with the rppd of the given drawn length, um."""
+        squares = length / RESISTOR_W
+        return Core(squares * sheet_resistance("typ"), squares, self.slope, self.nmos_width,
+                    self.pmos_width)
 
 
 CORE_GM_ID   = (22.0, 12.0)  # NMOS and PMOS of the loop at tt
@@ -108,6 +106,70 @@ def size_core(tables):
     nmos = tables.width_for("nmos", CORE_LENGTH, 0.3, CORE_GM_ID[0], CORE_CURRENT)
     pmos = tables.width_for("pmos", CORE_LENGTH, 0.3, CORE_GM_ID[1], CORE_CURRENT)
     return Core(resistance, resistance / sheet_resistance("typ"), slope, nmos, pmos)
+
+
+# ============================================================================
+# The loop in ngspice
+# ============================================================================
+
+# The expression n UT ln(K) / R holds in weak inversion only. The loop devices
+# run in moderate inversion, where the kit's loop carries about 1.5 times that
+# current, so the rppd is chosen by simulating the loop, and each corner's
+# current and resistor drop come from the same simulation.
+LOOP_SPAN = (0.8, 2.4)      # rppd lengths tried, against the expression's
+LOOP_TRIES = 33
+
+
+def loop_lines(core, length, tag=""):
+    """The loop's devices, with rppd of the given drawn length in um."""
+    fingers = COPY_STACK
+    return [f"Xn1{tag} ng{tag} ng{tag} 0 0 sg13_lv_nmos w={core.nmos_width}u l={CORE_LENGTH}u ng={fingers}",
+            f"Xn2{tag} pg{tag} ng{tag} ns{tag} 0 sg13_lv_nmos w={RATIO * core.nmos_width}u "
+            f"l={CORE_LENGTH}u ng={RATIO * fingers}",
+            f"Xr{tag} ns{tag} 0 0 rppd w={RESISTOR_W}e-6 l={length:.3f}e-6 m=1 b=0",
+            f"Xp1{tag} ng{tag} pg{tag} vdd vdd sg13_lv_pmos w={core.pmos_width}u l={CORE_LENGTH}u "
+            f"ng={fingers}",
+            f"Xp2{tag} pg{tag} pg{tag} vdd vdd sg13_lv_pmos w={core.pmos_width}u l={CORE_LENGTH}u "
+            f"ng={fingers}",
+            f".nodeset v(pg{tag})=0.7 v(ng{tag})=0.3"]
+
+
+def loop_deck(core, lengths, process, temp, res_section):
+    lines = [f"bias loop at {process} {temp} C", f".lib cornerMOSlv.lib mos_{process}",
+             f".lib cornerRES.lib res_{res_section}", f".temp {temp}", "Vdd vdd 0 1.2"]
+    for index, length in enumerate(lengths):
+        lines += loop_lines(core, length, f"_{index}")
+    lines += [".control", "op"]
+    for index in range(len(lengths)):
+        lines += [f"let current_{index} = @n.xn1_{index}.nsg13_lv_nmos[ids]",
+                  f"let drop_{index} = v(ns_{index})",
+                  f"print current_{index} drop_{index}"]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def simulate_loop(core, lengths, process, temp, res_section, folder):
+    """Current and rppd drop of the loop for each drawn rppd length."""
+    output = ngspice.run(loop_deck(core, lengths, process, temp, res_section), folder)
+    names = [f"{kind}_{index}" for index in range(len(lengths)) for kind in ("current", "drop")]
+    found = ngspice.figures(output, names)
+    return [(found[f"current_{index}"], found[f"drop_{index}"]) for index in range(len(lengths))]
+
+
+def calibrate_core(core, folder):
+    """The drawn rppd length that gives CORE_CURRENT at tt, by simulation."""
+    start = core.resistance / sheet_resistance("typ") * RESISTOR_W
+    lengths = [start * (LOOP_SPAN[0] + (LOOP_SPAN[1] - LOOP_SPAN[0]) * index / (LOOP_TRIES - 1))
+               for index in range(LOOP_TRIES)]
+    found = simulate_loop(core, lengths, "tt", 27, "typ", folder)
+    pairs = [(math.log(length), math.log(current)) for length, (current, _) in zip(lengths, found)
+             if current > 0]
+    target = math.log(CORE_CURRENT)
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if (y0 - target) * (y1 - target) <= 0 and y0 != y1:
+            length = math.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+            return round(length, 2)
+    raise SizingError(f"no rppd between {lengths[0]:.0f} and {lengths[-1]:.0f} um gives "
+                      f"{CORE_CURRENT * 1e6:g} uA in the loop at tt")
 
 
 def startup_deck(core, tables, vn, vp):
@@ -143,14 +205,6 @@ def startup(core, tables, folder):
     return ngspice.figures(output, ("pullup", "sense", "running", "injected"))
 
 
-def core_current(core, tables, res_section):
-    """Loop current at a corner: slope, thermal voltage and rppd all move."""
-    slope = slope_factor(tables)
-    resistance = (core.resistance * sheet_resistance(res_section) / sheet_resistance("typ")
-                  * temperature_factor(tables.temp))
-    return slope * thermal_voltage(tables.temp) * math.log(RATIO) / resistance
-
-
 # ============================================================================
 # Current budget
 # ============================================================================
@@ -158,13 +212,19 @@ def core_current(core, tables, res_section):
 REFERENCES = ("tail_x2", "tail_hold", "fold_x2", "fold_hold", "booster_tail", "sink_x2", "sink_hold")
 
 
-def budget(targets, scale, replica, sink_reference, startup=0.0):
-    """Supply current by part, for a bias current scale against tt."""
+def budget(targets, scale, replica, sink_reference, startup=0.0, references=None):
+    """Supply current by part, for a bias current scale against tt.
+
+    references is the sum of the reference branch currents at tt, by default
+    one REFERENCE for each of REFERENCES.
+    """
+    if references is None:
+        references = len(REFERENCES) * REFERENCE
     parts = {
         "x2 OTA (two folding sources)":        2 * targets.tail_x2 * scale,
         "sample-and-hold OTA":                 2 * targets.tail_hold * scale,
         "gain boosters, four":                 4 * targets.booster_tail * scale,
-        "bias loop and reference branches":    (2 * CORE_CURRENT + len(REFERENCES) * REFERENCE
+        "bias loop and reference branches":    (2 * CORE_CURRENT + references
                                                 + 2 * replica + sink_reference) * scale + startup,
         "comparators, latches, clocks":        LOGIC,
     }

@@ -24,7 +24,7 @@ class Targets:
     unit: float         = 250e-15
     load: float         = 1e-12     # specified load of each output
     wiring: float       = 80e-15
-    cmfb_sense: float   = 50e-15    # two sense capacitors in series, each output
+    cmfb_sense: float   = 100e-15   # sense capacitor on each output
     summing_wiring: float = 70e-15  # top plates of one node to vss in the array
     hold_load: float    = 0.6e-12   # sample-and-hold output load
     hold_beta: float    = 0.46
@@ -51,8 +51,9 @@ ROLES = {
 }
 INPUT_UNIT = 5.0        # the furl_diffpair finger; each half has four fingers or a multiple
 LEVELS = {"x2": "tail_x2", "hold": "tail_hold"}
-REPLICA_CURRENT = 0.5e-6     # each of the two replicas, both through one rppd
-SINK_CURRENT    = 0.5e-6     # through rppd to VSS for the booster reference
+REPLICA_CURRENT = 15.5e-6 / 32   # the x2 replica, one loop current
+REPLICA_CURRENTS = {"x2": REPLICA_CURRENT, "hold": REPLICA_CURRENT / 3}   # both through one rppd
+SINK_CURRENT    = 15.5e-6 / 32   # one loop current through rppd to VSS for the booster reference
 HEADROOM = 0.1          # least Vds of any device in the output stacks
 
 # The gm/ID tables were swept on 10 um devices, so no finger is wider
@@ -69,6 +70,7 @@ class Sizes:
     replica_resistance: float = 0.0
     reference_resistance: float = 0.0
     fingers: dict = field(default_factory=dict)
+    reference_level: float = 0.0      # booster reference at tt, V
 
     def device(self, role):
         return self.kinds[role], self.widths[role], self.lengths[role]
@@ -126,22 +128,21 @@ def size(targets, tables, roles=None, level="x2"):
 
     # replica: a diode copy of the PMOS cascode at its density, hung from rppd
     kinds["replica"], lengths["replica"] = "pmos", lengths["pcascode"]
-    widths["replica"], fingers["replica"] = split(widths["pcascode"] * REPLICA_CURRENT / (tail / 2))
+    widths["replica"], fingers["replica"] = split(widths["pcascode"] * REPLICA_CURRENTS[level] / (tail / 2))
 
-    # sink replica of the booster reference, at the sink's density; both cells
-    # run their sinks at that density, so the x2 cell's replica serves both
-    if level == "x2":
-        kinds["sink_replica"], lengths["sink_replica"] = "nmos", lengths["sink"]
-        widths["sink_replica"], fingers["sink_replica"] = split(widths["sink"] * SINK_CURRENT
-                                                                / (tail / 2))
-    resistance = (targets.vdd - targets.fold_node) / (2 * REPLICA_CURRENT)
-    reference = targets.sink_margin / SINK_CURRENT
+    # booster reference: a copy of the loop current through rppd to VSS, set at
+    # tt to the sink's saturation voltage plus the margin
+    sink = tables.point(kinds["sink"], widths["sink"], lengths["sink"], currents["sink"], 0.2)
+    level_v = sink.vdsat + targets.sink_margin
+    resistance = (targets.vdd - targets.fold_node) / sum(REPLICA_CURRENTS.values())
+    reference = level_v / SINK_CURRENT
     notes.append(f"{level}: replica rppd {resistance / 1e3:.0f} kOhm drops {targets.vdd - targets.fold_node:.2f} V "
                  f"at tt for a folding node at {targets.fold_node} V")
     if level == "x2":
-        notes.append(f"booster reference of both cells: a sink replica at the edge of saturation "
-                     f"plus {targets.sink_margin * 1e3:.0f} mV across {reference / 1e3:.0f} kOhm of rppd")
-    return Sizes(widths, lengths, kinds, notes, resistance, reference, fingers)
+        notes.append(f"booster reference of both cells: {SINK_CURRENT * 1e6:g} uA of the loop through "
+                     f"{reference / 1e3:.0f} kOhm of rppd to VSS, {level_v * 1e3:.0f} mV at tt, the sink's "
+                     f"saturation voltage plus {targets.sink_margin * 1e3:.0f} mV")
+    return Sizes(widths, lengths, kinds, notes, resistance, reference, fingers, level_v)
 
 
 def split(width):
@@ -194,15 +195,14 @@ def folding_node(targets, sizes, corner, currents):
 
 
 def sink_drain(targets, sizes, corner, currents):
-    """Booster reference: a sink replica at the edge of saturation plus a step.
+    """Booster reference: a copy of the loop current through rppd to VSS.
 
-    The replica follows the sink's own saturation voltage, and the step is a
-    copy of the loop current across rppd, so it follows n UT like the replica
-    drop of the folding node.
+    The loop current is n UT ln(K) over an rppd, so the reference is n UT
+    ln(K) times a resistor ratio and follows n UT from its tt level, the sink's
+    saturation voltage plus the margin. A sink in weak inversion saturates at
+    a few UT, so its saturation voltage follows n UT as well.
     """
-    kind, width, length = sizes.device("sink")
-    here = corner.tables.point(kind, width, length, currents["sink"], 0.2)
-    return here.vdsat + targets.sink_margin * corner.slope_ut / corner.reference
+    return sizes.reference_level * corner.slope_ut / corner.reference
 
 
 def half_circuit(targets, sizes, corner, tail, output, pmos_from_nmos=False, cascode_length=None):

@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# test_schematic.py    OTA and bias schematics from the sizes file
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from furl import netlist, schematic
+from furl.sizing import cells
+
+ROOT  = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "furl" / "sizing" / "sizes.json"
+FAULT = ROOT / "tests" / "faults" / "ota_cascode_l_min.patch"
+
+
+@pytest.fixture(scope="module")
+def data():
+    return schematic.load(SIZES)
+
+
+def write(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+def without(data, *keys):
+    changed = copy.deepcopy(data)
+    node = changed
+    for key in keys[:-1]:
+        node = node[key]
+    del node[keys[-1]]
+    return changed
+
+
+def devices(name):
+    """Instance name to (nets, parameters) of a committed cell netlist."""
+    found = {}
+    for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            nets = [word for word in words[1:] if "=" not in word]
+            found[words[0]] = (nets, params)
+    return found
+
+
+# ============================================================================
+# Committed views
+# ============================================================================
+
+def test_committed_schematics_are_current(data):
+    for path, text in schematic.files(data).items():
+        assert path.read_text() == text, f"{path.name} is stale, rerun python3 -m furl.schematic"
+
+
+def test_check_option_passes_on_the_committed_tree():
+    assert schematic.main(["--check"]) == 0
+
+
+def test_ota_devices_carry_the_sizes(data):
+    found = devices("furl_ota")
+    role = data["ota"]["x2"]["devices"]
+    for instance, name in (("XMT", "tail"), ("XMFA", "fold"), ("XMCB", "pcascode"), ("XMNA", "ncascode"),
+                           ("XMSB", "sink"), ("XMBTA", "booster_tail"), ("XMBSB", "booster_input"),
+                           ("XMBLA", "booster_load")):
+        nets, params = found[instance]
+        assert params["w"] == f"{role[name]['w']:g}u", instance
+        assert params["l"] == f"{role[name]['l']:g}u", instance
+        assert params["ng"] == str(role[name]["ng"]), instance
+        assert nets[-1] == role[name]["model"]
+    nets, _ = found["XPAIR"]
+    assert nets == ["inp", "inn", "fa", "fb", "tail", "vss", "furl_diffpair"]
+
+
+def test_hold_ota_has_its_own_sizes(data):
+    found = devices("furl_ota_hold")
+    role = data["ota"]["hold"]["devices"]
+    assert "XPAIR" not in found
+    for instance in ("XMIA", "XMIB"):
+        assert found[instance][1]["w"] == f"{role['input']['w']:g}u"
+    assert found["XMT"][1]["w"] == f"{role['tail']['w']:g}u"
+
+
+def test_common_mode_loop_and_power_down_are_wired():
+    found = devices("furl_ota")
+    assert found["XCSA"][0][:2] == ["cms", "outp"]
+    assert found["XCSB"][0][:2] == ["cms", "outn"]
+    assert found["XCL"][0][:2] == ["cms", "cm"]
+    assert found["XMSA"][0][:3] == ["sa", "cm", "vss"]
+    # reset switches: sense node to vcm, sink gates to the sink reset line
+    assert found["XMRSN"][0][:3] == ["cms", "rst", "vcm"]
+    assert found["XMRGN"][0][:3] == ["cm", "rst", "nbs"]
+    # pd clamps the outputs and pulls the sink and cascode gates to VSS
+    for instance, net in (("XMQP", "outp"), ("XMQN", "outn"), ("XMQC", "cm"), ("XMQA", "ga"), ("XMQB", "gb")):
+        assert found[instance][0][:4] == [net, "pd", "vss", "vss"]
+
+
+def test_bias_lines_are_one_finger_of_their_role(data):
+    found = devices("furl_bias")
+    role = data["ota"]["x2"]["devices"]
+    unit = role["fold"]["w"] / role["fold"]["ng"]
+    assert float(found["XMD_PBF_X2"][1]["w"].rstrip("u")) == pytest.approx(unit, abs=0.003)
+    sink = role["sink"]["w"] / role["sink"]["ng"]
+    assert float(found["XMRS_NBS_X2"][1]["w"].rstrip("u")) == pytest.approx(sink, abs=0.003)
+    # the start-up chain is as long as the sizes file says
+    chain = [name for name in found if name.startswith("XMU") and name[3:].isdigit()]
+    assert len(chain) == data["bias"]["startup"]["pullup"]["count"]
+
+
+# ============================================================================
+# Bad input
+# ============================================================================
+
+def test_missing_sizes_file_is_refused(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="missing"):
+        schematic.load(tmp_path / "none.json")
+
+
+def test_garbled_sizes_file_is_refused(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text('{"ota": {"x2": ')
+    with pytest.raises(schematic.SchematicError, match="garbled"):
+        schematic.load(path)
+
+
+def test_sizes_file_that_is_no_object_is_refused(tmp_path):
+    path = tmp_path / "sizes.json"
+    path.write_text("[1, 2]")
+    with pytest.raises(schematic.SchematicError, match="garbled"):
+        schematic.load(path)
+
+
+@pytest.mark.parametrize("keys", [
+    ("ota", "x2", "devices", "sink"),
+    ("ota", "hold", "devices", "booster_load"),
+    ("bias", "startup", "injector"),
+    ("cells", "furl_ota", "shift"),
+    ("cells", "furl_bias", "lines", "pbb"),
+    ("cells", "furl_bias", "sink_replicas", "nbs_hold"),
+])
+def test_sizes_file_lacking_a_device_is_refused(tmp_path, data, keys):
+    path = write(tmp_path / "sizes.json", without(data, *keys))
+    with pytest.raises(schematic.SchematicError, match="lacks " + r"\.".join(keys)):
+        schematic.load(path)
+
+
+def test_a_line_lacking_its_copies_is_refused(data):
+    changed = without(data, "cells", "furl_bias", "lines", "pbf_x2", "diode_copies")
+    with pytest.raises(schematic.SchematicError, match="pbf_x2.diode_copies"):
+        schematic.cells(changed)
+
+
+@pytest.mark.parametrize("width", [0, -1.0, "20", None, True])
+def test_a_device_without_a_positive_width_is_refused(data, width):
+    changed = copy.deepcopy(data)
+    changed["ota"]["x2"]["devices"]["fold"]["w"] = width
+    with pytest.raises(schematic.SchematicError, match="fold has no positive w"):
+        schematic.cells(changed)
+
+
+def test_a_device_of_another_model_is_refused(data):
+    changed = copy.deepcopy(data)
+    changed["ota"]["hold"]["devices"]["tail"]["model"] = "nokit_nmos"
+    with pytest.raises(schematic.SchematicError, match="tail has model 'nokit_nmos'"):
+        schematic.cells(changed)
+
+
+def test_an_input_pair_other_than_furl_diffpair_is_refused(data):
+    changed = copy.deepcopy(data)
+    changed["ota"]["x2"]["devices"]["input"]["w"] = 24.0
+    with pytest.raises(schematic.SchematicError, match="differs from furl_diffpair"):
+        schematic.cells(changed)
+
+
+def test_command_fails_on_a_bad_sizes_file(tmp_path, capsys):
+    path = tmp_path / "sizes.json"
+    path.write_text("not json")
+    assert schematic.main(["--sizes", str(path), "--check"]) == 1
+    assert "FAILED sizes file garbled" in capsys.readouterr().err
+
+
+def test_check_option_finds_a_stale_file(tmp_path, data, monkeypatch):
+    target = tmp_path / "xschem"
+    target.mkdir()
+    written = schematic.files(data)
+    for path, text in written.items():
+        (target / path.name).write_text(text)
+    (target / "furl_ota.sch").write_text("v {xschem version=3.4.7 file_version=1.2}\n")
+    monkeypatch.setattr(schematic, "files", lambda data: {target / path.name: text
+                                                          for path, text in written.items()})
+    assert schematic.main(["--check"]) == 1
+
+
+# ============================================================================
+# Netlists of cells that place cells
+# ============================================================================
+
+NESTED = """** sch_path: xschem/furl_ota.sch
+.subckt furl_ota a b vss
+xpair a b vss furl_diffpair
+XM1 a b vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+.ends
+
+* expanding   symbol:  furl_diffpair.sym # of pins=3
+** sym_path: xschem/furl_diffpair.sym
+.subckt furl_diffpair a b vss
+XMA a b vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+.ends
+"""
+
+
+def test_definitions_of_own_cells_are_dropped():
+    text = netlist.own_cells_dropped(NESTED, "furl_ota", ["furl_ota", "furl_diffpair"])
+    assert ".subckt furl_diffpair" not in text
+    assert "xpair a b vss furl_diffpair" in text
+    assert "expanding" not in text
+    assert text.count(".ends") == 1
+
+
+def test_definitions_of_other_subcircuits_stay():
+    text = netlist.own_cells_dropped(NESTED, "furl_ota", ["furl_ota"])
+    assert ".subckt furl_diffpair" in text
+
+
+# ============================================================================
+# Planted cascode fault
+# ============================================================================
+
+def test_cascode_fault_patch_sets_every_cascode_to_the_least_length(tmp_path):
+    if shutil.which("patch") is None:
+        pytest.fail("patch not found on PATH")
+    (tmp_path / "furl" / "sizing").mkdir(parents=True)
+    shutil.copy(SIZES, tmp_path / "furl" / "sizing" / "sizes.json")
+    run = subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULT)], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert FAULT.read_text().lower().startswith("deliberate test bug")
+    before = json.loads(SIZES.read_text())
+    after = json.loads((tmp_path / "furl" / "sizing" / "sizes.json").read_text())
+    for level in ("x2", "hold"):
+        for role in ("pcascode", "ncascode"):
+            assert after["ota"][level]["devices"][role]["l"] == 0.13
+            after["ota"][level]["devices"][role]["l"] = before["ota"][level]["devices"][role]["l"]
+    assert after == before
+
+
+# ============================================================================
+# Units of the bias lines
+# ============================================================================
+
+def test_line_counts_keep_the_folding_sources_equal_to_the_tail():
+    from furl.sizing import ota
+    for level in ("x2", "hold"):
+        counts = cells.line_counts(ota.Targets(), level)
+        assert counts["fold"] == counts["tail"] == 2 * counts["sink"]
+    assert cells.line_counts(ota.Targets(), "x2")["tail"] == 96
+
+
+def test_roles_have_one_finger_per_line_and_the_replica_whole_fingers(data):
+    from furl.sizing import bias, ota
+    for level in ("x2", "hold"):
+        counts = cells.line_counts(ota.Targets(), level)
+        role = data["ota"][level]["devices"]
+        for name, count in counts.items():
+            assert role[name]["ng"] == count
+            assert role[name]["w"] / count >= cells.UNIT_MIN - 1e-9
+        pcascode = role["pcascode"]["w"] / role["pcascode"]["ng"]
+        replica = role["replica"]["w"] / role["replica"]["ng"]
+        assert replica == pytest.approx(pcascode, abs=1e-3)
+        lines = round(ota.REPLICA_CURRENTS[level] / bias.REFERENCE)
+        per_finger = counts["sink"] / role["pcascode"]["ng"]
+        assert role["replica"]["ng"] * per_finger == pytest.approx(lines)
+
+
+def test_a_cascode_that_no_finger_count_divides_is_refused():
+    from furl.sizing import ota
+    from furl.sizing.devices import SizingError
+    sizes = ota.Sizes({"tail": 9.0, "fold": 42.0, "sink": 28.0, "booster_tail": 1.2, "pcascode": 0.2,
+                       "replica": 0.1},
+                      {}, {"tail": "nmos", "fold": "pmos", "sink": "nmos", "booster_tail": "pmos",
+                           "pcascode": "pmos", "replica": "pmos"}, fingers={})
+    with pytest.raises(SizingError, match="no PMOS cascode finger count"):
+        cells.apply_units(ota.Targets(), sizes, "x2")

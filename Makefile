@@ -12,9 +12,9 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault signoff test clean
+.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault signoff compare test clean
 
-all: netlists layout check ratio signoff
+all: netlists layout check ratio signoff compare
 
 # ============================================================================
 # Set-up
@@ -87,6 +87,10 @@ ota-fault:
 signoff:
 	signoff run signoff/furl.toml; status=$$?; \
 	echo "---- signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
+
+# The schematic benches at tt against the sizing code, from the sign-off's runs
+compare:
+	$(PYTHON) -m furl.sizing.compare
 
 test:
 	$(PYTHON) -m pytest -q tests

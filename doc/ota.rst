@@ -4,17 +4,18 @@ FURL OTA and bias
 
 furl_ota is the boosted folded-cascode amplifier of the x2 stage, furl_ota_hold
 is the same circuit for the sample-and-hold, and furl_bias is their constant-gm
-bias generator with start-up. None of the three cells is drawn yet. Their
-devices are sized at tt by the sizing code in furl/sizing from the gm/ID tables
-(gm/ID tables, section 1), and the same code prints the gain, current, noise,
+bias generator with start-up. Their devices are sized at tt by the sizing code
+in furl/sizing from the gm/ID tables (gm/ID tables, section 1) and from ngspice
+runs of the bias loop, and the same code prints the gain, current, noise,
 settling, wake-up and leakage figures of the sized circuits at every corner.
 ``python3 -m furl.sizing`` prints them and writes the sizes file,
-furl/sizing/sizes.json, in about 30 s. The figures below come from that run on
-the commit that carries this file, unless a section names another command. They
-are estimates from the tables and from ngspice operating points, not results of
-sign-off. The folding node level, the booster reference, the second OTA cell,
-the wake drive and the start-up follow the review of the sizing change (FURL
-design review, section 4).
+furl/sizing/sizes.json, in about 30 s. ``python3 -m furl.schematic`` draws the
+three xschem schematics from that file, and the ota_ac and ota_settle benches
+run on them at every corner (section 5). None of the three cells is laid out
+yet. The figures of sections 2 to 4 are estimates from the sizing code on the
+commit that carries this file, not results of sign-off. The folding node level,
+the second OTA cell, the wake drive and the start-up follow the review of the
+sizing change (FURL design review, section 4).
 
 
 1. Design
@@ -28,41 +29,49 @@ furl_diffpair cell (FURL primitives, section 4), fed by an NMOS tail device.
 Each side has a PMOS folding source that carries the whole tail current, so the
 folding node keeps its current when the pair is steered fully to one side. A
 PMOS cascode carries the remaining half of that current down to the output, and
-an NMOS cascode over an NMOS sink carries it on to VSS. The sink gates are
-driven by the switched-capacitor CMFB of figure 5.23 of the dissertation
-"Systematic design of analog low-power circuits in CMOS using a capacitive
-sensor readout", in the full-reset form of section 5.2 of the architecture. The
-folding sources and both cascodes have L = 1 um, and the cascodes run in weak
-inversion at a gm/ID of 22 1/V.
+an NMOS cascode over an NMOS sink carries it on to VSS. The folding sources and
+both cascodes have L = 1 um, and the cascodes run in weak inversion at a gm/ID
+of 22 1/V.
 
-The PMOS cascodes are not boosted. Their gates come from a tracking replica. A
-copy of the loop current flows from VDD through an rppd resistor, and a
-diode-connected copy of the PMOS cascode, run at the cascode's current density,
+The PMOS cascodes are not boosted. Their gates come from a tracking replica in
+furl_bias. A copy of the loop current flows from VDD through an rppd resistor,
+and a diode made of PMOS cascode fingers, run at the cascode's current density,
 hangs from the lower end of that resistor. The cascodes therefore hold the
 folding nodes at the level of that node, 1.02 V at tt. The drop across the
-resistor, 0.18 V at tt, is n UT ln(K) times the ratio of two rppd resistors, so
-it follows n UT with temperature, as the saturation voltage of the folding
-source does in weak inversion. The folding node lies between 0.982 V at ff_hot
-and 1.06 V at the cold corners. Section 4.5 of the architecture gives the
-reason for leaving the PMOS side unboosted. An NMOS-input booster cannot bring
-its output down to the gate level that the PMOS cascode needs.
+resistor is the loop's own rppd drop times a resistor ratio, so it follows the
+loop over the corners, as the saturation voltage of the folding source does in
+weak inversion. Section 4.5 of the architecture gives the reason for leaving
+the PMOS side unboosted.
 
 Each NMOS cascode gate is driven by its own gain booster. The booster's PMOS
-input pair compares the sink drain with the booster reference, its NMOS mirror
-load turns the difference into one output, and that output drives the cascode
-gate. The booster holds the sink drain at the reference and multiplies the
-output resistance of the lower side by its gain. The reference is the sink's
-own saturation voltage at the corner plus a step of 60 mV at tt, which follows
-n UT as the replica drop does. It is 0.192 V at tt and lies between 0.147 V at
-ss_cold and 0.235 V at ff_hot. The sink margin therefore follows n UT, and the
-NMOS cascode above the sink takes the rest of the room. The levels of the
-folding node and the sink drain at each corner come from the functions
-folding_node and sink_drain of the sizing code and are not in its printout.
+input pair compares the sink drain with the booster reference vbr, its NMOS
+mirror load turns the difference into one output, and that output drives the
+cascode gate. The booster holds the sink drain at vbr and multiplies the output
+resistance of the lower side by its gain. vbr is a loop copy through an rppd to
+VSS, set at tt to the sink's saturation voltage plus 60 mV (192 mV). It is a
+resistor ratio times the loop's rppd drop, so it rises with temperature, as the
+saturation voltage of a sink in weak inversion does.
 
-In power-down (pd high), every PMOS bias gate is pulled to VDD and every NMOS
-bias gate and sink gate to VSS through short devices. The tail is opened, the
-boosters are switched off and the outputs are clamped to VSS, as section 5.2 of
-the architecture describes.
+The common-mode loop is the switched-capacitor circuit of figure 5.23 of the
+dissertation "Systematic design of analog low-power circuits in CMOS using a
+capacitive sensor readout", in the full-reset form of section 5.2 of the
+architecture. A sense capacitor of 100 fF runs from each output to the sense
+node, and the level-shift capacitor runs from the sense node to the sink gates.
+Its value equals the gate capacitance of both sinks at tt (1.27 pF in furl_ota,
+0.21 pF in furl_ota_hold). While rst is high, small transmission gates tie the
+sense node to vcm and the sink gates to the sink reset line nbs of furl_bias.
+The stage holds the outputs at vcm in the same phase, so every reset restores
+the whole charge. When rst falls, an output common mode above vcm moves the sink
+gates up through the capacitive divider, by about an eighth of the step. The
+sink reset line is a replica of the OTA's own folding node (section 1.3), so the
+sinks start each active phase close to the current that the folding nodes leave
+them.
+
+In power-down (pd high), furl_bias pulls every PMOS bias line to VDD and every
+NMOS bias line to VSS through short devices. Inside the OTA, short NMOS devices
+clamp both outputs to VSS and pull the sink gates and both NMOS cascode gates to
+VSS. The tail and the boosters are off because their lines are, as section 5.2
+of the architecture describes. rst must be low in power-down.
 
 1.2 Two cells
 -------------
@@ -71,13 +80,10 @@ The sample-and-hold OTA is a cell of its own, furl_ota_hold, with the circuit of
 furl_ota. It is sized at its own currents for the same gm/ID of every role, so
 both cells run at the same current densities (FURL design review, section 4,
 E3). Its input pair has four fingers of 0.5 / 0.5 um per half, against the
-5 / 0.5 um units of furl_diffpair in furl_ota. The boosters are the same in
-both cells. Each cell has its own reference diodes for the tail, the folding
-sources and the sink reset line, and its own replica diode. Both replica diodes
-hang from one rppd, and the two cells share the booster tail reference and the
-booster reference, one branch of 0.5 uA through one rppd on the sink replica of
-furl_ota, because the sinks of both cells run at the same density. The currents
-of the two cells are listed below.
+5 / 0.5 um units of furl_diffpair in furl_ota, and it is drawn from two kit
+devices. The boosters are the same in both cells and share the booster tail
+line and vbr. Each cell has its own tail, folding-source, sink reset and PMOS
+cascode lines. The currents of the two cells at tt are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -88,55 +94,96 @@ of the two cells are listed below.
      - Each folding source
      - Each input device and cascode
      - Each booster tail
-     - Replica diode
-     - Sink replica
+     - Replica current
    * - x2 stage
      - furl_ota
      - 15.5 uA
      - 15.5 uA
      - 7.75 uA
-     - 0.5 uA
-     - 3.85 / 1 um
-     - 1.85 / 4 um
+     - 0.48 uA
+     - 0.48 uA
    * - Sample-and-hold
      - furl_ota_hold
-     - 2.5 uA
-     - 2.5 uA
-     - 1.25 uA
-     - 0.5 uA
-     - 3.8 / 1 um
-     - the x2 cell's
+     - 2.58 uA
+     - 2.58 uA
+     - 1.29 uA
+     - 0.48 uA
+     - 0.16 uA
+
+The sample-and-hold currents are 16 line currents of section 1.3 and its sinks
+8, so they lie 3 % above the 2.5 uA of the plan.
 
 1.3 Bias generator
 ------------------
 
 furl_bias is a constant-gm loop, a PMOS mirror over two NMOS devices of ratio
-K = 4 with an rppd resistor in the source of the wide one. In weak inversion
-the loop current is I = n UT ln(K) / R. The loop runs at 0.5 uA in each branch
-with R = 88.0 kOhm at tt. The slope factor n = 1.227 is taken from the largest
-gm/ID that the NMOS table reaches at L = 2 um and Vds = 0.3 V. The loop NMOS
-devices run at 22 1/V, below that limit of 31.5 1/V (gm/ID tables,
-section 2.2), so the expression is an estimate of the loop current until
-furl_bias is simulated. The loop current moves with n, UT and the rppd section
-and temperature coefficients of each corner (section 3.1).
+K = 4 with an rppd resistor in the source of the wide one. The loop runs at
+0.484 uA in each branch, a 32nd of the x2 tail. The loop devices run in
+moderate inversion, where the weak-inversion expression I = n UT ln(K) / R
+gives about two thirds of the current, so the sizing code chooses the rppd by
+simulating the loop at tt (126.1 kOhm) and takes each corner's bias current and
+rppd drop from the same simulation.
 
-Copies of the loop current feed the following branches:
+Every current that a bias line sets is built from one unit, a line current of a
+third of the loop current (0.161 uA) in one finger. Each biased role of the OTA
+(tail, folding sources, sinks and booster tails) is as many fingers of one width
+as it carries line currents, and its line's diode is one of those fingers. A
+diode narrower than the device it biases would not carry the same current
+density at the same gate voltage: the kit's narrow-width effects move it by up
+to 40 %, by a different amount at each corner, and a stack of fingers in series
+differs from one finger by its length. The tails were widened to 0.3 um fingers
+for this. Each line is fed by one finger of the loop's devices, which have
+three fingers each. The NMOS finger that feeds a PMOS line is a copy of the
+wide loop device, four of its fingers on an rppd three times the loop's, so
+that its drain sits near the loop's PMOS gate line as the wide device's drain
+does, and the PMOS and NMOS lines carry the same current.
 
-- seven reference branches of 0.15 uA, one each for the tails, the folding
-  sources and the sink reset lines of both cells and one for the booster tails.
-  Each drives a diode at the current density of the devices that it biases.
-- the two tracking replicas of section 1.1, 0.5 uA each, both through one rppd
-  of 180 kOhm, which drops 0.18 V at tt.
-- the booster reference, 0.5 uA through an rppd of 120 kOhm, which adds 60 mV
-  at tt to the saturation voltage of a sink replica.
+The lines of furl_bias are listed below. Every line except the sink reset lines
+has a loop finger and one diode finger.
 
-The sizing code takes that saturation voltage as the PSP vdss of the sink at
-the corner's current. The circuit that holds a sink replica at that level is
-not drawn yet. Because the replica drop is a resistor ratio times n UT ln(K),
-the folding node does not depend on the sheet resistance of rppd. The 60 mV
-step of the booster reference is made the same way and therefore also follows
-n UT. The sizing code scales it as it scales the replica drop, from 47 mV at
-the cold corners to 73 mV at ff_hot, and the figures of section 3 include it.
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Sets
+     - Diode
+     - Fingers of the biased role
+   * - nbt_x2, nbt_hold
+     - tail gates
+     - NMOS 0.3 / 2 um
+     - 96 and 16
+   * - pbf_x2, pbf_hold
+     - folding source gates
+     - PMOS 0.445 / 1 um and 0.43 / 1 um
+     - 96 and 16
+   * - pbb
+     - booster tail gates of both cells
+     - PMOS 0.4 / 2 um
+     - 3 for each booster
+   * - pbc_x2, pbc_hold
+     - PMOS cascode gates, tracking replica
+     - PMOS cascode fingers under one rppd of 278.7 kOhm
+     - 16 and 8
+   * - nbs_x2, nbs_hold
+     - sink reset level of the common-mode loop
+     - sink finger fed by a folding-node replica
+     - 48 and 8
+   * - vbr
+     - booster reference of both cells
+     - rppd of 396.3 kOhm to VSS
+     - none
+
+The sink reset lines need more than a diode. The sinks carry what the folding
+sources leave after the input pair, so a diode at the sink density alone would
+be off by the errors of the folding-source and tail lines, and by the low Vds
+at which the folding sources run. Each sink reset line is therefore a replica
+of its OTA's folding node: two folding-source fingers on the pbf line feed a
+node held at the folding-node level by a PMOS cascode slice on the pbc line, a
+tail finger on the nbt line takes one line current from it under an input-pair
+slice whose gate is on the pbc line, and the remaining line current flows into
+a sink finger connected as a diode. The input-pair slice keeps the tail
+finger's drain near the OTA's tail node, because at the folding-node level the
+narrow tail finger carried 25 % more than its diode.
 
 1.4 Start-up
 ------------
@@ -153,77 +200,27 @@ from the zero state until the loop conducts. pd holds the loop in its zero
 state. The chain draws a static current while the loop runs, which is counted
 in the supply current.
 
-The wake copies of section 1.5 must start only after the sense node has fallen.
-The bias schematic must carry that condition.
-
 1.5 Wake drive
 --------------
 
 Each bias line of the OTAs is pulled to a rail in power-down and must reach its
 level within 250 ns of pd release at the slowest corners (section 4.8 of the
-architecture). A reference branch of 0.15 uA cannot charge these lines in that
-time. During a one-shot of 250 ns after pd release, every reference diode and
-replica diode that feeds a line of section 3.12 therefore runs as a number of
-parallel copies of itself, each with the diode's width and current. The copies
-head for the line's own level with more current, and their gates are counted on
-the line. When the one-shot ends, the copies turn off and the reference diode
-alone holds the line. As no other circuit sets the level, the line is left with
-no offset apart from the mismatch between the copies and the diode (FURL design
-review, section 4, E1 and E3). The copies of each replica diode hang from an
-rppd of their own, whose value is that of the replica rppd times two over the
-line's copy count (section 2.2).
+architecture). A line current of 0.161 uA cannot charge these lines in that
+time. While the wake input of furl_bias is high, every line therefore runs as a
+number of parallel copies of its loop finger and diode finger, which head for
+the line's own level with more current. When wake falls, the copies turn off
+and the line's own diode holds it. The copies of each PMOS cascode replica hang
+from an rppd of their own. The sink reset lines are woken by copies of a plain
+sink diode, which reach the replica's level within a few millivolts, and the
+replica sets the exact level once the copies are off.
 
-The copy count of each line is the fewest, up to 400, that settle the line
-within 150 ns at tt. The same counts are used at every corner, with the
-currents scaled by the loop. A count includes the reference diode itself, and
-the sizes file lists the lines with more than one. The NMOS cascode gates have
-no copies, because their boosters slew them with the booster tail current. The
-counts and the current of each line during the one-shot at tt are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Line
-     - Copies
-     - Each copy (uA)
-     - Line while waking (uA)
-   * - tail x2
-     - 5
-     - 0.15
-     - 0.75
-   * - folding sources x2
-     - 22
-     - 0.15
-     - 3.30
-   * - sink reset x2
-     - 42
-     - 0.15
-     - 6.30
-   * - PMOS cascodes x2
-     - 10
-     - 0.5
-     - 5.00
-   * - tail hold
-     - 1
-     - 0.15
-     - 0.15
-   * - folding sources hold
-     - 4
-     - 0.15
-     - 0.60
-   * - sink reset hold
-     - 10
-     - 0.15
-     - 1.50
-   * - PMOS cascodes hold
-     - 2
-     - 0.5
-     - 1.00
-
-The copies beyond each reference diode draw 16.7 uA together at tt during the
-one-shot, which is a charge of 4.17 pC for each wake-up. That charge is not part
-of the static supply current. It is counted in the mean supply current over a
-conversion (section 3.9).
+The wake pulse is a one-shot of 250 ns after pd release. It comes from the
+stage's sequencer, which already times the phases from the clock, so furl_bias
+has no timer of its own. Inside furl_bias, a NOR gate passes wake to the copies
+only while the start-up sense node is low, so the copies start only after the
+loop has started. The copy count of each line is the fewest,
+up to 400, that settle the line within 150 ns at tt, and the sizes file lists
+them. The NMOS cascode gates have no copies, because their boosters slew them.
 
 1.6 Departures from the architecture
 ------------------------------------
@@ -236,61 +233,66 @@ below.
 
    * - Item
      - Architecture
-     - Sizing code
+     - Sizing code and schematics
    * - Folding node at tt
      - about 0.97 V (sections 4.5 and 5.2)
      - 1.02 V
    * - Folding sources
      - 80 / 4 um (section 4.5)
-     - 42.5 / 1 um in furl_ota
+     - 42.72 / 1 um in 96 fingers in furl_ota
    * - PMOS cascodes
      - 20 / 2 um and 40 / 4 um in the probes (section 4.5)
-     - 59.1 / 1 um in furl_ota
+     - 59.12 / 1 um in 16 fingers in furl_ota
    * - NMOS cascodes
      - 10 / 2 um and 8 / 2 um (sections 4.5 and 4.7)
      - 15.8 / 1 um in furl_ota
    * - Sinks
      - 20 / 4 um (section 4.5)
-     - 28.65 / 4 um in furl_ota
+     - 28.8 / 4 um in 48 fingers in furl_ota
+   * - Tail
+     - not given
+     - 28.8 / 2 um in 96 fingers of 0.3 um in furl_ota
    * - Sample-and-hold OTA
      - the same cell as the x2 stage
      - furl_ota_hold, a cell of its own at the current densities of furl_ota
    * - Bias loop
      - about 2 uA with R of about 23 kOhm (section 5.3)
-     - 0.5 uA with R = 88.0 kOhm
+     - 0.484 uA with R = 126.1 kOhm, chosen by simulation
+   * - Sense capacitors of the common-mode loop
+     - in the load, no value (section 4.3)
+     - 100 fF on each output
    * - Bias generator and reference branches in the budget
      - 3 uA at tt with the wake-up drive (section 4.4)
-     - 3.64 uA at tt, and wake copies of 4.17 pC for each wake-up outside it,
-       counted in the mean over a conversion
+     - loop, lines and replicas at tt as in section 3.9, and wake copies
+       outside it, counted in the mean over a conversion
    * - Line fed by a reference branch
      - 0.3 uA (section 4.8)
-     - 0.15 uA (0.5 uA for the PMOS cascode lines), run as 1 to 42 diode
-       copies during wake-up
-   * - Finger width
-     - not given
-     - 0.15 um to 10 um, on a 50 nm grid
+     - 0.161 uA, run as 1 to 42 copies during wake-up
+   * - Wake one-shot
+     - in the bias generator (section 4.8)
+     - a wake input from the stage's sequencer
 
-The folding node is set by a 0.18 V drop on the replica rppd at tt, and the
-drop scales with n UT over the corners. A PTAT folding node and a PTAT sink
-level left each cascode only about 0.16 V at R and 85 C in the earlier sizing,
-so the PMOS devices moved to L = 1 um, the cascodes into weak inversion and the
-booster reference onto the sink's saturation voltage. The gain at R is held to
-63 dB and the booster margin to 50 mV for the same reason (FURL design review,
-section 4, E2). The sizing code also checks that the swing of 0.4 to 0.8 V
-leaves at least 0.1 V to every device of the output stacks, with the sink drain
-taken at 0.2 V. No finger is wider than the 10 um device on which the gm/ID
-tables were made, and none is narrower than the kit's minimum width of
-0.15 um. Narrower fingers, down to the 0.15 um of the booster load, are read
-from the same tables, so their narrow-width effects are not in the estimates.
-The other sizes follow from the role table of the sizing code, which gives the
-L, gm/ID and Vds of each role at tt without a recorded reason.
+The folding node is set by a 0.18 V drop on the replica rppd at tt. A PTAT
+folding node and a PTAT sink level left each cascode only about 0.16 V at R
+and 85 C in an earlier sizing, so the PMOS devices moved to L = 1 um, the
+cascodes into weak inversion and the booster reference onto the sink's
+saturation voltage. The gain at R is held to 63 dB and the booster margin to
+50 mV for the same reason (FURL design review, section 4, E2). The sizing code
+also checks that the swing of 0.4 to 0.8 V leaves at least 0.1 V to every device
+of the output stacks, with the sink drain taken at 0.2 V. The gm/ID tables were
+made on 10 um devices, and the fingers of the biased roles are 0.3 to 0.6 um
+wide, so the narrow-width effects of those roles are in the schematic benches
+of section 5 and not in the estimates of sections 2 to 4. The other sizes follow
+from the role table of the sizing code, which gives the L, gm/ID and Vds of each
+role at tt without a recorded reason.
 
-The PMOS cascode line of furl_ota holds 919 fF at tt with its copies, against
-about 2 x 310 fF in section 4.8 of the architecture, and the NMOS cascode gate
-holds 76 fF against about 120 fF there. The wake copies replace the wake drive
-that the architecture keeps within the 3 uA of the bias budget. Their charge is
-counted in the mean supply current over a conversion, and the 57 uA rule of
-section 4.4 of the architecture is applied to that mean (section 3.9).
+The PMOS cascode line of furl_ota holds about 0.9 pF at tt with its copies,
+against about 2 x 310 fF in section 4.8 of the architecture, and the NMOS
+cascode gate holds 76 fF against about 120 fF there. The wake copies replace
+the wake drive that the architecture keeps within the 3 uA of the bias budget.
+Their charge is counted in the mean supply current over a conversion, and the
+57 uA rule of section 4.4 of the architecture is applied to that mean (section
+3.9).
 
 
 2. Device sizes
@@ -2141,30 +2143,432 @@ not reproduced. The comparison of the kT/C estimate with a trnoise run
 (section 7.5 of the architecture) is not made yet.
 
 
-5. Open items
+5. Schematics and benches
+=========================
+
+5.1 Schematics
+--------------
+
+``python3 -m furl.schematic`` (``make schematics``) reads the sizes file and
+writes xschem/furl_ota, furl_ota_hold and furl_bias, each as a schematic and a
+symbol. Every device is placed on a grid with a net label on each pin, as in the
+drawn primitives, and every size comes from the sizes file. furl_ota places
+furl_diffpair, whose devices must equal the sizes file's input pair, and kit
+devices. ``python3 -m furl.netlist`` netlists the schematics into cells/, where
+the definition of a placed project cell is left to that cell's own netlist, and
+sign-off holds the committed netlists equal to fresh ones. ``python3 -m
+furl.schematic --check`` fails when a committed schematic differs from what the
+sizes file gives, and the tests run it.
+
+The generator refuses a sizes file that is missing, that does not parse, or
+that lacks an entry a schematic reads, and a device with no positive size, with
+a model other than sg13_lv_nmos or sg13_lv_pmos, or an input pair other than
+furl_diffpair's. Each refusal names the file and the entry, and
+tests/test_schematic.py holds a case for each.
+
+The ports of furl_ota and furl_ota_hold are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - inp, inn
+     - in
+     - inputs
+   * - outp, outn
+     - out
+     - outputs, outp rising with inp
+   * - vcm
+     - inout
+     - common-mode level, reset level of the sense node
+   * - nbt, pbf, pbc, pbb
+     - in
+     - tail, folding-source, PMOS cascode and booster tail lines
+   * - vbr
+     - in
+     - booster reference
+   * - nbs
+     - in
+     - sink reset line
+   * - rst
+     - in
+     - common-mode loop reset, high in the reset phase, low in power-down
+   * - pd
+     - in
+     - power-down, high asserted
+   * - vdd, vss
+     - inout
+     - supplies
+
+The ports of furl_bias are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - pd
+     - in
+     - power-down, high asserted
+   * - wake
+     - in
+     - wake copies on, a one-shot of 250 ns after pd release from the sequencer
+   * - nbt_x2, pbf_x2, pbc_x2, nbs_x2
+     - out
+     - lines of furl_ota
+   * - nbt_hold, pbf_hold, pbc_hold, nbs_hold
+     - out
+     - lines of furl_ota_hold
+   * - pbb, vbr
+     - out
+     - booster tail line and booster reference of both cells
+   * - vdd, vss
+     - inout
+     - supplies
+
+5.2 Loop gain
+-------------
+
+The ota_ac bench (benches/ota_ac.sp) places furl_ota, biased by furl_bias, in
+the amplify-phase network of the x2 stage. On each side a 250 fF feedback
+capacitor runs from the output to the summing node, 500 fF of sampling
+capacitors and 250 fF of reference capacitor from the summing node to AC
+ground, with 70 fF of top-plate wiring, and each output carries 1 pF, the
+250 fF sample-and-hold capacitor and 80 fF of wiring. An inductor from each
+output to its summing node closes the loop at DC only, with a source that sets
+the differential output to -R/2, 0 or +R/2. A differential source in series with
+the OTA inputs breaks the loop for AC. The open-loop gain is read at 1 Hz from
+the OTA's own terminals, and the phase margin where the loop gain crosses 0 dB.
+dc_gain_db and phase_margin_deg are the smallest over the three output levels.
+
+A DC solution cannot hold the charge of the level-shift capacitor, so the
+common-mode loop is held in its reset phase in this bench, and a DC-only loop
+through the nbs port sets the sink gates so that the output common mode is
+vcm. A differential signal moves neither the sense node nor the sink gates, so
+the differential figures are those of the active phase. The step from the sink
+reset line to the sink gates that this loop needs is printed as
+cm_gate_shift_mv. furl_ota_hold runs beside furl_ota on the same bias, in the
+hold-phase network of the sample-and-hold (250 fF of feedback, 250 fF to AC
+ground, 0.6 pF at each output), and idd_ua is the supply current of furl_bias
+and both OTAs.
+
+The figures below come from ``signoff sim signoff/furl.toml ota_ac
+--schematic`` on the commit that carries this file. The gains at -R/2 and +R/2
+are equal, because the schematic is symmetric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at -R/2, +R/2 (dB)
+     - Gain at 0 (dB)
+     - Phase margin (deg)
+     - Unity gain (MHz)
+     - Sink gate step (mV)
+     - Hold OTA gain (dB)
+     - Hold OTA phase margin (deg)
+     - Supply current (uA)
+   * - tt
+     - 73.50
+     - 74.01
+     - 90.1
+     - 4.37
+     - 2.25
+     - 74.25
+     - 89.3
+     - 39.85
+   * - ss_cold
+     - 76.04
+     - 76.44
+     - 90.2
+     - 3.69
+     - 4.22
+     - 76.27
+     - 89.4
+     - 25.99
+   * - ss_hot
+     - 71.68
+     - 72.33
+     - 90.3
+     - 3.79
+     - 0.71
+     - 72.61
+     - 89.5
+     - 42.23
+   * - ff_cold
+     - 75.32
+     - 75.75
+     - 89.9
+     - 5.14
+     - 3.79
+     - 75.81
+     - 89.2
+     - 35.60
+   * - ff_hot
+     - 70.39
+     - 71.16
+     - 90.2
+     - 5.08
+     - -0.93
+     - 71.33
+     - 89.3
+     - 56.45
+
+The smallest gain, 70.4 dB at ff_hot, meets the 60 dB of the ota_dc_gain row
+on the schematic, and the smallest phase margin, 89.9 degrees at ff_cold, meets
+the project's ota_phase_margin row of 60 degrees. The loop has one dominant
+pole in the measured range, and the booster doublets lie beyond the loop's
+unity gain.
+
+5.3 Settling
+------------
+
+The ota_settle bench (benches/ota_settle.sp) places furl_ota and furl_bias in
+the same network. Up to 100 ns the bench holds both outputs and both summing
+nodes at vcm through switches, and rst is high. At 100 ns the switches open and
+rst falls, so the common-mode loop runs on the charge that the reset left. At
+110 ns the bottom plates of the sampling capacitors move by 0.9 R / 4 in
+opposite senses on the two sides, which steps the differential output from 0 to
++0.9 R, and in a second run to -0.9 R. settle_ns is the time from the step until
+the differential output stays within 0.1 % of the step of its value 1.2 us
+after the step, the larger of the two steps. The figures below come from
+``signoff sim signoff/furl.toml ota_settle --schematic`` on the commit that
+carries this file. Both steps give the same figures, because the schematic is
+symmetric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns)
+     - Step (mV)
+     - Step against 0.9 R (%)
+     - Output common mode against vcm (mV)
+   * - tt
+     - 260.4
+     - 359.59
+     - -0.113
+     - 20.0
+   * - ss_cold
+     - 315.5
+     - 359.69
+     - -0.086
+     - 30.9
+   * - ss_hot
+     - 298.8
+     - 359.52
+     - -0.134
+     - 6.6
+   * - ff_cold
+     - 223.6
+     - 359.65
+     - -0.097
+     - 36.5
+   * - ff_hot
+     - 221.9
+     - 359.45
+     - -0.153
+     - -2.2
+
+Every corner meets the project's ota_settling row of 330 ns on the schematic.
+ss_cold is the slowest, with 14.5 ns left. The output common mode settles 20 to
+37 mV above vcm at tt and at the cold corners. That is the sink gate step of
+section 5.2 divided by the common-mode loop's division of about eight, because
+the sink reset line's replica runs its sink finger at its own gate voltage,
+while the boosters hold the sinks' drains at vbr, which lies 79 mV below that
+gate voltage at tt, 99 mV at ff_cold and 198 mV at ss_cold (operating points of
+ota_ac).
+
+The static error of the step is a second simulation of the gain. At tt the step
+falls 0.113 % short, which with a feedback factor of 0.224 gives an open-loop
+gain of 1 / (0.224 x 0.00113) = 3950, or 71.9 dB, against 73.5 to 74.0 dB from
+ota_ac. The static error averages the gain over the output range of the step,
+which reaches 0.9 R, where the gain is lower than at R/2.
+
+5.4 Against the sizing code
+---------------------------
+
+``make compare`` (python3 -m furl.sizing.compare) reads the tt runs of the
+sign-off and holds them to the sizing code's estimates within 3 dB of gain and
+20 % of settling time, the limits of the plain deck's comparison (section 4),
+and CI runs it after the sign-off. At tt the bench gives 73.50 dB against
+70.92 dB, and 260.4 ns against 246.6 ns. The figures at every corner are listed
+below, the estimates from sections 3.2 and 3.11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, bench (dB)
+     - Gain, sizing code (dB)
+     - Difference (dB)
+     - Settling, bench (ns)
+     - Settling, sizing code (ns)
+     - Difference
+   * - tt
+     - 73.50
+     - 70.9
+     - 2.6
+     - 260.4
+     - 246.6
+     - +5.6 %
+   * - ss_cold
+     - 76.04
+     - 73.8
+     - 2.2
+     - 315.5
+     - 282.3
+     - +11.8 %
+   * - ss_hot
+     - 71.68
+     - 69.8
+     - 1.9
+     - 298.8
+     - 283.6
+     - +5.4 %
+   * - ff_cold
+     - 75.32
+     - 72.1
+     - 3.2
+     - 223.6
+     - 212.2
+     - +5.4 %
+   * - ff_hot
+     - 70.39
+     - 68.4
+     - 2.0
+     - 221.9
+     - 218.4
+     - +1.6 %
+
+The bench's gain exceeds the estimate at every corner and by more than 3 dB at
+ff_cold. The folding sources of the schematic carry less than the sizing code
+assumes: in the operating point of ota_ac they carry 14.73 uA at tt and
+13.11 uA at ff_cold against tails of 15.79 uA and 14.59 uA, because they run at
+a Vds of about 0.17 V while their diode fingers run at about 0.43 V. The sinks
+and cascodes therefore carry 6.84 uA at tt and 5.82 uA at ff_cold instead of
+half the tail, and the lower current raises the output resistance of both
+sides. The sizing code also reads its gm/ID tables, made on 10 um devices, for
+fingers of 0.3 to 0.6 um.
+
+5.5 Planted cascode fault
+-------------------------
+
+The planted fault sets the L of every cascode of both OTAs to 0.13 um. It is
+tests/faults/ota_cascode_l_min.patch, a patch of the sizes file, and
+``make ota-fault`` applies it to a copy of the tree, draws the schematics and
+netlists again and runs ota_ac on them at every corner. The figures below come
+from that run on the commit that carries this file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest gain, fault (dB)
+     - Estimate of section 3.4 (dB)
+     - Phase margin, fault (deg)
+   * - tt
+     - 54.14
+     - 52.0
+     - 92.3
+   * - ss_cold
+     - 52.55
+     - 53.4
+     - 92.2
+   * - ss_hot
+     - 52.41
+     - 51.4
+     - 92.4
+   * - ff_cold
+     - 55.69
+     - 52.8
+     - 92.3
+   * - ff_hot
+     - 51.83
+     - 50.8
+     - 92.8
+
+The fault takes the gain below the 60 dB of the ota_dc_gain row at every
+corner, so the row catches it on the schematic. The plain deck gives 54.09 dB
+at tt for the same fault (section 4). The [[fault]] entry of the sign-off comes
+with the layout.
+
+5.6 Supply current
+------------------
+
+furl_bias with both OTAs draws 39.85 uA at tt and 56.45 uA at ff_hot in the
+operating point of ota_ac (section 5.2). The sizing code's estimate for the same
+parts is 41.64 uA at tt and 58.32 uA at ff_hot (section 3.9 less the 0.5 uA of
+comparators and clocks), higher because its folding sources carry the whole
+tail. With the 0.5 uA of comparators and clocks and the wake charge of 6.45 pC
+over the 9 us of a conversion (section 3.9), the bench figure at ff_hot gives a
+mean of about 57.7 uA. That is within the 60 uA of the active_current row but
+above the 57 uA at which section 4.4 of the architecture moves the stage to one
+amplifier after a design review. The stage_power bench of the stage will give
+the figure that decides this, and signoff/pending holds it open.
+
+5.7 Design attempts
+-------------------
+
+The schematics reached the figures above in four attempts, each a change of the
+sizing code and a new run of the benches at every corner. The runs of the first
+three were made on states of the sizing code that were not committed, so they
+cannot be made again from the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bias lines
+     - Result
+   * - 1
+     - loop rppd from n UT ln(K) / R (88.0 kOhm), diodes of one narrow finger
+       at 0.15 uA
+     - loop current 0.74 uA at tt instead of 0.5 uA, tail 26 uA
+   * - 2
+     - loop rppd by simulation, the same diodes
+     - ss_cold lost its operating point (folding sources 9.0 uA against a tail
+       of 18.1 uA, sinks off, outputs at 0.46 V), 64.2 dB at ff_hot
+   * - 3
+     - diodes as series stacks of the roles' fingers
+     - gain met at every corner, but 1070 ns of settling at ff_hot with the
+       output common mode 149 mV above vcm, the sink reset line 8.4 mV above
+       the level the sinks needed
+   * - 4
+     - one finger per line current, NMOS copies on rppd, folding-node replicas
+       for the sink reset lines, 100 fF sense capacitors
+     - every row met at every corner (sections 5.2 and 5.3). A first run
+       without the input-pair slice of the replica left a sink gate step of
+       17 mV at tt.
+
+
+6. Open items
 =============
 
 The following items are not done yet:
 
-- the schematics, netlists and layouts of furl_ota, furl_ota_hold and
-  furl_bias, and the ota_ac, ota_settle and ota_wake benches of the next step,
-  with the phase margin of at least 60 degrees that the loop-gain bench must
-  show.
-- transistor-level runs of the boosters (margin and doublet), of the start-up
-  from the zero state, of the wake-up of every bias line with its copies and
-  one-shot, and of the faulted OTA. The figures of sections 3.4, 3.6, 3.8 and
-  3.12 are estimates from the tables and from operating points.
-- the condition that the wake copies start only after the start-up sense node
-  has fallen (section 1.4), which the bias schematic must carry.
-- the circuit of the wake copies and their one-shot, and the wake-up of the
-  booster tail lines and of the booster reference node, which the line table
-  does not hold.
-- the circuit that holds the sink replica of the booster reference at its
-  saturation voltage. One replica, in the x2 cell, serves both cells, whose
-  sinks run at the same density (section 1.2).
-- the booster margin, saturation margins and settling of furl_ota_hold, which
-  the sizing code does not print, and its gm against the 27 uS of section 4.3
-  of the architecture.
+- the layouts of furl_ota, furl_ota_hold and furl_bias, their DRC, LVS and
+  extracted benches, and the [[fault]] entry of the cascode fault (plan step 5).
+- the ota_wake bench: the start-up from the zero state, the wake-up of every
+  bias line with its copies, and the startup_removed fault. furl_bias has been
+  simulated in its operating point only.
+- a settling bench for furl_ota_hold in the sample-and-hold network, and its gm
+  against the 27 uS of section 4.3 of the architecture.
+- the folding sources, which carry 5 to 10 % less than the tail (section 5.4),
+  so a fully steered pair takes the difference from the cascode branch while
+  slewing. A diode finger run at the folding source's Vds would restore the
+  whole tail current, at about 1 uA more at tt.
+- the output common mode, 20 to 37 mV above vcm at tt and at the cold corners
+  (section 5.3).
+- the supply current at ff_hot against the 57 uA rule (section 5.6).
+- the mismatch of the reference lines and of the common-mode loop, which the
+  OTA Monte Carlo is to cover (FURL design review, section 4, e3).
+- the warning that the kit's rppd model prints in ngspice during each
+  operating point ("voltage is greater than specified by vmax") for the long
+  rppd resistors of furl_bias. Its effect on the figures is not studied.
 - the averaging window of the stage_power bench, which must match the mean of
   section 3.9 for the active_current row.
 - the leakage counts of the switches from the pins, the pd devices and the
@@ -2175,6 +2579,5 @@ The following items are not done yet:
 - the devices read at the table edge (section 3.2), whose figures beyond a Vds
   of 0.6 V are those at 0.6 V and below 0.15 V those at 0.15 V.
 - the rppd resistors, which set levels by their ratio and are to be drawn
-  from one unit segment (FURL design review, section 4, e1), and the mismatch
-  of the reference mirrors, which the OTA Monte Carlo is to cover (e3).
+  from one unit segment (FURL design review, section 4, e1).
 - the comparison of the switch noise with trnoise (section 4.3).

@@ -4,7 +4,7 @@ FURL is a layout-primitive library and a duty-cycled cyclic ADC stage on IHP SG1
 
 ## 1. Cells
 
-The cells that exist now are listed below. Their figures come from `signoff run signoff/furl.toml` on the commit that carries this file (build/signoff/furl/spec/values.csv). doc/primitives.rst is their datasheet.
+The cells that exist now are listed below. Their figures come from `signoff run signoff/furl.toml` on the commit that carries this file (build/signoff/furl/spec/values.csv). doc/primitives.rst is the datasheet of the primitives and doc/ota.rst that of the OTAs and the bias.
 
 | Cell | Content | DRC | LVS | Extracted bench |
 |---|---|---|---|---|
@@ -14,6 +14,9 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 | furl_mirror_cascode_p | the same generator's PMOS 1:2 mirror of 5/2 um units, in an n+ ring | clean | match | mirror_p, printed by signoff sim only |
 | furl_diffpair | NMOS input pair of 20/0.5 um halves in crossed ABBA rows with end dummies, in a p+ ring | clean | match | pair_offset, 40 mismatch samples at tt |
 | furl_cap_array | twelve 250 fF capacitors of two cap_cmim half units each, point-symmetric about the centre, in a ring of dummies and a p+ ring | clean | match | cap_ratio, 40 mismatch samples at tt |
+| furl_ota | boosted folded-cascode OTA of the x2 stage with switched-capacitor common-mode loop, schematic only | not laid out | not laid out | ota_ac and ota_settle on the schematic at five corners |
+| furl_ota_hold | the same circuit at the sample-and-hold's currents, schematic only | not laid out | not laid out | ota_ac on the schematic at five corners |
+| furl_bias | constant-gm bias with start-up, reference lines, replicas and wake copies, schematic only | not laid out | not laid out | operating point in ota_ac and ota_settle |
 
 Every other cell, view, study and fault of the three releases is still open and is listed in signoff/pending under a release: key.
 
@@ -23,10 +26,10 @@ A fresh machine needs two commands, run from the project root.
 
 | Command | Action |
 |---|---|
-| `make` | netlists every schematic, draws every layout, runs the structure check and the ratio study and `signoff run signoff/furl.toml` |
+| `make` | netlists every schematic, draws every layout, runs the structure check, the ratio study and `signoff run signoff/furl.toml`, and compares the schematic benches with the sizing code |
 | `make test` | runs the tests (pytest) |
 
-`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `make sizing` prints the OTA and bias sizes with every budget at every corner and checks them against a plain transistor-level deck (doc/ota.rst), and `make tables` regenerates the committed gm/ID and leakage tables (doc/gmid.rst). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check, the ratio study and the sign-off whole, and prints signoff/pending.
+`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `make sizing` prints the OTA and bias sizes with every budget at every corner and checks them against a plain transistor-level deck (doc/ota.rst), `make schematics` draws the OTA and bias schematics from the sizes file that it writes, `make compare` holds the schematic benches at tt to the sizing code's estimates after a sign-off run, `make ota-fault` runs the planted cascode fault on the schematics at every corner, and `make tables` regenerates the committed gm/ID and leakage tables (doc/gmid.rst). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the structure check, the ratio study and the sign-off whole, compares the schematic benches with the sizing code, and prints signoff/pending.
 
 ## 3. Tools
 

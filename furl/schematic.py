@@ -269,6 +269,15 @@ def copies_of(item, name):
     return count
 
 
+def nmos_wake_copies(cell, own, item, line):
+    """Loop copies and NMOS diode copies of a line, switched on by wk."""
+    tag = line.upper()
+    cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "pg", "vdd", label=f"{line} source copies")
+    cell.mos(f"MWS_{tag}", own["wake_p"], line, "wkb", f"ws_{line}", label="wake_p")
+    cell.mos(f"MDW_{tag}", item["diode_copies"], line, line, f"wd_{line}", label=f"{line} diode copies")
+    cell.mos(f"MWD_{tag}", own["wake_n"], f"wd_{line}", "wk", "vss", label="wake_n")
+
+
 def bias(data):
     core = data["bias"]
     start = core["startup"]
@@ -331,12 +340,7 @@ def bias(data):
             cell.mos(f"MD_{tag}", item["diode"], line, line, "vss", label=f"{line} diode")
             cell.mos(f"MQ_{tag}", own["pull_n"], line, "pd", "vss", label="pull_n")
             if copies > 1:
-                cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "pg", "vdd",
-                         label=f"{line} source copies")
-                cell.mos(f"MWS_{tag}", own["wake_p"], line, "wkb", f"ws_{line}", label="wake_p")
-                cell.mos(f"MDW_{tag}", item["diode_copies"], line, line, f"wd_{line}",
-                         label=f"{line} diode copies")
-                cell.mos(f"MWD_{tag}", own["wake_n"], f"wd_{line}", "wk", "vss", label="wake_n")
+                nmos_wake_copies(cell, own, item, line)
         elif item.get("kind") == "pmos":
             cell.mos(f"MS_{tag}", item["source"], line, "ng", f"rs_{line}", label=f"{line} source")
             cell.rppd(f"RS_{tag}", need(item, "source_rppd", line), f"rs_{line}", "vss", label=f"{line} rppd")
@@ -369,12 +373,7 @@ def bias(data):
         cell.mos(f"MRS_{tag}", need(item, "sink", line), line, line, "vss", label=f"{line} sink")
         cell.mos(f"MQ_{tag}", own["pull_n"], line, "pd", "vss", label="pull_n")
         if copies > 1:
-            cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "pg", "vdd",
-                     label=f"{line} source copies")
-            cell.mos(f"MWS_{tag}", own["wake_p"], line, "wkb", f"ws_{line}", label="wake_p")
-            cell.mos(f"MDW_{tag}", item["diode_copies"], line, line, f"wd_{line}",
-                     label=f"{line} diode copies")
-            cell.mos(f"MWD_{tag}", own["wake_n"], f"wd_{line}", "wk", "vss", label="wake_n")
+            nmos_wake_copies(cell, own, item, line)
 
     # PMOS cascode lines: replica diodes under one rppd from VDD, fed by NMOS copies
     cell.rppd("RR", own["replica_rppd"], "vdd", "rf", label="replica rppd")

@@ -4,7 +4,7 @@
 
 import pytest
 
-from furl.sizing import compare, ota, plain
+from furl.sizing import compare, plain
 from furl.sizing.devices import SizingError
 
 

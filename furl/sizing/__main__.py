@@ -11,7 +11,7 @@ from pathlib import Path
 
 from furl import kit, ngspice
 from furl.sizing import bias, cells, ota
-from furl.sizing.devices import MODELS, SizingError, Tables, thermal_voltage
+from furl.sizing.devices import MODELS, SizingError, Tables
 from furl.studies import cap_ratio, gmid, leakage
 
 ROOT    = Path(__file__).resolve().parents[2]

@@ -306,12 +306,29 @@ finger width is rounded up to 50 nm and kept at or above the kit's minimum of
 half and drawn in units of 5 / 0.5 um, which are the units of the furl_diffpair
 cell (FURL primitives, section 4). Because of that rounding, it runs at a
 higher gm/ID than its target. The input pair of furl_ota_hold has four fingers
-per half, each rounded up to 50 nm, and runs close to its target. The replica
-diode is the PMOS cascode scaled to 0.5 uA at the cascode's current density and
-then split in the same way. The sink replica of the booster reference is the
-sink scaled in the same way to 0.5 uA at the sink's current density. The sizes
-of furl_ota from ``python3 -m furl.sizing`` and the sizes file are listed
-below, with the current of one device.
+per half, each rounded up to 50 nm, and runs close to its target.
+
+The biased roles (tail, folding sources, sinks and booster tails) are then
+redrawn as one finger per reference-line current, and the reference diode of
+each line is one finger of the role that it biases (section 2.2). A line
+carries a third of the loop current, 0.161 uA. The tail and the folding sources
+of a cell have the same even number of fingers, the sinks have half as many,
+and each booster tail has three. The finger width is rounded up to the 5 nm
+grid and kept at 0.3 um or more, which the contacts need. The tails of both
+cells would have narrower fingers, so they are widened to 0.3 um fingers and
+run at a higher gm/ID than their target. The PMOS cascode takes the fewest
+fingers for which the replica diode is a whole number of cascode fingers. In
+both cells the replica diode is one cascode finger, which carries one loop
+current (0.484 uA) in furl_ota and one line current in furl_ota_hold.
+
+The line current divides the 15.5 uA of the x2 tail exactly, into 96 lines, but
+not the 2.5 uA of the hold tail or the 0.5 uA of a booster tail. The sixteen
+tail fingers of furl_ota_hold therefore carry slightly more than 2.5 uA, and
+the three fingers of a booster tail slightly less than 0.5 uA. The printout and
+the figures of section 3 take the nominal currents.
+
+The sizes of furl_ota from ``python3 -m furl.sizing`` and the sizes file are
+listed below, with the current of one device.
 
 .. list-table::
    :header-rows: 1
@@ -337,28 +354,28 @@ below, with the current of one device.
    * - tail
      - tail device
      - sg13_lv_nmos
-     - 8.9
+     - 28.8
      - 2
-     - 1
-     - 8.9
+     - 96
+     - 0.3
      - 12
      - 15.5
    * - fold
      - folding source, each side
      - sg13_lv_pmos
-     - 42.5
+     - 42.72
      - 1
-     - 5
-     - 8.5
+     - 96
+     - 0.445
      - 16
      - 15.5
    * - pcascode
      - PMOS cascode, each side
      - sg13_lv_pmos
-     - 59.1
+     - 59.12
      - 1
-     - 6
-     - 9.85
+     - 16
+     - 3.695
      - 22
      - 7.75
    * - ncascode
@@ -373,10 +390,10 @@ below, with the current of one device.
    * - sink
      - sink, each side
      - sg13_lv_nmos
-     - 28.65
+     - 28.8
      - 4
-     - 3
-     - 9.55
+     - 48
+     - 0.6
      - 18
      - 7.75
    * - booster_input
@@ -402,28 +419,19 @@ below, with the current of one device.
      - sg13_lv_pmos
      - 1.2
      - 2
-     - 1
-     - 1.2
+     - 3
+     - 0.4
      - 12
      - 0.5
    * - replica
      - tracking replica diode
      - sg13_lv_pmos
-     - 3.85
+     - 3.695
      - 1
      - 1
-     - 3.85
+     - 3.695
      - as pcascode
-     - 0.5
-   * - sink_replica
-     - sink replica of the booster reference
-     - sg13_lv_nmos
-     - 1.85
-     - 4
-     - 1
-     - 1.85
-     - as sink
-     - 0.5
+     - 0.484
 
 The sizes of furl_ota_hold are listed below. Its roles, models and gm/ID
 targets are those of furl_ota.
@@ -444,22 +452,22 @@ targets are those of furl_ota.
      - 0.5
      - 1.25
    * - tail
-     - 1.45
+     - 4.8
      - 2
-     - 1
-     - 1.45
+     - 16
+     - 0.3
      - 2.5
    * - fold
-     - 6.85
+     - 6.88
      - 1
-     - 1
-     - 6.85
+     - 16
+     - 0.43
      - 2.5
    * - pcascode
-     - 9.5
+     - 9.52
      - 1
-     - 1
-     - 9.5
+     - 8
+     - 1.19
      - 1.25
    * - ncascode
      - 2.55
@@ -468,10 +476,10 @@ targets are those of furl_ota.
      - 2.55
      - 1.25
    * - sink
-     - 4.65
+     - 4.68
      - 4
-     - 1
-     - 4.65
+     - 8
+     - 0.585
      - 1.25
    * - booster_input
      - 0.7
@@ -488,26 +496,65 @@ targets are those of furl_ota.
    * - booster_tail
      - 1.2
      - 2
-     - 1
-     - 1.2
+     - 3
+     - 0.4
      - 0.5
    * - replica
-     - 3.8
+     - 1.19
      - 1
      - 1
-     - 3.8
-     - 0.5
+     - 1.19
+     - 0.161
 
 The sizes file holds each cell under its level (x2 and hold) with its tail
 current. It gives the total width as w and the finger count as ng, which is how
-the kit's sg13_lv_nmos and sg13_lv_pmos take them.
+the kit's sg13_lv_nmos and sg13_lv_pmos take them. Its cells section holds
+every device of furl_ota, furl_ota_hold and furl_bias, and the schematics are
+drawn from it. The devices of each OTA beyond its roles are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - furl_ota
+     - furl_ota_hold
+   * - CMFB sense capacitor, one on each output
+     - cap_cmim
+     - 8.115 x 8.115 um, 100 fF
+     - 8.115 x 8.115 um, 100 fF
+   * - CMFB level-shift capacitor
+     - cap_cmim
+     - 29.085 x 29.085 um, 1.27 pF
+     - 11.685 x 11.685 um, 207 fF
+   * - CMFB reset switches and their inverter
+     - sg13_lv_nmos and sg13_lv_pmos
+     - 0.5 / 0.13 um
+     - 0.5 / 0.13 um
+   * - Power-down pull-downs and output clamps
+     - sg13_lv_nmos
+     - 0.5 / 0.13 um
+     - 0.5 / 0.13 um
+
+The level-shift capacitor equals the gate capacitance of both sinks at tt, so
+the sink gates take half of the sense node's movement.
 
 2.2 Bias generator
 ------------------
 
-The devices of furl_bias are listed below. The loop devices are sized at tt for
-gm/ID of 22 1/V (NMOS) and 12 1/V (PMOS). Every device of the table is written
-to the sizes file.
+The loop devices of furl_bias are sized at tt for gm/ID of 22 1/V (NMOS) and
+12 1/V (PMOS). The loop current is 15.5 uA / 32 = 0.484 uA, so the x2 tail and
+folding sources are exactly 96 line currents and its sinks 48. Each loop device
+is drawn as three fingers, and a third of a loop device (one PMOS finger, or
+four fingers of the wide NMOS on an rppd of its own) feeds one reference line.
+The rppd of the loop is chosen by ngspice operating points of the loop at tt,
+so that the loop carries 0.484 uA. The weak-inversion expression
+n UT ln(K) / R does not hold for these devices, and at the rppd that the
+expression gives, the simulated loop carries about 1.5 times the intended
+current, so the rppd is longer than the expression's. The loop current and the
+rppd drop at the other corners come from the same simulation (section 3.1). The
+devices of furl_bias are listed below. Every device of the cell is written to
+the cells section of the sizes file.
 
 .. list-table::
    :header-rows: 1
@@ -519,19 +566,24 @@ to the sizes file.
      - Current at tt
    * - Loop NMOS, narrow
      - sg13_lv_nmos
-     - 2 / 2
+     - 2 / 2, 3 fingers
      - 1
-     - 0.5 uA
+     - 0.484 uA
    * - Loop NMOS, wide
      - sg13_lv_nmos
-     - 2 / 2
+     - 2 / 2, 3 fingers
      - 4 in parallel
-     - 0.5 uA
+     - 0.484 uA
    * - Loop PMOS mirror
      - sg13_lv_pmos
-     - 1.5 / 2
+     - 1.5 / 2, 3 fingers
      - 2
-     - 0.5 uA each
+     - 0.484 uA each
+   * - Booster reference source
+     - sg13_lv_pmos
+     - 1.5 / 2, 3 fingers
+     - 1
+     - 0.484 uA
    * - Start-up pull-up chain
      - sg13_lv_pmos
      - 0.15 / 4
@@ -557,6 +609,21 @@ to the sizes file.
      - 0.15 / 2
      - 2 in series
      - off while the loop runs
+   * - pd and wake logic
+     - sg13_lv_nmos and sg13_lv_pmos
+     - 0.5 / 0.13
+     - three inverters and a NOR gate
+     - no static current
+   * - Wake switches
+     - sg13_lv_nmos and sg13_lv_pmos
+     - 1 / 0.13
+     - two on each line with copies
+     - the copies' current in the one-shot
+   * - Power-down pull devices
+     - sg13_lv_nmos and sg13_lv_pmos
+     - 0.5 / 0.13
+     - one on each line and loop gate
+     - off while the stage runs
 
 The rppd resistors are listed below. Their width is 0.5 um, and their
 lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
@@ -571,37 +638,110 @@ lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
      - Current at tt
      - Drop at tt
    * - Loop
-     - 169.27
-     - 88.02 kOhm (339 squares)
-     - 0.5 uA
-     - 44 mV
+     - 242.58
+     - 126.1 kOhm (485 squares)
+     - 0.484 uA
+     - set by the loop
    * - Tracking replicas, both cells
-     - 346.15
-     - 180 kOhm
-     - 1.0 uA
+     - 535.98
+     - 278.7 kOhm
+     - 0.646 uA (0.484 and 0.161 uA)
      - 0.18 V
    * - Wake copies of the x2 replica
-     - 76.92
-     - 40 kOhm
-     - 4.5 uA in the one-shot
+     - 79.4
+     - 41.3 kOhm
+     - 4.36 uA in the one-shot
      - 0.18 V
    * - Wake copies of the hold replica
-     - 692.31
-     - 360 kOhm
-     - 0.5 uA in the one-shot
+     - 535.98
+     - 278.7 kOhm
+     - 0.646 uA in the one-shot
      - 0.18 V
    * - Booster reference
-     - 230.77
-     - 120 kOhm
-     - 0.5 uA
-     - 60 mV
+     - 762.18
+     - 396.3 kOhm
+     - 0.484 uA
+     - 192 mV
 
-Each wake rppd is the replica branch's resistance divided by the copies beyond
-the replica diode itself (9 in furl_ota and 1 in furl_ota_hold), so the copies
-see the replica's 0.18 V drop and head for the same cascode gate level.
+Both replica diodes hang from the one tracking replica rppd, which drops 0.18 V
+at tt for a folding node at 1.02 V. Each wake rppd drops the same 0.18 V at the
+current of the copies beyond the replica diode (9 in furl_ota and 4 in
+furl_ota_hold), so the copies head for the same cascode gate level. The booster
+reference (the vbr line of both cells) is a loop copy of 0.484 uA through its
+rppd to VSS. At tt it sits at the sink's saturation voltage plus 60 mV, and at
+the other corners it scales with the simulated rppd drop of the loop. The NMOS
+loop copy that feeds a PMOS line sits on an rppd of its own, the loop's rppd
+times three over the line currents that it carries (378.4 kOhm for
+one line), so that it drops what the loop's rppd drops. These rppd are in the
+sizes file with the lines.
 
-The copy counts of section 1.5 are also written to the sizes file. It holds no
-devices of the one-shot or of the switches that connect the copies.
+Each reference line is a loop copy feeding a diode finger of the role that it
+biases, and each wake copy adds one more diode and its loop copy. The lines and
+replicas of furl_bias are listed below from the sizes file, with the diode
+itself counted among the wake copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Biases
+     - Diode finger W / L (um)
+     - Line current (uA)
+     - Wake copies
+   * - nbt_x2
+     - tail, furl_ota
+     - 0.3 / 2
+     - 0.161
+     - 8
+   * - pbf_x2
+     - folding sources, furl_ota
+     - 0.445 / 1
+     - 0.161
+     - 21
+   * - nbs_x2
+     - sinks, furl_ota (sink reset line)
+     - 0.6 / 4
+     - 0.161
+     - 42
+   * - pbc_x2
+     - PMOS cascodes, furl_ota (replica)
+     - 3.695 / 1
+     - 0.484
+     - 10
+   * - nbt_hold
+     - tail, furl_ota_hold
+     - 0.3 / 2
+     - 0.161
+     - 2
+   * - pbf_hold
+     - folding sources, furl_ota_hold
+     - 0.43 / 1
+     - 0.161
+     - 4
+   * - nbs_hold
+     - sinks, furl_ota_hold (sink reset line)
+     - 0.585 / 4
+     - 0.161
+     - 12
+   * - pbc_hold
+     - PMOS cascodes, furl_ota_hold (replica)
+     - 1.19 / 1
+     - 0.161
+     - 5
+   * - pbb
+     - booster tails, both cells
+     - 0.4 / 2
+     - 0.161
+     - 1
+
+Each sink reset line is a replica of its OTA's folding node. Two
+folding-source fingers on the pbf line feed a node from which a tail finger on
+the nbt line, under an input-pair slice, takes one line current. A PMOS cascode
+slice on the pbc line carries the remaining line current into a sink finger
+connected as a diode. The sink reset line therefore sets the sinks to the
+current that the folding nodes leave them at each corner, whatever the tail and
+folding-source lines give there. The wake switches are driven by the wake pin
+gated by the start-up sense node, so the copies start only after the loop runs.
 
 
 3. Figures per corner
@@ -612,9 +752,12 @@ devices of the one-shot or of the switches that connect the copies.
 
 The sizing code reads the gm/ID tables of seven corners. The five locked
 corners take their rppd and cap_cmim sections from the limits file, and sf and
-fs run with typ passives. The corners are listed below with the loop current
-against tt, which is the x2 OTA column of section 3.9 over its tt value. Every
-bias current of the OTAs and every wake copy follows that factor.
+fs run with typ passives. The loop current and its rppd drop at each corner
+come from an ngspice operating point of the loop at the corner's MOS and rppd
+sections and temperature. Every bias current of the OTAs and every wake copy
+follows the loop current, and the folding node and the booster reference follow
+the rppd drop. The corners are listed below with the loop current against tt,
+which is the x2 OTA column of section 3.9 over its tt value.
 
 .. list-table::
    :header-rows: 1
@@ -636,41 +779,40 @@ bias current of the OTAs and every wake copy follows that factor.
      - -40 C
      - wcs
      - wcs
-     - 0.714
+     - 0.668
    * - ss_hot
      - ss
      - 85 C
      - wcs
      - wcs
-     - 1.069
+     - 1.046
    * - ff_cold
      - ff
      - -40 C
      - bcs
      - bcs
-     - 0.873
+     - 0.909
    * - ff_hot
      - ff
      - 85 C
      - bcs
      - bcs
-     - 1.331
+     - 1.401
    * - sf
      - sf
      - 27 C
      - typ
      - typ
-     - 1.000
+     - 1.001
    * - fs
      - fs
      - 27 C
      - typ
      - typ
-     - 1.000
+     - 0.994
 
-At ff_hot the NMOS curve that gives n has its largest gm/ID at Vgs = 0, where
-the sweeps of the tables begin (gm/ID tables, section 2.2), so n there is read
-at the end of the sweep rather than at a peak.
+Because the loop is simulated at each corner, sf and fs also move the loop
+current, by less than 1 %.
 
 The limits that the printout judges are listed below, each with its source. The
 model-risk gain, the faulted-cascode estimate, the gain of furl_ota_hold, the
@@ -724,8 +866,10 @@ a limit.
      - at most 50 nA at ff, 27 C
      - architecture, section 4.7
 
-The printout judges every figure as met. The bias line times rest on a model of
-the wake copies, not on a circuit (section 3.12).
+The printout judges every figure that carries a verdict as met. The mean supply
+current at ff_hot is above the 57 uA rule, and the printout states this without
+a verdict (section 3.9). The bias line times rest on a model of the wake
+copies, not on a simulation of furl_bias (section 3.12).
 
 3.2 DC gain
 -----------
@@ -752,44 +896,44 @@ furl_ota at differential outputs of -R to +R is listed below in dB.
      - Smallest
      - Result
    * - tt
-     - 70.3
+     - 70.4
      - 70.9
      - 71.0
      - 70.9
-     - 70.3
+     - 70.4
      - 70.9
      - met
    * - ss_cold
-     - 72.5
-     - 73.3
-     - 73.4
-     - 73.3
-     - 72.5
-     - 73.3
+     - 73.0
+     - 73.8
+     - 73.9
+     - 73.8
+     - 73.0
+     - 73.8
      - met
    * - ss_hot
-     - 68.8
-     - 69.7
-     - 69.9
-     - 69.7
-     - 68.8
-     - 69.7
+     - 69.0
+     - 69.8
+     - 70.0
+     - 69.8
+     - 69.0
+     - 69.8
      - met
    * - ff_cold
-     - 71.7
-     - 72.5
-     - 72.5
-     - 72.5
-     - 71.7
-     - 72.5
+     - 71.4
+     - 72.1
+     - 72.2
+     - 72.1
+     - 71.4
+     - 72.1
      - met
    * - ff_hot
-     - 67.7
-     - 68.7
-     - 68.9
-     - 68.7
-     - 67.7
-     - 68.7
+     - 67.2
+     - 68.4
+     - 68.6
+     - 68.4
+     - 67.2
+     - 68.4
      - met
    * - sf
      - 70.3
@@ -808,7 +952,7 @@ furl_ota at differential outputs of -R to +R is listed below in dB.
      - 71.0
      - met
 
-The weakest corner is ff_hot, with 68.7 dB over -R/2 to +R/2 and 67.7 dB at
+The weakest corner is ff_hot, with 68.4 dB over -R/2 to +R/2 and 67.2 dB at
 plus and minus R. The unboosted upper side has the lower of the two output
 resistances at every corner and output level, so it limits the gain.
 
@@ -838,47 +982,47 @@ and 0.8 V. The reads are listed below.
      - 0.6
    * - ss_cold
      - input
-     - 0.773
+     - 0.780
      - 0.6
    * - ss_cold
      - fold
-     - 0.140
+     - 0.131
      - 0.15
    * - ss_cold
      - pcascode
-     - 0.660
+     - 0.669
      - 0.6
    * - ss_cold
      - sink
-     - 0.147
+     - 0.140
      - 0.15
    * - ss_cold
      - ncascode
-     - 0.653
+     - 0.660
      - 0.6
    * - ss_hot
      - input
-     - 0.609
+     - 0.611
      - 0.6
    * - ff_cold
      - input
-     - 0.685
+     - 0.682
      - 0.6
    * - ff_cold
      - fold
-     - 0.140
+     - 0.145
      - 0.15
    * - ff_cold
      - pcascode
-     - 0.660
+     - 0.655
      - 0.6
    * - ff_cold
      - ncascode
-     - 0.650
+     - 0.645
      - 0.6
    * - sf
      - input
-     - 0.666
+     - 0.665
      - 0.6
    * - sf
      - pcascode
@@ -894,19 +1038,20 @@ and 0.8 V. The reads are listed below.
      - 0.6
    * - fs
      - pcascode
-     - 0.620
+     - 0.621
      - 0.6
    * - fs
      - ncascode
-     - 0.608
+     - 0.609
      - 0.6
 
 The input pair lies beyond the table at every corner except ff_hot. The PMOS
 cascode at the 0.4 V output and the NMOS cascode at the 0.8 V output lie beyond
 it at every corner except ss_hot and ff_hot. At the cold corners the folding
-node is highest, and the folding source sees 0.140 V, below the first table
-point. At ss_cold the sink drain is lowest, and the sink sees 0.147 V. The gds
-of those devices at their actual Vds is not known from the tables.
+node is highest, and the folding source sees 0.131 V at ss_cold and 0.145 V at
+ff_cold, below the first table point. At ss_cold the sink drain is lowest, and
+the sink sees 0.140 V. The gds of those devices at their actual Vds is not
+known from the tables.
 
 3.3 Model-risk gain
 -------------------
@@ -938,32 +1083,32 @@ model risk. It is listed below in dB.
      - 49.7
      - 49.6
    * - ss_cold
-     - 52.5
-     - 52.7
-     - 52.7
-     - 52.7
-     - 52.5
-     - 52.7
+     - 52.6
+     - 52.8
+     - 52.8
+     - 52.8
+     - 52.6
+     - 52.8
    * - ss_hot
-     - 47.4
+     - 47.5
      - 47.5
      - 47.4
      - 47.5
-     - 47.4
+     - 47.5
      - 47.4
    * - ff_cold
-     - 53.0
-     - 53.2
-     - 53.2
-     - 53.2
-     - 53.0
-     - 53.2
+     - 52.9
+     - 53.1
+     - 53.1
+     - 53.1
+     - 52.9
+     - 53.1
    * - ff_hot
-     - 47.7
+     - 47.5
      - 47.9
      - 47.9
      - 47.9
-     - 47.7
+     - 47.5
      - 47.9
    * - sf
      - 49.6
@@ -986,7 +1131,8 @@ ota_dc_gain row at every corner and below the 58 dB that section 4.5 of the
 architecture estimated. With derated PMOS figures the unboosted upper side
 falls far below the boosted lower side. Section 4.5 of the architecture adds a
 booster for the PMOS cascodes if the current budget at ff_hot leaves room for
-it. About 0.5 uA remains below the 57 uA of the mean at ff_hot (section 3.9).
+it. The estimated mean at ff_hot is already above 57 uA (section 3.9), so the
+estimate leaves no room for it.
 
 3.4 Faulted cascodes
 --------------------
@@ -997,10 +1143,11 @@ section 3.2 with both cascodes at 0.13 um and unchanged widths. The estimate
 does not check that the booster output stays in saturation, although the short
 NMOS cascode needs a higher gate voltage. Section 4.5 of the architecture asks
 for a transistor-level run of the faulted OTA. The plain deck of section 4 runs
-it at tt and gives 53.45 dB as the smallest gain over -R/2 to +R/2, against
-52.0 dB from the estimate, so the fault fails the 60 dB row there. The run on
-the schematic at every corner belongs to the next step. The estimate is listed
-below in dB.
+it at tt and gives 54.09 dB as the smallest gain over -R/2 to +R/2, against
+52.0 dB from the estimate, so the fault fails the 60 dB row there.
+``make ota-fault`` applies the fault to the sizes file, draws the schematics
+again and runs the ota_ac bench on them at every corner. Its figures are given
+with the other bench results in section 5. The estimate is listed below in dB.
 
 .. list-table::
    :header-rows: 1
@@ -1020,12 +1167,12 @@ below in dB.
      - 51.6
      - 52.0
    * - ss_cold
-     - 53.1
-     - 53.2
      - 53.3
-     - 53.2
-     - 53.1
-     - 53.2
+     - 53.4
+     - 53.5
+     - 53.4
+     - 53.3
+     - 53.4
    * - ss_hot
      - 50.7
      - 51.4
@@ -1034,25 +1181,25 @@ below in dB.
      - 50.7
      - 51.4
    * - ff_cold
-     - 52.7
-     - 52.9
-     - 53.0
-     - 52.9
-     - 52.7
-     - 52.9
+     - 52.6
+     - 52.8
+     - 52.8
+     - 52.8
+     - 52.6
+     - 52.8
    * - ff_hot
      - 49.8
      - 50.8
-     - 51.0
+     - 51.1
      - 50.8
      - 49.8
      - 50.8
    * - sf
-     - 51.6
+     - 51.7
      - 52.0
      - 52.1
      - 52.0
-     - 51.6
+     - 51.7
      - 52.0
    * - fs
      - 51.8
@@ -1062,7 +1209,7 @@ below in dB.
      - 51.8
      - 52.1
 
-The estimate ranges from 50.8 dB at ff_hot to 53.2 dB at ss_cold over -R/2 to
+The estimate ranges from 50.8 dB at ff_hot to 53.4 dB at ss_cold over -R/2 to
 +R/2, against 51.0 to 55.9 dB from the probe of section 4.5 of the
 architecture.
 
@@ -1079,21 +1226,21 @@ gain over -R/2, 0 and +R/2 is listed below.
    * - Corner
      - Smallest gain (dB)
    * - tt
-     - 70.3
+     - 70.4
    * - ss_cold
-     - 72.7
+     - 73.3
    * - ss_hot
-     - 69.1
+     - 69.3
    * - ff_cold
-     - 71.9
+     - 71.5
    * - ff_hot
-     - 68.3
+     - 67.9
    * - sf
      - 70.3
    * - fs
      - 70.4
 
-The weakest corner is ff_hot, with 68.3 dB.
+The weakest corner is ff_hot, with 67.9 dB.
 
 3.6 Boosters
 ------------
@@ -1123,47 +1270,47 @@ device). The figures are listed below.
      - 103
      - 28.3
      - 8.1
-     - 4.6
+     - 4.5
      - 72
      - met
    * - ss_cold
-     - 0.479
-     - 120
-     - 30.1
-     - 8.2
-     - 4.3
-     - 71
-     - met
-   * - ss_hot
-     - 0.506
-     - 82
-     - 27.6
-     - 7.3
-     - 4.1
+     - 0.468
+     - 123
+     - 30.4
+     - 8.0
+     - 3.9
      - 68
      - met
+   * - ss_hot
+     - 0.499
+     - 84
+     - 27.7
+     - 7.3
+     - 3.9
+     - 67
+     - met
    * - ff_cold
-     - 0.403
-     - 119
-     - 28.0
-     - 8.7
+     - 0.410
+     - 117
+     - 27.9
+     - 8.8
      - 5.2
-     - 76
+     - 78
      - met
    * - ff_hot
-     - 0.437
-     - 78
-     - 25.8
-     - 7.9
+     - 0.451
+     - 74
+     - 25.5
+     - 8.0
      - 5.0
-     - 75
+     - 77
      - met
    * - sf
      - 0.477
      - 60
      - 25.1
      - 8.1
-     - 4.6
+     - 4.5
      - 72
      - met
    * - fs
@@ -1171,13 +1318,13 @@ device). The figures are listed below.
      - 145
      - 30.2
      - 8.0
-     - 4.6
+     - 4.4
      - 72
      - met
 
 The smallest margin is 60 mV at sf, 10 mV above the limit. The unity-gain
 frequency lies between the loop bandwidth and the non-dominant pole at every
-corner, about 1.6 to 1.9 times the loop bandwidth and 8.7 to 9.5 times below
+corner, about 1.6 to 2.1 times the loop bandwidth and 8.5 to 9.6 times below
 the pole. The phase margin is not computed by the sizing code, and the boosters
 of furl_ota_hold are not evaluated.
 
@@ -1204,7 +1351,7 @@ margins are listed below in mV.
      - Result
    * - tt
      - 527
-     - 213
+     - 249
      - 44
      - 103
      - 87
@@ -1214,53 +1361,53 @@ margins are listed below in mV.
      - 345
      - met
    * - ss_cold
-     - 685
-     - 162
-     - 35
-     - 170
-     - 159
-     - 46
-     - 120
-     - 347
-     - 373
+     - 692
+     - 190
+     - 28
+     - 179
+     - 168
+     - 39
+     - 124
+     - 338
+     - 385
      - met
    * - ss_hot
-     - 477
-     - 177
-     - 55
-     - 49
-     - 27
-     - 72
-     - 82
-     - 293
-     - 266
+     - 479
+     - 223
+     - 53
+     - 52
+     - 33
+     - 67
+     - 84
+     - 287
+     - 272
      - met
    * - ff_cold
-     - 594
-     - 246
-     - 31
-     - 168
-     - 154
-     - 47
-     - 119
-     - 267
-     - 442
+     - 590
+     - 271
+     - 35
+     - 162
+     - 150
+     - 50
+     - 117
+     - 272
+     - 435
      - met
    * - ff_hot
-     - 384
-     - 253
-     - 54
-     - 42
-     - 18
-     - 73
-     - 78
-     - 215
-     - 327
+     - 375
+     - 298
+     - 64
+     - 29
+     - 7
+     - 81
+     - 74
+     - 226
+     - 312
      - met
    * - sf
-     - 553
-     - 188
-     - 44
+     - 552
+     - 224
+     - 45
      - 103
      - 87
      - 60
@@ -1270,29 +1417,30 @@ margins are listed below in mV.
      - met
    * - fs
      - 505
-     - 237
-     - 44
-     - 103
-     - 87
+     - 272
+     - 43
+     - 104
+     - 88
      - 60
      - 145
      - 257
-     - 324
+     - 325
      - met
 
-Every margin is 18 mV or more. The sinks keep 46 to 47 mV at the cold corners
-and 72 to 73 mV at the hot corners, because the step of the booster reference
-above their saturation voltage follows n UT. The folding sources keep 31 to
-35 mV at the cold corners, where the folding node is highest. At the hot
-corners the folding node falls and the sink drain rises, so the cascodes keep
-18 to 49 mV there, the least being the NMOS cascode at ff_hot.
+Every margin is above zero, and the least is 7 mV for the NMOS cascode at
+ff_hot. The booster reference is set at tt to the sink's saturation voltage
+plus 60 mV and then scales as a whole with the loop's rppd drop, so the sinks
+keep 39 and 50 mV at the cold corners and 67 and 81 mV at the hot corners. The
+folding sources keep 28 to 35 mV at the cold corners, where the folding node is
+highest. At the hot corners the folding node falls and the sink drain rises,
+so the cascodes keep 7 to 52 mV there.
 
 3.8 Start-up
 ------------
 
 The start-up branch is simulated by ngspice operating points at each corner,
 with the loop's gate lines held by sources at the levels that the tables give
-for the loop devices at 0.5 uA. The deck holds the pull-up chain with its pd
+for the loop devices at 0.484 uA. The deck holds the pull-up chain with its pd
 switch on and the clear device off (pd at 0 V), the sense NMOS on the NMOS gate
 line and the two injectors in series from the PMOS gate line. The zero state
 has the NMOS gate line at 0 V and the PMOS gate line at VDD, and the injector
@@ -1311,52 +1459,53 @@ state (uA), are listed below.
      - Result
    * - tt
      - 89
-     - 18.0
-     - 37.1
+     - 18.8
+     - 38.1
      - 5.58
      - met
    * - ss_cold
      - 96
-     - 25.3
+     - 26.9
      - 0.0
      - 5.81
      - met
    * - ss_hot
      - 64
-     - 13.3
-     - 38.4
+     - 13.9
+     - 39.0
      - 3.75
      - met
    * - ff_cold
      - 131
-     - 28.6
-     - 31.5
+     - 30.4
+     - 34.0
      - 8.53
      - met
    * - ff_hot
      - 90
-     - 16.6
-     - 3071.0
+     - 17.3
+     - 3122.5
      - 4.67
      - met
    * - sf
      - 97
-     - 21.2
-     - 11.1
+     - 22.3
+     - 11.5
      - 5.08
      - met
    * - fs
      - 82
-     - 15.3
-     - 122.5
+     - 15.9
+     - 125.1
      - 6.07
      - met
 
-Every corner is met. The largest running current of the injector is 3.07 nA at
-ff_hot, against 6.66 nA, which is 1 % of the loop current of 0.666 uA there.
-The injector delivers 3.75 to 8.53 uA from the zero state, at least seven times
-the loop current at every corner. The time from pd release to a running loop is
-not estimated, because the deck holds operating points only.
+Every corner is met. The largest running current of the injector is 3.12 nA at
+ff_hot, against 6.79 nA, which is 1 % of the loop current of 0.679 uA there.
+The injector delivers 3.75 to 8.53 uA from the zero state, which is about 6.9
+times the loop current at ff_hot and more at every other corner. The time from
+pd release to a running loop is not estimated, because the deck holds operating
+points only.
 
 3.9 Supply current
 ------------------
@@ -1364,11 +1513,14 @@ not estimated, because the deck holds operating points only.
 The static supply current is the sum of the parts below, with every bias
 current scaled by the loop current of the corner. furl_ota draws twice its
 tail, because each of its two folding sources carries the tail current. The
-bias part holds both loop branches, the seven reference branches, the two
-replica currents, the booster reference and the static current of the start-up
-chain from section 3.8. The logic part is the 0.5 uA of the comparators,
-latches and clock drivers at 1 MHz from section 4.4 of the architecture, not
-scaled. The figures are listed below in uA.
+sample-and-hold OTA and the boosters are counted at their nominal currents
+(section 2.1). The bias part holds both loop branches, nine line currents of
+0.161 uA (one for each of the five reference lines and two for each sink reset
+replica), the replica currents of 0.484 and 0.161 uA, the booster reference of
+0.484 uA and the static current of the start-up chain from section 3.8. The
+logic part is the 0.5 uA of the comparators, latches and clock drivers at 1 MHz
+from section 4.4 of the architecture, not scaled. The figures are listed below
+in uA.
 
 .. list-table::
    :header-rows: 1
@@ -1390,52 +1542,52 @@ scaled. The figures are listed below in uA.
      - 42.14
      - met
    * - ss_cold
-     - 22.13
-     - 3.57
-     - 1.43
-     - 2.63
+     - 20.70
+     - 3.34
+     - 1.34
+     - 2.47
      - 0.50
-     - 30.26
+     - 28.34
      - met
    * - ss_hot
-     - 33.13
-     - 5.34
-     - 2.14
-     - 3.86
+     - 32.44
+     - 5.23
+     - 2.09
+     - 3.78
      - 0.50
-     - 44.97
+     - 44.04
      - met
    * - ff_cold
-     - 27.05
-     - 4.36
-     - 1.75
-     - 3.23
+     - 28.18
+     - 4.54
+     - 1.82
+     - 3.36
      - 0.50
-     - 36.89
+     - 38.40
      - met
    * - ff_hot
-     - 41.27
-     - 6.66
-     - 2.66
-     - 4.82
+     - 43.44
+     - 7.01
+     - 2.80
+     - 5.07
      - 0.50
-     - 55.90
+     - 58.82
      - met
    * - sf
-     - 31.00
-     - 5.00
+     - 31.04
+     - 5.01
      - 2.00
      - 3.65
      - 0.50
-     - 42.15
+     - 42.20
      - met
    * - fs
-     - 31.00
-     - 5.00
-     - 2.00
-     - 3.63
+     - 30.81
+     - 4.97
+     - 1.99
+     - 3.61
      - 0.50
-     - 42.13
+     - 41.88
      - met
 
 The mean supply current from pd release to the ninth residue adds the charge of
@@ -1454,46 +1606,47 @@ below.
      - Result
    * - tt
      - 42.14
-     - 4.17
-     - 42.60
+     - 4.60
+     - 42.65
      - met
    * - ss_cold
-     - 30.26
-     - 2.98
-     - 30.59
+     - 28.34
+     - 3.07
+     - 28.68
      - met
    * - ss_hot
-     - 44.97
-     - 4.46
-     - 45.46
+     - 44.04
+     - 4.81
+     - 44.58
      - met
    * - ff_cold
-     - 36.89
-     - 3.64
-     - 37.29
+     - 38.40
+     - 4.18
+     - 38.87
      - met
    * - ff_hot
-     - 55.90
-     - 5.56
-     - 56.52
+     - 58.82
+     - 6.45
+     - 59.53
      - met
    * - sf
-     - 42.15
-     - 4.17
-     - 42.61
+     - 42.20
+     - 4.61
+     - 42.71
      - met
    * - fs
-     - 42.13
-     - 4.17
-     - 42.60
+     - 41.88
+     - 4.57
+     - 42.39
      - met
 
-ff_hot draws 56.52 uA over a conversion, within the 57 uA that keeps the
-two-amplifier stage. If that mean exceeded 57 uA, the stage would move to the
-combined sample-and-hold and x2 stage with one amplifier (figure 5.26 of the
-dissertation), after a design review (section 4.4 of the architecture). The
-active_current row sees the same mean only if the stage_power bench averages
-the supply current over the same window.
+ff_hot draws 59.53 uA over a conversion by this estimate, which is above the
+57 uA of section 4.4 of the architecture, and the printout says so. Under that
+rule the stage moves to the combined sample-and-hold and x2 stage with one
+amplifier (figure 5.26 of the dissertation), after a design review. The
+schematic bench measures less than this estimate (section 5). The active_current
+row sees the same mean only if the stage_power bench averages the supply
+current over the same window.
 
 3.10 Noise
 ----------
@@ -1534,27 +1687,27 @@ to 8. The figures are listed below, the total being the root sum of squares.
      - met
    * - ss_cold
      - 0.405
-     - 0.388
+     - 0.389
      - 0.561
      - 0.359
      - met
    * - ss_hot
      - 0.502
      - 0.482
-     - 0.696
+     - 0.695
      - 0.445
      - met
    * - ff_cold
      - 0.448
-     - 0.396
-     - 0.598
-     - 0.383
+     - 0.395
+     - 0.597
+     - 0.382
      - met
    * - ff_hot
      - 0.555
-     - 0.493
-     - 0.742
-     - 0.475
+     - 0.492
+     - 0.741
+     - 0.474
      - met
    * - sf
      - 0.482
@@ -1564,13 +1717,13 @@ to 8. The figures are listed below, the total being the root sum of squares.
      - met
    * - fs
      - 0.482
-     - 0.445
-     - 0.656
-     - 0.420
+     - 0.444
+     - 0.655
+     - 0.419
      - met
 
 Flicker noise, the CMFB and the comparators are not in this sum. The largest
-total is 0.475 LSB at ff_hot, which the noise bench is to confirm (FURL design
+total is 0.474 LSB at ff_hot, which the noise bench is to confirm (FURL design
 review, section 4, e5).
 
 3.11 Settling
@@ -1579,7 +1732,7 @@ review, section 4, e5).
 The settling time of the x2 stage is estimated for a differential step of
 0.9 R (0.36 V) to 0.1 % of the step. The feedback factor is beta = C / (4 C +
 C_in), with C_in the input device's Cgg plus 70 fF of summing-node wiring. The
-load is C_L = 1 pF + C + C (1 - beta) + 50 fF of CMFB sense capacitance + 80 fF
+load is C_L = 1 pF + C + C (1 - beta) + 100 fF of CMFB sense capacitance + 80 fF
 of wiring. The slew rate of the differential output is the tail current over
 C_L. The output slews until the remaining step is the slew rate times tau =
 C_L / (beta gm) and then settles linearly. The 20 ns of non-overlap and switch
@@ -1600,69 +1753,69 @@ within the 400 ns of the residue_settling row. The figures are listed below.
      - Result
    * - tt
      - 0.224
-     - 1.574
+     - 1.624
      - 203
-     - 34.6
+     - 35.7
      - 2.0
-     - 237.0
-     - 239.0
+     - 244.6
+     - 246.6
      - met
    * - ss_cold
      - 0.227
-     - 1.618
-     - 193
-     - 37.0
-     - 15.6
-     - 242.7
-     - 258.3
+     - 1.668
+     - 182
+     - 40.4
+     - 17.6
+     - 264.7
+     - 282.3
      - met
    * - ss_hot
      - 0.226
-     - 1.618
-     - 183
-     - 39.1
+     - 1.668
+     - 179
+     - 41.0
      - 0.0
-     - 270.3
-     - 270.3
+     - 283.6
+     - 283.6
      - met
    * - ff_cold
      - 0.221
-     - 1.530
-     - 226
-     - 30.6
-     - 10.1
-     - 202.7
-     - 212.8
+     - 1.580
+     - 234
+     - 30.5
+     - 9.8
+     - 202.4
+     - 212.2
      - met
    * - ff_hot
      - 0.221
-     - 1.530
-     - 217
-     - 31.9
+     - 1.580
+     - 227
+     - 31.6
      - 0.0
-     - 220.3
-     - 220.3
+     - 218.4
+     - 218.4
      - met
    * - sf
      - 0.224
-     - 1.574
+     - 1.624
      - 204
-     - 34.4
-     - 2.1
-     - 235.6
-     - 237.8
+     - 35.5
+     - 2.2
+     - 242.9
+     - 245.1
      - met
    * - fs
      - 0.224
-     - 1.574
-     - 203
-     - 34.6
-     - 2.0
-     - 236.9
-     - 238.9
+     - 1.624
+     - 202
+     - 35.9
+     - 2.1
+     - 245.6
+     - 247.7
      - met
 
-The slowest corner is ss_hot, with 270.3 ns. At ss_hot and ff_hot the linear
+The slowest corner is ss_hot, with 283.6 ns. At ss_hot and ff_hot the linear
 range covers the whole step, so the output does not slew.
 
 3.12 Bias lines at wake-up
@@ -1670,13 +1823,14 @@ range covers the whole step, so the output does not slew.
 
 Each line's charging time is its capacitance times its swing over its drive,
 plus ln(100) time constants C / gm to settle to 1 %. The capacitance is the
-gates on the line plus the gates of its copies, and the sink reset lines add
-the two CMFB sense capacitances. The swing runs from the power-down rail to the
-line's level. The drive is the copy count times the reference branch or replica
-current, and gm is the copy count times the gm of the reference diode. The
-NMOS cascode gates are driven by the booster tail current and held by the gm of
-the booster input instead. The lines at tt are listed below with their copy
-counts.
+gates on the line plus the reference diode and its copies, each one finger of
+the role (the replica diode on the PMOS cascode lines), and the sink reset
+lines add the two CMFB sense capacitors of 100 fF. The swing runs from the
+power-down rail to the line's level. The drive is the copy count times the line
+or replica current, and gm is the copy count times the gm of the reference
+diode. The NMOS cascode gates are driven by the booster tail current and held
+by the gm of the booster input instead. The lines at tt are listed below with
+their copy counts.
 
 .. list-table::
    :header-rows: 1
@@ -1688,29 +1842,29 @@ counts.
      - Drive (uA)
      - Time (ns)
    * - tail x2
-     - 131
-     - 0.334
-     - 5
-     - 0.75
-     - 125
+     - 347
+     - 0.254
+     - 8
+     - 1.29
+     - 137
    * - folding sources x2
-     - 688
-     - 0.427
-     - 22
-     - 3.30
-     - 149
+     - 693
+     - 0.426
+     - 21
+     - 3.39
+     - 146
    * - sink reset x2
-     - 1884
+     - 2031
      - 0.244
      - 42
-     - 6.30
+     - 6.78
      - 150
    * - PMOS cascodes x2
-     - 919
+     - 912
      - 0.579
      - 10
-     - 5.00
-     - 145
+     - 4.84
+     - 148
    * - NMOS cascode gate x2
      - 76
      - 0.447
@@ -1718,29 +1872,29 @@ counts.
      - 0.50
      - 154
    * - tail hold
-     - 22
-     - 0.334
-     - 1
-     - 0.15
-     - 102
+     - 60
+     - 0.253
+     - 2
+     - 0.32
+     - 94
    * - folding sources hold
-     - 112
+     - 113
      - 0.427
      - 4
-     - 0.60
-     - 134
+     - 0.65
+     - 125
    * - sink reset hold
-     - 429
-     - 0.244
-     - 10
-     - 1.50
-     - 143
+     - 561
+     - 0.243
+     - 12
+     - 1.94
+     - 144
    * - PMOS cascodes hold
-     - 156
+     - 147
      - 0.579
-     - 2
-     - 1.00
-     - 123
+     - 5
+     - 0.81
+     - 143
    * - NMOS cascode gate hold
      - 12
      - 0.447
@@ -1761,73 +1915,73 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
      - Time (ns)
      - Result
    * - tail x2
-     - 125
-     - 0.376
-     - 5
-     - 0.54
-     - 152
-     - met
-   * - folding sources x2
-     - 666
-     - 0.484
-     - 22
-     - 2.36
-     - 199
-     - met
-   * - sink reset x2
-     - 1766
-     - 0.302
-     - 42
-     - 4.50
-     - 192
-     - met
-   * - PMOS cascodes x2
-     - 885
-     - 0.602
-     - 10
-     - 3.57
-     - 188
-     - met
-   * - NMOS cascode gate x2
-     - 70
-     - 0.472
-     - 1
-     - 0.36
-     - 177
-     - met
-   * - tail hold
-     - 21
-     - 0.376
-     - 1
-     - 0.11
-     - 125
-     - met
-   * - folding sources hold
-     - 109
-     - 0.484
-     - 4
-     - 0.43
-     - 179
-     - met
-   * - sink reset hold
-     - 407
-     - 0.301
-     - 10
-     - 1.07
+     - 322
+     - 0.315
+     - 8
+     - 0.86
      - 186
      - met
-   * - PMOS cascodes hold
-     - 151
-     - 0.602
+   * - folding sources x2
+     - 664
+     - 0.481
+     - 21
+     - 2.26
+     - 204
+     - met
+   * - sink reset x2
+     - 1886
+     - 0.299
+     - 42
+     - 4.53
+     - 201
+     - met
+   * - PMOS cascodes x2
+     - 865
+     - 0.590
+     - 10
+     - 3.23
+     - 199
+     - met
+   * - NMOS cascode gate x2
+     - 69
+     - 0.462
+     - 1
+     - 0.33
+     - 181
+     - met
+   * - tail hold
+     - 55
+     - 0.314
      - 2
-     - 0.71
-     - 160
+     - 0.22
+     - 128
+     - met
+   * - folding sources hold
+     - 108
+     - 0.481
+     - 4
+     - 0.43
+     - 175
+     - met
+   * - sink reset hold
+     - 533
+     - 0.298
+     - 12
+     - 1.29
+     - 199
+     - met
+   * - PMOS cascodes hold
+     - 139
+     - 0.590
+     - 5
+     - 0.54
+     - 192
      - met
    * - NMOS cascode gate hold
      - 11
-     - 0.472
+     - 0.461
      - 1
-     - 0.36
+     - 0.33
      - 29
      - met
 
@@ -1844,78 +1998,78 @@ The lines at ss_hot are listed below.
      - Time (ns)
      - Result
    * - tail x2
-     - 129
-     - 0.363
-     - 5
-     - 0.80
-     - 134
-     - met
-   * - folding sources x2
-     - 659
-     - 0.446
-     - 22
-     - 3.53
+     - 343
+     - 0.263
+     - 8
+     - 1.35
      - 146
      - met
-   * - sink reset x2
-     - 1863
-     - 0.249
-     - 42
-     - 6.73
-     - 156
-     - met
-   * - PMOS cascodes x2
-     - 883
-     - 0.630
-     - 10
-     - 5.34
+   * - folding sources x2
+     - 662
+     - 0.444
+     - 21
+     - 3.55
      - 145
      - met
+   * - sink reset x2
+     - 2002
+     - 0.248
+     - 42
+     - 7.10
+     - 158
+     - met
+   * - PMOS cascodes x2
+     - 872
+     - 0.625
+     - 10
+     - 5.07
+     - 150
+     - met
    * - NMOS cascode gate x2
-     - 77
-     - 0.497
+     - 76
+     - 0.490
      - 1
-     - 0.53
-     - 166
+     - 0.52
+     - 167
      - met
    * - tail hold
-     - 21
-     - 0.362
-     - 1
-     - 0.16
-     - 110
+     - 59
+     - 0.261
+     - 2
+     - 0.34
+     - 100
      - met
    * - folding sources hold
      - 108
-     - 0.446
+     - 0.444
      - 4
-     - 0.64
-     - 131
+     - 0.68
+     - 124
      - met
    * - sink reset hold
-     - 425
-     - 0.249
-     - 10
-     - 1.60
-     - 149
+     - 556
+     - 0.247
+     - 12
+     - 2.03
+     - 153
      - met
    * - PMOS cascodes hold
-     - 150
-     - 0.630
-     - 2
-     - 1.07
-     - 124
+     - 141
+     - 0.625
+     - 5
+     - 0.84
+     - 145
      - met
    * - NMOS cascode gate hold
      - 12
-     - 0.496
+     - 0.489
      - 1
-     - 0.53
+     - 0.52
      - 27
      - met
 
 Every line at ss_cold and ss_hot is printed within 250 ns, the slowest being
-the folding sources of furl_ota at ss_cold with 199 ns. The times at the other
+the folding sources of furl_ota at ss_cold with 204 ns. The times at the other
 corners are listed below in ns and are not judged.
 
 .. list-table::
@@ -1927,59 +2081,59 @@ corners are listed below in ns and are not judged.
      - sf
      - fs
    * - tail x2
-     - 122
-     - 112
-     - 128
-     - 122
+     - 135
+     - 113
+     - 142
+     - 133
    * - folding sources x2
-     - 158
-     - 116
-     - 145
-     - 153
+     - 151
+     - 110
+     - 142
+     - 150
    * - sink reset x2
-     - 152
-     - 127
+     - 149
+     - 124
      - 154
      - 146
    * - PMOS cascodes x2
-     - 150
-     - 116
-     - 141
-     - 148
-   * - NMOS cascode gate x2
-     - 150
-     - 142
-     - 157
-     - 152
-   * - tail hold
-     - 100
-     - 92
-     - 105
-     - 100
-   * - folding sources hold
-     - 142
-     - 104
-     - 131
-     - 137
-   * - sink reset hold
+     - 151
+     - 117
      - 145
-     - 120
-     - 147
-     - 139
+     - 152
+   * - NMOS cascode gate x2
+     - 148
+     - 141
+     - 156
+     - 153
+   * - tail hold
+     - 92
+     - 77
+     - 97
+     - 91
+   * - folding sources hold
+     - 130
+     - 95
+     - 122
+     - 129
+   * - sink reset hold
+     - 142
+     - 117
+     - 149
+     - 141
    * - PMOS cascodes hold
-     - 128
-     - 99
-     - 120
-     - 126
+     - 146
+     - 113
+     - 140
+     - 147
    * - NMOS cascode gate hold
      - 24
      - 23
      - 25
      - 25
 
-The model leaves out the one-shot, the switches that connect the copies and the
-charge that they leave on the line when they turn off. The booster tail lines
-and the booster reference node are not in the table.
+The model leaves out the one-shot, the wake switches in series with the copies
+and the charge that they leave on the line when they turn off. The booster tail
+lines and the booster reference node are not in the table.
 
 3.13 Power-down leakage
 -----------------------
@@ -1993,8 +2147,10 @@ switches on vcm and two on each reference, 24 NMOS pull-downs and clamps and 16
 PMOS pull-ups of 0.065 um2 gate area each, and 8 um2 of comparator input gate
 on each of the threshold pins vthp and vthn. The gate current of the threshold
 pins is read at 1.2 V, the larger of the NMOS and PMOS values, as an upper
-bound. The paths are listed below in nA at 27 C, each with its count of
-parallel paths in parentheses where it has more than one.
+bound. The bias paths are counted as the loop's two branches and seven
+reference branches, each of the loop PMOS width, and not from the devices of
+furl_bias in the sizes file. The paths are listed below in nA at 27 C, each
+with its count of parallel paths in parentheses where it has more than one.
 
 .. list-table::
    :header-rows: 1
@@ -2048,10 +2204,10 @@ parallel paths in parentheses where it has more than one.
      - 11.68
      - 3.18
    * - total
-     - 35.35
+     - 35.36
      - 8.67
 
-The sum at ff is 35.35 nA and is met, 14.65 nA below the limit. The two
+The sum at ff is 35.36 nA and is met, 14.64 nA below the limit. The two
 threshold pins take 23.36 nA of it as upper bounds, and most of the rest is
 the open switches from the pins and the gate current of the pd devices.
 
@@ -2063,29 +2219,30 @@ the open switches from the pins and the gate current of the pd devices.
 --------------
 
 ``python3 -m furl.sizing.plain`` builds furl_ota at transistor level from the
-sizes file and runs it in ngspice at tt and 27 C, in about 4 s. The deck has
-the same sizes and finger counts with real boosters, and the tracking replica
-of the x2 level on a resistor of the replica rppd's value. The booster
-reference is an ideal source at the sink drain level that the sizing code gives
-at tt (0.192 V, section 1.1). The tail current, the reference currents and the
-current of the hold replica are ideal sources, and each folding source and
-booster tail sits on a diode of its own size. The CMFB is an ideal loop on the
-sink gates. Its gain is 100 for the operating point. In the transient the sink
-gate keeps its operating-point level and follows the output common mode with a
-gain of 0.5. A gain of 100 rings against the folding node pole in the
-transient, so the loop is run there as the switched-capacitor loop behaves.
+sizes file and runs it in ngspice at tt and 27 C. The deck has the same sizes
+and finger counts with real boosters, and the tracking replica of the x2 level
+on a resistor of the replica rppd's value, from which an ideal source also
+draws the current of the hold replica. The booster reference is an ideal source
+at the sink drain level that the sizing code gives at tt (0.192 V, section
+1.1). The tail current and the reference currents are ideal sources, and each
+folding source and booster tail sits on a diode of its own size. The CMFB is an
+ideal loop on the sink gates. Its gain is 100 for the operating point. In the
+transient the sink gate keeps its operating-point level and follows the output
+common mode with a gain of 0.5. A gain of 100 rings against the folding node
+pole in the transient, so the loop is run there as the switched-capacitor loop
+behaves.
 
 The gain deck holds the outputs at -R/2, 0 and +R/2 with a DC loop through
 large inductors and reads the differential gain at 10 Hz. The settling deck
 is the x2 network in its amplify phase, with the feedback capacitor, the
-two sampling capacitors, C3 and 70 fF of wiring on each summing node and
-1.38 pF on each output. A bottom-plate step of the sampling capacitors gives a
-0.36 V differential output step, and the settling time is the last time after
-the step at which the output lies outside 0.1 % of the step around its final
-value. The command then runs the gain deck once more with every cascode at 0.13 um.
-It also prints the sizing code's tt figures and exits non-zero
-when the smallest gain differs by more than 3 dB or the settling time by more
-than 20 %.
+two sampling capacitors, C3 and 70 fF of wiring on each summing node. Each
+output carries 1 pF, C, the 100 fF CMFB sense capacitor and 80 fF of wiring. A
+bottom-plate step of the sampling capacitors gives a 0.36 V differential output
+step, and the settling time is the last time after the step at which the output
+lies outside 0.1 % of the step around its final value. The command then runs
+the gain deck once more with every cascode at 0.13 um. It also prints the
+sizing code's tt figures and exits non-zero when the smallest gain differs by
+more than 3 dB or the settling time by more than 20 %.
 
 4.2 Comparison
 --------------
@@ -2101,34 +2258,35 @@ The plain deck and the tt figures of the sizing code are listed below.
      - Difference
    * - Gain at -R/2
      - 70.9 dB
-     - 72.41 dB
-     - 1.5 dB
+     - 73.24 dB
+     - 2.3 dB
    * - Gain at 0
      - 71.0 dB
-     - 72.95 dB
-     - 2.0 dB
+     - 73.79 dB
+     - 2.8 dB
    * - Gain at +R/2
      - 70.9 dB
-     - 72.41 dB
-     - 1.5 dB
+     - 73.24 dB
+     - 2.3 dB
    * - Smallest gain
      - 70.92 dB
-     - 72.41 dB
-     - 1.49 dB
+     - 73.24 dB
+     - 2.32 dB
    * - Settling of 0.36 V to 0.1 %
-     - 239.0 ns
-     - 257.7 ns
-     - deck 7.8 % longer
+     - 246.6 ns
+     - 264.3 ns
+     - deck 7.2 % longer
    * - Smallest gain, every cascode at 0.13 um
      - 52.0 dB (estimate, section 3.4)
-     - 53.45 dB
-     - 1.45 dB
+     - 54.09 dB
+     - 2.09 dB
 
-tests/test_sizing.py holds the smallest gain within 3 dB and the settling time
+The sizing tests hold the smallest gain within 3 dB and the settling time
 within 20 % of the sizing code's tt figures, and the faulted gain of the deck
-below 60 dB. The comparison covers tt only and
-furl_ota only. The deck settles 7.8 % slower than the estimate at tt, and it is
-not run at ss_hot, where the estimate leaves 59.7 ns to the limit.
+below 60 dB. The plain deck covers tt and furl_ota only. It settles 7.2 %
+slower than the estimate at tt, and it is not run at ss_hot, where the estimate
+leaves 46.4 ns to the limit. The ota_ac and ota_settle benches run the
+schematics at every corner, and their figures are given in section 5.
 
 4.3 Switch noise against the architecture
 -----------------------------------------

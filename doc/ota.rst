@@ -9,7 +9,7 @@ in furl/sizing from the gm/ID tables (gm/ID tables, section 1) and from ngspice
 runs of the bias loop, and the same code prints the gain, current, noise,
 settling, wake-up and leakage figures of the sized circuits at every corner.
 ``python3 -m furl.sizing`` prints them and writes the sizes file,
-furl/sizing/sizes.json, in about 30 s. ``python3 -m furl.schematic`` draws the
+furl/sizing/sizes.json, in under a minute. ``python3 -m furl.schematic`` draws the
 three xschem schematics from that file, and the ota_ac and ota_settle benches
 run on them at every corner (section 5). None of the three cells is laid out
 yet. The figures of sections 2 to 4 are estimates from the sizing code on the

@@ -14,8 +14,8 @@ command below.
    git clone <project> furl && cd furl
    HOME=<empty folder> taskset -c 0,1 bash .ci/run
 
-The times of the run on the commit that added the OTA sizing code and its
-design review are listed in the table below, as printed by the script and by
+The times of the run on the commit that added the OTA and bias schematics and
+their benches are listed in the table below, as printed by the script and by
 signoff.
 
 .. list-table::
@@ -23,27 +23,32 @@ signoff.
 
    * - Step
      - Time
-   * - make test (499 tests and one listed miss), with the sizing printout,
+   * - make test (543 tests and one listed miss), with the sizing printout,
        the plain OTA deck and the regenerated gm/ID and leakage tables
-     - 161 s
+     - 231 s
    * - DRC of six cells
-     - 14 s
-   * - Extraction and LVS of six cells
-     - 7 s
-   * - Benches (switch_ron and mirror at five corners, pair_offset and
-       cap_ratio over 40 mismatch samples each)
      - 28 s
+   * - Extraction and LVS of six cells
+     - 24 s
+   * - Benches (switch_ron, mirror, ota_ac and ota_settle at five corners,
+       pair_offset and cap_ratio over 40 mismatch samples each)
+     - 247 s
    * - Four planted faults, each drawn and checked in a copy
-     - 56 s
-   * - Whole script, with netlists, layouts, the structure check and make ratio
-     - 267 s
+     - 77 s
+   * - Whole script, with netlists, layouts, the structure check, make ratio
+       and make compare
+     - 588 s
+
+The run on the commit that added the OTA sizing code took 267 s in all. Its
+benches took 28 s against 247 s here, where ota_ac and ota_settle run at five
+corners, and its tests 161 s against 231 s here.
 
 The run on the commit that added the capacitor array took 220 s in all, and the
 one on the commit that added the differential pair 213 s.
 
-The run ended in SIGNOFF OPEN, with only the locked binding rows open. The
-stage is not built yet, so this time says nothing about the 35-minute budget of
-one sign-off run with the extracted stage. That run is timed when the stage is
+The run ended in SIGNOFF OPEN, with only the locked binding rows open, and
+exited with 0. The stage is not built yet, so this time says nothing about the
+35-minute budget of one sign-off run with the extracted stage. That run is timed when the stage is
 first extracted.
 
 2. Concurrent KLayout runs

@@ -177,8 +177,8 @@ class Corner:
     tables: Tables
     scale: float        # bias current against tt
     cap_scale: float    # capacitor density against tt
-    slope_ut: float     # n UT of the bias loop, V
-    reference: float    # n UT at tt, V
+    slope_ut: float     # loop rppd drop over ln(K), V
+    reference: float    # the same at tt, V
 
 
 def folding_node(targets, sizes, corner, currents):
@@ -187,8 +187,9 @@ def folding_node(targets, sizes, corner, currents):
     The replica drops a copy of the loop current across rppd from VDD, and a
     diode-connected copy of the PMOS cascode at its current density hangs from
     that node, so the cascode gates put the folding nodes at the same level.
-    The drop is n UT ln(K) times a resistor ratio, so it rises with temperature
-    as the folding source's saturation voltage does in weak inversion.
+    The drop is the loop's own rppd drop times a resistor ratio, so it rises
+    with temperature as the folding source's saturation voltage does in weak
+    inversion.
     """
     drop = (targets.vdd - targets.fold_node) * corner.slope_ut / corner.reference
     return targets.vdd - drop
@@ -197,10 +198,10 @@ def folding_node(targets, sizes, corner, currents):
 def sink_drain(targets, sizes, corner, currents):
     """Booster reference: a copy of the loop current through rppd to VSS.
 
-    The loop current is n UT ln(K) over an rppd, so the reference is n UT
-    ln(K) times a resistor ratio and follows n UT from its tt level, the sink's
-    saturation voltage plus the margin. A sink in weak inversion saturates at
-    a few UT, so its saturation voltage follows n UT as well.
+    The reference is the loop's own rppd drop times a resistor ratio, so it
+    follows that drop from its tt level, the sink's saturation voltage plus the
+    margin. The drop rises with temperature, as the saturation voltage of a
+    sink in weak inversion does.
     """
     return sizes.reference_level * corner.slope_ut / corner.reference
 

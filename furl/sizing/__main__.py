@@ -184,7 +184,7 @@ def report(targets, levels, found, core):
             out.append(f"table edge at {name}: {role} " + ", ".join(sorted(notes)))
 
     # current
-    replica, reference = sum(ota.REPLICA_CURRENTS.values()) / 2, ota.SINK_CURRENT
+    replica, reference = sum(ota.REPLICA_CURRENTS.values()), ota.SINK_CURRENT
     branches = (len(cells.LINES) + 2 * len(levels)) * bias.REFERENCE
     parts = list(bias.budget(targets, 1.0, replica, reference, references=branches))
     rows = []

@@ -212,8 +212,10 @@ def startup(core, tables, folder):
 REFERENCES = ("tail_x2", "tail_hold", "fold_x2", "fold_hold", "booster_tail", "sink_x2", "sink_hold")
 
 
-def budget(targets, scale, replica, sink_reference, startup=0.0, references=None):
+def budget(targets, scale, replicas, sink_reference, startup=0.0, references=None):
     """Supply current by part, for a bias current scale against tt.
+
+    replicas is the current of both PMOS cascode replicas together at tt.
 
     references is the sum of the reference branch currents at tt, by default
     one REFERENCE for each of REFERENCES.
@@ -225,7 +227,7 @@ def budget(targets, scale, replica, sink_reference, startup=0.0, references=None
         "sample-and-hold OTA":                 2 * targets.tail_hold * scale,
         "gain boosters, four":                 4 * targets.booster_tail * scale,
         "bias loop and reference branches":    (2 * CORE_CURRENT + references
-                                                + 2 * replica + sink_reference) * scale + startup,
+                                                + replicas + sink_reference) * scale + startup,
         "comparators, latches, clocks":        LOGIC,
     }
     parts["total"] = sum(parts.values())

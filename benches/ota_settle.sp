@@ -6,12 +6,13 @@
 * bottom plates, C3 to vcm, the top-plate wiring, and at each output the
 * specified 1 pF with the sample-and-hold capacitor and 80 fF of wiring.
 *
-* Reset phase, up to tres: the bench holds both outputs and both summing nodes
-* at vcm, and the OTA's common-mode loop is reset (rst high). At tres the bench
-* switches open and rst falls, so the common-mode loop runs on the charge that
-* the reset left. At tstep the bottom plates of C1 and C2 move by 0.9R/4, in
-* opposite senses on the two sides, which asks the differential output to step
-* from 0 to +0.9R (or -0.9R).
+* Reset phase, the x2 stage's 520 ns sampling phase: the bench holds both
+* outputs and both summing nodes at vcm, and the OTA's common-mode loop is reset
+* (rst high). At its end the bench switches open and rst falls, so the
+* common-mode loop runs on the charge that the reset left. After 20 ns of
+* non-overlap the amplify phase starts at tstep: the bottom plates of C1 and C2
+* move by 0.9R/4, in opposite senses on the two sides, which asks the
+* differential output to step from 0 to +0.9R (or -0.9R).
 *
 * settle_ns is the time from tstep until the differential output stays within
 * 0.1 % of the step of its final value (the value 1.2 us after the step), the
@@ -22,7 +23,7 @@
 .param unit=250f full=0.4 step=0.9 sign=1
 .param load={1p + unit + 80f}
 .param drive={step * full / 4}
-.param tres=100n tstep=110n tend=1.31u
+.param tres=520n tstep=540n tend=1.74u
 
 Vdd   vdd  0 {vdd}
 Vss   vss  0 0
@@ -69,17 +70,17 @@ Vbb bb 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 - sign * drive})
       alterparam sign = -1
       reset
     end
-    tran 0.1n 1.31u
+    tran 0.1n 1.74u
     let vo = v(outp) - v(outn)
     let vm = (v(outp) + v(outn)) / 2 - v(vcm)
-    meas tran vfinal find vo at = 1.31u
-    meas tran vbefore find vo at = 109n
-    meas tran cmfinal find vm at = 1.31u
+    meas tran vfinal find vo at = 1.74u
+    meas tran vbefore find vo at = 539n
+    meas tran cmfinal find vm at = 1.74u
     let moved = vfinal - vbefore
     let band = 1e-3 * abs(moved)
     let outside = abs(vo - vfinal) - band
     meas tran tin when outside = 0 cross = last
-    let times[index] = (tin - 110n) * 1e9
+    let times[index] = (tin - 540n) * 1e9
     let steps[index] = moved * 1000
     let modes[index] = cmfinal * 1000
     let errors[index] = 100 * (abs(moved) / 0.36 - 1)

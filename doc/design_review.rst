@@ -152,9 +152,9 @@ table below.
        unmet with this analysis, because it needs gain boosting.
      - The ota_dc_gain row at every corner (ota_ac bench) and the gain_error
        stretch row.
-     - Not written yet. ota_ac comes with step 4 and runs extracted from
-       step 5, gain_error with steps 7 and 8. Open as ``release:bench:ota_ac``
-       and ``release:row:gain_error``.
+     - ota_ac runs on the schematic at every corner (70.4 dB at ff_hot) and
+       runs extracted from step 5, open as ``furl:spec:ota_dc_gain``.
+       gain_error comes with steps 7 and 8, open as ``release:row:gain_error``.
    * - m3
      - The leakage sum left out gate tunnelling (about 0.47 nA/um2 at tt and
        1.75 nA/um2 at ff on NMOS gates at 1.2 V), and short PMOS devices leak
@@ -228,9 +228,9 @@ which L1 is the project's own entry of the first.
      - The ota_dc_gain row at every corner (ota_ac bench), the sizing code's
        gain table with the faulted gain, and the ota_cascode_l_min fault
        entry.
-     - Not written yet. The gain table and ota_ac come with step 4, and
-       ota_ac runs extracted and the fault entry comes with step 5. Open as
-       ``release:study:ota_sizing``, ``release:bench:ota_ac`` and
+     - The gain table is printed, and ota_ac runs on the schematic at every
+       corner (70.4 dB at ff_hot). ota_ac runs extracted and the fault entry
+       comes with step 5. Open as ``furl:spec:ota_dc_gain`` and
        ``release:fault:ota_cascode_l_min``.
    * - C3
      - In power-down the outputs were clamped to vcm and the CMFB-driven
@@ -302,8 +302,9 @@ in the table below.
      - The booster margin in the sizing code at every corner, and the
        ota_dc_gain row (ota_ac bench).
      - The sizing code prints the booster margin at every corner
-       (``python3 -m furl.sizing``, the OTA datasheet), 60 mV or more. ota_ac is
-       not written yet and stays open as ``release:bench:ota_ac``.
+       (``python3 -m furl.sizing``, the OTA datasheet), 60 mV or more. ota_ac
+       runs on the schematic at every corner and extracted from step 5, open
+       as ``furl:spec:ota_dc_gain``.
    * - D2
      - Power-down leaves every bias line at a rail. The cascode gates are
        310 fF (PMOS, x2 OTA) and 120 fF (NMOS) and the sample-and-hold sink
@@ -411,8 +412,8 @@ in the table below.
        every corner (the architecture, sections 4.3 and 4.5).
      - ota_settle, and stage_settle at all five corners, where a slow doublet
        shows as a long tail outside the 0.1 % band.
-     - Not written yet. ota_settle comes with step 4, stage_settle with
-       steps 7 and 8. Open as ``release:bench:ota_settle`` and
+     - ota_settle meets its 330 ns on the schematic at every corner
+       (315.5 ns at ss_cold). stage_settle comes with steps 7 and 8, open as
        ``release:bench:stage_settle``.
 
 
@@ -467,8 +468,8 @@ figures quoted there.
        corner, and every saturation margin 31 mV or more.
      - The sizing code's gain, booster and saturation tables, and ota_ac at
        -R/2 to +R/2 and at R at all five corners and at the 1.08 V crossing.
-     - Printed now. ota_ac is open as ``release:bench:ota_ac``, and the
-       crossing as ``release:study:crossings``.
+     - Printed now. ota_ac runs on the schematic at every corner, and the
+       crossing is open as ``release:study:crossings``.
    * - E3
      - The sample-and-hold OTA as the same cell at a sixth of the current put
        2.0 and 2.6 pF on its lines for no gain, and a buffer offset of 5 mV on
@@ -532,3 +533,115 @@ figures quoted there.
      - The noise sizing from .noise.
      - Printed now (0.475 LSB at ff_hot). The bench is open as
        ``release:study:noise_sizing``.
+
+
+5. Review of the change after the schematics
+============================================
+
+The schematics of step 4 were probed at transistor level before this review.
+The hold OTA missed its phase in the two-capacitor transfer, a flip-around
+network settled in time, the bias took 0.4 to 1.7 us to wake, and the OTA cells
+placed kit devices directly. The plan was changed to a flip-around
+sample-and-hold, a wake-up redesign against a new bench, and an OTA composed of
+primitives. One reviewer read the requirements and the changed plan, ran
+operating points and AC runs on the step-4 netlists at the five corners and a
+large-signal model of the hold, and brought the findings in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - Separate wake-up limits of 0.4 mV on the held value and on the residue
+       pass a hold that is 0.35 mV low and a residue that is 0.35 mV low, but
+       the x2 stage doubles the hold error, so the first residue is 1.05 mV
+       off against the 0.8 mV band and wake_us reads 3 us.
+     - serious
+     - The two amplifiers are chained in ota_wake as in the stage, so the
+       residue difference holds twice the hold error, and it is held to
+       0.4 mV.
+     - ota_wake at every corner (architecture, section 7.8).
+     - Not written yet, step 4d. Open as ``release:bench:ota_wake``.
+   * - F2
+     - On the schematics the folding sources carry 5 to 11 % less than the
+       tail at four corners (x2 OTA at ff_hot: 20.9 against 23.5 uA).
+       Raising them to the tail gives 62.5 uA at ff_hot before the
+       comparators, and the current rises 42 % from tt to ff_hot, not 29 %.
+     - serious
+     - The folding current may fall below the tail where ota_settle at
+       +/-0.9R still settles within its limit at every corner. The budget
+       text gives the schematic figures (39.8 uA at tt, 56.4 uA at ff_hot).
+     - ota_settle at every corner, the folding-to-tail ratio per corner, and
+       stage_power for the current.
+     - ota_settle meets its 330 ns at every corner (315.5 ns at ss_cold). The
+       ratio per corner is not printed yet. Open as
+       ``release:study:folding_ratio``, and the current as
+       ``release:study:ota_current_ff_hot`` and ``release:bench:stage_power``.
+   * - F3
+     - In the second cycle the former x2 feedback capacitor joins the hold's
+       load at +r1/2 on each side while the hold drives toward -r1/2. At
+       r1 = 0.9 R the charge to be slewed grows from 0.108 to 0.153 pC per
+       side, and a large-signal model settles in 417 to 444 ns at ss_cold
+       against 380 ns.
+     - serious
+     - The hold phase is the longer one (520 ns against 440 ns), the hold
+       limit on the schematic is 450 ns, and the bench runs the inversion
+       cycle with the rotated x2 capacitors charged from the cycle before.
+     - ota_hold_settle at every corner, in the first cycle and the inversion
+       cycle at +/-0.95 R and +/-R, held by the hold_settling row.
+     - Met on the schematic: 423.7 ns at ss_cold in the inversion cycle at R,
+       309.0 ns at tt (FURL OTA and bias, section 5.8). Extracted with the
+       layout of step 5, open as ``release:cell:furl_ota_hold``.
+   * - F4
+     - With its reset switch closed the x2 sink reset line carries both sink
+       gates and the 1.27 pF level-shift capacitor on a 0.14 uA diode, a time
+       constant of about 1 us. One reset phase then restores 35 to 40 % of a
+       deviation, and each 1 mV left on the line gives about 6.6 mV of output
+       common mode in the first amplify phase.
+     - serious
+     - The common-mode node of each OTA counts as a bias line in the wake-up
+       design and in the sizing code's line table, and is shrunk or driven at
+       matched current density during the wake one-shot.
+     - ota_wake, which prints the common-mode node's settling.
+     - Not written yet, step 4d. Open as ``release:bench:ota_wake``.
+   * - f1
+     - Crossing only the output side of the hold capacitors in the inversion
+       cycle closes each capacitor from an output to the wrong OTA input, a
+       positive loop that latches to a rail.
+     - minor
+     - The inversion is made at sampling, as in figure 5.16, with each hold
+       capacitor taking the opposite x2 output. No crossing switch touches a
+       summing node.
+     - The inversion runs of ota_hold_settle, held by the hold_static_error
+       row, and stage_conversion.
+     - The inversion cycle holds the negated x2 output within 0.040 % at
+       every corner on the schematic. stage_conversion comes with step 7,
+       open as ``release:bench:stage_conversion``.
+   * - f2
+     - A hold that is slow at the comparator strobe can flip a decision near
+       R/4 and change the residue by R, while the held value at the end of
+       the phase is still right.
+     - minor
+     - ota_wake also compares the held value at the strobe with the always-on
+       run, within 1 mV.
+     - ota_wake, and the strobe error of ota_hold_settle.
+     - ota_hold_settle holds a value 2 mV above the threshold within 0.25 mV
+       at the strobe at every corner. ota_wake is open as
+       ``release:bench:ota_wake``.
+   * - f3
+     - The budget table still stated 41.5 uA at tt, 53.5 uA at ff_hot and a
+       29 % rise.
+     - minor
+     - The text gives the schematic figures, and the sizing code prints the
+       table from operating points that match the schematics.
+     - ota_ac's supply current at every corner, and stage_power.
+     - The schematic figures are in FURL OTA and bias, section 5.6 (39.85 uA
+       at tt, 56.45 uA at ff_hot). The sizing code's table still takes the
+       folding sources at the tail current. Open as
+       ``release:study:ota_current_ff_hot``.

@@ -10,8 +10,8 @@ runs of the bias loop, and the same code prints the gain, current, noise,
 settling, wake-up and leakage figures of the sized circuits at every corner.
 ``python3 -m furl.sizing`` prints them and writes the sizes file,
 furl/sizing/sizes.json, in under a minute. ``python3 -m furl.schematic`` draws the
-three xschem schematics from that file, and the ota_ac and ota_settle benches
-run on them at every corner (section 5). None of the three cells is laid out
+three xschem schematics from that file, and the ota_ac, ota_settle and
+ota_hold_settle benches run on them at every corner (section 5). None of the three cells is laid out
 yet. The figures of sections 2 to 4 are estimates from the sizing code on the
 commit that carries this file, not results of sign-off. The folding node level,
 the second OTA cell, the wake drive and the start-up follow the review of the
@@ -2485,12 +2485,15 @@ unity gain.
 ------------
 
 The ota_settle bench (benches/ota_settle.sp) places furl_ota and furl_bias in
-the same network. Up to 100 ns the bench holds both outputs and both summing
-nodes at vcm through switches, and rst is high. At 100 ns the switches open and
-rst falls, so the common-mode loop runs on the charge that the reset left. At
-110 ns the bottom plates of the sampling capacitors move by 0.9 R / 4 in
-opposite senses on the two sides, which steps the differential output from 0 to
-+0.9 R, and in a second run to -0.9 R. settle_ns is the time from the step until
+the same network and runs the stage clock's phases: the x2 stage samples for
+520 ns while the sample-and-hold holds, and amplifies for 440 ns, with 20 ns of
+non-overlap after each phase. In the sampling phase the bench holds both
+outputs and both summing nodes at vcm through switches, and rst is high. At
+520 ns the switches open and rst falls, so the common-mode loop runs on the
+charge that the reset left. At 540 ns, the start of the amplify phase, the
+bottom plates of the sampling capacitors move by 0.9 R / 4 in opposite senses
+on the two sides, which steps the differential output from 0 to +0.9 R, and in
+a second run to -0.9 R. settle_ns is the time from the step until
 the differential output stays within 0.1 % of the step of its value 1.2 us
 after the step, the larger of the two steps. The figures below come from
 ``signoff sim signoff/furl.toml ota_settle --schematic`` on the commit that
@@ -2532,7 +2535,10 @@ symmetric.
      - -2.2
 
 Every corner meets the project's ota_settling row of 330 ns on the schematic.
-ss_cold is the slowest, with 14.5 ns left. The output common mode settles 20 to
+ss_cold is the slowest, with 14.5 ns left. The figures are those of the earlier
+bench, whose reset phase ended at 100 ns with 10 ns before the step. With the
+phases of the stage clock the bench gives the same figures to the precision of
+the table (260.37 ns at tt and 315.46 ns at ss_cold). The output common mode settles 20 to
 37 mV above vcm at tt and at the cold corners. That is the sink gate step of
 section 5.2 divided by the common-mode loop's division of about eight, because
 the sink reset line's replica runs its sink finger at its own gate voltage,
@@ -2703,6 +2709,207 @@ cannot be made again from the repository.
        17 mV at tt.
 
 
+5.8 Sample-and-hold settling
+----------------------------
+
+The sample-and-hold is a flip-around stage (section 5.5 of the architecture).
+In its sampling phase, the x2 stage's 440 ns amplify phase, each hold
+capacitor C_SH (one unit of 250 fF) takes the signal on its bottom plate while
+its top plate sits at vcm on the OTA input, and the OTA outputs are held at vcm
+with the common-mode loop in reset. After 20 ns of non-overlap the 520 ns hold
+phase starts, and each bottom plate is switched to the OTA output on its own
+side, so the capacitor that took the signal closes the loop. The held value is
+the sampled one whatever the capacitor's value, and the feedback factor is
+about 0.8. The inversion of the second cycle is made at sampling: each hold
+capacitor takes the x2 output of the other side, and no switch that crosses the
+sides touches a summing node.
+
+The ota_hold_settle bench (benches/ota_hold_settle.sp) places furl_ota_hold,
+biased by furl_bias, in this network with the load of the stage. The load
+components are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Component
+     - Value
+   * - Each output
+     - x2 capacitors that sample in the next cycle, top plates on vcm
+     - 2 x 250 fF
+   * - Each output
+     - inputs of both comparators
+     - 40 fF
+   * - Each output
+     - wiring
+     - 80 fF
+   * - Each output
+     - three switches
+     - 27 fF
+   * - Each summing node
+     - top-plate wiring
+     - 30 fF
+   * - Each summing node
+     - off reset switch (furl_switch, measured by an AC run)
+     - 9 fF
+   * - Every switch
+     - on-resistance of the bench switch
+     - 2 kOhm
+
+The common-mode sense capacitors of 100 fF are inside furl_ota_hold. The bench
+switches are ideal elements with the on-resistance above, so charge injection
+is not in these figures. It is in the stage benches, which use furl_switch.
+
+The bench makes seven runs at each corner. The first cycle holds +R and -R
+with every load empty. The inversion cycle holds -r1 for r1 of +0.95 R, -0.95 R,
++R and -R: the x2 stage's outputs stand at plus and minus r1 / 2 about vcm,
+each hold capacitor takes the output of the other side, and the capacitor that
+was the x2 feedback capacitor in the first cycle joins the hold's load with its
+bottom plate still at vcm + r1 / 2 on its side (design review, section 5, F3).
+At the start of the hold that capacitor pulls the output the wrong way by
+charge sharing before the OTA drives it to -r1 / 2. The last run is an
+inversion cycle that holds 0.102 V, 2 mV above the upper comparator threshold,
+where a late hold would change a decision. The hold is stretched to 1 us so
+that its final value is the settled one. settle_ns is the time from the start
+of the hold until the differential output stays within 0.1 % of that final
+value, the largest over the runs. The static error is the final value against
+the sampled one (the negated x2 output in the inversion cycle), and the strobe
+error is the held value 250 ns into the hold, where the comparators decide,
+against the final value.
+
+The settling times below come from ``signoff sim signoff/furl.toml
+ota_hold_settle --schematic --corner C`` for each corner C, on the commit that
+added the bench. Each pair of runs of opposite sign gave the same figures,
+because the schematic is symmetric, so each column gives one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cycle, R (ns)
+     - Inversion, 0.95 R (ns)
+     - Inversion, R (ns)
+     - Near the threshold (ns)
+     - Largest against 450 ns
+   * - tt
+     - 269.2
+     - 302.6
+     - 309.0
+     - 231.6
+     - met
+   * - ss_cold
+     - 361.2
+     - 412.9
+     - 423.7
+     - 283.2
+     - met
+   * - ss_hot
+     - 297.0
+     - 328.8
+     - 334.6
+     - 267.2
+     - met
+   * - ff_cold
+     - 250.5
+     - 287.7
+     - 295.3
+     - 199.5
+     - met
+   * - ff_hot
+     - 214.9
+     - 238.9
+     - 243.2
+     - 195.8
+     - met
+
+Every corner meets the project's hold_settling row of 450 ns on the schematic,
+and ss_cold is the slowest with 26.3 ns left. The inversion cycle at R is the
+worst case at every corner. It takes 13 to 18 % longer than the first cycle,
+against the 19 to 27 % that the large-signal model of the design review gave
+at ss_cold. The constant-gm bias gives the hold tail its least current at
+ss_cold, where most of the step is slewed.
+
+The two-capacitor transfer of figure 5.16 of the dissertation, with the same
+amplifier, took 503 ns at tt, 572 ns at ss_hot and 636 ns at ss_cold for a
+0.9 R step from loads at vcm. Those figures come from the probe that the
+architecture records (section 4.3) and were not run again here. The
+flip-around first cycle, at the larger step of R, takes 269.2, 297.0 and
+361.2 ns at the same corners.
+
+The static and strobe errors are listed below in mV, with the sign of the run
+that holds +R in the first cycle and of the run with r1 = +R in the inversion
+cycle, which holds -R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Static, first cycle
+     - Static, inversion
+     - Static, largest (%)
+     - Strobe, first cycle
+     - Strobe, inversion
+     - Strobe, near the threshold
+     - Output common mode
+   * - tt
+     - -0.108
+     - +0.108
+     - 0.027
+     - -0.74
+     - +2.64
+     - -0.057
+     - 11.7
+   * - ss_cold
+     - -0.084
+     - +0.084
+     - 0.021
+     - -7.95
+     - +40.76
+     - -0.249
+     - 15.0
+   * - ss_hot
+     - -0.133
+     - +0.133
+     - 0.033
+     - -1.46
+     - +4.08
+     - -0.163
+     - 6.6
+   * - ff_cold
+     - -0.091
+     - +0.091
+     - 0.023
+     - -0.41
+     - +2.23
+     - -0.015
+     - 17.9
+   * - ff_hot
+     - -0.161
+     - +0.157
+     - 0.040
+     - -0.11
+     - +0.31
+     - -0.013
+     - 7.0
+
+The held value falls short of the sampled one by 0.021 to 0.040 %, and the
+inversion cycle holds the negated x2 output with the same error, well inside
+the 0.1 % band of the project's hold_static_error row. The static error is a
+second simulation of the hold OTA's gain: 0.0271 % at tt with a feedback factor
+of about 0.80 gives an open-loop gain of 1 / (0.80 x 0.000271) = 4610, or
+73.3 dB, against 74.25 dB from ota_ac at an output of 0. The static error
+averages the gain over the output range up to R, where it is lower.
+
+At the strobe a full-scale inversion step is still 40.8 mV short at ss_cold,
+where it is mostly slewed. That value lies 0.3 V from either threshold, so the
+decision does not change. A held value 2 mV above the threshold is within
+0.25 mV of its final value at the strobe at every corner, so the comparators'
+decision there is the one that the settled value gives. The output common mode
+ends 6.6 to 17.9 mV above vcm.
+
+One run of the bench at one corner takes about 70 s on one core.
+
+
 6. Open items
 =============
 
@@ -2713,8 +2920,9 @@ The following items are not done yet:
 - the ota_wake bench: the start-up from the zero state, the wake-up of every
   bias line with its copies, and the startup_removed fault. furl_bias has been
   simulated in its operating point only.
-- a settling bench for furl_ota_hold in the sample-and-hold network, and its gm
-  against the 27 uS of section 4.3 of the architecture.
+- the hold bench's switches, which are ideal elements with a fixed
+  on-resistance (section 5.8), so the charge injection of the stage's switches
+  is left to the stage benches.
 - the folding sources, which carry 5 to 10 % less than the tail (section 5.4),
   so a fully steered pair takes the difference from the cascode branch while
   slewing. A diode finger run at the folding source's Vds would restore the

@@ -7,11 +7,12 @@ import json
 import math
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from furl.sizing import __main__ as report
-from furl.sizing import bias, ota, plain
+from furl.sizing import bias, cells, ota, plain
 from furl.sizing.devices import SizingError, Tables
 from furl.studies import gmid, leakage
 
@@ -187,6 +188,20 @@ def test_weakest_of_nothing_fails():
         ota.weakest({})
 
 
+@pytest.mark.parametrize("figures, expected", [
+    ({"tt": 289e-9, "ss_cold": 397e-9}, ("ss_cold", 397e-9)),
+    ({"ss_cold": 397e-9, "tt": 289e-9}, ("ss_cold", 397e-9)),
+    ({"ff_hot": 222e-9, "ss_hot": 398e-9, "ss_cold": 397e-9}, ("ss_hot", 398e-9)),
+])
+def test_slowest_corner_in_both_orders(figures, expected):
+    assert ota.slowest(figures) == expected
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(SizingError):
+        ota.slowest({})
+
+
 @pytest.mark.parametrize("name, inside, past", [
     ("gain_db",        66.0,     65.99),
     ("gain_full_db",   63.0,     62.99),
@@ -195,6 +210,7 @@ def test_weakest_of_nothing_fails():
     ("current",        60e-6,    60.01e-6),
     ("noise_lsb",      0.5,      0.5001),
     ("settling",       330e-9,   330.1e-9),
+    ("hold_settling",  450e-9,   450.1e-9),
     ("wake",           250e-9,   250.1e-9),
     ("leakage",        50e-9,    50.01e-9),
 ])
@@ -241,6 +257,84 @@ def test_ktc_against_the_closed_form():
     closed = (10.5 * 4 ** bits - 48) / 3 * kt / unit / 4 ** (bits - 1)
     assert ota.ktc_noise(targets, 27, unit) == pytest.approx(math.sqrt(closed), rel=1e-9)
     assert ota.ktc_noise(targets, 27, unit) == pytest.approx(0.482e-3, rel=0.01)
+
+
+# A hold OTA of gm = 31 uS and Cgg = 5 fF, a 2.58 uA tail, at typical
+# capacitors: beta = 250 / (250 + 5 + 30 + 9) = 0.85034 and
+# C_L = 2 x 250 + 40 + 80 + 27 + 100 + 250 (1 - beta) = 784.415 fF
+HAND_BETA = 0.850340
+HAND_LOAD = 784.415e-15
+
+
+def fixed_half(monkeypatch, gm=31e-6, cgg=5e-15):
+    devices = {"input": SimpleNamespace(gm=gm, cgg=cgg, length=0.5),
+               "fold": SimpleNamespace(gm=40e-6), "sink": SimpleNamespace(gm=30e-6)}
+    monkeypatch.setattr(ota, "half_circuit", lambda *args, **options: {"gm": gm, "devices": devices})
+    tables = SimpleNamespace(temp=27, limit=lambda *args: 25.0)
+    return SimpleNamespace(name="hand", tables=tables, scale=1.0, cap_scale=1.0)
+
+
+def test_hold_settling_by_hand(monkeypatch):
+    corner = fixed_half(monkeypatch)
+    figures = ota.hold_settling(ota.Targets(), None, corner, 2.58e-6)
+    assert figures["beta"] == pytest.approx(HAND_BETA, rel=1e-5)
+    assert figures["load"] == pytest.approx(HAND_LOAD, rel=1e-5)
+
+    # tau = 29.757 ns, slew rate 3.2891 V/us, so linear settling starts 97.87 mV
+    # from the end and takes tau ln(97.87 / 0.4) = 163.66 ns
+    assert figures["tau"] == pytest.approx(29.757e-9, rel=1e-4)
+    assert figures["slew_rate"] == pytest.approx(3.2891e6, rel=1e-4)
+
+    # first cycle: the output starts at 37.415 / 784.415 x 0.4 = +19.08 mV
+    first = figures["first"]
+    assert first["start"] == pytest.approx(19.079e-3, rel=1e-3)
+    assert first["slewing"] == pytest.approx(86.06e-9, rel=1e-3)
+    assert first["total"] == pytest.approx(249.72e-9, rel=1e-3)
+
+    # inversion cycle: (250 - 37.415) / 784.415 x 0.4 = +108.40 mV against -0.4 V
+    inverted = figures["inverted"]
+    assert inverted["start"] == pytest.approx(108.404e-3, rel=1e-3)
+    assert inverted["step"] == pytest.approx(0.508404, rel=1e-4)
+    assert inverted["slewing"] == pytest.approx(124.82e-9, rel=1e-3)
+    assert inverted["total"] == pytest.approx(288.48e-9, rel=1e-3)
+    assert figures["total"] == inverted["total"]
+
+
+@pytest.mark.parametrize("gm, tail", [(31e-6, 0.0), (float("nan"), 2.58e-6), (-31e-6, 2.58e-6)])
+def test_hold_settling_without_a_current_or_gm_fails(monkeypatch, gm, tail):
+    corner = fixed_half(monkeypatch, gm=gm)
+    with pytest.raises(SizingError, match="positive gm"):
+        ota.hold_settling(ota.Targets(), None, corner, tail)
+
+
+def test_hold_settling_at_tt(corners):
+    targets = ota.Targets()
+    hold = ota.size(targets, corners[0]["tt"].tables, level="hold")
+    cells.apply_units(targets, hold, "hold")
+    tail = cells.tail_current(targets, "hold")
+    assert tail == pytest.approx(2.583e-6, rel=1e-3)
+    figures = ota.hold_settling(targets, hold, corners[0]["tt"], tail)
+    assert 25e-6 < figures["gm"] < 37e-6
+    assert 0.78 < figures["beta"] < 0.9
+    assert 0.75e-12 < figures["load"] < 0.85e-12
+    assert 230e-9 < figures["first"]["total"] < figures["inverted"]["total"] < 330e-9
+
+
+def test_amplifier_noise_by_hand(monkeypatch):
+    corner = fixed_half(monkeypatch)
+    kt = 1.380649e-23 * 300.15
+    slope = 1 / (kt / 1.602176634e-19 * 25.0)
+    density = 2 * 4 * kt * slope * (2 / 3) / 31e-6 * (1 + 40 / 31 + 30 / 31)
+
+    # x2: beta = 250 / (4 x 250 + 5 + 70) and C_L = 1000 + 250 + 250 (1 - beta) + 180 fF
+    x2 = density * 31e-6 / (4 * 0.232558 * 1621.86e-15)
+    hold = density * 31e-6 / (4 * HAND_BETA * HAND_LOAD)
+    weights = (1 - 4.0 ** -8) / 3
+    hand = math.sqrt(hold * (1 + 4 * weights) + x2 * weights)
+    total, samples = ota.amplifier_noise(ota.Targets(), {"x2": None, "hold": None}, corner, 2.58e-6)
+    assert samples["hold"] == pytest.approx(hold, rel=1e-5)
+    assert samples["x2"] == pytest.approx(x2, rel=1e-5)
+    assert total == pytest.approx(hand, rel=1e-5)
 
 
 def test_loop_carries_its_current_at_tt(tmp_path, corners):

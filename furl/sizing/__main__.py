@@ -29,6 +29,7 @@ LIMITS = {
     "current":         ("<=", 60e-6),     # A, the active current row
     "noise_lsb":       ("<=", 0.5),
     "settling":        ("<=", 330e-9),    # s, schematic budget of the 400 ns row
+    "hold_settling":   ("<=", 450e-9),    # s, the hold in its inversion cycle, schematic
     "wake":            ("<=", 250e-9),    # s, each bias line at the slowest corners
     "leakage":         ("<=", 50e-9),     # A, at ff and 27 C
 }
@@ -218,10 +219,11 @@ def report(targets, levels, found, core):
 
     # noise
     lsb = 2 * targets.full_scale / 2 ** targets.bits
+    hold_tail = cells.tail_current(targets, "hold")
     rows = []
     for name, corner in found.items():
         switch = ota.ktc_noise(targets, corner.tables.temp, targets.unit * corner.cap_scale)
-        amplifier, _ = ota.amplifier_noise(targets, levels, corner)
+        amplifier, _ = ota.amplifier_noise(targets, levels, corner, hold_tail)
         total = (switch ** 2 + amplifier ** 2) ** 0.5
         rows.append([name, f"{switch * 1e3:.3f}", f"{amplifier * 1e3:.3f}", f"{total * 1e3:.3f}",
                      f"{total / lsb:.3f}", verdict(meets("noise_lsb", total / lsb))])
@@ -233,15 +235,33 @@ def report(targets, levels, found, core):
     rows, times = [], {}
     for name, corner in found.items():
         figures = ota.settling(targets, sizes, corner)
-        times[name] = -figures["total"]
+        times[name] = figures["total"]
         rows.append([name, f"{figures['beta']:.3f}", f"{figures['load'] * 1e12:.3f}",
                      f"{figures['gm'] * 1e6:.0f}", f"{figures['tau'] * 1e9:.1f}",
                      f"{figures['slewing'] * 1e9:.1f}", f"{figures['linear'] * 1e9:.1f}",
                      f"{figures['total'] * 1e9:.1f}", verdict(meets("settling", figures["total"]))])
     out += table("Settling of a 0.9 R step to 0.1 % (estimate), ns, against 330 ns",
                  ["corner", "beta", "C_L pF", "gm uS", "tau", "slewing", "linear", "total", ""], rows)
-    corner, value = ota.weakest(times)
-    out.append(f"slowest corner: {corner}, {-value * 1e9:.1f} ns")
+    corner, value = ota.slowest(times)
+    out.append(f"slowest corner: {corner}, {value * 1e9:.1f} ns")
+
+    # hold settling
+    rows, times = [], {}
+    for name, corner in found.items():
+        figures = ota.hold_settling(targets, levels["hold"], corner, hold_tail)
+        times[name] = figures["total"]
+        cycles = [f"{figures[cycle][part] * 1e9:.1f}" for cycle in ("first", "inverted")
+                  for part in ("slewing", "linear", "total")]
+        rows.append([name, f"{figures['beta']:.3f}", f"{figures['load'] * 1e12:.3f}",
+                     f"{figures['gm'] * 1e6:.1f}", f"{figures['tau'] * 1e9:.1f}"] + cycles
+                    + [verdict(meets("hold_settling", figures["total"]))])
+    out += table(f"Flip-around hold to 0.1 % of R (estimate), tail {hold_tail * 1e6:.2f} uA at tt: "
+                 f"slewing, linear and total of the first cycle, then of the inversion cycle, ns, "
+                 f"against 450 ns",
+                 ["corner", "beta", "C_L pF", "gm uS", "tau", "slewing", "linear", "first",
+                  "slewing", "linear", "inverted", ""], rows)
+    corner, value = ota.slowest(times)
+    out.append(f"slowest corner of the hold: {corner}, {value * 1e9:.1f} ns")
 
     # bias lines
     copies = {line.name: line.copies for line in bias_lines(targets, levels, tt)}

@@ -85,6 +85,11 @@ def line_counts(targets, level):
             "booster_tail": max(1, round(targets.booster_tail / bias.REFERENCE))}
 
 
+def tail_current(targets, level):
+    """The tail that the reference lines give one OTA at tt."""
+    return line_counts(targets, level)["tail"] * bias.REFERENCE
+
+
 def apply_units(targets, sizes, level):
     """One finger per line current for the biased roles, and cascode fingers, in place.
 

@@ -26,14 +26,20 @@ class Targets:
     wiring: float       = 80e-15
     cmfb_sense: float   = 100e-15   # sense capacitor on each output
     summing_wiring: float = 70e-15  # top plates of one node to vss in the array
-    hold_load: float    = 0.6e-12   # sample-and-hold output load
-    hold_beta: float    = 0.46
     tail_x2: float      = 15.5e-6
     tail_hold: float    = 2.5e-6
     booster_tail: float = 0.5e-6
     step: float         = 0.9       # of R
     settle_band: float  = 1e-3
     bits: int           = 9
+
+    # flip-around hold, each side
+    hold_comparators: float    = 40e-15    # two comparator inputs
+    hold_wiring: float         = 80e-15
+    hold_switches: float       = 27e-15
+    hold_summing: float        = 30e-15    # top-plate wiring on the summing node
+    hold_summing_switch: float = 9e-15     # the reset switch there, off
+    hold_level: float          = 1.0       # held value and first residue, of R
 
 
 # Channel length and gm/ID at tt of every OTA role; W follows from the current
@@ -100,6 +106,14 @@ def weakest(figures):
     if not figures:
         raise SizingError("no corner to judge")
     name = min(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+def slowest(figures):
+    """The corner with the greatest figure, as (corner, figure)."""
+    if not figures:
+        raise SizingError("no corner to judge")
+    name = max(figures, key=lambda key: figures[key])
     return name, figures[name]
 
 
@@ -314,6 +328,53 @@ def settling(targets, sizes, corner):
             "bandwidth": beta * gm / (2 * math.pi * load)}
 
 
+def hold_feedback(targets, sizes, corner, tail):
+    """Feedback factor and load of the flip-around hold at this corner."""
+    half = half_circuit(targets, sizes, corner, tail, targets.vcm)
+    unit = targets.unit * corner.cap_scale
+    summing = half["devices"]["input"].cgg + targets.hold_summing + targets.hold_summing_switch
+    beta = unit / (unit + summing)
+
+    # the two x2 capacitors of the next cycle, comparators, wiring and switches
+    external = 2 * unit + targets.hold_comparators + targets.hold_wiring + targets.hold_switches
+    load = external + targets.cmfb_sense * corner.cap_scale + unit * (1 - beta)
+    return beta, load, half
+
+
+def hold_settling(targets, sizes, corner, tail):
+    """Slewing and linear settling of the hold to 0.1 % of its held value.
+
+    The output starts where the switched charge leaves it at the start of the
+    hold. The sampling capacitor brings C_SH (1 - beta) of the held value with
+    it, and in the inversion cycle the former x2 feedback capacitor joins at
+    +r1/2 on the side that the hold drives to -r1/2, so the output first
+    moves the wrong way.
+    """
+    beta, load, half = hold_feedback(targets, sizes, corner, tail)
+    unit = targets.unit * corner.cap_scale
+    gm = half["gm"]
+    held = targets.hold_level * targets.full_scale
+    if not (gm > 0 and tail > 0 and held > 0 and load > 0):
+        raise SizingError(f"hold settling needs a positive gm, tail, held value and load, "
+                          f"not {gm:g} S, {tail:g} A, {held:g} V and {load:g} F")
+    tau = load / (beta * gm)
+    rate = tail * corner.scale / load
+    band = targets.settle_band * held
+    figures = {"beta": beta, "load": load, "gm": gm, "tau": tau, "slew_rate": rate}
+
+    # differential held value and the former feedback capacitor's residue
+    for cycle, final, residue in (("first", held, 0.0), ("inverted", -held, held)):
+        start = (unit * (1 - beta) * final + unit * residue) / load
+        step = abs(final - start)
+        linear_start = min(step, rate * tau)
+        slewing = (step - linear_start) / rate
+        linear = max(0.0, tau * math.log(linear_start / band))
+        figures[cycle] = {"start": start, "step": step, "slewing": slewing, "linear": linear,
+                          "total": slewing + linear}
+    figures["total"] = max(figures["first"]["total"], figures["inverted"]["total"])
+    return figures
+
+
 def booster_figures(targets, sizes, corner, tail):
     """Booster margin, unity-gain frequency and the OTA's non-dominant pole."""
     half = half_circuit(targets, sizes, corner, tail, targets.swing[0])
@@ -362,7 +423,7 @@ def ktc_noise(targets, temp_c, unit):
     return math.sqrt(first + second) / 2 ** (cycles - 1)
 
 
-def amplifier_noise(targets, levels, corner):
+def amplifier_noise(targets, levels, corner, hold_tail=None):
     """Input-referred thermal noise of both OTAs over their noise bandwidths, V rms.
 
     Each OTA's input density follows equation 5.88 with the channel noise of
@@ -370,9 +431,9 @@ def amplifier_noise(targets, levels, corner):
     """
     kt = 1.380649e-23 * (corner.tables.temp + 273.15)
     gamma = 2.0 / 3.0
+    hold_tail = targets.tail_hold if hold_tail is None else hold_tail
     samples = {}
-    for name, tail, beta, load in (("x2", targets.tail_x2, None, None),
-                                   ("hold", targets.tail_hold, targets.hold_beta, targets.hold_load)):
+    for name, tail in (("x2", targets.tail_x2), ("hold", hold_tail)):
         sizes = levels[name]
         half = half_circuit(targets, sizes, corner, tail, targets.vcm)
         devices = half["devices"]
@@ -381,8 +442,10 @@ def amplifier_noise(targets, levels, corner):
         gm = devices["input"].gm
         density = 2 * 4 * kt * slope * gamma / gm * (
             1 + devices["fold"].gm / gm + devices["sink"].gm / gm)
-        if beta is None:
-            beta, load, _ = feedback(targets, levels["x2"], corner)
+        if name == "x2":
+            beta, load, _ = feedback(targets, sizes, corner)
+        else:
+            beta, load, _ = hold_feedback(targets, sizes, corner, tail)
         samples[name] = density * gm / (4 * beta * load)
     cycles = targets.bits - 1
     variance = samples["hold"] + sum((4 * samples["hold"] + samples["x2"]) / 4 ** k

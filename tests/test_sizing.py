@@ -12,7 +12,7 @@ from types import SimpleNamespace
 import pytest
 
 from furl.sizing import __main__ as report
-from furl.sizing import bias, cells, ota, plain
+from furl.sizing import bias, cells, compare, ota, plain
 from furl.sizing.devices import SizingError, Tables
 from furl.studies import gmid, leakage
 
@@ -318,6 +318,7 @@ def test_hold_settling_at_tt(corners):
     assert 0.78 < figures["beta"] < 0.9
     assert 0.75e-12 < figures["load"] < 0.85e-12
     assert 230e-9 < figures["first"]["total"] < figures["inverted"]["total"] < 330e-9
+    assert compare.hold_estimates(targets) == {cycle: figures[cycle]["total"] for cycle in compare.CYCLES}
 
 
 def test_amplifier_noise_by_hand(monkeypatch):

@@ -254,9 +254,10 @@ def test_ktc_against_the_closed_form():
     kt = 1.380649e-23 * 300.15
     unit = 250e-15
     bits = targets.bits
-    closed = (10.5 * 4 ** bits - 48) / 3 * kt / unit / 4 ** (bits - 1)
+    # (4 + 2) kT/C over i = 1 .. B-2 and 8 kT/C over i = 0 .. B-1, weighted by 4^i
+    closed = (9.5 * 4 ** bits - 32) / 3 * kt / unit / 4 ** (bits - 1)
     assert ota.ktc_noise(targets, 27, unit) == pytest.approx(math.sqrt(closed), rel=1e-9)
-    assert ota.ktc_noise(targets, 27, unit) == pytest.approx(0.482e-3, rel=0.01)
+    assert ota.ktc_noise(targets, 27, unit) == pytest.approx(0.458e-3, rel=0.01)
 
 
 # A hold OTA of gm = 31 uS and Cgg = 5 fF, a 2.58 uA tail, at typical

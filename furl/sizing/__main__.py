@@ -227,8 +227,8 @@ def report(targets, levels, found, core):
         total = (switch ** 2 + amplifier ** 2) ** 0.5
         rows.append([name, f"{switch * 1e3:.3f}", f"{amplifier * 1e3:.3f}", f"{total * 1e3:.3f}",
                      f"{total / lsb:.3f}", verdict(meets("noise_lsb", total / lsb))])
-    out += table("Input-referred noise, mV rms: kT/C by equation 5.68 with C_SH = C, amplifiers "
-                 "over their noise bandwidth (equations 5.83 and 5.88)",
+    out += table("Input-referred noise, mV rms: kT/C by equation 5.68, flip-around hold with C_SH = C, "
+                 "amplifiers over their noise bandwidth (equations 5.83 and 5.88)",
                  ["corner", "kT/C", "amplifiers", "total", "LSB", "against 0.5 LSB"], rows)
 
     # settling

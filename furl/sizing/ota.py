@@ -415,10 +415,15 @@ def saturation(targets, sizes, corner, tail):
 
 
 def ktc_noise(targets, temp_c, unit):
-    """Input-referred switch noise of the loop, equation 5.68 with C_SH = C, in V rms."""
+    """Input-referred switch noise of the loop, equation 5.68 with C_SH = C, in V rms.
+
+    The flip-around hold samples on the capacitor that it then closes around
+    the amplifier, so of the two C_SH terms of the two-capacitor transfer only
+    the sampling one is left.
+    """
     kt = 1.380649e-23 * (temp_c + 273.15)
     cycles = targets.bits
-    first = sum(4 ** index for index in range(1, cycles - 1)) * (4 + 4 + 2) * kt / unit
+    first = sum(4 ** index for index in range(1, cycles - 1)) * (4 + 2) * kt / unit
     second = sum(4 ** index for index in range(0, cycles)) * (4 + 4) * kt / unit
     return math.sqrt(first + second) / 2 ** (cycles - 1)
 

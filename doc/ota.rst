@@ -1653,24 +1653,32 @@ current over the same window.
 3.10 Noise
 ----------
 
-The switch noise is the sum of equation 5.68 of the dissertation with the
-sample-and-hold capacitors equal to the unit, C_SH = C. With B = 9 and the unit
-C scaled by the corner's capacitor section, the input-referred rms value is
-computed as below.
+The switch noise is the sum of equation 5.68 of the dissertation, counted for
+the flip-around sample-and-hold with C_SH = C. The dissertation's
+sample-and-hold is the two-capacitor transfer of its figure 5.16, which samples
+on one capacitor and resets the other, so the first sum holds two terms
+4 kT/C_SH beside the x2 sampling term 4 kT/(2 C_X2). The flip-around hold
+samples on the capacitor that it then closes around the amplifier, and no
+second capacitor is reset, so one term 4 kT/C_SH is left and the factor of the
+first sum falls from 10 kT/C to 6 kT/C. With B = 9 and the unit C scaled by the
+corner's capacitor section, the input-referred rms value is computed as below.
 
 .. code-block:: text
 
-   v_ktc = sqrt( 10 kT/C * sum(4^i, i = 1 .. B-2)
-               +  8 kT/C * sum(4^i, i = 0 .. B-1) ) / 2^(B-1)
+   v_ktc = sqrt( 6 kT/C * sum(4^i, i = 1 .. B-2)
+               + 8 kT/C * sum(4^i, i = 0 .. B-1) ) / 2^(B-1)
 
 The amplifier noise is the thermal noise of both OTAs. Each input-referred
 density follows equations 5.88 and 5.83 of the dissertation, with the input
 pair, the folding sources and the sinks, a channel noise factor of 2/3 times
 the slope factor of the input device, and a single-pole noise bandwidth of
-beta gm / (4 C_L). furl_ota uses the beta and C_L of section 3.11, and
-furl_ota_hold its own sizes with beta = 0.46 and C_L = 0.6 pF. The samples of
-the loop add as the sample-and-hold once plus (4 S_hold + S_x2) / 4^k for k = 1
-to 8. The figures are listed below, the total being the root sum of squares.
+beta gm / (4 C_L). furl_ota uses the beta and C_L of its settling table in
+section 3.11. furl_ota_hold uses its own sizes, its tail of 2.58 uA and the
+flip-around beta and C_L of the hold table in section 3.11 (0.850 and 0.784 pF
+at tt), in place of the 0.46 and 0.6 pF of the two-capacitor transfer. The
+samples of the loop add as the sample-and-hold once plus (4 S_hold + S_x2) /
+4^k for k = 1 to 8. The figures below come from ``python3 -m furl.sizing``, the
+total being the root sum of squares.
 
 .. list-table::
    :header-rows: 1
@@ -1682,51 +1690,77 @@ to 8. The figures are listed below, the total being the root sum of squares.
      - Total (LSB)
      - Result
    * - tt
-     - 0.482
-     - 0.445
-     - 0.656
-     - 0.420
+     - 0.458
+     - 0.304
+     - 0.550
+     - 0.352
      - met
    * - ss_cold
-     - 0.405
-     - 0.389
-     - 0.561
-     - 0.359
+     - 0.385
+     - 0.256
+     - 0.462
+     - 0.296
      - met
    * - ss_hot
-     - 0.502
-     - 0.482
-     - 0.695
-     - 0.445
+     - 0.477
+     - 0.317
+     - 0.573
+     - 0.367
      - met
    * - ff_cold
-     - 0.448
-     - 0.395
-     - 0.597
-     - 0.382
+     - 0.426
+     - 0.281
+     - 0.510
+     - 0.327
      - met
    * - ff_hot
-     - 0.555
-     - 0.492
-     - 0.741
-     - 0.474
+     - 0.528
+     - 0.350
+     - 0.633
+     - 0.405
      - met
    * - sf
-     - 0.482
-     - 0.441
-     - 0.653
-     - 0.418
+     - 0.458
+     - 0.301
+     - 0.548
+     - 0.351
      - met
    * - fs
-     - 0.482
-     - 0.444
-     - 0.655
-     - 0.419
+     - 0.458
+     - 0.304
+     - 0.550
+     - 0.352
      - met
 
-Flicker noise, the CMFB and the comparators are not in this sum. The largest
-total is 0.474 LSB at ff_hot, which the noise bench is to confirm (FURL design
-review, section 4, e5).
+The totals before and after the flip-around count are compared below at tt and
+at ff_hot, the corner with the largest total. The earlier figures are those of
+the same command with the two-capacitor count and the fixed hold network.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Two-capacitor count (mV)
+     - Two-capacitor count (LSB)
+     - Flip-around (mV)
+     - Flip-around (LSB)
+   * - tt
+     - 0.656
+     - 0.420
+     - 0.550
+     - 0.352
+   * - ff_hot
+     - 0.741
+     - 0.474
+     - 0.633
+     - 0.405
+
+Most of the fall is in the hold amplifier, whose noise sample scales with
+1 / (beta C_L). That product rises from 0.28 pF to 0.67 pF at tt, and the
+amplifier part falls from 0.445 mV to 0.304 mV, while the kT/C part falls from
+0.482 mV to 0.458 mV. Flicker noise, the CMFB and the comparators are not in
+this sum. The largest total is 0.405 LSB at ff_hot, which the noise bench is to
+confirm (FURL design review, section 4, e5).
 
 3.11 Settling
 -------------
@@ -1819,6 +1853,132 @@ within the 400 ns of the residue_settling row. The figures are listed below.
 
 The slowest corner is ss_hot, with 283.6 ns. At ss_hot and ff_hot the linear
 range covers the whole step, so the output does not slew.
+
+The flip-around hold is estimated in the same way for a held value of R
+(0.4 V), settled to 0.1 % of R, in its first cycle and in its inversion cycle.
+The capacitor C_SH = C that sampled the signal is the feedback capacitor, so
+beta = C / (C + C_in + 39 fF), with C_in the Cgg of the hold input device and
+30 fF of top-plate wiring and 9 fF of the off reset switch on the summing node.
+Each output carries the two x2 capacitors that sample in the next cycle (2 C),
+two comparator inputs (40 fF), 80 fF of wiring, 27 fF of switches and the
+100 fF sense capacitor, and C_L adds C (1 - beta) to these. C and the sense
+capacitor scale with the corner's capacitor section. The slew rate is the tail
+over C_L, with a tail of 16 line currents (2.58 uA at tt) scaled by the
+corner's bias current.
+
+The output does not start from vcm. When the hold's switches close, charge
+sharing sets the differential output to (C (1 - beta) V_h + C r1) / C_L, where
+V_h is the held value and r1 the first residue, which the former x2 feedback
+capacitor still holds. In the first cycle r1 = 0, so the output starts about
+5 % of the way toward V_h. In the inversion cycle V_h = -R and r1 = R, so the
+output starts at +beta C R / C_L (108 mV at tt), the wrong way, and the step is
+R (1 + beta C / C_L), 1.27 R at tt. The band is 0.1 % of R in both cycles, as in
+the ota_hold_settle bench. The figures below come from
+``python3 -m furl.sizing``, against the 450 ns of the hold_settling row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - beta
+     - C_L (pF)
+     - gm (uS)
+     - tau (ns)
+     - First cycle, slewing (ns)
+     - First cycle, linear (ns)
+     - First cycle, total (ns)
+     - Inversion cycle, slewing (ns)
+     - Inversion cycle, linear (ns)
+     - Inversion cycle, total (ns)
+     - Result
+   * - tt
+     - 0.850
+     - 0.784
+     - 30.8
+     - 29.9
+     - 85.8
+     - 164.7
+     - 250.5
+     - 124.5
+     - 164.7
+     - 289.2
+     - met
+   * - ss_cold
+     - 0.863
+     - 0.845
+     - 28.0
+     - 35.0
+     - 152.2
+     - 181.5
+     - 333.7
+     - 215.9
+     - 181.5
+     - 397.4
+     - met
+   * - ss_hot
+     - 0.862
+     - 0.845
+     - 27.1
+     - 36.1
+     - 83.3
+     - 204.9
+     - 288.1
+     - 124.0
+     - 204.9
+     - 328.8
+     - met
+   * - ff_cold
+     - 0.836
+     - 0.724
+     - 35.6
+     - 24.3
+     - 92.7
+     - 128.4
+     - 221.1
+     - 131.1
+     - 128.4
+     - 259.4
+     - met
+   * - ff_hot
+     - 0.835
+     - 0.724
+     - 34.0
+     - 25.5
+     - 50.4
+     - 146.9
+     - 197.4
+     - 75.3
+     - 146.9
+     - 222.2
+     - met
+   * - sf
+     - 0.850
+     - 0.784
+     - 30.9
+     - 29.8
+     - 85.7
+     - 164.0
+     - 249.8
+     - 124.4
+     - 164.0
+     - 288.4
+     - met
+   * - fs
+     - 0.850
+     - 0.784
+     - 30.8
+     - 30.0
+     - 86.4
+     - 165.0
+     - 251.4
+     - 125.3
+     - 165.0
+     - 290.3
+     - met
+
+The slowest corner is ss_cold, with 397.4 ns in the inversion cycle, which
+leaves 52.6 ns to the limit. The linear part is the same in both cycles, and
+the inversion cycle adds 25 to 64 ns of slewing.
 
 3.12 Bias lines at wake-up
 --------------------------
@@ -2293,12 +2453,17 @@ schematics at every corner, and their figures are given in section 5.
 4.3 Switch noise against the architecture
 -----------------------------------------
 
-The kT/C figure of section 3.10 at tt is 0.482 mV, whereas section 4.2 of the
-architecture gives 0.51 mV at 27 C for the same C = 250 fF. The sizing code
-takes the two sums of equation 5.68 with C_SH = C and divides their root by
-2^(B-1) with B = 9, as written in section 3.10. The architecture's value was
-not reproduced. The comparison of the kT/C estimate with a trnoise run
-(section 7.5 of the architecture) is not made yet.
+The kT/C figure of section 3.10 at tt is 0.458 mV, whereas section 4.2 of the
+architecture gives 0.51 mV at 27 C for the same C = 250 fF. The architecture
+counts both capacitors of the two-capacitor transfer, for which the sizing code
+gave 0.482 mV. The sizing code now takes the two sums of equation 5.68 with the
+flip-around hold's one C_SH term and divides their root by 2^(B-1) with B = 9,
+as written in section 3.10. The sums then come to (9.5 x 4^B - 32) kT / (3 C),
+which is also what the dissertation's own sums give with its C_SH = 2 C. The
+closed form printed with equation 5.68, (8 x 4^B - 32) kT / (3 C), does not
+follow from the sums as printed, and the sizing code uses the sums. The
+architecture's value was not reproduced. The comparison of the kT/C estimate
+with a trnoise run (section 7.5 of the architecture) is not made yet.
 
 
 5. Schematics and benches
@@ -2611,6 +2776,76 @@ and cascodes therefore carry 6.84 uA at tt and 5.82 uA at ff_cold instead of
 half the tail, and the lower current raises the output resistance of both
 sides. The sizing code also reads its gm/ID tables, made on 10 um devices, for
 fingers of 0.3 to 0.6 um.
+
+``make compare`` also reads the tt run of ota_hold_settle and holds
+settle_first_ns and settle_inverted_ns each to the hold estimate of section
+3.11 within the same 20 %. The bench figures below come from ``signoff sim
+signoff/furl.toml ota_hold_settle --schematic --corner C`` at each corner, and
+the estimates from section 3.11. The inversion-cycle column is the bench's run
+at +/-R. The difference is that of the bench against the estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cycle, bench (ns)
+     - First cycle, sizing code (ns)
+     - Difference
+     - Inversion cycle, bench (ns)
+     - Inversion cycle, sizing code (ns)
+     - Difference
+   * - tt
+     - 269.21
+     - 250.5
+     - +7.5 %
+     - 309.00
+     - 289.2
+     - +6.8 %
+   * - ss_cold
+     - 361.20
+     - 333.7
+     - +8.2 %
+     - 423.69
+     - 397.4
+     - +6.6 %
+   * - ss_hot
+     - 297.02
+     - 288.1
+     - +3.1 %
+     - 334.62
+     - 328.8
+     - +1.8 %
+   * - ff_cold
+     - 250.51
+     - 221.1
+     - +13.3 %
+     - 295.34
+     - 259.4
+     - +13.9 %
+   * - ff_hot
+     - 214.94
+     - 197.4
+     - +8.9 %
+     - 243.21
+     - 222.2
+     - +9.5 %
+
+The bench is 2 to 14 % slower than the estimate at every corner, inside the
+20 %. From the first to the inversion cycle the bench rises by 39.8 ns at tt
+and the estimate by 38.7 ns, which is the slewing of the charge-sharing start.
+The estimate leaves out the OTA's own output capacitance and takes the whole
+tail as slew current. The bench holds C_SH and the x2 capacitors at an ideal
+250 fF at every corner, while the estimate scales them with the capacitor
+section (0.9 at ff, 1.1 at ss). This makes the estimate faster at ff_cold and
+ff_hot, and slower at ss_cold and ss_hot, than a count at the bench's
+capacitors would be. The inversion runs at +/-0.95 R settle 4 to 11 ns sooner
+than those at +/-R on the bench, and the estimate is made at R only.
+
+``python3 -m furl.sizing.compare --runs FOLDER`` was run on the tt runs of
+ota_ac, ota_settle and ota_hold_settle from ``signoff sim ... --schematic
+--corner tt`` and passed, with 269.2 ns against 250.5 ns in the first cycle and
+309.0 ns against 289.2 ns in the inversion cycle. ``make compare`` after a
+whole ``signoff run`` was not run.
 
 5.5 Planted cascode fault
 -------------------------

@@ -12,6 +12,8 @@
 * At each output the hold drives the two x2 capacitors that sample in the next
 * cycle (their top plates on vcm), two comparator inputs, wiring and the off
 * switches. Each summing node carries the top-plate wiring and an off switch.
+* The hold and x2 capacitors are each two cap_cmim half units, as in the
+* array, so that they follow the corner's capacitor section.
 *
 * First cycle (inv = 0): the hold capacitors take the converter input and the
 * x2 capacitors start empty. Inversion cycle (inv = 1): the x2 stage holds the
@@ -28,7 +30,7 @@
 * hold would change a decision.
 
 .option reltol=1e-4
-.param unit=250f full=0.4 level=0.4 inv=0
+.param full=0.4 level=0.4 inv=0
 .param tsample=440n thold=460n tstrobe=710n tend=1.46u
 
 * output load: comparator inputs, wiring, three off or on switches
@@ -57,7 +59,8 @@ Vfn feed_n 0 {vdd/2 - inv * level / 2}
 .model bench_switch sw vt=0.5 vh=0.1 ron=2k roff=1e14
 
 * side p: the capacitor that took take_p closes from outp back to inn
-Chp   sn  bp {unit}
+XChp1 sn  bp cap_cmim w=9.075e-6 l=9.075e-6
+XChp2 sn  bp cap_cmim w=9.075e-6 l=9.075e-6
 Sbp1  bp  take_p phs 0 bench_switch
 Sbp2  bp  outp   phh 0 bench_switch
 Stn   sn  vcm    phs 0 bench_switch
@@ -65,7 +68,8 @@ Sop   outp vcm   phs 0 bench_switch
 Cwn   sn  0 {summing + reset_switch}
 
 * side n
-Chn   sp  bn {unit}
+XChn1 sp  bn cap_cmim w=9.075e-6 l=9.075e-6
+XChn2 sp  bn cap_cmim w=9.075e-6 l=9.075e-6
 Sbn1  bn  take_n phs 0 bench_switch
 Sbn2  bn  outn   phh 0 bench_switch
 Stp   sp  vcm    phs 0 bench_switch
@@ -74,8 +78,10 @@ Cwp   sp  0 {summing + reset_switch}
 
 * x2 capacitors of the next cycle on side p: the former feedback one (f) and
 * the former sampling one (s), top plates on vcm
-Cfp   tfp bfp {unit}
-Csp   tsp bsp {unit}
+XCfp1 tfp bfp cap_cmim w=9.075e-6 l=9.075e-6
+XCfp2 tfp bfp cap_cmim w=9.075e-6 l=9.075e-6
+XCsp1 tsp bsp cap_cmim w=9.075e-6 l=9.075e-6
+XCsp2 tsp bsp cap_cmim w=9.075e-6 l=9.075e-6
 Rtfp  tfp vcm 2k
 Rtsp  tsp vcm 2k
 Sfp1  bfp feed_p phs 0 bench_switch
@@ -85,8 +91,10 @@ Ssp2  bsp outp   phh 0 bench_switch
 Clp   outp 0 {comparators + wiring + switches}
 
 * the same on side n
-Cfn   tfn bfn {unit}
-Csn   tsn bsn {unit}
+XCfn1 tfn bfn cap_cmim w=9.075e-6 l=9.075e-6
+XCfn2 tfn bfn cap_cmim w=9.075e-6 l=9.075e-6
+XCsn1 tsn bsn cap_cmim w=9.075e-6 l=9.075e-6
+XCsn2 tsn bsn cap_cmim w=9.075e-6 l=9.075e-6
 Rtfn  tfn vcm 2k
 Rtsn  tsn vcm 2k
 Sfn1  bfn feed_n phs 0 bench_switch

@@ -20,8 +20,8 @@
 * against vcm and the static error of the step against the ideal 0.9R.
 
 .option reltol=1e-4
-.param unit=250f full=0.4 step=0.9 sign=1
-.param load={1p + unit + 80f}
+.param full=0.4 step=0.9 sign=1
+.param load={1p + 80f}
 .param drive={step * full / 4}
 .param tres=520n tstep=540n tend=1.74u
 
@@ -43,20 +43,37 @@ Sob outp vcm ph 0 bench_switch
 Sia inp  vcm ph 0 bench_switch
 Sib inn  vcm ph 0 bench_switch
 
-* side a: outn feeds back to inp
-Cfa outn inp {unit}
-Csa inp  ba {2 * unit}
-Cra inp  vcm {unit}
+* Every capacitor of the network is drawn from two cap_cmim half units, as in
+* the array, so that it follows the corner's capacitor section.
+
+* side a: outn feeds back to inp, and the sample-and-hold capacitor to vcm
+XCfa1 inp outn cap_cmim w=9.075e-6 l=9.075e-6
+XCfa2 inp outn cap_cmim w=9.075e-6 l=9.075e-6
+XCsa1 inp ba cap_cmim w=9.075e-6 l=9.075e-6
+XCsa2 inp ba cap_cmim w=9.075e-6 l=9.075e-6
+XCsa3 inp ba cap_cmim w=9.075e-6 l=9.075e-6
+XCsa4 inp ba cap_cmim w=9.075e-6 l=9.075e-6
+XCra1 inp vcm cap_cmim w=9.075e-6 l=9.075e-6
+XCra2 inp vcm cap_cmim w=9.075e-6 l=9.075e-6
 Cwa inp  0 70f
 Cla outn 0 {load}
+XCha1 vcm outn cap_cmim w=9.075e-6 l=9.075e-6
+XCha2 vcm outn cap_cmim w=9.075e-6 l=9.075e-6
 Vba ba 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 + sign * drive})
 
 * side b: outp feeds back to inn
-Cfb outp inn {unit}
-Csb inn  bb {2 * unit}
-Crb inn  vcm {unit}
+XCfb1 inn outp cap_cmim w=9.075e-6 l=9.075e-6
+XCfb2 inn outp cap_cmim w=9.075e-6 l=9.075e-6
+XCsb1 inn bb cap_cmim w=9.075e-6 l=9.075e-6
+XCsb2 inn bb cap_cmim w=9.075e-6 l=9.075e-6
+XCsb3 inn bb cap_cmim w=9.075e-6 l=9.075e-6
+XCsb4 inn bb cap_cmim w=9.075e-6 l=9.075e-6
+XCrb1 inn vcm cap_cmim w=9.075e-6 l=9.075e-6
+XCrb2 inn vcm cap_cmim w=9.075e-6 l=9.075e-6
 Cwb inn  0 70f
 Clb outp 0 {load}
+XChb1 vcm outp cap_cmim w=9.075e-6 l=9.075e-6
+XChb2 vcm outp cap_cmim w=9.075e-6 l=9.075e-6
 Vbb bb 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 - sign * drive})
 
 .control

@@ -313,12 +313,12 @@ def test_hold_settling_at_tt(corners):
     hold = ota.size(targets, corners[0]["tt"].tables, level="hold")
     cells.apply_units(targets, hold, "hold")
     tail = cells.tail_current(targets, "hold")
-    assert tail == pytest.approx(2.583e-6, rel=1e-3)
+    assert tail == pytest.approx(2.906e-6, rel=1e-3)
     figures = ota.hold_settling(targets, hold, corners[0]["tt"], tail)
     assert 25e-6 < figures["gm"] < 37e-6
     assert 0.78 < figures["beta"] < 0.9
     assert 0.75e-12 < figures["load"] < 0.85e-12
-    assert 230e-9 < figures["first"]["total"] < figures["inverted"]["total"] < 330e-9
+    assert 200e-9 < figures["first"]["total"] < figures["inverted"]["total"] < 300e-9
     assert compare.hold_estimates(targets) == {cycle: figures[cycle]["total"] for cycle in compare.CYCLES}
 
 

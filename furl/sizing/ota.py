@@ -27,7 +27,7 @@ class Targets:
     cmfb_sense: float   = 100e-15   # sense capacitor on each output
     summing_wiring: float = 70e-15  # top plates of one node to vss in the array
     tail_x2: float      = 15.5e-6
-    tail_hold: float    = 2.5e-6
+    tail_hold: float    = 2.9e-6
     booster_tail: float = 0.5e-6
     step: float         = 0.9       # of R
     settle_band: float  = 1e-3

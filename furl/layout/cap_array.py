@@ -80,15 +80,25 @@ def groups(case, subcircuit):
     entries = case.get("groups")
     if not isinstance(entries, list) or not entries:
         raise ValueError(f"case entry 'groups' must be a list of groups, got {entries!r}")
-    found, nets = [], set()
+    found, nets, owner = [], set(), {}
     for entry in entries:
         if (not isinstance(entry, dict) or not isinstance(entry.get("name"), str)
                 or not isinstance(entry.get("devices"), list) or not entry["devices"]):
             raise ValueError(f"group {entry!r} must have a name and a list of devices")
+        if any(group.name == entry["name"] for group in found):
+            raise ValueError(f"group name {entry['name']} is used twice")
         devices = [subcircuit.device(name) for name in entry["devices"]]
         for device in devices:
             if device.model != MODEL:
                 raise ValueError(f"{device.name}: model {device.model}, the array holds {MODEL} only")
+
+            # names with and without the X prefix find the same device
+            if owner.get(device.name) == entry["name"]:
+                raise ValueError(f"device {device.name} is listed twice in group {entry['name']}")
+            if device.name in owner:
+                raise ValueError(f"device {device.name} is listed in group {owner[device.name]} "
+                                 f"and in group {entry['name']}")
+            owner[device.name] = entry["name"]
         if len({tuple(device.nets) for device in devices}) != 1:
             raise ValueError(f"group {entry['name']}: its half units are not on the same two nets")
         top, bottom = devices[0].nets

@@ -23,11 +23,12 @@ def images(grid):
 # ============================================================================
 
 def test_stage_plan_is_point_symmetric():
-    names = [f"g{index}" for index in range(12)]
-    grid = cap_array.plan(6, 4, [(name, 1) for name in names])
+    names = [f"g{index}" for index in range(10)]
+    grid = cap_array.plan(5, 4, [(name, 1) for name in names])
     assert images(grid)
-    assert grid[0] == names[:6]
-    assert grid[1] == names[6:]
+    assert grid[0] == names[:5]
+    assert grid[1] == names[5:]
+    assert grid[3] == names[4::-1]
     assert all(name is not None for row in grid for name in row)
 
 
@@ -49,14 +50,14 @@ def test_spare_positions_stay_dummies():
     assert sum(name is None for row in grid for name in row) == 6
 
 
-@pytest.mark.parametrize("columns, rows, pairs", [(2, 2, 3), (3, 3, 5), (6, 4, 13)])
+@pytest.mark.parametrize("columns, rows, pairs", [(2, 2, 3), (3, 3, 5), (5, 4, 11)])
 def test_grid_one_pair_short_fails(columns, rows, pairs):
     with pytest.raises(ValueError, match="has room for"):
         cap_array.plan(columns, rows, [("a", pairs)])
 
 
 def test_grid_just_large_enough():
-    assert images(cap_array.plan(6, 4, [("a", 12)]))
+    assert images(cap_array.plan(5, 4, [("a", 10)]))
 
 
 def test_full_grid_adds_a_ring():
@@ -71,7 +72,9 @@ def test_full_grid_adds_a_ring():
 # ============================================================================
 
 @pytest.mark.parametrize("name, width", [("array_channel_limit.json", 57.55),
-                                         ("array_gap_limit.json", 68.88)])
+                                         ("array_gap_limit.json", 68.88),
+                                         ("array_small.json", 68.88),
+                                         ("array_even.json", 84.16)])
 def test_limit_case_builds(build_layout, tmp_path, name, width):
     out = tmp_path / "limit.gds"
     done = build_layout(CASES / name, out)

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {furl_cap_array    cap_cmim unit array, twelve capacitors of two half units} -340 -260 0 0 0.4 0.4 {}
+T {furl_cap_array    cap_cmim unit array, ten capacitors of two half units} -340 -260 0 0 0.4 0.4 {}
 T {Each capacitor is two 125 fF half units in parallel, drawn point-symmetric about the array centre.} -340 -220 0 0 0.3 0.3 {}
-T {CD1 to CD24 are the ring of dummy units, both plates on vss.} -340 -190 0 0 0.3 0.3 {}
+T {CD1 to CD22 are the ring of dummy units, both plates on vss.} -340 -190 0 0 0.3 0.3 {}
 N -300 -30 -300 -60 {lab=c1a_top}
 N -300 30 -300 60 {lab=c1a_bot}
 C {sg13g2_pr/cap_cmim.sym} -300 0 0 0 {name=C1A_1
@@ -183,94 +183,50 @@ spiceprefix=X
 }
 C {lab_pin.sym} -80 200 0 0 {name=p_CC4B_2_t sig_type=std_logic lab=c4b_top}
 C {lab_pin.sym} -80 320 0 0 {name=p_CC4B_2_b sig_type=std_logic lab=c4b_bot}
-N 20 230 20 200 {lab=sh1a_top}
-N 20 290 20 320 {lab=sh1a_bot}
-C {sg13g2_pr/cap_cmim.sym} 20 260 0 0 {name=CSH1A_1
+N 20 230 20 200 {lab=sha_top}
+N 20 290 20 320 {lab=sha_bot}
+C {sg13g2_pr/cap_cmim.sym} 20 260 0 0 {name=CSHA_1
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 20 200 0 0 {name=p_CSH1A_1_t sig_type=std_logic lab=sh1a_top}
-C {lab_pin.sym} 20 320 0 0 {name=p_CSH1A_1_b sig_type=std_logic lab=sh1a_bot}
-N 80 230 80 200 {lab=sh1a_top}
-N 80 290 80 320 {lab=sh1a_bot}
-C {sg13g2_pr/cap_cmim.sym} 80 260 0 0 {name=CSH1A_2
+C {lab_pin.sym} 20 200 0 0 {name=p_CSHA_1_t sig_type=std_logic lab=sha_top}
+C {lab_pin.sym} 20 320 0 0 {name=p_CSHA_1_b sig_type=std_logic lab=sha_bot}
+N 80 230 80 200 {lab=sha_top}
+N 80 290 80 320 {lab=sha_bot}
+C {sg13g2_pr/cap_cmim.sym} 80 260 0 0 {name=CSHA_2
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 80 200 0 0 {name=p_CSH1A_2_t sig_type=std_logic lab=sh1a_top}
-C {lab_pin.sym} 80 320 0 0 {name=p_CSH1A_2_b sig_type=std_logic lab=sh1a_bot}
-N 180 230 180 200 {lab=sh2a_top}
-N 180 290 180 320 {lab=sh2a_bot}
-C {sg13g2_pr/cap_cmim.sym} 180 260 0 0 {name=CSH2A_1
+C {lab_pin.sym} 80 200 0 0 {name=p_CSHA_2_t sig_type=std_logic lab=sha_top}
+C {lab_pin.sym} 80 320 0 0 {name=p_CSHA_2_b sig_type=std_logic lab=sha_bot}
+N 180 230 180 200 {lab=shb_top}
+N 180 290 180 320 {lab=shb_bot}
+C {sg13g2_pr/cap_cmim.sym} 180 260 0 0 {name=CSHB_1
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 180 200 0 0 {name=p_CSH2A_1_t sig_type=std_logic lab=sh2a_top}
-C {lab_pin.sym} 180 320 0 0 {name=p_CSH2A_1_b sig_type=std_logic lab=sh2a_bot}
-N 240 230 240 200 {lab=sh2a_top}
-N 240 290 240 320 {lab=sh2a_bot}
-C {sg13g2_pr/cap_cmim.sym} 240 260 0 0 {name=CSH2A_2
+C {lab_pin.sym} 180 200 0 0 {name=p_CSHB_1_t sig_type=std_logic lab=shb_top}
+C {lab_pin.sym} 180 320 0 0 {name=p_CSHB_1_b sig_type=std_logic lab=shb_bot}
+N 240 230 240 200 {lab=shb_top}
+N 240 290 240 320 {lab=shb_bot}
+C {sg13g2_pr/cap_cmim.sym} 240 260 0 0 {name=CSHB_2
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 240 200 0 0 {name=p_CSH2A_2_t sig_type=std_logic lab=sh2a_top}
-C {lab_pin.sym} 240 320 0 0 {name=p_CSH2A_2_b sig_type=std_logic lab=sh2a_bot}
-N 340 230 340 200 {lab=sh1b_top}
-N 340 290 340 320 {lab=sh1b_bot}
-C {sg13g2_pr/cap_cmim.sym} 340 260 0 0 {name=CSH1B_1
-model=cap_cmim
-w=9.075e-6
-l=9.075e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 340 200 0 0 {name=p_CSH1B_1_t sig_type=std_logic lab=sh1b_top}
-C {lab_pin.sym} 340 320 0 0 {name=p_CSH1B_1_b sig_type=std_logic lab=sh1b_bot}
-N 400 230 400 200 {lab=sh1b_top}
-N 400 290 400 320 {lab=sh1b_bot}
-C {sg13g2_pr/cap_cmim.sym} 400 260 0 0 {name=CSH1B_2
-model=cap_cmim
-w=9.075e-6
-l=9.075e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 400 200 0 0 {name=p_CSH1B_2_t sig_type=std_logic lab=sh1b_top}
-C {lab_pin.sym} 400 320 0 0 {name=p_CSH1B_2_b sig_type=std_logic lab=sh1b_bot}
-N 500 230 500 200 {lab=sh2b_top}
-N 500 290 500 320 {lab=sh2b_bot}
-C {sg13g2_pr/cap_cmim.sym} 500 260 0 0 {name=CSH2B_1
-model=cap_cmim
-w=9.075e-6
-l=9.075e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 500 200 0 0 {name=p_CSH2B_1_t sig_type=std_logic lab=sh2b_top}
-C {lab_pin.sym} 500 320 0 0 {name=p_CSH2B_1_b sig_type=std_logic lab=sh2b_bot}
-N 560 230 560 200 {lab=sh2b_top}
-N 560 290 560 320 {lab=sh2b_bot}
-C {sg13g2_pr/cap_cmim.sym} 560 260 0 0 {name=CSH2B_2
-model=cap_cmim
-w=9.075e-6
-l=9.075e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 560 200 0 0 {name=p_CSH2B_2_t sig_type=std_logic lab=sh2b_top}
-C {lab_pin.sym} 560 320 0 0 {name=p_CSH2B_2_b sig_type=std_logic lab=sh2b_bot}
+C {lab_pin.sym} 240 200 0 0 {name=p_CSHB_2_t sig_type=std_logic lab=shb_top}
+C {lab_pin.sym} 240 320 0 0 {name=p_CSHB_2_b sig_type=std_logic lab=shb_bot}
 N -300 570 -300 540 {lab=vss}
 N -300 630 -300 660 {lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 600 0 0 {name=CD1
@@ -392,149 +348,127 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 540 0 0 {name=p_CD11_t sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 660 0 0 {name=p_CD11_b sig_type=std_logic lab=vss}
-N 580 570 580 540 {lab=vss}
-N 580 630 580 660 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 600 0 0 {name=CD12
-model=cap_cmim
-w=9.075e-6
-l=9.075e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 580 540 0 0 {name=p_CD12_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 660 0 0 {name=p_CD12_b sig_type=std_logic lab=vss}
 N -300 770 -300 740 {lab=vss}
 N -300 830 -300 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 800 0 0 {name=CD13
+C {sg13g2_pr/cap_cmim.sym} -300 800 0 0 {name=CD12
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -300 740 0 0 {name=p_CD13_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} -300 860 0 0 {name=p_CD13_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 740 0 0 {name=p_CD12_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} -300 860 0 0 {name=p_CD12_b sig_type=std_logic lab=vss}
 N -220 770 -220 740 {lab=vss}
 N -220 830 -220 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -220 800 0 0 {name=CD14
+C {sg13g2_pr/cap_cmim.sym} -220 800 0 0 {name=CD13
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -220 740 0 0 {name=p_CD14_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} -220 860 0 0 {name=p_CD14_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 740 0 0 {name=p_CD13_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} -220 860 0 0 {name=p_CD13_b sig_type=std_logic lab=vss}
 N -140 770 -140 740 {lab=vss}
 N -140 830 -140 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -140 800 0 0 {name=CD15
+C {sg13g2_pr/cap_cmim.sym} -140 800 0 0 {name=CD14
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -140 740 0 0 {name=p_CD15_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} -140 860 0 0 {name=p_CD15_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 740 0 0 {name=p_CD14_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} -140 860 0 0 {name=p_CD14_b sig_type=std_logic lab=vss}
 N -60 770 -60 740 {lab=vss}
 N -60 830 -60 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -60 800 0 0 {name=CD16
+C {sg13g2_pr/cap_cmim.sym} -60 800 0 0 {name=CD15
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} -60 740 0 0 {name=p_CD16_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} -60 860 0 0 {name=p_CD16_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 740 0 0 {name=p_CD15_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 860 0 0 {name=p_CD15_b sig_type=std_logic lab=vss}
 N 20 770 20 740 {lab=vss}
 N 20 830 20 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 20 800 0 0 {name=CD17
+C {sg13g2_pr/cap_cmim.sym} 20 800 0 0 {name=CD16
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 20 740 0 0 {name=p_CD17_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 860 0 0 {name=p_CD17_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 740 0 0 {name=p_CD16_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 860 0 0 {name=p_CD16_b sig_type=std_logic lab=vss}
 N 100 770 100 740 {lab=vss}
 N 100 830 100 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 800 0 0 {name=CD18
+C {sg13g2_pr/cap_cmim.sym} 100 800 0 0 {name=CD17
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 100 740 0 0 {name=p_CD18_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 100 860 0 0 {name=p_CD18_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 740 0 0 {name=p_CD17_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 860 0 0 {name=p_CD17_b sig_type=std_logic lab=vss}
 N 180 770 180 740 {lab=vss}
 N 180 830 180 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 180 800 0 0 {name=CD19
+C {sg13g2_pr/cap_cmim.sym} 180 800 0 0 {name=CD18
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 180 740 0 0 {name=p_CD19_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 180 860 0 0 {name=p_CD19_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 740 0 0 {name=p_CD18_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 860 0 0 {name=p_CD18_b sig_type=std_logic lab=vss}
 N 260 770 260 740 {lab=vss}
 N 260 830 260 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=CD20
+C {sg13g2_pr/cap_cmim.sym} 260 800 0 0 {name=CD19
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 260 740 0 0 {name=p_CD20_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 860 0 0 {name=p_CD20_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 740 0 0 {name=p_CD19_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 860 0 0 {name=p_CD19_b sig_type=std_logic lab=vss}
 N 340 770 340 740 {lab=vss}
 N 340 830 340 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 340 800 0 0 {name=CD21
+C {sg13g2_pr/cap_cmim.sym} 340 800 0 0 {name=CD20
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 340 740 0 0 {name=p_CD21_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 860 0 0 {name=p_CD21_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 740 0 0 {name=p_CD20_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 860 0 0 {name=p_CD20_b sig_type=std_logic lab=vss}
 N 420 770 420 740 {lab=vss}
 N 420 830 420 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 420 800 0 0 {name=CD22
+C {sg13g2_pr/cap_cmim.sym} 420 800 0 0 {name=CD21
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 420 740 0 0 {name=p_CD22_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 860 0 0 {name=p_CD22_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 740 0 0 {name=p_CD21_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 860 0 0 {name=p_CD21_b sig_type=std_logic lab=vss}
 N 500 770 500 740 {lab=vss}
 N 500 830 500 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CD23
+C {sg13g2_pr/cap_cmim.sym} 500 800 0 0 {name=CD22
 model=cap_cmim
 w=9.075e-6
 l=9.075e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 500 740 0 0 {name=p_CD23_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 860 0 0 {name=p_CD23_b sig_type=std_logic lab=vss}
-N 580 770 580 740 {lab=vss}
-N 580 830 580 860 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 580 800 0 0 {name=CD24
-model=cap_cmim
-w=9.075e-6
-l=9.075e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 580 740 0 0 {name=p_CD24_t sig_type=std_logic lab=vss}
-C {lab_pin.sym} 580 860 0 0 {name=p_CD24_b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 740 0 0 {name=p_CD22_t sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 860 0 0 {name=p_CD22_b sig_type=std_logic lab=vss}
 C {iopin.sym} -600 -120 0 1 {name=p1 lab=c1a_top}
 C {iopin.sym} -600 -90 0 1 {name=p2 lab=c1a_bot}
 C {iopin.sym} -600 -60 0 1 {name=p3 lab=c2a_top}
@@ -551,12 +485,8 @@ C {iopin.sym} -600 240 0 1 {name=p13 lab=c3b_top}
 C {iopin.sym} -600 270 0 1 {name=p14 lab=c3b_bot}
 C {iopin.sym} -600 300 0 1 {name=p15 lab=c4b_top}
 C {iopin.sym} -600 330 0 1 {name=p16 lab=c4b_bot}
-C {iopin.sym} -600 360 0 1 {name=p17 lab=sh1a_top}
-C {iopin.sym} -600 390 0 1 {name=p18 lab=sh1a_bot}
-C {iopin.sym} -600 420 0 1 {name=p19 lab=sh2a_top}
-C {iopin.sym} -600 450 0 1 {name=p20 lab=sh2a_bot}
-C {iopin.sym} -600 480 0 1 {name=p21 lab=sh1b_top}
-C {iopin.sym} -600 510 0 1 {name=p22 lab=sh1b_bot}
-C {iopin.sym} -600 540 0 1 {name=p23 lab=sh2b_top}
-C {iopin.sym} -600 570 0 1 {name=p24 lab=sh2b_bot}
-C {iopin.sym} -600 600 0 1 {name=p25 lab=vss}
+C {iopin.sym} -600 360 0 1 {name=p17 lab=sha_top}
+C {iopin.sym} -600 390 0 1 {name=p18 lab=sha_bot}
+C {iopin.sym} -600 420 0 1 {name=p19 lab=shb_top}
+C {iopin.sym} -600 450 0 1 {name=p20 lab=shb_bot}
+C {iopin.sym} -600 480 0 1 {name=p21 lab=vss}

@@ -19,6 +19,27 @@ def edited(tmp_path, change):
     return path
 
 
+def wiring(first, second):
+    """Sum of the fixture's wire capacitors between two nets, in F."""
+    total = 0.0
+    for line in ARRAY.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Cw") and {words[1], words[2]} == {first, second}:
+            total += float(words[3])
+    return total
+
+
+def devices(name):
+    """cap_cmim of a capacitor's half units by the kit's area and perimeter figures, in F."""
+    total = 0.0
+    for line in ARRAY.read_text().splitlines():
+        words = line.split()
+        if words[1:4] == [f"{name}_top", f"{name}_bot", "cap_cmim"]:
+            length, width = (float(word.split("=")[1].rstrip("u")) for word in words[4:6])
+            total += 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+    return total
+
+
 # ============================================================================
 # Values
 # ============================================================================
@@ -26,10 +47,25 @@ def edited(tmp_path, change):
 def test_values_by_name():
     values = cap_ratio.values(ARRAY)
     assert sorted(values) == sorted(cap_ratio.NAMES)
-    unit = 1.5e-15 * UNIT ** 2 + 2 * 40e-18 * 2 * UNIT
-    assert values["c2a"] == pytest.approx(2 * unit + 2e-15, rel=1e-9)
-    assert values["c1a"] == pytest.approx(unit + 1.5e-15 * UNIT * 9.2554 + 40e-18 * 2 * (UNIT + 9.2554)
-                                          + 2e-15 + 0.5e-15, rel=1e-9)
+    assert len(values) == 10
+    node = sum(wiring("c1a_bot", f"{base}a_top") for base in ("c2", "c3", "c4"))
+    assert node > 0
+    assert values["c1a"] == pytest.approx(devices("c1a") + wiring("c1a_bot", "c1a_top") + node,
+                                          rel=1e-9)
+    unit = 1.5e-15 * UNIT ** 2 + 40e-18 * 4 * UNIT
+    assert devices("c2a") == pytest.approx(2 * unit, rel=1e-9)
+    assert devices("c1a") == pytest.approx(unit + 1.5e-15 * UNIT * 9.2554 + 40e-18 * 2 * (UNIT + 9.2554),
+                                           rel=1e-9)
+
+
+def test_hold_node_holds_its_own_top_plate_only():
+    # the fixture has wiring from sha's bottom plate to x2 stage top plates and to shb's
+    assert wiring("sha_bot", "c2a_top") > 0 and wiring("sha_bot", "shb_top") > 0
+    found = cap_ratio.read(ARRAY)
+    for name in ("sha", "shb"):
+        assert found[name].coupled == 0
+        assert found[name].value == pytest.approx(devices(name) + wiring(f"{name}_bot", f"{name}_top"),
+                                                  rel=1e-9)
 
 
 def test_kit_density_is_the_plan_figure():
@@ -44,18 +80,17 @@ def test_values_near_drawn_area():
 
 
 def test_doubled_value_fails_against_drawn(tmp_path):
-    path = edited(tmp_path, lambda text: text.replace("Cw0 c1a_bot c1a_top 2.0e-15",
-                                                      "Cw0 c1a_bot c1a_top 2.6e-13"))
+    path = edited(tmp_path, lambda text: text.replace(".ends", "Cw999 c1a_bot c1a_top 2.6e-13\n.ends"))
     with pytest.raises(cap_ratio.RatioError, match="c1a is 2.0"):
         cap_ratio.against_drawn(cap_ratio.read(path))
 
 
 def test_own_wiring_is_not_counted_to_ground():
     found = cap_ratio.read(ARRAY)
-    assert found["c3b"].top_ground == pytest.approx(12e-15)
-    assert found["c3b"].bottom_ground == pytest.approx(13e-15)
-    assert found["c1a"].coupled == pytest.approx(0.5e-15)
-    assert found["c1b"].coupled == 0
+    assert found["c3b"].top_ground == pytest.approx(wiring("c3b_top", "vss"), rel=1e-9)
+    assert found["c3b"].bottom_ground == pytest.approx(wiring("c3b_bot", "vss"), rel=1e-9)
+    assert found["shb"].top_ground == pytest.approx(wiring("shb_top", "vss"), rel=1e-9)
+    assert found["c3b"].own == pytest.approx(wiring("c3b_bot", "c3b_top"), rel=1e-9)
 
 
 # ============================================================================
@@ -86,7 +121,26 @@ def test_worst_keeps_its_sign():
 
 
 def test_hold_and_side_ratios_are_not_stage_ratios():
-    assert cap_ratio.worst_stage(stage(sh1a=0.01))[1] == pytest.approx(0)
+    assert cap_ratio.worst_stage(stage(sha=0.01))[1] == pytest.approx(0)
+    assert cap_ratio.worst_stage(stage(c1a=0.01, c1b=0.01, c2a=0.01, c2b=0.01, c3a=0.01, c3b=0.01,
+                                       c4a=0.01, c4b=0.01))[1] == pytest.approx(0)
+
+
+def test_no_hold_ratio_in_the_table():
+    kinds = {}
+    for kind, name, _, _ in stage():
+        kinds.setdefault(kind, []).append(name)
+    assert sorted(kinds) == ["gain", "reference", "sides"]
+    assert len(kinds["gain"]) == 6 and len(kinds["reference"]) == 6
+    assert all("sh" not in name for name in kinds["gain"] + kinds["reference"])
+    assert "sha/shb" in kinds["sides"]
+
+
+def test_report_names_the_gain_ratios():
+    text = cap_ratio.report(cap_ratio.read(ARRAY))
+    assert "(Ci + Cj)/Ck of the three rotations" in text and "C3/Ck" in text
+    assert "no sha or shb ratio enters" in text
+    assert [line.split()[0] for line in text.splitlines()[1:11]] == list(cap_ratio.NAMES)
 
 
 # ============================================================================
@@ -100,7 +154,7 @@ def test_bench_agrees_with_the_study(tmp_path):
     assert abs(difference) < 1e-3
     assert worst == pytest.approx(cap_ratio.worst_stage(cap_ratio.ratios(
         {key: item.value for key, item in found.items()}))[1], abs=0.01)
-    assert worst < -1.0
+    assert worst > 1.0
 
 
 @pytest.mark.parametrize("scale", [1.0101, 0.9899])
@@ -141,8 +195,8 @@ def test_missing_capacitor_fails(tmp_path):
 
 
 def test_missing_pin_fails(tmp_path):
-    path = edited(tmp_path, lambda text: text.replace(" sh2b_top", "", 1))
-    with pytest.raises(cap_ratio.RatioError, match="sh2b"):
+    path = edited(tmp_path, lambda text: text.replace(" shb_top", "", 1))
+    with pytest.raises(cap_ratio.RatioError, match="shb"):
         cap_ratio.read(path)
 
 
@@ -160,8 +214,8 @@ def test_garbled_line_fails(tmp_path, line):
 
 
 def test_zero_capacitor_fails(tmp_path):
-    path = edited(tmp_path, lambda text: text.replace("X0 c1a_top c1a_bot cap_cmim l=9.075u w=9.2554u",
-                                                      "X0 c1a_top c1a_bot cap_cmim l=9.075u w=0u"))
+    path = edited(tmp_path, lambda text: text.replace("X4 c1a_top c1a_bot cap_cmim l=9.075u w=9.2554u",
+                                                      "X4 c1a_top c1a_bot cap_cmim l=9.075u w=0u"))
     with pytest.raises(cap_ratio.RatioError, match="zero size"):
         cap_ratio.read(path)
 
@@ -181,4 +235,4 @@ def test_wrong_subcircuit_fails(tmp_path):
 def test_trailing_unit_letters_are_read_as_spice_does(tmp_path):
     # SPICE ignores letters after a number's scale, so 3e-16x is 3e-16 F.
     path = edited(tmp_path, lambda text: text.replace(".ends", "Cw99 c1a_bot vss 3e-16x\n.ends"))
-    assert cap_ratio.read(path)["c1a"].bottom_ground == pytest.approx(13.3e-15)
+    assert cap_ratio.read(path)["c1a"].bottom_ground == pytest.approx(wiring("c1a_bot", "vss") + 3e-16)

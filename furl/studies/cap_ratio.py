@@ -20,11 +20,18 @@ DRAWN_TOL = 0.05       # value against drawn area times density
 BENCH_TOL = 0.01       # study against the charge bench
 SIDES     = ("a", "b")
 STAGE     = ("c1", "c2", "c3", "c4")
-HOLD      = ("sh1", "sh2")
+HOLD      = ("sh",)
 NAMES     = tuple(f"{base}{side}" for side in SIDES for base in STAGE + HOLD)
 
 # Feedback capacitor and the two that sample, cycle by cycle of the rotation
 ROTATIONS = (("c4", "c1", "c2"), ("c1", "c2", "c4"), ("c2", "c4", "c1"))
+
+GAIN_NOTE = (
+    "stage gain depends on: the x2 gain (Ci + Cj)/Ck of the three rotations and its",
+    "  reference term C3/Ck, on each side",
+    "sample-and-hold: flip-around, gain 1 whatever C_SH, so no sha or shb ratio enters",
+    "  the gain; C_SH sets only the hold's feedback factor and its kT/C noise",
+)
 
 
 class RatioError(ValueError):
@@ -162,13 +169,14 @@ def read(path=NETLIST, corner="cap_typ"):
 
 def nodes_of(name):
     """The capacitors whose top plates share a summing node in the stage."""
-    side = name[-1]
-    group = STAGE if name[:-1] in STAGE else HOLD
-    return {f"{base}{side}" for base in group}
+    # the flip-around hold's summing node holds its own top plate only
+    if name[:-1] in HOLD:
+        return {name}
+    return {f"{base}{name[-1]}" for base in STAGE}
 
 
 def values(path=NETLIST, corner="cap_typ"):
-    """Capacitor values in F by name (c1a ... sh2b), for the behavioural loop."""
+    """Capacitor values in F by name (c1a ... shb), for the behavioural loop."""
     return {name: item.value for name, item in read(path, corner).items()}
 
 
@@ -186,7 +194,6 @@ def ratios(value):
         for feedback, _, _ in ROTATIONS:
             table.append(("reference", f"c3{side}/{feedback}{side}",
                           value["c3" + side] / value[feedback + side], 1.0))
-        table.append(("hold", f"sh2{side}/sh1{side}", value["sh2" + side] / value["sh1" + side], 1.0))
     for base in STAGE + HOLD:
         table.append(("sides", f"{base}a/{base}b", value[base + "a"] / value[base + "b"], 1.0))
     return table
@@ -258,6 +265,8 @@ def report(found):
     name, error = worst_stage(table)
     lines.append("")
     lines.append(f"worst x2 stage ratio: {name}, {error:+.4f} %")
+    lines.append("")
+    lines += GAIN_NOTE
     return "\n".join(lines)
 
 

@@ -274,7 +274,7 @@ def remove_unit(column, row):
         target = [each for each in instances
                   if (round(each.dbbox().center().x, 3), round(each.dbbox().center().y, 3))
                   == (columns[column], rows[row])]
-        assert len(columns) == 8 and len(rows) == 6 and len(target) == 1
+        assert len(columns) == 7 and len(rows) == 6 and len(target) == 1
         target[0].delete()
 
     return remove
@@ -292,16 +292,16 @@ def swapped_gds(tmp_path_factory, run_klayout):
 def test_array_plate_nets(built_gds, tmp_path):
     gds = copy_case(ARRAY, built_gds, tmp_path)
     _, misses, summary = structure.check_cell(ARRAY, gds.parent)
-    assert misses == [] and summary == "48 units, 24 dummies on vss, 12 groups", (misses, summary)
+    assert misses == [] and summary == "42 units, 22 dummies on vss, 10 groups", (misses, summary)
 
 
 @pytest.mark.parametrize("column, row, where", [
     (2, 0, "column 3 of the bottom edge"),
     (4, 5, "column 5 of the top edge"),
     (0, 2, "row 3 of the left edge"),
-    (7, 3, "row 4 of the right edge"),
+    (6, 3, "row 4 of the right edge"),
     (0, 0, "its bottom left corner"),
-    (7, 5, "its top right corner"),
+    (6, 5, "its top right corner"),
 ])
 def test_array_edge_dummy_removed(built_gds, tmp_path, capsys, column, row, where):
     gds = copy_case(ARRAY, built_gds, tmp_path)
@@ -317,9 +317,9 @@ def test_array_group_off_centre(swapped_gds, capsys):
     _, misses, _ = structure.check_cell(ARRAY, swapped_gds.parent)
     assert misses == [
         "centroid of the units on c1a_top and c1a_bot lies 7637.5 nm from the array centre "
-        "(x -7637.5 nm, y 0 nm), one grid step is 5 nm",
-        "centroid of the units on sh1a_top and sh1a_bot lies 7637.5 nm from the array centre "
         "(x +7637.5 nm, y 0 nm), one grid step is 5 nm",
+        "centroid of the units on c2a_top and c2a_bot lies 7637.5 nm from the array centre "
+        "(x -7637.5 nm, y 0 nm), one grid step is 5 nm",
     ], misses
     assert structure.main(["--gds", str(swapped_gds.parent), str(ARRAY)]) == 1
     assert "0 of 1 cells pass" in capsys.readouterr().out
@@ -329,7 +329,7 @@ def test_array_ring_gap(built_gds, tmp_path):
     gds = copy_case(ARRAY, built_gds, tmp_path)
     edit(gds, ring_cut("top"))
     _, misses, _ = structure.check_cell(ARRAY, gds.parent)
-    assert len(misses) == 48 and all(
+    assert len(misses) == 42 and all(
         miss.startswith("cmim 9.075 x 9.075 um at (") and miss.endswith(
             "is not inside a closed p+ guard ring") for miss in misses), misses
 

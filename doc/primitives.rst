@@ -535,7 +535,7 @@ offsets of +3 mV and -3 mV must come back with their sign.
 ----------
 
 furl_cap_array holds every capacitor of the stage: C1 to C4 of the x2 stage and
-C1 and C2 of the sample-and-hold, each on side a and side b. Each capacitor is
+the sample-and-hold capacitor C_SH, on side a and on side b. Each capacitor is
 two half units of the kit's cmim PCell in parallel, and its two halves sit at
 positions that are images of each other under a turn of 180 degrees about the
 array centre, so every capacitor has its centroid on the centre. A full ring of
@@ -551,21 +551,28 @@ track for the top plate of every active row. Bottom-plate tracks rise to Metal3
 buses above the array and top-plate tracks fall to buses below it. Every track
 crosses its whole bus region and every bus spans the array, so a capacitor's
 wiring does not depend on where its halves sit. The buses are drawn in four
-sets (the x2 stage's top plates of side a, those of side b, and the two
-sample-and-hold sides), with a vss bus before each set, because the stage
-joins the top plates of a set at one summing node and coupling inside a set
-does not move charge between capacitors. Each bus carries its pin at its left
-end.
+sets (C1 to C4 of side a, C1 to C4 of side b, C_SH of side a and C_SH of side
+b), with a vss bus before each set. The stage joins the top plates of the x2
+stage of one side at one summing node, so coupling inside that set does not
+move charge between capacitors. The flip-around sample-and-hold has a summing
+node of its own on each side, which holds only the top plate of its own
+capacitor, so each C_SH is a set of its own. Each bus carries its pin at its
+left end.
 
 The generator reads the unit size and the nets from the netlist and the groups
 from the test case, in the order in which they take positions. It takes the
 positions of the lower half of the active grid in reading order, gives them to
 the groups in turn, and gives each position's image the same group. It refuses
-a group with an odd count of half units, a grid that cannot hold the groups, a
+a group with an odd count of half units, a group name used twice, a device
+listed twice (in two groups or in one), a grid that cannot hold the groups, a
 unit side below the kit's 1.14 um, units of unequal size, a dummy count in the
 netlist that differs from the drawn ring, a row gap that brings two top plates
 closer than the TopMetal1 space (1.64 um), a channel too narrow for its tracks,
-and a missing or garbled test case.
+and a missing or garbled test case. Each refusal names the problem, and
+tests/test_layout.py holds one bad case for each. tests/test_cap_array.py
+builds the cases just inside the limits: a 2 x 2 grid that the groups fill
+exactly, a capacitor of four half units, the narrowest channel and the
+smallest row gap.
 
 The ports are listed below.
 
@@ -578,8 +585,11 @@ The ports are listed below.
      - top plates of the x2 stage capacitors, to the OTA inputs
    * - c1a_bot ... c4b_bot
      - bottom plates of the x2 stage capacitors, to the switches
-   * - sh1a_top ... sh2b_top, sh1a_bot ... sh2b_bot
-     - plates of the sample-and-hold capacitors
+   * - sha_top, shb_top
+     - top plates of the sample-and-hold capacitors, to the hold OTA inputs
+   * - sha_bot, shb_bot
+     - bottom plates of the sample-and-hold capacitors, to the sampling and
+       feedback switches
    * - vss
      - dummies, shield tracks and buses, guard ring
 
@@ -590,10 +600,21 @@ closer to the substrate.
 5.2 Floor plan
 --------------
 
+The active grid is 5 columns by 4 rows, 7 by 6 with the dummy ring, so each
+channel still holds 2 x 4 + 1 tracks. The own wiring of a capacitor, between
+its two plates, depends on the channel slots of its tracks and so on the row
+class of its halves. Halves in the outer active rows (rows 2 and 5 below) give
+2.07 fF and halves in the inner rows (rows 3 and 4) 1.88 fF. Each side's five
+capacitors therefore sit in one row class, side a in the outer rows and side b
+in the inner rows, and every x2 stage ratio is formed from capacitors of equal
+own wiring. C_SH takes the middle column, which is its own image, so its two
+halves share a column. The other capacitors have their halves in two rows and
+two columns, and each of C1 to C4 has exactly one neighbour of its own summing
+node in its row.
+
 The floor plan of the test case is listed below, with rows counted from the
-bottom and columns from the left as the structure check counts them, and D
-for a dummy. Each capacitor appears twice, at positions point-symmetric about
-the centre, and no capacitor has its two halves in one row or column.
+bottom and columns from the left as the structure check counts them, and D for
+a dummy.
 
 .. list-table::
    :header-rows: 1
@@ -606,9 +627,7 @@ the centre, and no capacitor has its two halves in one row or column.
      - 5
      - 6
      - 7
-     - 8
    * - 6
-     - D
      - D
      - D
      - D
@@ -618,39 +637,35 @@ the centre, and no capacitor has its two halves in one row or column.
      - D
    * - 5
      - D
-     - sh2b
-     - c4b
+     - c4a
      - c3a
-     - c2b
+     - sha
+     - c2a
      - c1a
-     - sh1a
      - D
    * - 4
      - D
-     - sh1b
-     - c1b
-     - c2a
+     - c4b
      - c3b
-     - c4a
-     - sh2a
+     - shb
+     - c2b
+     - c1b
      - D
    * - 3
      - D
-     - sh2a
-     - c4a
-     - c3b
-     - c2a
      - c1b
-     - sh1b
+     - c2b
+     - shb
+     - c3b
+     - c4b
      - D
    * - 2
      - D
-     - sh1a
      - c1a
-     - c2b
+     - c2a
+     - sha
      - c3a
-     - c4b
-     - sh2b
+     - c4a
      - D
    * - 1
      - D
@@ -660,7 +675,39 @@ the centre, and no capacitor has its two halves in one row or column.
      - D
      - D
      - D
-     - D
+
+Two orders were drawn and extracted with ``make ratio``, and the one with the
+smaller worst x2 stage ratio error was kept. The interleaved order puts C1, C3
+and C_SH of side a and C2 and C4 of side b in the outer rows, with C_SH in the
+middle column as before. Both are compared below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Row 2
+     - Row 3
+     - Own wiring, x2 stage
+     - Worst x2 ratio, study
+     - Worst x2 ratio, bench at tt
+   * - Each side in one row class (kept)
+     - c1a c2a sha c3a c4a
+     - c1b c2b shb c3b c4b
+     - 2.070 fF on side a, 1.876 fF on side b
+     - +0.0045 % (c3b / c4b)
+     - -0.0049 %
+   * - Interleaved
+     - c1a c2b sha c3a c4b
+     - c1b c2a shb c3b c4a
+     - 2.070 and 1.876 fF on each side
+     - +0.0371 % (c3b / c4b)
+     - -0.0376 %
+
+In the interleaved order the own wiring differs by 0.19 fF inside each side,
+which gives C3 / C4 of side b +0.0371 % and C3 / C4 of side a -0.0292 %. Each
+worst figure is a near tie between C3 / C4 and (C2 + C4) / C1 of one side, which
+lie within 0.0004 % of each other, so the bench and the study name ratios of
+opposite sign.
 
 5.3 Test case
 -------------
@@ -669,10 +716,12 @@ The unit is a 9.075 um square of MIM (82.36 um2), 125.0 fF by the kit's model
 (1.5 fF/um2 of area and 0.04 fF/um of perimeter), so each capacitor is
 250.0 fF before wiring. The Metal5 plates are 10.275 um square, 5.0 um apart
 across a channel and 1.0 um apart between rows, and the ring width is
-0.36 um. The cell is 129.98 um by 89.73 um (11,663 um2). It has no DRC marker on
-the kit's full deck, and LVS matches twelve capacitors and 25 ports, because
-the two half units of each capacitor merge into one device and the shorted
-dummies are dropped.
+0.36 um. The cell is 114.70 um by 87.33 um (10,017 um2, from the build's
+printout and the figure furl_cap_array.area_um2 of ``signoff run
+signoff/furl.toml --only drc,lvs,pex``). It has no DRC marker on the kit's
+full deck, and LVS matches ten capacitors and 21 ports, because the two half
+units of each capacitor merge into one device and the 22 shorted dummies are
+dropped. Extraction gives 879.5 fF of wiring capacitance in all.
 
 5.4 Capacitor values
 --------------------
@@ -683,33 +732,98 @@ furl_cap_array``, which writes build/extracted/furl_cap_array.spice) and runs
 cap_cmim devices, the wiring between its own two plates, and the wiring from
 its bottom plate to the other top plates of its summing node. That sum is the
 charge the capacitor moves onto its summing node per volt on its bottom plate.
+The summing node of C_SH holds no other top plate, so its node term is zero.
 The study also prints each plate's wiring to vss, which loads the summing node
-but does not enter a ratio. The values at cap_typ are listed below.
+but does not enter a ratio. Every capacitor has 249.97 fF of cap_cmim devices
+(area and perimeter). The other parts at cap_typ are listed below, in fF.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
-     - Range over the twelve capacitors
-   * - cap_cmim devices (area and perimeter)
-     - 249.97 fF
-   * - wiring between its own plates
-     - 1.876 to 2.079 fF
-   * - bottom plate to the other top plates of its node
-     - 0.143 to 0.452 fF
-   * - value
-     - 252.18 to 252.30 fF
-   * - top plate to vss
-     - 3.97 to 30.86 fF
-   * - bottom plate to vss
-     - 5.23 to 31.99 fF
+   * - Capacitor
+     - Own wiring
+     - Node wiring
+     - Value
+     - Top plate to vss
+     - Bottom plate to vss
+   * - c1a
+     - 2.070
+     - 0.380
+     - 252.42
+     - 28.45
+     - 29.59
+   * - c2a
+     - 2.070
+     - 0.371
+     - 252.41
+     - 11.69
+     - 13.08
+   * - c3a
+     - 2.070
+     - 0.380
+     - 252.42
+     - 11.65
+     - 13.04
+   * - c4a
+     - 2.070
+     - 0.371
+     - 252.41
+     - 28.38
+     - 29.53
+   * - sha
+     - 2.405
+     - 0
+     - 252.38
+     - 44.00
+     - 45.37
+   * - c1b
+     - 1.876
+     - 0.200
+     - 252.05
+     - 20.60
+     - 21.62
+   * - c2b
+     - 1.876
+     - 0.188
+     - 252.04
+     - 3.85
+     - 5.11
+   * - c3b
+     - 1.876
+     - 0.200
+     - 252.05
+     - 3.84
+     - 5.10
+   * - c4b
+     - 1.876
+     - 0.188
+     - 252.04
+     - 20.59
+     - 21.61
+   * - shb
+     - 2.030
+     - 0
+     - 252.00
+     - 23.58
+     - 24.84
 
-The own wiring takes two values, 2.07 fF for the capacitors whose halves sit
-in rows 2 and 5 and 1.88 fF for those in rows 3 and 4, and this sets the
-systematic ratio errors. The function ``cap_ratio.values()`` returns the
-values by name (c1a to sh2b) in farads for the behavioural RSD loop. The
-ratios that the stage uses are listed below, with the ideal value 2 for a gain
-ratio and 1 for the others.
+The wiring to vss follows the bus order and the channel slots. A bus next to
+a vss bus adds about 17 fF, so C1 and C4 of each side, whose buses end their
+set, carry more than C2 and C3. The outer rows put one track of each half next
+to the vss shield track, which adds about 8 fF on side a. sha, whose one bus
+lies between two vss buses, carries the most. shb is the last set and has a
+vss bus on one side only, so the hold's summing node sees 44.00 fF to vss on
+side a and 23.58 fF on side b. The function
+``cap_ratio.values()`` returns the ten values by name (c1a to shb) in farads
+for the behavioural RSD loop.
+
+The stage's gain depends on two kinds of ratio only: the x2 stage gain
+(C_i + C_j) / C_k of the three rotations and its reference term C3 / C_k, on
+each side. The flip-around sample-and-hold has a gain of 1 whatever C_SH is,
+so no sample-and-hold ratio enters the gain. C_SH sets only the hold's
+feedback factor and its kT/C noise. The study prints the same statement under
+its ratio table. The x2 stage ratios are listed below, with the ideal value 2
+for a gain ratio and 1 for a reference ratio.
 
 .. list-table::
    :header-rows: 1
@@ -718,29 +832,29 @@ ratio and 1 for the others.
      - Side a
      - Side b
    * - (C1 + C2) / C4, cycle 1
-     - -0.0189 %
-     - +0.0223 %
+     - +0.0018 %
+     - +0.0023 %
    * - (C2 + C4) / C1, cycle 2
-     - +0.0378 %
-     - -0.0330 %
+     - -0.0035 %
+     - -0.0045 %
    * - (C4 + C1) / C2, cycle 0
-     - -0.0189 %
-     - +0.0107 %
+     - +0.0018 %
+     - +0.0023 %
    * - C3 / C4
-     - -0.0378 %
-     - +0.0455 %
+     - +0.0035 %
+     - +0.0045 %
    * - C3 / C1
      - +0.0000 %
-     - +0.0087 %
+     - +0.0000 %
    * - C3 / C2
-     - -0.0378 %
-     - +0.0378 %
-   * - sample-and-hold C2 / C1
-     - +0.0368 %
-     - -0.0368 %
+     - +0.0035 %
+     - +0.0045 %
 
-Side a against side b differs by at most 0.046 % (C4). The worst x2 stage
-ratio is C3 / C4 of side b at +0.0455 %.
+The worst x2 stage ratio is C3 / C4 of side b at +0.0045 %. The remaining
+errors come from the node wiring, which is 0.009 to 0.012 fF larger for C1 and
+C3 than for C2 and C4. Side a is 0.15 % larger than side b in every capacitor,
+because of its longer own wiring, and that difference enters no ratio of the
+gain.
 
 5.5 Ratio bench and mismatch
 ----------------------------
@@ -752,7 +866,7 @@ prints each capacitor in fF, the cycle 1 gain error of each side, and
 worst_error_pct, the signed error of the x2 stage ratio (gain or reference,
 three cycles, two sides) that lies furthest from its ideal. The project's
 stretch row cap_ratio_sigma limits the sigma of worst_error_pct over 40
-mismatch samples to 0.1 %: the 9-bit DNL allows a stage gain error of about
+mismatch samples to 0.1 %. The 9-bit DNL allows a stage gain error of about
 0.3 %, and this keeps the worst ratio inside it at 3 sigma. The figures are
 listed below.
 
@@ -763,62 +877,67 @@ listed below.
      - Value
      - Command
    * - C1a, tt
-     - 252.20 fF
+     - 252.42 fF
      - ``signoff sim signoff/furl.toml cap_ratio --samples 0``
    * - C1a, ss_cold and ss_hot (cap wcs)
-     - 276.84 and 276.96 fF
+     - 277.06 and 277.18 fF
      - the same
    * - C1a, ff_cold and ff_hot (cap bcs)
-     - 227.44 and 227.54 fF
+     - 227.66 and 227.76 fF
      - the same
    * - worst_error_pct, five corners
-     - +0.041 to +0.050 %
+     - -0.0046 to -0.0054 %
      - the same
    * - C1a, schematic, tt
      - 249.97 fF
      - the same with ``--schematic --corner tt``
    * - sigma of one capacitor, 40 samples
-     - 0.155 to 0.230 fF (0.06 to 0.09 %)
+     - 0.158 to 0.227 fF (0.06 to 0.09 %)
      - ``signoff sim signoff/furl.toml cap_ratio --samples 40``
    * - sigma of the cycle 1 gain error, 40 samples
-     - 0.094 % (side a), 0.104 % (side b)
+     - 0.100 % (side a), 0.095 % (side b)
      - the same
    * - worst_error_pct, 40 samples
-     - -0.288 to +0.274 %, sigma 0.194 %
-     - the same, and ``signoff run signoff/furl.toml`` for the row
+     - -0.354 to +0.297 %, sigma 0.190 %
+     - the same
 
 The row is not met. The kit draws one area factor for each cap_cmim with a
 sigma of 1 % divided by the square root of its area in um2, which is 0.110 %
 for a half unit and 0.078 % for a capacitor. A gain ratio (C1 + C2) / C4 then
 has a sigma of 0.078 % x sqrt(1/2 + 1) = 0.095 %, which the samples confirm,
-and the largest of twelve such ratios has a sigma near 0.19 %. Only more area
-per capacitor lowers it, about four times the unit for 0.1 %, which the noise
-and settling budget of the plan does not allow. With 0.194 % the worst ratio
-stays inside 0.3 % in about 88 % of arrays. The rotation of section 5.6 of the
-plan is meant to spread this error over three cycles, and the behavioural RSD
-loop on these values will show whether the 9-bit DNL holds. The row stays in
-signoff/pending until then.
+and the largest of the twelve x2 stage ratios has a sigma near 0.19 %. The
+floor plan cannot change this, because the drawn ratios are already within
+0.005 % of their ideal, and only more area per capacitor lowers it, about four
+times the unit for 0.1 %, which the noise and settling budget of the plan does
+not allow. With 0.190 % the worst ratio stays inside 0.3 % in about 89 % of
+arrays. The rotation of section 5.6 of the plan is meant to spread this error
+over three cycles, and the behavioural RSD loop on these values will show
+whether the 9-bit DNL holds. The row stays in signoff/pending until then. The
+40 samples were run on the kept order only.
 
 5.6 Hand calculation
 --------------------
 
 The drawn area of a capacitor is two units of 82.36 um2, so the plan's
-1.5 fF/um2 gives 247.07 fF. The study's values are 1.0207 to 1.0212 times that
+1.5 fF/um2 gives 247.07 fF. The study's values are 1.0200 to 1.0217 times that
 figure: the perimeter term of the kit's model adds 2.90 fF (1.2 %), the own
-wiring about 2 fF (0.8 %) and the node wiring up to 0.45 fF. ``make ratio``
-fails when a value is more than 5 % from its drawn figure. It also runs the
-charge bench at tt on the same extracted netlist with ngspice and fails when
-any capacitor differs from the study by more than 1 %. The largest difference
-is +0.0032 % (sh2b), and the bench's worst ratio is +0.0456 % against the
-study's +0.0455 %. tests/test_cap_ratio.py repeats that comparison on a small
-netlist of the same form in tests/cases, in which one half unit of C1a has
-2 % more area and one of C4b 2 % less, and holds the study to an exact sum of
-its devices and wires.
+wiring 1.88 to 2.41 fF (0.8 to 1.0 %) and the node wiring up to 0.38 fF.
+``make ratio`` fails when a value is more than 5 % from its drawn figure. It
+also runs the charge bench at tt on the same extracted netlist with ngspice and
+fails when any capacitor differs from the study by more than 1 %. The largest
+difference is +0.0035 % (shb), and the bench's worst ratio is -0.0049 %
+((C2 + C4) / C1 of side b) against the study's +0.0045 % (C3 / C4 of side b),
+the near tie of section 5.2. tests/test_cap_ratio.py repeats that comparison
+on tests/cases/cap_array_extracted.spice, the extracted netlist of this array
+in which one half unit of C1a has 2 % more area and one of C4b 2 % less, and
+holds the study to an exact sum of its devices and wires, with no node term
+for sha and shb.
 
-Two faults of ``signoff/furl.toml`` edit the generator. cap_spacing_cut draws
-the rows 0.5 um apart, below the kit's 0.6 um MIM space, and sign-off requires
-DRC to fail. array_dummy_removed leaves out the unit in column 4 of the bottom
-edge, and sign-off requires the structure check to catch it.
+Two faults of ``signoff/furl.toml`` edit the generator, and ``signoff run
+signoff/furl.toml --only faults`` catches both. cap_spacing_cut draws the rows
+0.5 um apart, below the kit's 0.6 um MIM space, and DRC fails with 35 MIM.b
+markers on this array. array_dummy_removed leaves out the unit in column 4 of
+the bottom edge, and the structure check reports it.
 
 
 6. Structure check

@@ -26,6 +26,7 @@ NAMES     = tuple(f"{base}{side}" for side in SIDES for base in STAGE + HOLD)
 # Feedback capacitor and the two that sample, cycle by cycle of the rotation
 ROTATIONS = (("c4", "c1", "c2"), ("c1", "c2", "c4"), ("c2", "c4", "c1"))
 
+# Ratios that the stage's gain depends on
 GAIN_NOTE = (
     "stage gain depends on: the x2 gain (Ci + Cj)/Ck of the three rotations and its",
     "  reference term C3/Ck, on each side",

@@ -9,7 +9,8 @@ import pytest
 
 from furl.layout import cap_array
 
-CASES = Path(__file__).resolve().parent / "cases" / "layout"
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
 
 
 def images(grid):
@@ -68,17 +69,116 @@ def test_full_grid_adds_a_ring():
 
 
 # ============================================================================
+# Channel
+# ============================================================================
+
+def channel(rows, top_room=cap_array.TOP_ROOM):
+    """The channel as a list of slot names from the left: S, bN, tN or _ for empty."""
+    bottom, top, shields = cap_array.channel_slots(rows, top_room)
+    slots = ["_"] * (shields[-1] + 1)
+    for slot in shields:
+        slots[slot] = "S"
+    for prefix, tracks in (("b", bottom), ("t", top)):
+        for row, slot in tracks.items():
+            assert slots[slot] == "_"
+            slots[slot] = f"{prefix}{row}"
+    return slots
+
+
+def test_row_classes_pair_images():
+    assert cap_array.row_classes(4) == [[0, 3], [1, 2]]
+    assert cap_array.row_classes(5) == [[0, 4], [1, 3], [2]]
+    assert cap_array.row_classes(2) == [[0, 1]]
+    assert cap_array.row_classes(1) == [[0]]
+
+
+def test_stage_channel():
+    assert channel(4) == ["S", "b0", "b3", "S", "b1", "b2", "S", "_", "t0", "t3", "_", "S",
+                          "_", "t1", "t2", "_", "S"]
+    assert channel(4, top_room=0) == ["S", "b0", "b3", "S", "b1", "b2", "S", "t0", "t3", "S",
+                                      "t1", "t2", "S"]
+
+
+def test_odd_grid_middle_row_is_a_class():
+    assert channel(3) == ["S", "b0", "b2", "S", "b1", "S", "_", "t0", "t2", "_", "S",
+                          "_", "t1", "_", "S"]
+
+
+@pytest.mark.parametrize("rows", range(1, 8))
+@pytest.mark.parametrize("top_room", [0, 1, 2])
+def test_no_track_beside_another_class(rows, top_room):
+    classes = {row: index for index, members in enumerate(cap_array.row_classes(rows))
+               for row in members}
+    tracks = [slot for slot in channel(rows, top_room) if slot != "_"]
+    assert tracks[0] == "S" and tracks[-1] == "S"
+    for left, right in zip(tracks, tracks[1:]):
+        if "S" not in (left, right):
+            assert left[0] == right[0] and classes[int(left[1:])] == classes[int(right[1:])]
+    assert len(tracks) == 2 * rows + 2 * len(cap_array.row_classes(rows)) + 1
+
+
+# ============================================================================
+# Bus order
+# ============================================================================
+
+def groups(*names):
+    return [cap_array.Group(name, f"{name}_top", f"{name}_bot", []) for name in names]
+
+
+def names(order):
+    return ["S" if entry == cap_array.SHIELD else entry.name if entry else "_" for entry in order]
+
+
+def test_every_set_between_shields():
+    a, b, c = groups("a", "b", "c")
+    assert names(cap_array.bus_order([[a, b], [c]], {})) == ["S", "a", "b", "S", "c", "S"]
+
+
+def test_room_between_a_bus_and_its_shields():
+    a, b, c = groups("a", "b", "c")
+    assert names(cap_array.bus_order([[a, b], [c]], {"c": 1})) == \
+        ["S", "a", "b", "S", "_", "c", "_", "S"]
+    assert names(cap_array.bus_order([[a, b], [c]], {"a": 2})) == \
+        ["S", "_", "_", "a", "b", "S", "c", "S"]
+    assert names(cap_array.bus_order([[a, b], [c]], {"b": 1, "c": 2})) == \
+        ["S", "a", "b", "_", "S", "_", "_", "c", "_", "_", "S"]
+
+
+@pytest.mark.parametrize("room", [{"a": 0}, {"a": 3, "b": 1}])
+def test_room_read(room):
+    assert cap_array.bus_room({"bus_room": room}, groups("a", "b")) == room
+
+
+@pytest.mark.parametrize("room, message", [
+    ({"a": -1},   "give a a whole number of empty bus slots, got -1"),
+    ({"a": 1.5},  "give a a whole number of empty bus slots, got 1.5"),
+    ({"a": True}, "give a a whole number of empty bus slots, got True"),
+    ({"a": "1"},  "give a a whole number of empty bus slots, got '1'"),
+    ({"c": 1},    "names c, which is no group"),
+    (["a"],       "must map group names to counts of empty bus slots"),
+    (None,        "must map group names to counts of empty bus slots"),
+])
+def test_room_refused(room, message):
+    with pytest.raises(ValueError, match=message):
+        cap_array.bus_room({"bus_room": room}, groups("a", "b"))
+
+
+# ============================================================================
 # Limit cases that still build
 # ============================================================================
 
-@pytest.mark.parametrize("name, width", [("array_channel_limit.json", 57.55),
-                                         ("array_gap_limit.json", 68.88),
-                                         ("array_small.json", 68.88),
-                                         ("array_even.json", 84.16)])
-def test_limit_case_builds(build_layout, tmp_path, name, width):
+@pytest.mark.parametrize("name, width, height", [("array_channel_limit.json", 67.56, 52.78),
+                                                 ("array_gap_limit.json", 67.63, 50.41),
+                                                 ("array_small.json", 67.63, 52.78),
+                                                 ("array_room.json", 67.63, 55.18),
+                                                 ("array_even.json", 82.66, 52.78),
+                                                 ("array_three_rows.json", 82.63, 64.06)])
+def test_limit_case_builds(build_layout, tmp_path, name, width, height):
     out = tmp_path / "limit.gds"
     done = build_layout(CASES / name, out)
     assert done.returncode == 0, done.stderr
     layout = kdb.Layout()
     layout.read(str(out))
     assert layout.top_cell().dbbox().width() == pytest.approx(width, abs=0.01)
+    assert layout.top_cell().dbbox().height() == pytest.approx(height, abs=0.01)
+

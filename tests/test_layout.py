@@ -151,7 +151,10 @@ def test_guard_ring_closed(built):
     ("array_unequal.json",       "units of unequal size"),
     ("array_dummies.json",       "the array draws 12 dummy units, the netlist holds 11"),
     ("array_groups_text.json",   "case entry 'groups' must be a list of groups"),
-    ("array_channel_narrow.json", "channel of 2.73 um cannot hold 5 tracks, at least 2.735 um"),
+    ("array_channel_narrow.json", "channel of 4.73 um cannot hold 7 tracks, at least 4.735 um"),
+    ("array_room_unknown.json",  "case entry 'bus_room' names r, which is no group"),
+    ("array_room_negative.json", "'bus_room' must give p a whole number of empty bus slots, got -1"),
+    ("array_room_text.json",     "'bus_room' must map group names to counts of empty bus slots"),
     ("array_gap_narrow.json",    "case entry 'gap' must be a length of at least 0.21 um"),
 ])
 def test_bad_case_fails(build_layout, tmp_path, name, message):

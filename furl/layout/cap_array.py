@@ -4,13 +4,17 @@
 
 # Every unit is the kit's cmim PCell with the same two straps: its top plate
 # leaves on TopMetal1 into the channel on its left, its bottom plate on Metal5
-# into the channel on its right. Each channel holds, from left to right, a
-# Metal4 track for the bottom plate of every active row, a vss shield, and a
-# track for the top plate of every active row. Bottom-plate tracks rise to
-# Metal3 buses above the array, top-plate tracks fall to buses below it, and
-# every track crosses its whole bus region and every bus spans the array, so
-# that the wiring of a capacitor does not depend on where its halves sit.
+# into the channel on its right. The active rows fall into classes of two rows
+# that are images of each other about the centre (an odd grid's middle row is
+# a class of its own). Each channel holds, from left to right, the Metal4
+# bottom-plate tracks of every class and then their top-plate tracks, with a
+# vss shield before every class and after the last, so that no track lies
+# beside a track of another class. Bottom-plate tracks rise to Metal3 buses
+# above the array, top-plate tracks fall to buses below it. Every track crosses
+# its whole bus region and the buses of a set all end past the set's last
+# drop, so the wiring of a capacitor does not depend on where its halves sit.
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -18,21 +22,23 @@ import klayout.db as kdb
 from furl import kit
 from furl.layout import guard_ring, route
 
-MODEL       = "cap_cmim"
-PCELL       = "cmim"
-GAP         = 1.0    # Metal5 plate to plate between rows
-CHANNEL     = 5.0    # Metal5 plate to plate between columns
-TRACK       = 0.25   # Metal4 track width
-TRACK_SPACE = 0.25
-STUB        = 0.3    # Metal5 strap and stub width
-LEAD        = 0.4    # plate edge to the first track's centre
-BUS         = 0.3    # Metal3 bus width
-BUS_SPACE   = 0.3
-BUS_GAP     = 1.0    # plate edge to the first bus's centre
-CLEARANCE   = 1.0    # wiring to the guard ring
-OVERLAP     = 0.5    # TopMetal1 strap into the top plate
-BOTTOM_AT   = 0.3    # strap heights as fractions of the plate height
-TOP_AT      = 0.7
+MODEL        = "cap_cmim"
+PCELL        = "cmim"
+GAP          = 1.0    # Metal5 plate to plate between rows
+CHANNEL_STEP = 0.05   # the default channel is the tracks' need rounded up to this
+TRACK        = 0.25   # Metal4 track width
+TRACK_SPACE  = 0.25
+STUB         = 0.3    # Metal5 strap and stub width
+LEAD         = 0.4    # plate edge to the first track's centre
+BUS          = 0.3    # Metal3 bus width
+BUS_SPACE    = 0.3
+BUS_GAP      = 1.0    # plate edge to the first bus's centre
+CLEARANCE    = 1.0    # wiring to the guard ring
+OVERLAP      = 0.5    # TopMetal1 strap into the top plate
+BOTTOM_AT    = 0.3    # strap heights as fractions of the plate height
+TOP_AT       = 0.7
+TOP_ROOM     = 1      # empty track slots between a top-plate track and a shield
+SHIELD       = "shield"
 
 
 @dataclass
@@ -140,6 +146,22 @@ def bus_sets(case, found):
     return [[by_name[name] for name in members] for members in sets]
 
 
+def bus_room(case, found):
+    """Empty bus slots between a group's buses and the shield buses beside them, by name."""
+    room = case.get("bus_room", {})
+    if not isinstance(room, dict):
+        raise ValueError(f"case entry 'bus_room' must map group names to counts of empty bus "
+                         f"slots, got {room!r}")
+    names = {group.name for group in found}
+    for name, slots in room.items():
+        if name not in names:
+            raise ValueError(f"case entry 'bus_room' names {name}, which is no group")
+        if isinstance(slots, bool) or not isinstance(slots, int) or slots < 0:
+            raise ValueError(f"case entry 'bus_room' must give {name} a whole number of empty "
+                             f"bus slots, got {slots!r}")
+    return room
+
+
 # ============================================================================
 # Floor plan
 # ============================================================================
@@ -179,6 +201,52 @@ def full_grid(grid):
 
 
 # ============================================================================
+# Channel and buses
+# ============================================================================
+
+def row_classes(rows):
+    """Active rows in pairs of images about the centre, the outer pair first."""
+    return [sorted({row, rows - 1 - row}) for row in range((rows + 1) // 2)]
+
+
+def channel_slots(rows, top_room=TOP_ROOM):
+    """Slot of every row's bottom and top track and the shield slots, from the left.
+
+    A top-plate track keeps top_room empty slots from its shields.
+    """
+    bottom, top, shields, slot = {}, {}, [], 0
+    for tracks, room in ((bottom, 0), (top, top_room)):
+        for members in row_classes(rows):
+            shields.append(slot)
+            slot += room
+            for row in members:
+                slot += 1
+                tracks[row] = slot
+            slot += 1 + room
+    shields.append(slot)
+    return bottom, top, shields
+
+
+def bus_order(sets, room):
+    """Bus slots from the array outward: a group, SHIELD, or None for an empty slot.
+
+    A vss shield bus goes before every set and after the last, and room gives
+    the empty slots between a group's bus and a shield bus beside it.
+    """
+    order = [SHIELD]
+    for members in sets:
+        order += members + [SHIELD]
+    slots = order[:1]
+    for previous, entry in zip(order, order[1:]):
+        if previous == SHIELD and entry != SHIELD:
+            slots += [None] * room.get(entry.name, 0)
+        elif entry == SHIELD and previous != SHIELD:
+            slots += [None] * room.get(previous.name, 0)
+        slots.append(entry)
+    return slots
+
+
+# ============================================================================
 # Layout
 # ============================================================================
 
@@ -207,8 +275,21 @@ def layout_array(top, case, subcircuit, found, grid):
     width, height = unit_size([device for group in found for device in group.devices])
 
     gap = length(case, "gap", GAP, kit.rule("Mn_b"))
-    channel = length(case, "channel", CHANNEL)
     enclosure = kit.rule("Mim_c")
+
+    # channel content, from the left plate's edge
+    track_pitch = TRACK + TRACK_SPACE
+    bottom_slot, top_slot, shield_slots = channel_slots(rows)
+    track_count = len(bottom_slot) + len(top_slot) + len(shield_slots)
+    needed = LEAD + shield_slots[-1] * track_pitch + TRACK / 2 + kit.rule("Mn_b")
+    rounded = route.snap(math.ceil(needed / CHANNEL_STEP - 1e-6) * CHANNEL_STEP)
+    channel = length(case, "channel", rounded)
+    if channel < needed - 1e-9:
+        raise ValueError(f"channel of {channel:g} um cannot hold {track_count} tracks, "
+                         f"at least {route.snap_up(needed):g} um is needed")
+
+    def slot_x(slot):
+        return LEAD + slot * track_pitch
 
     # the unit and its plates
     unit = kit.pcell(layout, PCELL, model=MODEL, w=f"{width}u", l=f"{height}u")
@@ -235,18 +316,10 @@ def layout_array(top, case, subcircuit, found, grid):
     pitch_x = route.snap(plate.width() + channel)
     pitch_y = route.snap(plate.height() + gap)
 
-    # channel content, from the left plate's edge
-    track_pitch = TRACK + TRACK_SPACE
-    bottom_slot = [LEAD + slot * track_pitch for slot in range(rows)]
-    shield_slot = LEAD + rows * track_pitch
-    top_slot = [LEAD + (rows + 1 + slot) * track_pitch for slot in range(rows)]
+    # top plate pad at the channel's right end
     pad_half = kit.rule("TV1_a") / 2 + kit.rule("TV1_c")
     pad_x = route.snap(channel - kit.rule("Mn_b") - pad_half)
     strap_left = pad_x - kit.rule("TV1_a") / 2 - kit.rule("TV1_d")
-    needed = top_slot[-1] + TRACK / 2 + kit.rule("Mn_b")
-    if channel < needed - 1e-9:
-        raise ValueError(f"channel of {channel:g} um cannot hold {2 * rows + 1} tracks, "
-                         f"at least {route.snap_up(needed):g} um is needed")
     if strap_left + enclosure + inset < kit.rule("TM1_b") - 1e-9:
         raise ValueError(f"channel of {channel:g} um brings a top strap within "
                          f"{kit.rule('TM1_b'):g} um of the next top plate")
@@ -259,17 +332,17 @@ def layout_array(top, case, subcircuit, found, grid):
         """Left edge of the channel right of column (column -1 is left of the array)."""
         return column * pitch_x + plate.width()
 
-    # buses in sets, a vss shield bus before each set, top plates under the array
+    # buses in sets between vss shield buses, top plates under the array
     bus_pitch = BUS + BUS_SPACE
     array_top = len(full) * pitch_y - gap
-    order = []
-    for members in bus_sets(case, found):
-        order += [None] + members
+    sets = bus_sets(case, found)
+    order = bus_order(sets, bus_room(case, found))
     low = [route.snap(-BUS_GAP - index * bus_pitch) for index in range(len(order))]
     high = [route.snap(array_top + BUS_GAP + index * bus_pitch) for index in range(len(order))]
-    shields = [index for index, group in enumerate(order) if group is None]
-    low_bus = {group.top: low[index] for index, group in enumerate(order) if group}
-    high_bus = {group.bottom: high[index] for index, group in enumerate(order) if group}
+    shields = [index for index, entry in enumerate(order) if entry == SHIELD]
+    placed = [(index, entry) for index, entry in enumerate(order) if isinstance(entry, Group)]
+    low_bus = {group.top: low[index] for index, group in placed}
+    high_bus = {group.bottom: high[index] for index, group in placed}
     track_low = low[-1] - BUS / 2
     track_high = high[-1] + BUS / 2
     left_edge = channel_left(-1)
@@ -285,16 +358,17 @@ def layout_array(top, case, subcircuit, found, grid):
             group = by_name.get(name)
             slot = row_index - 1
 
-            # bottom plate: Metal5 strap right to its track
+            # bottom plate: Metal5 strap right to its track, a dummy's to the first shield
             y = route.snap(box.bottom + BOTTOM_AT * plate.height())
-            x = channel_left(column) + (bottom_slot[slot] if group else shield_slot)
+            x = channel_left(column) + slot_x(bottom_slot[slot] if group else shield_slots[0])
             end = x + kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
             route.box(top, "Metal5.drawing", box.right - 0.1, y - STUB / 2, end, y + STUB / 2)
             route.cut(top, x, y, "Metal4")
             if group:
                 track(top, x, y, track_high)
 
-            # top plate: TopMetal1 strap left to a TopVia1, Metal5 stub to its track
+            # top plate: TopMetal1 strap left to a TopVia1, Metal5 stub to its track, a
+            # dummy's to the last shield
             y = route.snap(box.bottom + TOP_AT * plate.height())
             base = channel_left(column - 1)
             via_x = base + pad_x
@@ -305,37 +379,51 @@ def layout_array(top, case, subcircuit, found, grid):
             route.box(top, "TopVia1.drawing", via_x - size, y - size, via_x + size, y + size)
             route.box(top, "Metal5.drawing", via_x - pad_half, y - pad_half, via_x + pad_half,
                       y + pad_half)
-            x = base + (top_slot[slot] if group else shield_slot)
+            x = base + slot_x(top_slot[slot] if group else shield_slots[-1])
             end = x - kit.rule("Vn_a") / 2 - kit.rule("Vn_c1")
             route.box(top, "Metal5.drawing", end, y - STUB / 2, via_x, y + STUB / 2)
             route.cut(top, x, y, "Metal4")
             if group:
                 track(top, x, y, track_low)
 
-    # shields, one in every channel, from the lowest bus to the highest
+    # shields in every channel, from the lowest bus to the highest
     for column in range(-1, len(full[0])):
-        x = channel_left(column) + shield_slot
-        route.box(top, "Metal4.drawing", x - TRACK / 2, track_low, x + TRACK / 2, track_high)
-        for index in shields:
-            route.cut(top, x, low[index], "Metal3")
-            route.cut(top, x, high[index], "Metal3")
+        for shield in shield_slots:
+            x = channel_left(column) + slot_x(shield)
+            route.box(top, "Metal4.drawing", x - TRACK / 2, track_low, x + TRACK / 2, track_high)
+            for index in shields:
+                route.cut(top, x, low[index], "Metal3")
+                route.cut(top, x, high[index], "Metal3")
 
     # drops from the tracks onto their buses
+    drops = {}
     for row_index, row in enumerate(full):
         for column, name in enumerate(row):
             group = by_name.get(name)
             if group:
                 slot = row_index - 1
-                route.cut(top, channel_left(column) + bottom_slot[slot], high_bus[group.bottom], "Metal3")
-                route.cut(top, channel_left(column - 1) + top_slot[slot], low_bus[group.top], "Metal3")
+                bottom_x = channel_left(column) + slot_x(bottom_slot[slot])
+                top_x = channel_left(column - 1) + slot_x(top_slot[slot])
+                route.cut(top, bottom_x, high_bus[group.bottom], "Metal3")
+                route.cut(top, top_x, low_bus[group.top], "Metal3")
+                drops.setdefault(group.bottom, []).append(bottom_x)
+                drops.setdefault(group.top, []).append(top_x)
 
-    # buses across the whole array, a pin at the left end of each
+    # buses from the left edge to just past the last drop of their set, a pin at
+    # the left end of each
+    bus_y = {**low_bus, **high_bus}
+    reach = kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
     pin_length = 2 * bus_pitch
-    for bus_net, y in [*low_bus.items(), *high_bus.items()]:
-        route.box(top, "Metal3.drawing", left_edge, y - BUS / 2, right_edge, y + BUS / 2)
-        route.pin(top, "Metal3", bus_net, left_edge, y - BUS / 2, left_edge + pin_length, y + BUS / 2)
+    for members in sets:
+        for nets in ([group.top for group in members], [group.bottom for group in members]):
+            end = max(x for bus_net in nets for x in drops[bus_net]) + reach
+            for bus_net in nets:
+                y = bus_y[bus_net]
+                route.box(top, "Metal3.drawing", left_edge, y - BUS / 2, end, y + BUS / 2)
+                route.pin(top, "Metal3", bus_net, left_edge, y - BUS / 2, left_edge + pin_length,
+                          y + BUS / 2)
 
-    # guard ring around it all, tied to the dummy net from both vss buses
+    # guard ring around it all, tied to the dummy net from every vss bus
     clear = kdb.DBox(left_edge - CLEARANCE, track_low - CLEARANCE, right_edge + CLEARANCE,
                      track_high + CLEARANCE)
     ring_width = length(case, "ring_width", guard_ring.WIDTH)
@@ -346,6 +434,7 @@ def layout_array(top, case, subcircuit, found, grid):
         route.via_stack(top, ring_x, y, "Metal1", "Metal3")
     y = low[shields[0]]
     route.pin(top, "Metal3", net, left_edge, y - BUS / 2, left_edge + pin_length, y + BUS / 2)
+
 
 def track(cell, x, y, end):
     """A Metal4 track from a strap's via at (x, y) to the far side of its bus region."""

@@ -7,10 +7,12 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from furl import kit
 from furl.layout import cap_array
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout"
+ARRAY = ROOT / "tests" / "cases" / "furl_cap_array.json"
 
 
 def images(grid):
@@ -182,3 +184,50 @@ def test_limit_case_builds(build_layout, tmp_path, name, width, height):
     assert layout.top_cell().dbbox().width() == pytest.approx(width, abs=0.01)
     assert layout.top_cell().dbbox().height() == pytest.approx(height, abs=0.01)
 
+
+# ============================================================================
+# Buses of the stage array
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def stage_buses(built_gds):
+    """Metal3 buses under the stage array as {centre y: (pin name or None, right end)}."""
+    layout = kdb.Layout()
+    layout.read(str(built_gds(ARRAY)))
+    top = layout.top_cell()
+    metal = kdb.Region(top.shapes(layout.find_layer(*kit.layer("Metal3.drawing")))).merged()
+    labels = {}
+    for shape in top.shapes(layout.find_layer(*kit.layer("Metal3.pin"))).each(kdb.Shapes.STexts):
+        labels[round(shape.text.y * layout.dbu, 3)] = shape.text.string
+    found = {}
+    for polygon in metal.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        if box.top < 0 and box.width() > 20:
+            y = round(box.center().y, 3)
+            found[y] = (labels.get(y), round(box.right, 3))
+    return found
+
+
+def test_hold_buses_have_room_and_a_shield_on_each_side(stage_buses):
+    heights = sorted(stage_buses, reverse=True)
+    pitch = cap_array.BUS + cap_array.BUS_SPACE
+    for net in ("sha_top", "shb_top"):
+        index = next(index for index, y in enumerate(heights) if stage_buses[y][0] == net)
+        for neighbour in (heights[index - 1], heights[index + 1]):
+            assert stage_buses[neighbour][0] in (None, "vss")
+            assert abs(neighbour - heights[index]) == pytest.approx(2 * pitch)
+
+
+def test_a_shield_before_every_set_and_after_the_last(stage_buses):
+    heights = sorted(stage_buses, reverse=True)
+    shields = [y for y in heights if stage_buses[y][0] in (None, "vss")]
+    assert len(shields) == 5 and shields[0] == heights[0] and shields[-1] == heights[-1]
+
+
+def test_buses_of_a_set_end_together(stage_buses):
+    ends = {net: end for net, end in stage_buses.values() if net}
+    assert len(ends) == 11
+    for side in "ab":
+        stage = {ends[f"c{index}{side}_top"] for index in range(1, 5)}
+        assert len(stage) == 1
+        assert ends[f"sh{side}_top"] < stage.pop() - 10

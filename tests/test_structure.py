@@ -316,10 +316,10 @@ def test_array_edge_dummy_removed(built_gds, tmp_path, capsys, column, row, wher
 def test_array_group_off_centre(swapped_gds, capsys):
     _, misses, _ = structure.check_cell(ARRAY, swapped_gds.parent)
     assert misses == [
-        "centroid of the units on c1a_top and c1a_bot lies 7637.5 nm from the array centre "
-        "(x +7637.5 nm, y 0 nm), one grid step is 5 nm",
-        "centroid of the units on c2a_top and c2a_bot lies 7637.5 nm from the array centre "
-        "(x -7637.5 nm, y 0 nm), one grid step is 5 nm",
+        "centroid of the units on c1a_top and c1a_bot lies 9512.5 nm from the array centre "
+        "(x +9512.5 nm, y 0 nm), one grid step is 5 nm",
+        "centroid of the units on c2a_top and c2a_bot lies 9512.5 nm from the array centre "
+        "(x -9512.5 nm, y 0 nm), one grid step is 5 nm",
     ], misses
     assert structure.main(["--gds", str(swapped_gds.parent), str(ARRAY)]) == 1
     assert "0 of 1 cells pass" in capsys.readouterr().out

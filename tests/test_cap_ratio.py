@@ -94,6 +94,86 @@ def test_own_wiring_is_not_counted_to_ground():
 
 
 # ============================================================================
+# Couplings
+# ============================================================================
+
+def nets():
+    found = set()
+    for line in ARRAY.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("Cw"):
+            found |= {words[1], words[2]}
+    return found
+
+
+def between(first, second):
+    return sum(wiring(a, b) for a in first for b in second)
+
+
+TOPS    = {side: [f"c{index}{side}_top" for index in range(1, 5)] for side in "ab"}
+BOTTOMS = {side: [f"c{index}{side}_bot" for index in range(1, 5)] for side in "ab"}
+
+
+def test_couplings_are_sums_of_wires():
+    rows = dict(cap_ratio.couplings(ARRAY))
+    assert len(rows) == 12
+    assert rows["x2 tops a to x2 tops b"] == pytest.approx(between(TOPS["a"], TOPS["b"]), rel=1e-9)
+    assert rows["x2 bottoms a to x2 bottoms b"] == pytest.approx(
+        between(BOTTOMS["a"], BOTTOMS["b"]), rel=1e-9)
+    assert rows["sha_top to shb_top"] == pytest.approx(wiring("sha_top", "shb_top"), rel=1e-9)
+    assert rows["sha_bot to shb_bot"] == pytest.approx(wiring("sha_bot", "shb_bot"), rel=1e-9)
+    assert rows["shb_top to vss"] == pytest.approx(wiring("shb_top", "vss"), rel=1e-9)
+    assert rows["x2 tops b to vss"] == pytest.approx(between(TOPS["b"], ["vss"]), rel=1e-9)
+    assert all(value > 0 for value in rows.values())
+
+
+@pytest.mark.parametrize("side", ["a", "b"])
+def test_loads_leave_out_the_own_plates(side):
+    rows = dict(cap_ratio.couplings(ARRAY))
+    hold = [net for net in nets() if net not in (f"sh{side}_top", f"sh{side}_bot")]
+    assert wiring(f"sh{side}_top", f"sh{side}_bot") > 0
+    assert rows[f"sh{side}_top load"] == pytest.approx(between([f"sh{side}_top"], hold), rel=1e-9)
+    own = TOPS[side] + BOTTOMS[side]
+    assert between(TOPS[side], BOTTOMS[side]) > 0
+    assert rows[f"x2 node {side} load"] == pytest.approx(
+        between(TOPS[side], [net for net in nets() if net not in own]), rel=1e-9)
+
+
+def test_coupling_in_either_net_order(tmp_path):
+    before = dict(cap_ratio.couplings(ARRAY))["sha_top to shb_top"]
+    path = edited(tmp_path, lambda text: text.replace(
+        ".ends", "Cw998 shb_top sha_top 1e-15\nCw999 sha_top shb_top 2e-15\n.ends"))
+    after = dict(cap_ratio.couplings(path))
+    assert after["sha_top to shb_top"] == pytest.approx(before + 3e-15, rel=1e-9)
+    assert after["sha_top load"] - dict(cap_ratio.couplings(ARRAY))["sha_top load"] == \
+        pytest.approx(3e-15, rel=1e-6)
+
+
+def test_coupling_without_vss_pin_fails(tmp_path):
+    path = edited(tmp_path, lambda text: text.replace(" shb_bot vss\n", " shb_bot\n", 1))
+    with pytest.raises(cap_ratio.RatioError, match="no pins vss"):
+        cap_ratio.couplings(path)
+
+
+@pytest.mark.parametrize("line", ["Cw99 sha_top 3e-16", "Cw99 sha_top vss fF"])
+def test_coupling_garbled_line_fails(tmp_path, line):
+    path = edited(tmp_path, lambda text: text.replace(".ends", f"{line}\n.ends"))
+    with pytest.raises((cap_ratio.RatioError, cap_ratio.spice.NetlistError)):
+        cap_ratio.couplings(path)
+
+
+def test_coupling_on_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(cap_ratio.RatioError, match="missing"):
+        cap_ratio.couplings(tmp_path / "absent.spice")
+
+
+def test_study_prints_the_couplings(capsys):
+    assert cap_ratio.main(["--netlist", str(ARRAY)]) == 0
+    printed = capsys.readouterr().out
+    assert "x2 tops a to x2 tops b" in printed and "shb_top load" in printed
+
+
+# ============================================================================
 # Worst ratio
 # ============================================================================
 

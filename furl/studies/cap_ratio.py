@@ -91,13 +91,11 @@ def model_constants(corner="cap_typ"):
 # Netlist
 # ============================================================================
 
-def read(path=NETLIST, corner="cap_typ"):
-    """Capacitors of the extracted array by name, with their wiring."""
+def parse(path):
+    """Ports, cap_cmim devices (top, bottom, w, l in um) and wires of the array's subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise RatioError(f"extracted netlist missing: {path} (run signoff extract)")
-    area_density, perimeter_density = model_constants(corner)
-
     units, wires, ports, inside = [], [], None, False
     for line in spice.logical_lines(path.read_text()):
         words = line.split()
@@ -127,6 +125,13 @@ def read(path=NETLIST, corner="cap_typ"):
             raise RatioError(f"{path}: line not understood: {line}")
     if ports is None:
         raise RatioError(f"{path}: no subcircuit {SUBCKT}")
+    return ports, units, wires
+
+
+def read(path=NETLIST, corner="cap_typ"):
+    """Capacitors of the extracted array by name, with their wiring."""
+    ports, units, wires = parse(path)
+    area_density, perimeter_density = model_constants(corner)
 
     # capacitors from their two pins
     found = {}
@@ -179,6 +184,50 @@ def nodes_of(name):
 def values(path=NETLIST, corner="cap_typ"):
     """Capacitor values in F by name (c1a ... shb), for the behavioural loop."""
     return {name: item.value for name, item in read(path, corner).items()}
+
+
+# ============================================================================
+# Couplings
+# ============================================================================
+
+def couplings(path=NETLIST):
+    """Wiring between the two sides' nodes and to vss, in F, as (row, value) in order.
+
+    A node's load counts its wiring to every net but the plates of its own
+    capacitors, whose wiring enters their values.
+    """
+    ports, _, wires = parse(path)
+    missing = [net for net in [f"{name}_{plate}" for name in NAMES for plate in ("top", "bot")]
+               + ["vss"] if net not in ports]
+    if missing:
+        raise RatioError(f"{path}: no pins {' '.join(missing)}")
+
+    def between(first, second):
+        first, second = set(first), set(second)
+        return sum(value for a, b, value in wires
+                   if (a in first and b in second) or (a in second and b in first))
+
+    def load(node, own):
+        node, own = set(node), set(own) | set(node)
+        return sum(value for a, b, value in wires
+                   if (a in node and b not in own) or (b in node and a not in own))
+
+    tops = {side: [f"{base}{side}_top" for base in STAGE] for side in SIDES}
+    bottoms = {side: [f"{base}{side}_bot" for base in STAGE] for side in SIDES}
+    return [
+        ("x2 tops a to x2 tops b",       between(tops["a"], tops["b"])),
+        ("x2 bottoms a to x2 bottoms b", between(bottoms["a"], bottoms["b"])),
+        ("sha_top to shb_top",           between(["sha_top"], ["shb_top"])),
+        ("sha_bot to shb_bot",           between(["sha_bot"], ["shb_bot"])),
+        ("sha_top to vss",               between(["sha_top"], ["vss"])),
+        ("shb_top to vss",               between(["shb_top"], ["vss"])),
+        ("x2 tops a to vss",             between(tops["a"], ["vss"])),
+        ("x2 tops b to vss",             between(tops["b"], ["vss"])),
+        ("sha_top load",                 load(["sha_top"], ["sha_bot"])),
+        ("shb_top load",                 load(["shb_top"], ["shb_bot"])),
+        ("x2 node a load",               load(tops["a"], bottoms["a"])),
+        ("x2 node b load",               load(tops["b"], bottoms["b"])),
+    ]
 
 
 # ============================================================================
@@ -271,6 +320,12 @@ def report(found):
     return "\n".join(lines)
 
 
+def coupling_report(rows):
+    lines = [f"{'wiring coupling':34s} {'fF':>8s}"]
+    lines += [f"{name:34s} {value * 1e15:8.2f}" for name, value in rows]
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m furl.studies.cap_ratio",
                                      description="Capacitor values and ratios of the extracted array.")
@@ -282,6 +337,8 @@ def main(argv=None):
     try:
         found = read(arguments.netlist, arguments.corner)
         print(report(found))
+        print()
+        print(coupling_report(couplings(arguments.netlist)))
         against_drawn(found)
         if arguments.bench:
             measured, worst = bench(arguments.bench, arguments.netlist)

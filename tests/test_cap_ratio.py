@@ -234,7 +234,10 @@ def test_bench_agrees_with_the_study(tmp_path):
     assert abs(difference) < 1e-3
     assert worst == pytest.approx(cap_ratio.worst_stage(cap_ratio.ratios(
         {key: item.value for key, item in found.items()}))[1], abs=0.01)
-    assert worst > 1.0
+
+    # the 2 % cut in one half of c4b shows in c3b/c4b, less the share of the wiring
+    loss = 1 - devices("c4b") / devices("c3b")
+    assert worst == pytest.approx(100 * loss / (1 - loss), rel=0.01)
 
 
 @pytest.mark.parametrize("scale", [1.0101, 0.9899])
@@ -294,8 +297,8 @@ def test_garbled_line_fails(tmp_path, line):
 
 
 def test_zero_capacitor_fails(tmp_path):
-    path = edited(tmp_path, lambda text: text.replace("X4 c1a_top c1a_bot cap_cmim l=9.075u w=9.2554u",
-                                                      "X4 c1a_top c1a_bot cap_cmim l=9.075u w=0u"))
+    path = edited(tmp_path, lambda text: text.replace("X18 c1a_top c1a_bot cap_cmim l=9.075u w=9.2554u",
+                                                      "X18 c1a_top c1a_bot cap_cmim l=9.075u w=0u"))
     with pytest.raises(cap_ratio.RatioError, match="zero size"):
         cap_ratio.read(path)
 

@@ -544,20 +544,68 @@ every dummy are on vss. A p+ tap ring on vss surrounds the whole array.
 
 Every unit has the same two straps. The top plate (TopMetal1) leaves to the
 left on a 1.64 um TopMetal1 strap that drops through a TopVia1 to Metal5, and
-the bottom plate (Metal5) leaves to the right on a Metal5 strap. Each
-5.0 um channel between two columns holds, from left to right, one Metal4
-track for the bottom plate of every active row, a vss shield track, and one
-track for the top plate of every active row. Bottom-plate tracks rise to Metal3
-buses above the array and top-plate tracks fall to buses below it. Every track
-crosses its whole bus region and every bus spans the array, so a capacitor's
-wiring does not depend on where its halves sit. The buses are drawn in four
-sets (C1 to C4 of side a, C1 to C4 of side b, C_SH of side a and C_SH of side
-b), with a vss bus before each set. The stage joins the top plates of the x2
-stage of one side at one summing node, so coupling inside that set does not
-move charge between capacitors. The flip-around sample-and-hold has a summing
-node of its own on each side, which holds only the top plate of its own
-capacitor, so each C_SH is a set of its own. Each bus carries its pin at its
-left end.
+the bottom plate (Metal5) leaves to the right on a Metal5 strap. Each strap
+ends on a Metal4 track in the channel between two columns. Bottom-plate tracks
+rise to Metal3 buses above the array and top-plate tracks fall to buses below
+it. Every track crosses its whole bus region.
+
+The active rows form row classes. A class is a pair of rows that are images of
+each other about the centre (rows 0 and 3, rows 1 and 2 of a four-row grid), and
+the middle row of an odd grid is a class of its own. Both halves of a capacitor
+lie in one class, so a side whose capacitors all sit in one class owns every
+track of that class. Each channel holds, from the left plate edge, a vss shield
+and the bottom-plate tracks of each class in turn, then a shield and the
+top-plate tracks of each class in turn, and a last shield. The tracks of one
+class lie side by side, so every signal track has a shield and at most one
+track of its own class as neighbours, and no track lies beside a track of
+another class. Top-plate tracks are kept one empty slot from their shields,
+because their wiring to vss loads a summing node, while bottom-plate tracks sit
+at the plain track pitch. The channel of the four-row test case is listed
+below, from the left plate edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slots
+     - Content
+   * - 0
+     - vss shield
+   * - 1, 2
+     - bottom plates of rows 0 and 3 (side a)
+   * - 3
+     - vss shield
+   * - 4, 5
+     - bottom plates of rows 1 and 2 (side b)
+   * - 6, 7
+     - vss shield, empty
+   * - 8, 9
+     - top plates of rows 0 and 3 (side a)
+   * - 10, 11, 12
+     - empty, vss shield, empty
+   * - 13, 14
+     - top plates of rows 1 and 2 (side b)
+   * - 15, 16
+     - empty, vss shield
+
+The slots are 0.5 um apart, and slot 0 lies 0.4 um from the plate edge. Every
+track is 0.25 um wide. A dummy's bottom strap ends on the first shield and its
+top strap on the last. The last slot must keep half a track plus the Metal5
+space (0.21 um) from the next plate, and the generator refuses a narrower
+channel. When the test case gives no channel, the generator takes this need
+rounded up to 0.05 um, which is 8.75 um for four rows.
+
+The buses are drawn in sets (C1 to C4 of side a, C1 to C4 of side b, C_SH of
+side a and C_SH of side b), with a vss bus before each set and after the last,
+so both C_SH buses have a shield on each side. The stage joins the top plates of
+the x2 stage of one side at one summing node, so coupling inside that set does
+not move charge between capacitors. The flip-around sample-and-hold has a
+summing node of its own on each side, which holds only the top plate of its own
+capacitor, so each C_SH is a set of its own. The test case entry bus_room keeps
+empty bus slots between a group's buses and the shield buses beside it. It
+gives C_SH of each side one slot, which widens the space to the shields from
+0.3 um to 0.9 um. Each bus carries its pin at its left end and ends just past
+the last drop of its set. The buses of a set are therefore of equal length, and
+the C_SH buses end at the middle column.
 
 The generator reads the unit size and the nets from the netlist and the groups
 from the test case, in the order in which they take positions. It takes the
@@ -568,11 +616,14 @@ listed twice (in two groups or in one), a grid that cannot hold the groups, a
 unit side below the kit's 1.14 um, units of unequal size, a dummy count in the
 netlist that differs from the drawn ring, a row gap that brings two top plates
 closer than the TopMetal1 space (1.64 um), a channel too narrow for its tracks,
-and a missing or garbled test case. Each refusal names the problem, and
+a bus_room entry that names no group or gives no whole number of slots, and a
+missing or garbled test case. Each refusal names the problem, and
 tests/test_layout.py holds one bad case for each. tests/test_cap_array.py
 builds the cases just inside the limits: a 2 x 2 grid that the groups fill
-exactly, a capacitor of four half units, the narrowest channel and the
-smallest row gap.
+exactly, a capacitor of four half units, a grid of three rows, the narrowest
+channel (4.735 um for two rows), the smallest row gap and a bus room of one
+slot. It also checks the channel of one to seven rows, the bus order and the
+buses of the test case.
 
 The ports are listed below.
 
@@ -601,16 +652,20 @@ closer to the substrate.
 --------------
 
 The active grid is 5 columns by 4 rows, 7 by 6 with the dummy ring, so each
-channel still holds 2 x 4 + 1 tracks. The own wiring of a capacitor, between
-its two plates, depends on the channel slots of its tracks and so on the row
-class of its halves. Halves in the outer active rows (rows 2 and 5 below) give
-2.07 fF and halves in the inner rows (rows 3 and 4) 1.88 fF. Each side's five
-capacitors therefore sit in one row class, side a in the outer rows and side b
-in the inner rows, and every x2 stage ratio is formed from capacitors of equal
-own wiring. C_SH takes the middle column, which is its own image, so its two
-halves share a column. The other capacitors have their halves in two rows and
-two columns, and each of C1 to C4 has exactly one neighbour of its own summing
-node in its row.
+channel holds eight signal tracks and five shields. The own wiring of a
+capacitor, between its two plates, depends on the channel slots of its tracks
+and so on the row class of its halves. A capacitor in the outer active rows
+(rows 2 and 5 below) has 1.845 fF and one in the inner rows (rows 3 and 4)
+1.861 fF. Each side's five capacitors therefore sit in one row class, side a in
+the outer rows and side b in the inner rows. Every x2 stage ratio is then formed
+from capacitors of equal own wiring, and every capacitor of a side sees the same
+surroundings. A placement that gives each side columns of its own instead keeps
+the sides apart in the channel without shields, but it was tried and gave
+systematic ratio errors up to 0.32 %, because its capacitors see different
+surroundings. C_SH takes the middle column, which is its own image, so its two
+halves share a column and its two tracks share a channel. The other capacitors
+have their halves in two rows and two columns, and each of C1 to C4 has exactly
+one neighbour of its own summing node in its row.
 
 The floor plan of the test case is listed below, with rows counted from the
 bottom and columns from the left as the structure check counts them, and D for
@@ -676,10 +731,14 @@ a dummy.
      - D
      - D
 
-Two orders were drawn and extracted with ``make ratio``, and the one with the
-smaller worst x2 stage ratio error was kept. The interleaved order puts C1, C3
-and C_SH of side a and C2 and C4 of side b in the outer rows, with C_SH in the
-middle column as before. Both are compared below.
+Two orders were drawn and extracted with ``make ratio`` on the earlier channel
+(5.0 um, which held the bottom-plate tracks of all rows, one shield and the
+top-plate tracks of all rows), and the one with the smaller worst x2 stage ratio
+error was kept. The interleaved order puts C1, C3 and C_SH of side a and C2 and
+C4 of side b in the outer rows, with C_SH in the middle column as before. Both
+are compared below with the figures of that channel. The interleaved order was
+not drawn with the present channel, in which it would put tracks of both sides
+into every class.
 
 .. list-table::
    :header-rows: 1
@@ -714,14 +773,17 @@ opposite sign.
 
 The unit is a 9.075 um square of MIM (82.36 um2), 125.0 fF by the kit's model
 (1.5 fF/um2 of area and 0.04 fF/um of perimeter), so each capacitor is
-250.0 fF before wiring. The Metal5 plates are 10.275 um square, 5.0 um apart
+250.0 fF before wiring. The Metal5 plates are 10.275 um square, 8.75 um apart
 across a channel and 1.0 um apart between rows, and the ring width is
-0.36 um. The cell is 114.70 um by 87.33 um (10,017 um2, from the build's
+0.36 um. The cell is 144.70 um by 93.33 um (13,505 um2, from the build's
 printout and the figure furl_cap_array.area_um2 of ``signoff run
-signoff/furl.toml --only drc,lvs,pex``). It has no DRC marker on the kit's
-full deck, and LVS matches ten capacitors and 21 ports, because the two half
-units of each capacitor merge into one device and the 22 shorted dummies are
-dropped. Extraction gives 879.5 fF of wiring capacitance in all.
+signoff/furl.toml --only drc,lvs,pex``), against 114.70 um by 87.33 um
+(10,017 um2) with the earlier channel. The wider channel adds 30 um of width
+and the closing shield buses and the room about the C_SH buses add 6 um of
+height. It has no DRC marker on the kit's full deck, and LVS matches ten
+capacitors and 21 ports, because the two half units of each capacitor merge
+into one device and the 22 shorted dummies are dropped. Extraction gives
+901.7 fF of wiring capacitance in all.
 
 5.4 Capacitor values
 --------------------
@@ -747,75 +809,166 @@ but does not enter a ratio. Every capacitor has 249.97 fF of cap_cmim devices
      - Top plate to vss
      - Bottom plate to vss
    * - c1a
-     - 2.070
-     - 0.380
-     - 252.42
-     - 28.45
-     - 29.59
+     - 1.845
+     - 0.036
+     - 251.85
+     - 28.15
+     - 46.00
    * - c2a
-     - 2.070
-     - 0.371
-     - 252.41
-     - 11.69
-     - 13.08
+     - 1.845
+     - 0.033
+     - 251.85
+     - 13.58
+     - 29.17
    * - c3a
-     - 2.070
-     - 0.380
-     - 252.42
-     - 11.65
-     - 13.04
+     - 1.845
+     - 0.036
+     - 251.85
+     - 13.55
+     - 29.14
    * - c4a
-     - 2.070
-     - 0.371
-     - 252.41
-     - 28.38
-     - 29.53
+     - 1.845
+     - 0.033
+     - 251.85
+     - 28.10
+     - 45.92
    * - sha
-     - 2.405
+     - 1.868
      - 0
-     - 252.38
-     - 44.00
-     - 45.37
+     - 251.84
+     - 18.80
+     - 35.85
    * - c1b
-     - 1.876
-     - 0.200
-     - 252.05
-     - 20.60
-     - 21.62
+     - 1.861
+     - 0.151
+     - 251.98
+     - 26.09
+     - 43.58
    * - c2b
-     - 1.876
-     - 0.188
-     - 252.04
-     - 3.85
-     - 5.11
+     - 1.861
+     - 0.146
+     - 251.98
+     - 11.17
+     - 26.55
    * - c3b
-     - 1.876
-     - 0.200
-     - 252.05
-     - 3.84
-     - 5.10
+     - 1.861
+     - 0.151
+     - 251.98
+     - 11.16
+     - 26.54
    * - c4b
-     - 1.876
-     - 0.188
-     - 252.04
-     - 20.59
-     - 21.61
+     - 1.861
+     - 0.146
+     - 251.98
+     - 26.08
+     - 43.58
    * - shb
-     - 2.030
+     - 1.997
      - 0
-     - 252.00
-     - 23.58
-     - 24.84
+     - 251.97
+     - 16.75
+     - 33.52
 
-The wiring to vss follows the bus order and the channel slots. A bus next to
-a vss bus adds about 17 fF, so C1 and C4 of each side, whose buses end their
-set, carry more than C2 and C3. The outer rows put one track of each half next
-to the vss shield track, which adds about 8 fF on side a. sha, whose one bus
-lies between two vss buses, carries the most. shb is the last set and has a
-vss bus on one side only, so the hold's summing node sees 44.00 fF to vss on
-side a and 23.58 fF on side b. The function
-``cap_ratio.values()`` returns the ten values by name (c1a to shb) in farads
-for the behavioural RSD loop.
+The wiring to vss follows the bus order and the channel slots. A bus next to a
+vss bus adds about 15 fF, so C1 and C4 of each side, whose buses end their set,
+carry more than C2 and C3. Each bottom-plate track runs 0.25 um from a shield
+and each top-plate track 0.75 um from one, so the bottom plates carry about
+twice as much. The C_SH buses keep 0.9 um from the shields on both sides and
+end at the middle column. The function ``cap_ratio.values()`` returns the ten
+values by name (c1a to shb) in farads for the behavioural RSD loop.
+
+The study also prints the wiring between the nets of the two sides and to vss,
+summed over the nets of each node, and the load of each summing node. A load
+counts the node's wiring to every net but the plates of its own capacitors,
+whose wiring enters their values. A coupling between the two summing nodes of a
+differential stage loads each node by twice its value for differential signals,
+so the differential load is the load plus the coupling between the sides. The
+figures of the earlier channel (one shield in a 5.0 um channel, every bus across
+the array, no closing shield bus and no bus room) come from the same study on
+its extraction (``python3 -m furl.studies.cap_ratio --netlist`` on the
+extracted netlist of that layout), and the present ones from ``make ratio``.
+Both are listed below at cap_typ, in fF, with the targets of this array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring
+     - Earlier channel
+     - Channel by row class
+     - Target
+   * - x2 tops a to x2 tops b
+     - 68.16
+     - 5.82
+     - below 2
+   * - x2 bottoms a to x2 bottoms b
+     - 70.99
+     - 5.91
+     -
+   * - sha_top to shb_top
+     - 16.80
+     - 1.21
+     - below 2
+   * - sha_bot to shb_bot
+     - 17.51
+     - 1.30
+     -
+   * - sha_top to vss
+     - 44.00
+     - 18.80
+     -
+   * - shb_top to vss
+     - 23.58
+     - 16.75
+     -
+   * - x2 tops a to vss
+     - 80.16
+     - 83.38
+     - sides within 15 %
+   * - x2 tops b to vss
+     - 48.88
+     - 74.49
+     - sides within 15 %
+   * - sha_top load
+     - 63.26
+     - 20.77
+     - at most 25, sides within 15 %
+   * - shb_top load
+     - 42.16
+     - 18.73
+     - at most 25, sides within 15 %
+   * - x2 node a load
+     - 153.10
+     - 90.36
+     -
+   * - x2 node b load
+     - 119.47
+     - 81.62
+     -
+
+The x2 tops of side a carry 11.9 % more wiring to vss than those of side b, and
+the sha_top load is 10.9 % above that of shb_top. The differential load of the
+x2 summing nodes falls from 221.3 and 187.6 fF to 96.2 and 87.4 fF, and that of
+the hold's summing nodes from 80.1 and 59.0 fF to 22.0 and 19.9 fF. The x2
+nodes still carry more than the 70 fF that the OTA benches assume.
+
+The coupling between the x2 tops of the two sides misses its target by 3.8 fF.
+Each half of C1 to C4 in an outer row faces the half of the other side in the
+next inner row across the 1.0 um row gap, and their TopMetal1 top plates face
+each other over 8.82 um at 2.45 um. The extraction's TopMetal1 sidewall rule
+gives about 0.51 fF for such a pair, which makes about 4.1 fF for the eight
+pairs of the x2 stage. The rest comes from the tracks of one side crossing the
+buses of the other and from the Metal5 stubs of the outer rows crossing the
+tracks of the inner rows. The facing plates follow from the placement, which
+keeps each side in one row class, and no channel can remove them. Twice the
+row gap would remove only about a quarter of their share. The hold's plates
+face each other in the same way, which gives most of its 1.21 fF.
+
+Two other arrangements were extracted on the way and not kept. With the
+top-plate tracks at the plain pitch from their shields (a 6.75 um channel), the
+sha_top load was 33 fF, and with the C_SH buses spanning the array it was
+31 fF. An empty bus slot beside the vss buses at the ends of the x2 sets would
+lower each x2 node load by about 18 fF, but it leaves the x2 tops of side a
+17 % above side b in wiring to vss (65.2 against 55.8 fF), so it is not used.
 
 The stage's gain depends on two kinds of ratio only: the x2 stage gain
 (C_i + C_j) / C_k of the three rotations and its reference term C3 / C_k, on
@@ -832,28 +985,28 @@ for a gain ratio and 1 for a reference ratio.
      - Side a
      - Side b
    * - (C1 + C2) / C4, cycle 1
-     - +0.0018 %
-     - +0.0023 %
+     - +0.0007 %
+     - +0.0009 %
    * - (C2 + C4) / C1, cycle 2
-     - -0.0035 %
-     - -0.0045 %
+     - -0.0014 %
+     - -0.0018 %
    * - (C4 + C1) / C2, cycle 0
-     - +0.0018 %
-     - +0.0023 %
+     - +0.0007 %
+     - +0.0009 %
    * - C3 / C4
-     - +0.0035 %
-     - +0.0045 %
+     - +0.0014 %
+     - +0.0018 %
    * - C3 / C1
      - +0.0000 %
      - +0.0000 %
    * - C3 / C2
-     - +0.0035 %
-     - +0.0045 %
+     - +0.0014 %
+     - +0.0018 %
 
-The worst x2 stage ratio is C3 / C4 of side b at +0.0045 %. The remaining
-errors come from the node wiring, which is 0.009 to 0.012 fF larger for C1 and
-C3 than for C2 and C4. Side a is 0.15 % larger than side b in every capacitor,
-because of its longer own wiring, and that difference enters no ratio of the
+The worst x2 stage ratio is C3 / C4 of side b at +0.0018 %. The remaining
+errors come from the node wiring, which is 0.003 to 0.005 fF larger for C1 and
+C3 than for C2 and C4. Side b is 0.05 % larger than side a in every capacitor,
+because of its larger node wiring, and that difference enters no ratio of the
 gain.
 
 5.5 Ratio bench and mismatch
@@ -877,57 +1030,62 @@ listed below.
      - Value
      - Command
    * - C1a, tt
-     - 252.42 fF
+     - 251.85 fF
      - ``signoff sim signoff/furl.toml cap_ratio --samples 0``
    * - C1a, ss_cold and ss_hot (cap wcs)
-     - 277.06 and 277.18 fF
+     - 276.49 and 276.61 fF
      - the same
    * - C1a, ff_cold and ff_hot (cap bcs)
-     - 227.66 and 227.76 fF
+     - 227.09 and 227.19 fF
      - the same
    * - worst_error_pct, five corners
-     - -0.0046 to -0.0054 %
+     - +0.0032 to +0.0037 %
      - the same
    * - C1a, schematic, tt
      - 249.97 fF
      - the same with ``--schematic --corner tt``
    * - sigma of one capacitor, 40 samples
-     - 0.158 to 0.227 fF (0.06 to 0.09 %)
+     - 0.144 to 0.228 fF (0.06 to 0.09 %)
      - ``signoff sim signoff/furl.toml cap_ratio --samples 40``
    * - sigma of the cycle 1 gain error, 40 samples
-     - 0.100 % (side a), 0.095 % (side b)
+     - 0.061 % (side a), 0.088 % (side b)
      - the same
    * - worst_error_pct, 40 samples
-     - -0.354 to +0.297 %, sigma 0.190 %
+     - -0.382 to +0.272 %, sigma 0.207 %
      - the same
 
 The row is not met. The kit draws one area factor for each cap_cmim with a
 sigma of 1 % divided by the square root of its area in um2, which is 0.110 %
 for a half unit and 0.078 % for a capacitor. A gain ratio (C1 + C2) / C4 then
-has a sigma of 0.078 % x sqrt(1/2 + 1) = 0.095 %, which the samples confirm,
-and the largest of the twelve x2 stage ratios has a sigma near 0.19 %. The
-floor plan cannot change this, because the drawn ratios are already within
-0.005 % of their ideal, and only more area per capacitor lowers it, about four
-times the unit for 0.1 %, which the noise and settling budget of the plan does
-not allow. With 0.190 % the worst ratio stays inside 0.3 % in about 89 % of
-arrays. The rotation of section 5.6 of the plan is meant to spread this error
-over three cycles, and the behavioural RSD loop on these values will show
-whether the 9-bit DNL holds. The row stays in signoff/pending until then. The
-40 samples were run on the kept order only.
+has a sigma of 0.078 % x sqrt(1/2 + 1) = 0.095 %, against 0.061 % and 0.088 %
+in these 40 samples, and the largest of the twelve x2 stage ratios has a sigma
+near 0.2 %. The floor plan cannot change this, because the drawn ratios are
+already within 0.002 % of their ideal, and only more area per capacitor lowers
+it, about four times the unit for 0.1 %, which the noise and settling budget of
+the plan does not allow. With 0.207 % the worst ratio stays inside 0.3 % in
+about 85 % of arrays. The rotation of section 5.6 of the plan is meant to
+spread this error over three cycles, and the behavioural RSD loop on these
+values will show whether the 9-bit DNL holds. The row stays in signoff/pending
+until then. The 40 samples were run on the kept order with the present
+channel. The same command gave a sigma of 0.190 % on the earlier channel. The
+extraction now numbers the units in another order, so each unit draws another
+random factor, and a sigma from 40 samples is itself uncertain by about 11 %.
 
 5.6 Hand calculation
 --------------------
 
 The drawn area of a capacitor is two units of 82.36 um2, so the plan's
-1.5 fF/um2 gives 247.07 fF. The study's values are 1.0200 to 1.0217 times that
+1.5 fF/um2 gives 247.07 fF. The study's values are 1.0193 to 1.0199 times that
 figure: the perimeter term of the kit's model adds 2.90 fF (1.2 %), the own
-wiring 1.88 to 2.41 fF (0.8 to 1.0 %) and the node wiring up to 0.38 fF.
+wiring 1.85 to 2.00 fF (0.7 to 0.8 %) and the node wiring up to 0.15 fF.
 ``make ratio`` fails when a value is more than 5 % from its drawn figure. It
 also runs the charge bench at tt on the same extracted netlist with ngspice and
 fails when any capacitor differs from the study by more than 1 %. The largest
-difference is +0.0035 % (shb), and the bench's worst ratio is -0.0049 %
-((C2 + C4) / C1 of side b) against the study's +0.0045 % (C3 / C4 of side b),
-the near tie of section 5.2. tests/test_cap_ratio.py repeats that comparison
+difference is +0.0035 % (shb), and the bench's worst ratio is +0.0035 %
+(C3 / C1 of side a) against the study's +0.0018 % (C3 / C4 of side b). The
+bench and the study differ by up to 0.0035 % in a value, which is more than the
+ratios differ from each other, so the two name different ratios.
+tests/test_cap_ratio.py repeats that comparison
 on tests/cases/cap_array_extracted.spice, the extracted netlist of this array
 in which one half unit of C1a has 2 % more area and one of C4b 2 % less, and
 holds the study to an exact sum of its devices and wires, with no node term

@@ -535,7 +535,7 @@ offsets of +3 mV and -3 mV must come back with their sign.
 ----------
 
 furl_cap_array holds every capacitor of the stage: C1 to C4 of the x2 stage and
-C1 and C2 of the sample-and-hold, each on side a and side b. Each capacitor is
+the sample-and-hold capacitor C_SH, on side a and on side b. Each capacitor is
 two half units of the kit's cmim PCell in parallel, and its two halves sit at
 positions that are images of each other under a turn of 180 degrees about the
 array centre, so every capacitor has its centroid on the centre. A full ring of
@@ -544,28 +544,86 @@ every dummy are on vss. A p+ tap ring on vss surrounds the whole array.
 
 Every unit has the same two straps. The top plate (TopMetal1) leaves to the
 left on a 1.64 um TopMetal1 strap that drops through a TopVia1 to Metal5, and
-the bottom plate (Metal5) leaves to the right on a Metal5 strap. Each
-5.0 um channel between two columns holds, from left to right, one Metal4
-track for the bottom plate of every active row, a vss shield track, and one
-track for the top plate of every active row. Bottom-plate tracks rise to Metal3
-buses above the array and top-plate tracks fall to buses below it. Every track
-crosses its whole bus region and every bus spans the array, so a capacitor's
-wiring does not depend on where its halves sit. The buses are drawn in four
-sets (the x2 stage's top plates of side a, those of side b, and the two
-sample-and-hold sides), with a vss bus before each set, because the stage
-joins the top plates of a set at one summing node and coupling inside a set
-does not move charge between capacitors. Each bus carries its pin at its left
-end.
+the bottom plate (Metal5) leaves to the right on a Metal5 strap. Each strap
+ends on a Metal4 track in the channel between two columns. Bottom-plate tracks
+rise to Metal3 buses above the array and top-plate tracks fall to buses below
+it. Every track crosses its whole bus region.
+
+The active rows form row classes. A class is a pair of rows that are images of
+each other about the centre (rows 0 and 3, rows 1 and 2 of a four-row grid), and
+the middle row of an odd grid is a class of its own. Both halves of a capacitor
+lie in one class, so a side whose capacitors all sit in one class owns every
+track of that class. Each channel holds, from the left plate edge, a vss shield
+and the bottom-plate tracks of each class in turn, then a shield and the
+top-plate tracks of each class in turn, and a last shield. The tracks of one
+class lie side by side, so every signal track has a shield and at most one
+track of its own class as neighbours, and no track lies beside a track of
+another class. Top-plate tracks are kept one empty slot from their shields,
+because their wiring to vss loads a summing node, while bottom-plate tracks sit
+at the plain track pitch. The channel of the four-row test case is listed
+below, from the left plate edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slots
+     - Content
+   * - 0
+     - vss shield
+   * - 1, 2
+     - bottom plates of rows 0 and 3 (side a)
+   * - 3
+     - vss shield
+   * - 4, 5
+     - bottom plates of rows 1 and 2 (side b)
+   * - 6, 7
+     - vss shield, empty
+   * - 8, 9
+     - top plates of rows 0 and 3 (side a)
+   * - 10, 11, 12
+     - empty, vss shield, empty
+   * - 13, 14
+     - top plates of rows 1 and 2 (side b)
+   * - 15, 16
+     - empty, vss shield
+
+The slots are 0.5 um apart, and slot 0 lies 0.4 um from the plate edge. Every
+track is 0.25 um wide. A dummy's bottom strap ends on the first shield and its
+top strap on the last. The last slot must keep half a track plus the Metal5
+space (0.21 um) from the next plate, and the generator refuses a narrower
+channel. When the test case gives no channel, the generator takes this need
+rounded up to 0.05 um, which is 8.75 um for four rows.
+
+The buses are drawn in sets (C1 to C4 of side a, C1 to C4 of side b, C_SH of
+side a and C_SH of side b), with a vss bus before each set and after the last,
+so both C_SH buses have a shield on each side. The stage joins the top plates of
+the x2 stage of one side at one summing node, so coupling inside that set does
+not move charge between capacitors. The flip-around sample-and-hold has a
+summing node of its own on each side, which holds only the top plate of its own
+capacitor, so each C_SH is a set of its own. The test case entry bus_room keeps
+empty bus slots between a group's buses and the shield buses beside it. It
+gives C_SH of each side one slot, which widens the space to the shields from
+0.3 um to 0.9 um. Each bus carries its pin at its left end and ends just past
+the last drop of its set. The buses of a set are therefore of equal length, and
+the C_SH buses end at the middle column.
 
 The generator reads the unit size and the nets from the netlist and the groups
 from the test case, in the order in which they take positions. It takes the
 positions of the lower half of the active grid in reading order, gives them to
 the groups in turn, and gives each position's image the same group. It refuses
-a group with an odd count of half units, a grid that cannot hold the groups, a
+a group with an odd count of half units, a group name used twice, a device
+listed twice (in two groups or in one), a grid that cannot hold the groups, a
 unit side below the kit's 1.14 um, units of unequal size, a dummy count in the
 netlist that differs from the drawn ring, a row gap that brings two top plates
 closer than the TopMetal1 space (1.64 um), a channel too narrow for its tracks,
-and a missing or garbled test case.
+a bus_room entry that names no group or gives no whole number of slots, and a
+missing or garbled test case. Each refusal names the problem, and
+tests/test_layout.py holds one bad case for each. tests/test_cap_array.py
+builds the cases just inside the limits: a 2 x 2 grid that the groups fill
+exactly, a capacitor of four half units, a grid of three rows, the narrowest
+channel (4.735 um for two rows), the smallest row gap and a bus room of one
+slot. It also checks the channel of one to seven rows, the bus order and the
+buses of the test case.
 
 The ports are listed below.
 
@@ -578,8 +636,11 @@ The ports are listed below.
      - top plates of the x2 stage capacitors, to the OTA inputs
    * - c1a_bot ... c4b_bot
      - bottom plates of the x2 stage capacitors, to the switches
-   * - sh1a_top ... sh2b_top, sh1a_bot ... sh2b_bot
-     - plates of the sample-and-hold capacitors
+   * - sha_top, shb_top
+     - top plates of the sample-and-hold capacitors, to the hold OTA inputs
+   * - sha_bot, shb_bot
+     - bottom plates of the sample-and-hold capacitors, to the sampling and
+       feedback switches
    * - vss
      - dummies, shield tracks and buses, guard ring
 
@@ -590,10 +651,25 @@ closer to the substrate.
 5.2 Floor plan
 --------------
 
+The active grid is 5 columns by 4 rows, 7 by 6 with the dummy ring, so each
+channel holds eight signal tracks and five shields. The own wiring of a
+capacitor, between its two plates, depends on the channel slots of its tracks
+and so on the row class of its halves. A capacitor in the outer active rows
+(rows 2 and 5 below) has 1.845 fF and one in the inner rows (rows 3 and 4)
+1.861 fF. Each side's five capacitors therefore sit in one row class, side a in
+the outer rows and side b in the inner rows. Every x2 stage ratio is then formed
+from capacitors of equal own wiring, and every capacitor of a side sees the same
+surroundings. A placement that gives each side columns of its own instead keeps
+the sides apart in the channel without shields, but it was tried and gave
+systematic ratio errors up to 0.32 %, because its capacitors see different
+surroundings. C_SH takes the middle column, which is its own image, so its two
+halves share a column and its two tracks share a channel. The other capacitors
+have their halves in two rows and two columns, and each of C1 to C4 has exactly
+one neighbour of its own summing node in its row.
+
 The floor plan of the test case is listed below, with rows counted from the
-bottom and columns from the left as the structure check counts them, and D
-for a dummy. Each capacitor appears twice, at positions point-symmetric about
-the centre, and no capacitor has its two halves in one row or column.
+bottom and columns from the left as the structure check counts them, and D for
+a dummy.
 
 .. list-table::
    :header-rows: 1
@@ -606,9 +682,7 @@ the centre, and no capacitor has its two halves in one row or column.
      - 5
      - 6
      - 7
-     - 8
    * - 6
-     - D
      - D
      - D
      - D
@@ -618,39 +692,35 @@ the centre, and no capacitor has its two halves in one row or column.
      - D
    * - 5
      - D
-     - sh2b
-     - c4b
+     - c4a
      - c3a
-     - c2b
+     - sha
+     - c2a
      - c1a
-     - sh1a
      - D
    * - 4
      - D
-     - sh1b
-     - c1b
-     - c2a
+     - c4b
      - c3b
-     - c4a
-     - sh2a
+     - shb
+     - c2b
+     - c1b
      - D
    * - 3
      - D
-     - sh2a
-     - c4a
-     - c3b
-     - c2a
      - c1b
-     - sh1b
+     - c2b
+     - shb
+     - c3b
+     - c4b
      - D
    * - 2
      - D
-     - sh1a
      - c1a
-     - c2b
+     - c2a
+     - sha
      - c3a
-     - c4b
-     - sh2b
+     - c4a
      - D
    * - 1
      - D
@@ -660,19 +730,60 @@ the centre, and no capacitor has its two halves in one row or column.
      - D
      - D
      - D
-     - D
+
+Two orders were drawn and extracted with ``make ratio`` on the earlier channel
+(5.0 um, which held the bottom-plate tracks of all rows, one shield and the
+top-plate tracks of all rows), and the one with the smaller worst x2 stage ratio
+error was kept. The interleaved order puts C1, C3 and C_SH of side a and C2 and
+C4 of side b in the outer rows, with C_SH in the middle column as before. Both
+are compared below with the figures of that channel. The interleaved order was
+not drawn with the present channel, in which it would put tracks of both sides
+into every class.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Row 2
+     - Row 3
+     - Own wiring, x2 stage
+     - Worst x2 ratio, study
+     - Worst x2 ratio, bench at tt
+   * - Each side in one row class (kept)
+     - c1a c2a sha c3a c4a
+     - c1b c2b shb c3b c4b
+     - 2.070 fF on side a, 1.876 fF on side b
+     - +0.0045 % (c3b / c4b)
+     - -0.0049 %
+   * - Interleaved
+     - c1a c2b sha c3a c4b
+     - c1b c2a shb c3b c4a
+     - 2.070 and 1.876 fF on each side
+     - +0.0371 % (c3b / c4b)
+     - -0.0376 %
+
+In the interleaved order the own wiring differs by 0.19 fF inside each side,
+which gives C3 / C4 of side b +0.0371 % and C3 / C4 of side a -0.0292 %. Each
+worst figure is a near tie between C3 / C4 and (C2 + C4) / C1 of one side, which
+lie within 0.0004 % of each other, so the bench and the study name ratios of
+opposite sign.
 
 5.3 Test case
 -------------
 
 The unit is a 9.075 um square of MIM (82.36 um2), 125.0 fF by the kit's model
 (1.5 fF/um2 of area and 0.04 fF/um of perimeter), so each capacitor is
-250.0 fF before wiring. The Metal5 plates are 10.275 um square, 5.0 um apart
+250.0 fF before wiring. The Metal5 plates are 10.275 um square, 8.75 um apart
 across a channel and 1.0 um apart between rows, and the ring width is
-0.36 um. The cell is 129.98 um by 89.73 um (11,663 um2). It has no DRC marker on
-the kit's full deck, and LVS matches twelve capacitors and 25 ports, because
-the two half units of each capacitor merge into one device and the shorted
-dummies are dropped.
+0.36 um. The cell is 144.70 um by 93.33 um (13,505 um2, from the build's
+printout and the figure furl_cap_array.area_um2 of ``signoff run
+signoff/furl.toml --only drc,lvs,pex``), against 114.70 um by 87.33 um
+(10,017 um2) with the earlier channel. The wider channel adds 30 um of width
+and the closing shield buses and the room about the C_SH buses add 6 um of
+height. It has no DRC marker on the kit's full deck, and LVS matches ten
+capacitors and 21 ports, because the two half units of each capacitor merge
+into one device and the 22 shorted dummies are dropped. Extraction gives
+901.7 fF of wiring capacitance in all.
 
 5.4 Capacitor values
 --------------------
@@ -683,33 +794,189 @@ furl_cap_array``, which writes build/extracted/furl_cap_array.spice) and runs
 cap_cmim devices, the wiring between its own two plates, and the wiring from
 its bottom plate to the other top plates of its summing node. That sum is the
 charge the capacitor moves onto its summing node per volt on its bottom plate.
+The summing node of C_SH holds no other top plate, so its node term is zero.
 The study also prints each plate's wiring to vss, which loads the summing node
-but does not enter a ratio. The values at cap_typ are listed below.
+but does not enter a ratio. Every capacitor has 249.97 fF of cap_cmim devices
+(area and perimeter). The other parts at cap_typ are listed below, in fF.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
-     - Range over the twelve capacitors
-   * - cap_cmim devices (area and perimeter)
-     - 249.97 fF
-   * - wiring between its own plates
-     - 1.876 to 2.079 fF
-   * - bottom plate to the other top plates of its node
-     - 0.143 to 0.452 fF
-   * - value
-     - 252.18 to 252.30 fF
-   * - top plate to vss
-     - 3.97 to 30.86 fF
-   * - bottom plate to vss
-     - 5.23 to 31.99 fF
+   * - Capacitor
+     - Own wiring
+     - Node wiring
+     - Value
+     - Top plate to vss
+     - Bottom plate to vss
+   * - c1a
+     - 1.845
+     - 0.036
+     - 251.85
+     - 28.15
+     - 46.00
+   * - c2a
+     - 1.845
+     - 0.033
+     - 251.85
+     - 13.58
+     - 29.17
+   * - c3a
+     - 1.845
+     - 0.036
+     - 251.85
+     - 13.55
+     - 29.14
+   * - c4a
+     - 1.845
+     - 0.033
+     - 251.85
+     - 28.10
+     - 45.92
+   * - sha
+     - 1.868
+     - 0
+     - 251.84
+     - 18.80
+     - 35.85
+   * - c1b
+     - 1.861
+     - 0.151
+     - 251.98
+     - 26.09
+     - 43.58
+   * - c2b
+     - 1.861
+     - 0.146
+     - 251.98
+     - 11.17
+     - 26.55
+   * - c3b
+     - 1.861
+     - 0.151
+     - 251.98
+     - 11.16
+     - 26.54
+   * - c4b
+     - 1.861
+     - 0.146
+     - 251.98
+     - 26.08
+     - 43.58
+   * - shb
+     - 1.997
+     - 0
+     - 251.97
+     - 16.75
+     - 33.52
 
-The own wiring takes two values, 2.07 fF for the capacitors whose halves sit
-in rows 2 and 5 and 1.88 fF for those in rows 3 and 4, and this sets the
-systematic ratio errors. The function ``cap_ratio.values()`` returns the
-values by name (c1a to sh2b) in farads for the behavioural RSD loop. The
-ratios that the stage uses are listed below, with the ideal value 2 for a gain
-ratio and 1 for the others.
+The wiring to vss follows the bus order and the channel slots. A bus next to a
+vss bus adds about 15 fF, so C1 and C4 of each side, whose buses end their set,
+carry more than C2 and C3. Each bottom-plate track runs 0.25 um from a shield
+and each top-plate track 0.75 um from one, so the bottom plates carry about
+twice as much. The C_SH buses keep 0.9 um from the shields on both sides and
+end at the middle column. The function ``cap_ratio.values()`` returns the ten
+values by name (c1a to shb) in farads for the behavioural RSD loop.
+
+The study also prints the wiring between the nets of the two sides and to vss,
+summed over the nets of each node, and the load of each summing node. A load
+counts the node's wiring to every net but the plates of its own capacitors,
+whose wiring enters their values. A coupling between the two summing nodes of a
+differential stage loads each node by twice its value for differential signals,
+so the differential load is the load plus the coupling between the sides. The
+figures of the earlier channel (one shield in a 5.0 um channel, every bus across
+the array, no closing shield bus and no bus room) come from the same study on
+its extraction (``python3 -m furl.studies.cap_ratio --netlist`` on the
+extracted netlist of that layout), and the present ones from ``make ratio``.
+Both are listed below at cap_typ, in fF, with the targets of this array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring
+     - Earlier channel
+     - Channel by row class
+     - Target
+   * - x2 tops a to x2 tops b
+     - 68.16
+     - 5.82
+     - below 2
+   * - x2 bottoms a to x2 bottoms b
+     - 70.99
+     - 5.91
+     -
+   * - sha_top to shb_top
+     - 16.80
+     - 1.21
+     - below 2
+   * - sha_bot to shb_bot
+     - 17.51
+     - 1.30
+     -
+   * - sha_top to vss
+     - 44.00
+     - 18.80
+     -
+   * - shb_top to vss
+     - 23.58
+     - 16.75
+     -
+   * - x2 tops a to vss
+     - 80.16
+     - 83.38
+     - sides within 15 %
+   * - x2 tops b to vss
+     - 48.88
+     - 74.49
+     - sides within 15 %
+   * - sha_top load
+     - 63.26
+     - 20.77
+     - at most 25, sides within 15 %
+   * - shb_top load
+     - 42.16
+     - 18.73
+     - at most 25, sides within 15 %
+   * - x2 node a load
+     - 153.10
+     - 90.36
+     -
+   * - x2 node b load
+     - 119.47
+     - 81.62
+     -
+
+The x2 tops of side a carry 11.9 % more wiring to vss than those of side b, and
+the sha_top load is 10.9 % above that of shb_top. The differential load of the
+x2 summing nodes falls from 221.3 and 187.6 fF to 96.2 and 87.4 fF, and that of
+the hold's summing nodes from 80.1 and 59.0 fF to 22.0 and 19.9 fF. The x2
+nodes still carry more than the 70 fF that the OTA benches assume.
+
+The coupling between the x2 tops of the two sides misses its target by 3.8 fF.
+Each half of C1 to C4 in an outer row faces the half of the other side in the
+next inner row across the 1.0 um row gap, and their TopMetal1 top plates face
+each other over 8.82 um at 2.45 um. The extraction's TopMetal1 sidewall rule
+gives about 0.51 fF for such a pair, which makes about 4.1 fF for the eight
+pairs of the x2 stage. The rest comes from the tracks of one side crossing the
+buses of the other and from the Metal5 stubs of the outer rows crossing the
+tracks of the inner rows. The facing plates follow from the placement, which
+keeps each side in one row class, and no channel can remove them. Twice the
+row gap would remove only about a quarter of their share. The hold's plates
+face each other in the same way, which gives most of its 1.21 fF.
+
+Two other arrangements were extracted on the way and not kept. With the
+top-plate tracks at the plain pitch from their shields (a 6.75 um channel), the
+sha_top load was 33 fF, and with the C_SH buses spanning the array it was
+31 fF. An empty bus slot beside the vss buses at the ends of the x2 sets would
+lower each x2 node load by about 18 fF, but it leaves the x2 tops of side a
+17 % above side b in wiring to vss (65.2 against 55.8 fF), so it is not used.
+
+The stage's gain depends on two kinds of ratio only: the x2 stage gain
+(C_i + C_j) / C_k of the three rotations and its reference term C3 / C_k, on
+each side. The flip-around sample-and-hold has a gain of 1 whatever C_SH is,
+so no sample-and-hold ratio enters the gain. C_SH sets only the hold's
+feedback factor and its kT/C noise. The study prints the same statement under
+its ratio table. The x2 stage ratios are listed below, with the ideal value 2
+for a gain ratio and 1 for a reference ratio.
 
 .. list-table::
    :header-rows: 1
@@ -718,29 +985,29 @@ ratio and 1 for the others.
      - Side a
      - Side b
    * - (C1 + C2) / C4, cycle 1
-     - -0.0189 %
-     - +0.0223 %
+     - +0.0007 %
+     - +0.0009 %
    * - (C2 + C4) / C1, cycle 2
-     - +0.0378 %
-     - -0.0330 %
+     - -0.0014 %
+     - -0.0018 %
    * - (C4 + C1) / C2, cycle 0
-     - -0.0189 %
-     - +0.0107 %
+     - +0.0007 %
+     - +0.0009 %
    * - C3 / C4
-     - -0.0378 %
-     - +0.0455 %
+     - +0.0014 %
+     - +0.0018 %
    * - C3 / C1
      - +0.0000 %
-     - +0.0087 %
+     - +0.0000 %
    * - C3 / C2
-     - -0.0378 %
-     - +0.0378 %
-   * - sample-and-hold C2 / C1
-     - +0.0368 %
-     - -0.0368 %
+     - +0.0014 %
+     - +0.0018 %
 
-Side a against side b differs by at most 0.046 % (C4). The worst x2 stage
-ratio is C3 / C4 of side b at +0.0455 %.
+The worst x2 stage ratio is C3 / C4 of side b at +0.0018 %. The remaining
+errors come from the node wiring, which is 0.003 to 0.005 fF larger for C1 and
+C3 than for C2 and C4. Side b is 0.05 % larger than side a in every capacitor,
+because of its larger node wiring, and that difference enters no ratio of the
+gain.
 
 5.5 Ratio bench and mismatch
 ----------------------------
@@ -752,7 +1019,7 @@ prints each capacitor in fF, the cycle 1 gain error of each side, and
 worst_error_pct, the signed error of the x2 stage ratio (gain or reference,
 three cycles, two sides) that lies furthest from its ideal. The project's
 stretch row cap_ratio_sigma limits the sigma of worst_error_pct over 40
-mismatch samples to 0.1 %: the 9-bit DNL allows a stage gain error of about
+mismatch samples to 0.1 %. The 9-bit DNL allows a stage gain error of about
 0.3 %, and this keeps the worst ratio inside it at 3 sigma. The figures are
 listed below.
 
@@ -763,62 +1030,72 @@ listed below.
      - Value
      - Command
    * - C1a, tt
-     - 252.20 fF
+     - 251.85 fF
      - ``signoff sim signoff/furl.toml cap_ratio --samples 0``
    * - C1a, ss_cold and ss_hot (cap wcs)
-     - 276.84 and 276.96 fF
+     - 276.49 and 276.61 fF
      - the same
    * - C1a, ff_cold and ff_hot (cap bcs)
-     - 227.44 and 227.54 fF
+     - 227.09 and 227.19 fF
      - the same
    * - worst_error_pct, five corners
-     - +0.041 to +0.050 %
+     - +0.0032 to +0.0037 %
      - the same
    * - C1a, schematic, tt
      - 249.97 fF
      - the same with ``--schematic --corner tt``
    * - sigma of one capacitor, 40 samples
-     - 0.155 to 0.230 fF (0.06 to 0.09 %)
+     - 0.144 to 0.228 fF (0.06 to 0.09 %)
      - ``signoff sim signoff/furl.toml cap_ratio --samples 40``
    * - sigma of the cycle 1 gain error, 40 samples
-     - 0.094 % (side a), 0.104 % (side b)
+     - 0.061 % (side a), 0.088 % (side b)
      - the same
    * - worst_error_pct, 40 samples
-     - -0.288 to +0.274 %, sigma 0.194 %
-     - the same, and ``signoff run signoff/furl.toml`` for the row
+     - -0.382 to +0.272 %, sigma 0.207 %
+     - the same
 
 The row is not met. The kit draws one area factor for each cap_cmim with a
 sigma of 1 % divided by the square root of its area in um2, which is 0.110 %
 for a half unit and 0.078 % for a capacitor. A gain ratio (C1 + C2) / C4 then
-has a sigma of 0.078 % x sqrt(1/2 + 1) = 0.095 %, which the samples confirm,
-and the largest of twelve such ratios has a sigma near 0.19 %. Only more area
-per capacitor lowers it, about four times the unit for 0.1 %, which the noise
-and settling budget of the plan does not allow. With 0.194 % the worst ratio
-stays inside 0.3 % in about 88 % of arrays. The rotation of section 5.6 of the
-plan is meant to spread this error over three cycles, and the behavioural RSD
-loop on these values will show whether the 9-bit DNL holds. The row stays in
-signoff/pending until then.
+has a sigma of 0.078 % x sqrt(1/2 + 1) = 0.095 %, against 0.061 % and 0.088 %
+in these 40 samples, and the largest of the twelve x2 stage ratios has a sigma
+near 0.2 %. The floor plan cannot change this, because the drawn ratios are
+already within 0.002 % of their ideal, and only more area per capacitor lowers
+it, about four times the unit for 0.1 %, which the noise and settling budget of
+the plan does not allow. With 0.207 % the worst ratio stays inside 0.3 % in
+about 85 % of arrays. The rotation of section 5.6 of the plan is meant to
+spread this error over three cycles, and the behavioural RSD loop on these
+values will show whether the 9-bit DNL holds. The row stays in signoff/pending
+until then. The 40 samples were run on the kept order with the present
+channel. The same command gave a sigma of 0.190 % on the earlier channel. The
+extraction now numbers the units in another order, so each unit draws another
+random factor, and a sigma from 40 samples is itself uncertain by about 11 %.
 
 5.6 Hand calculation
 --------------------
 
 The drawn area of a capacitor is two units of 82.36 um2, so the plan's
-1.5 fF/um2 gives 247.07 fF. The study's values are 1.0207 to 1.0212 times that
+1.5 fF/um2 gives 247.07 fF. The study's values are 1.0193 to 1.0199 times that
 figure: the perimeter term of the kit's model adds 2.90 fF (1.2 %), the own
-wiring about 2 fF (0.8 %) and the node wiring up to 0.45 fF. ``make ratio``
-fails when a value is more than 5 % from its drawn figure. It also runs the
-charge bench at tt on the same extracted netlist with ngspice and fails when
-any capacitor differs from the study by more than 1 %. The largest difference
-is +0.0032 % (sh2b), and the bench's worst ratio is +0.0456 % against the
-study's +0.0455 %. tests/test_cap_ratio.py repeats that comparison on a small
-netlist of the same form in tests/cases, in which one half unit of C1a has
-2 % more area and one of C4b 2 % less, and holds the study to an exact sum of
-its devices and wires.
+wiring 1.85 to 2.00 fF (0.7 to 0.8 %) and the node wiring up to 0.15 fF.
+``make ratio`` fails when a value is more than 5 % from its drawn figure. It
+also runs the charge bench at tt on the same extracted netlist with ngspice and
+fails when any capacitor differs from the study by more than 1 %. The largest
+difference is +0.0035 % (shb), and the bench's worst ratio is +0.0035 %
+(C3 / C1 of side a) against the study's +0.0018 % (C3 / C4 of side b). The
+bench and the study differ by up to 0.0035 % in a value, which is more than the
+ratios differ from each other, so the two name different ratios.
+tests/test_cap_ratio.py repeats that comparison
+on tests/cases/cap_array_extracted.spice, the extracted netlist of this array
+in which one half unit of C1a has 2 % more area and one of C4b 2 % less, and
+holds the study to an exact sum of its devices and wires, with no node term
+for sha and shb.
 
-Two faults of ``signoff/furl.toml`` edit the generator. cap_spacing_cut draws
-the rows 0.5 um apart, below the kit's 0.6 um MIM space, and sign-off requires
-DRC to fail. array_dummy_removed leaves out the unit in column 4 of the bottom
-edge, and sign-off requires the structure check to catch it.
+Two faults of ``signoff/furl.toml`` edit the generator, and ``signoff run
+signoff/furl.toml --only faults`` catches both. cap_spacing_cut draws the rows
+0.5 um apart, below the kit's 0.6 um MIM space, and DRC fails with 35 MIM.b
+markers on this array. array_dummy_removed leaves out the unit in column 4 of
+the bottom edge, and the structure check reports it.
 
 
 6. Structure check

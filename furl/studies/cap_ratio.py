@@ -20,11 +20,19 @@ DRAWN_TOL = 0.05       # value against drawn area times density
 BENCH_TOL = 0.01       # study against the charge bench
 SIDES     = ("a", "b")
 STAGE     = ("c1", "c2", "c3", "c4")
-HOLD      = ("sh1", "sh2")
+HOLD      = ("sh",)
 NAMES     = tuple(f"{base}{side}" for side in SIDES for base in STAGE + HOLD)
 
 # Feedback capacitor and the two that sample, cycle by cycle of the rotation
 ROTATIONS = (("c4", "c1", "c2"), ("c1", "c2", "c4"), ("c2", "c4", "c1"))
+
+# Ratios that the stage's gain depends on
+GAIN_NOTE = (
+    "stage gain depends on: the x2 gain (Ci + Cj)/Ck of the three rotations and its",
+    "  reference term C3/Ck, on each side",
+    "sample-and-hold: flip-around, gain 1 whatever C_SH, so no sha or shb ratio enters",
+    "  the gain; C_SH sets only the hold's feedback factor and its kT/C noise",
+)
 
 
 class RatioError(ValueError):
@@ -83,13 +91,11 @@ def model_constants(corner="cap_typ"):
 # Netlist
 # ============================================================================
 
-def read(path=NETLIST, corner="cap_typ"):
-    """Capacitors of the extracted array by name, with their wiring."""
+def parse(path):
+    """Ports, cap_cmim devices (top, bottom, w, l in um) and wires of the array's subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise RatioError(f"extracted netlist missing: {path} (run signoff extract)")
-    area_density, perimeter_density = model_constants(corner)
-
     units, wires, ports, inside = [], [], None, False
     for line in spice.logical_lines(path.read_text()):
         words = line.split()
@@ -119,6 +125,13 @@ def read(path=NETLIST, corner="cap_typ"):
             raise RatioError(f"{path}: line not understood: {line}")
     if ports is None:
         raise RatioError(f"{path}: no subcircuit {SUBCKT}")
+    return ports, units, wires
+
+
+def read(path=NETLIST, corner="cap_typ"):
+    """Capacitors of the extracted array by name, with their wiring."""
+    ports, units, wires = parse(path)
+    area_density, perimeter_density = model_constants(corner)
 
     # capacitors from their two pins
     found = {}
@@ -162,14 +175,59 @@ def read(path=NETLIST, corner="cap_typ"):
 
 def nodes_of(name):
     """The capacitors whose top plates share a summing node in the stage."""
-    side = name[-1]
-    group = STAGE if name[:-1] in STAGE else HOLD
-    return {f"{base}{side}" for base in group}
+    # the flip-around hold's summing node holds its own top plate only
+    if name[:-1] in HOLD:
+        return {name}
+    return {f"{base}{name[-1]}" for base in STAGE}
 
 
 def values(path=NETLIST, corner="cap_typ"):
-    """Capacitor values in F by name (c1a ... sh2b), for the behavioural loop."""
+    """Capacitor values in F by name (c1a ... shb), for the behavioural loop."""
     return {name: item.value for name, item in read(path, corner).items()}
+
+
+# ============================================================================
+# Couplings
+# ============================================================================
+
+def couplings(path=NETLIST):
+    """Wiring between the two sides' nodes and to vss, in F, as (row, value) in order.
+
+    A node's load counts its wiring to every net but the plates of its own
+    capacitors, whose wiring enters their values.
+    """
+    ports, _, wires = parse(path)
+    missing = [net for net in [f"{name}_{plate}" for name in NAMES for plate in ("top", "bot")]
+               + ["vss"] if net not in ports]
+    if missing:
+        raise RatioError(f"{path}: no pins {' '.join(missing)}")
+
+    def between(first, second):
+        first, second = set(first), set(second)
+        return sum(value for a, b, value in wires
+                   if (a in first and b in second) or (a in second and b in first))
+
+    def load(node, own):
+        node, own = set(node), set(own) | set(node)
+        return sum(value for a, b, value in wires
+                   if (a in node and b not in own) or (b in node and a not in own))
+
+    tops = {side: [f"{base}{side}_top" for base in STAGE] for side in SIDES}
+    bottoms = {side: [f"{base}{side}_bot" for base in STAGE] for side in SIDES}
+    return [
+        ("x2 tops a to x2 tops b",       between(tops["a"], tops["b"])),
+        ("x2 bottoms a to x2 bottoms b", between(bottoms["a"], bottoms["b"])),
+        ("sha_top to shb_top",           between(["sha_top"], ["shb_top"])),
+        ("sha_bot to shb_bot",           between(["sha_bot"], ["shb_bot"])),
+        ("sha_top to vss",               between(["sha_top"], ["vss"])),
+        ("shb_top to vss",               between(["shb_top"], ["vss"])),
+        ("x2 tops a to vss",             between(tops["a"], ["vss"])),
+        ("x2 tops b to vss",             between(tops["b"], ["vss"])),
+        ("sha_top load",                 load(["sha_top"], ["sha_bot"])),
+        ("shb_top load",                 load(["shb_top"], ["shb_bot"])),
+        ("x2 node a load",               load(tops["a"], bottoms["a"])),
+        ("x2 node b load",               load(tops["b"], bottoms["b"])),
+    ]
 
 
 # ============================================================================
@@ -186,7 +244,6 @@ def ratios(value):
         for feedback, _, _ in ROTATIONS:
             table.append(("reference", f"c3{side}/{feedback}{side}",
                           value["c3" + side] / value[feedback + side], 1.0))
-        table.append(("hold", f"sh2{side}/sh1{side}", value["sh2" + side] / value["sh1" + side], 1.0))
     for base in STAGE + HOLD:
         table.append(("sides", f"{base}a/{base}b", value[base + "a"] / value[base + "b"], 1.0))
     return table
@@ -258,6 +315,14 @@ def report(found):
     name, error = worst_stage(table)
     lines.append("")
     lines.append(f"worst x2 stage ratio: {name}, {error:+.4f} %")
+    lines.append("")
+    lines += GAIN_NOTE
+    return "\n".join(lines)
+
+
+def coupling_report(rows):
+    lines = [f"{'wiring coupling':34s} {'fF':>8s}"]
+    lines += [f"{name:34s} {value * 1e15:8.2f}" for name, value in rows]
     return "\n".join(lines)
 
 
@@ -272,6 +337,8 @@ def main(argv=None):
     try:
         found = read(arguments.netlist, arguments.corner)
         print(report(found))
+        print()
+        print(coupling_report(couplings(arguments.netlist)))
         against_drawn(found)
         if arguments.bench:
             measured, worst = bench(arguments.bench, arguments.netlist)

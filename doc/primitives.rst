@@ -659,9 +659,11 @@ and so on the row class of its halves. A capacitor in the outer active rows
 1.861 fF. Each side's five capacitors therefore sit in one row class, side a in
 the outer rows and side b in the inner rows. Every x2 stage ratio is then formed
 from capacitors of equal own wiring, and every capacitor of a side sees the same
-surroundings. A placement that gives each side columns of its own instead keeps
-the sides apart in the channel without shields, but it was tried and gave
-systematic ratio errors up to 0.32 %, because its capacitors see different
+surroundings. A placement that gives each side columns of its own instead
+(c1a sha c1b shb c2a in row 2 and c3a c2b c3b c4b c4a in row 3) keeps the sides
+apart in the channel without shields. It was drawn on the earlier channel
+described below and extracted with ``make ratio``, and gave systematic ratio
+errors up to 0.32 % (c3b / c4b), because its capacitors see different
 surroundings. C_SH takes the middle column, which is its own image, so its two
 halves share a column and its two tracks share a channel. The other capacitors
 have their halves in two rows and two columns, and each of C1 to C4 has exactly

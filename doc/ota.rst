@@ -58,7 +58,7 @@ capacitive sensor readout", in the full-reset form of section 5.2 of the
 architecture. A sense capacitor of 100 fF runs from each output to the sense
 node, and the level-shift capacitor runs from the sense node to the sink gates.
 Its value equals the gate capacitance of both sinks at tt (1.27 pF in furl_ota,
-0.21 pF in furl_ota_hold). While rst is high, small transmission gates tie the
+0.24 pF in furl_ota_hold). While rst is high, small transmission gates tie the
 sense node to vcm and the sink gates to the sink reset line nbs of furl_bias.
 The stage holds the outputs at vcm in the same phase, so every reset restores
 the whole charge. When rst falls, an output common mode above vcm moves the sink
@@ -79,7 +79,7 @@ of the architecture describes. rst must be low in power-down.
 The sample-and-hold OTA is a cell of its own, furl_ota_hold, with the circuit of
 furl_ota. It is sized at its own currents for the same gm/ID of every role, so
 both cells run at the same current densities (FURL design review, section 4,
-E3). Its input pair has four fingers of 0.5 / 0.5 um per half, against the
+E3). Its input pair has four fingers of 0.6 / 0.5 um per half, against the
 5 / 0.5 um units of furl_diffpair in furl_ota, and it is drawn from two kit
 devices. The boosters are the same in both cells and share the booster tail
 line and vbr. Each cell has its own tail, folding-source, sink reset and PMOS
@@ -104,14 +104,17 @@ cascode lines. The currents of the two cells at tt are listed below.
      - 0.48 uA
    * - Sample-and-hold
      - furl_ota_hold
-     - 2.58 uA
-     - 2.58 uA
-     - 1.29 uA
+     - 2.91 uA
+     - 2.91 uA
+     - 1.45 uA
      - 0.48 uA
      - 0.16 uA
 
-The sample-and-hold currents are 16 line currents of section 1.3 and its sinks
-8, so they lie 3 % above the 2.5 uA of the plan.
+The sample-and-hold tail and folding sources are 18 line currents of section
+1.3 and its sinks 9. The plan gives the hold tail 2.5 uA, and the sizing code
+targets 2.9 uA instead, because at 16 line currents (2.58 uA) the
+ota_hold_settle bench took 450.4 ns against 450 ns in the inversion cycle at
+ss_cold with that corner's capacitors.
 
 1.3 Bias generator
 ------------------
@@ -151,11 +154,11 @@ has a loop finger and one diode finger.
    * - nbt_x2, nbt_hold
      - tail gates
      - NMOS 0.3 / 2 um
-     - 96 and 16
+     - 96 and 18
    * - pbf_x2, pbf_hold
      - folding source gates
-     - PMOS 0.445 / 1 um and 0.43 / 1 um
-     - 96 and 16
+     - PMOS 0.445 / 1 um
+     - 96 and 18
    * - pbb
      - booster tail gates of both cells
      - PMOS 0.4 / 2 um
@@ -163,11 +166,11 @@ has a loop finger and one diode finger.
    * - pbc_x2, pbc_hold
      - PMOS cascode gates, tracking replica
      - PMOS cascode fingers under one rppd of 278.7 kOhm
-     - 16 and 8
+     - 16 and 9
    * - nbs_x2, nbs_hold
      - sink reset level of the common-mode loop
      - sink finger fed by a folding-node replica
-     - 48 and 8
+     - 48 and 9
    * - vbr
      - booster reference of both cells
      - rppd of 396.3 kOhm to VSS
@@ -324,8 +327,8 @@ both cells the replica diode is one cascode finger, which carries one loop
 current (0.484 uA) in furl_ota and one line current in furl_ota_hold.
 
 The line current divides the 15.5 uA of the x2 tail exactly, into 96 lines, but
-not the 2.5 uA of the hold tail or the 0.5 uA of a booster tail. The sixteen
-tail fingers of furl_ota_hold therefore carry slightly more than 2.5 uA, and
+not the 2.9 uA of the hold tail or the 0.5 uA of a booster tail. The eighteen
+tail fingers of furl_ota_hold therefore carry slightly more than 2.9 uA, and
 the three fingers of a booster tail slightly less than 0.5 uA. The printout and
 the figures of section 3 take the nominal currents.
 
@@ -448,41 +451,41 @@ targets are those of furl_ota.
      - Finger W (um)
      - Current (uA)
    * - input
-     - 2
+     - 2.4
      - 0.5
      - 4
-     - 0.5
-     - 1.25
+     - 0.6
+     - 1.45
    * - tail
-     - 4.8
+     - 5.4
      - 2
-     - 16
+     - 18
      - 0.3
-     - 2.5
+     - 2.9
    * - fold
-     - 6.88
+     - 8.01
      - 1
-     - 16
-     - 0.43
-     - 2.5
+     - 18
+     - 0.445
+     - 2.9
    * - pcascode
-     - 9.52
+     - 11.115
      - 1
-     - 8
-     - 1.19
-     - 1.25
+     - 9
+     - 1.235
+     - 1.45
    * - ncascode
-     - 2.55
+     - 2.95
      - 1
      - 1
-     - 2.55
-     - 1.25
+     - 2.95
+     - 1.45
    * - sink
-     - 4.68
+     - 5.4
      - 4
-     - 8
-     - 0.585
-     - 1.25
+     - 9
+     - 0.6
+     - 1.45
    * - booster_input
      - 0.7
      - 1
@@ -502,10 +505,10 @@ targets are those of furl_ota.
      - 0.4
      - 0.5
    * - replica
-     - 1.19
+     - 1.235
      - 1
      - 1
-     - 1.19
+     - 1.235
      - 0.161
 
 The sizes file holds each cell under its level (x2 and hold) with its tail
@@ -528,7 +531,7 @@ drawn from it. The devices of each OTA beyond its roles are listed below.
    * - CMFB level-shift capacitor
      - cap_cmim
      - 29.085 x 29.085 um, 1.27 pF
-     - 11.685 x 11.685 um, 207 fF
+     - 12.565 x 12.565 um, 239 fF
    * - CMFB reset switches and their inverter
      - sg13_lv_nmos and sg13_lv_pmos
      - 0.5 / 0.13 um
@@ -655,9 +658,9 @@ lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
      - 4.36 uA in the one-shot
      - 0.18 V
    * - Wake copies of the hold replica
-     - 535.98
-     - 278.7 kOhm
-     - 0.646 uA in the one-shot
+     - 428.78
+     - 223.0 kOhm
+     - 0.807 uA in the one-shot
      - 0.18 V
    * - Booster reference
      - 762.18
@@ -667,7 +670,7 @@ lengths hold the value at the typ sheet resistance of the kit's cornerRES.lib,
 
 Both replica diodes hang from the one tracking replica rppd, which drops 0.18 V
 at tt for a folding node at 1.02 V. Each wake rppd drops the same 0.18 V at the
-current of the copies beyond the replica diode (9 in furl_ota and 4 in
+current of the copies beyond the replica diode (9 in furl_ota and 5 in
 furl_ota_hold), so the copies head for the same cascode gate level. The booster
 reference (the vbr line of both cells) is a loop copy of 0.484 uA through its
 rppd to VSS. At tt it sits at the sink's saturation voltage plus 60 mV, and at
@@ -717,19 +720,19 @@ itself counted among the wake copies.
      - 2
    * - pbf_hold
      - folding sources, furl_ota_hold
-     - 0.43 / 1
+     - 0.445 / 1
      - 0.161
      - 4
    * - nbs_hold
      - sinks, furl_ota_hold (sink reset line)
-     - 0.585 / 4
+     - 0.6 / 4
      - 0.161
-     - 12
+     - 13
    * - pbc_hold
      - PMOS cascodes, furl_ota_hold (replica)
-     - 1.19 / 1
+     - 1.235 / 1
      - 0.161
-     - 5
+     - 6
    * - pbb
      - booster tails, both cells
      - 0.4 / 2
@@ -868,10 +871,11 @@ a limit.
      - at most 50 nA at ff, 27 C
      - architecture, section 4.7
 
-The printout judges every figure that carries a verdict as met. The mean supply
-current at ff_hot is above the 57 uA rule, and the printout states this without
-a verdict (section 3.9). The bias line times rest on a model of the wake
-copies, not on a simulation of furl_bias (section 3.12).
+The printout judges every figure that carries a verdict as met except the mean
+supply current at ff_hot, which is 60.67 uA against 60 uA (section 3.9). That
+mean is also above the 57 uA rule, which the printout states without a verdict.
+The bias line times rest on a model of the wake copies, not on a simulation of
+furl_bias (section 3.12).
 
 3.2 DC gain
 -----------
@@ -1219,7 +1223,7 @@ architecture.
 -----------------------
 
 furl_ota_hold is evaluated by the calculation of section 3.2 at its own sizes
-and a tail of 2.5 uA. Only its gain is printed, without a limit. The smallest
+and a tail of 2.9 uA. Only its gain is printed, without a limit. The smallest
 gain over -R/2, 0 and +R/2 is listed below.
 
 .. list-table::
@@ -1230,19 +1234,19 @@ gain over -R/2, 0 and +R/2 is listed below.
    * - tt
      - 70.4
    * - ss_cold
-     - 73.3
+     - 73.4
    * - ss_hot
      - 69.3
    * - ff_cold
-     - 71.5
+     - 71.6
    * - ff_hot
-     - 67.9
+     - 68.0
    * - sf
-     - 70.3
-   * - fs
      - 70.4
+   * - fs
+     - 70.5
 
-The weakest corner is ff_hot, with 67.9 dB.
+The weakest corner is ff_hot, with 68.0 dB.
 
 3.6 Boosters
 ------------
@@ -1537,59 +1541,59 @@ in uA.
      - Result
    * - tt
      - 31.00
-     - 5.00
+     - 5.80
      - 2.00
      - 3.64
      - 0.50
-     - 42.14
+     - 42.94
      - met
    * - ss_cold
      - 20.70
-     - 3.34
+     - 3.87
      - 1.34
      - 2.47
      - 0.50
-     - 28.34
+     - 28.87
      - met
    * - ss_hot
      - 32.44
-     - 5.23
+     - 6.07
      - 2.09
      - 3.78
      - 0.50
-     - 44.04
+     - 44.88
      - met
    * - ff_cold
      - 28.18
-     - 4.54
+     - 5.27
      - 1.82
      - 3.36
      - 0.50
-     - 38.40
+     - 39.13
      - met
    * - ff_hot
      - 43.44
-     - 7.01
+     - 8.13
      - 2.80
      - 5.07
      - 0.50
-     - 58.82
+     - 59.94
      - met
    * - sf
      - 31.04
-     - 5.01
+     - 5.81
      - 2.00
      - 3.65
      - 0.50
-     - 42.20
+     - 43.00
      - met
    * - fs
      - 30.81
-     - 4.97
+     - 5.76
      - 1.99
      - 3.61
      - 0.50
-     - 41.88
+     - 42.67
      - met
 
 The mean supply current from pd release to the ninth residue adds the charge of
@@ -1607,48 +1611,49 @@ below.
      - Mean (uA)
      - Result
    * - tt
-     - 42.14
-     - 4.60
-     - 42.65
+     - 42.94
+     - 4.68
+     - 43.46
      - met
    * - ss_cold
-     - 28.34
-     - 3.07
-     - 28.68
+     - 28.87
+     - 3.13
+     - 29.22
      - met
    * - ss_hot
-     - 44.04
-     - 4.81
-     - 44.58
+     - 44.88
+     - 4.90
+     - 45.42
      - met
    * - ff_cold
-     - 38.40
-     - 4.18
-     - 38.87
+     - 39.13
+     - 4.26
+     - 39.60
      - met
    * - ff_hot
-     - 58.82
-     - 6.45
-     - 59.53
-     - met
+     - 59.94
+     - 6.56
+     - 60.67
+     - MISSED
    * - sf
-     - 42.20
-     - 4.61
-     - 42.71
+     - 43.00
+     - 4.69
+     - 43.52
      - met
    * - fs
-     - 41.88
-     - 4.57
-     - 42.39
+     - 42.67
+     - 4.65
+     - 43.19
      - met
 
-ff_hot draws 59.53 uA over a conversion by this estimate, which is above the
-57 uA of section 4.4 of the architecture, and the printout says so. Under that
-rule the stage moves to the combined sample-and-hold and x2 stage with one
-amplifier (figure 5.26 of the dissertation), after a design review. The
-schematic bench measures less than this estimate (section 5). The active_current
-row sees the same mean only if the stage_power bench averages the supply
-current over the same window.
+ff_hot draws 60.67 uA over a conversion by this estimate, which misses the
+60 uA limit. The static current there is 59.94 uA and meets it, and the wake
+copies add the rest. The mean is also above the 57 uA of section 4.4 of the
+architecture, and the printout says so. Under that rule the stage moves to the
+combined sample-and-hold and x2 stage with one amplifier (figure 5.26 of the
+dissertation), after a design review. The schematic bench measures less than
+this estimate (section 5). The active_current row sees the same mean only if
+the stage_power bench averages the supply current over the same window.
 
 3.10 Noise
 ----------
@@ -1673,8 +1678,8 @@ density follows equations 5.88 and 5.83 of the dissertation, with the input
 pair, the folding sources and the sinks, a channel noise factor of 2/3 times
 the slope factor of the input device, and a single-pole noise bandwidth of
 beta gm / (4 C_L). furl_ota uses the beta and C_L of its settling table in
-section 3.11. furl_ota_hold uses its own sizes, its tail of 2.58 uA and the
-flip-around beta and C_L of the hold table in section 3.11 (0.850 and 0.784 pF
+section 3.11. furl_ota_hold uses its own sizes, its tail of 2.91 uA and the
+flip-around beta and C_L of the hold table in section 3.11 (0.848 and 0.785 pF
 at tt), in place of the 0.46 and 0.6 pF of the two-capacitor transfer. The
 samples of the loop add as the sample-and-hold once plus (4 S_hold + S_x2) /
 4^k for k = 1 to 8. The figures below come from ``python3 -m furl.sizing``, the
@@ -1709,7 +1714,7 @@ total being the root sum of squares.
      - met
    * - ff_cold
      - 0.426
-     - 0.281
+     - 0.282
      - 0.510
      - 0.327
      - met
@@ -1734,7 +1739,8 @@ total being the root sum of squares.
 
 The totals before and after the flip-around count are compared below at tt and
 at ff_hot, the corner with the largest total. The earlier figures are those of
-the same command with the two-capacitor count and the fixed hold network.
+the same command with the two-capacitor count, the fixed hold network and the
+hold tail of 16 line currents.
 
 .. list-table::
    :header-rows: 1
@@ -1863,7 +1869,7 @@ Each output carries the two x2 capacitors that sample in the next cycle (2 C),
 two comparator inputs (40 fF), 80 fF of wiring, 27 fF of switches and the
 100 fF sense capacitor, and C_L adds C (1 - beta) to these. C and the sense
 capacitor scale with the corner's capacitor section. The slew rate is the tail
-over C_L, with a tail of 16 line currents (2.58 uA at tt) scaled by the
+over C_L, with a tail of 18 line currents (2.91 uA at tt) scaled by the
 corner's bias current.
 
 The output does not start from vcm. When the hold's switches close, charge
@@ -1892,93 +1898,93 @@ the ota_hold_settle bench. The figures below come from
      - Inversion cycle, total (ns)
      - Result
    * - tt
-     - 0.850
-     - 0.784
-     - 30.8
-     - 29.9
-     - 85.8
-     - 164.7
-     - 250.5
-     - 124.5
-     - 164.7
-     - 289.2
+     - 0.848
+     - 0.785
+     - 35.2
+     - 26.3
+     - 76.5
+     - 144.8
+     - 221.2
+     - 110.9
+     - 144.8
+     - 255.6
      - met
    * - ss_cold
-     - 0.863
+     - 0.861
      - 0.845
-     - 28.0
-     - 35.0
-     - 152.2
-     - 181.5
-     - 333.7
-     - 215.9
-     - 181.5
-     - 397.4
+     - 31.8
+     - 30.9
+     - 135.5
+     - 159.7
+     - 295.2
+     - 192.2
+     - 159.7
+     - 351.9
      - met
    * - ss_hot
-     - 0.862
-     - 0.845
-     - 27.1
-     - 36.1
-     - 83.3
-     - 204.9
-     - 288.1
-     - 124.0
-     - 204.9
-     - 328.8
+     - 0.860
+     - 0.846
+     - 30.9
+     - 31.8
+     - 74.4
+     - 179.8
+     - 254.2
+     - 110.5
+     - 179.8
+     - 290.4
      - met
    * - ff_cold
-     - 0.836
-     - 0.724
-     - 35.6
-     - 24.3
-     - 92.7
-     - 128.4
-     - 221.1
-     - 131.1
-     - 128.4
-     - 259.4
+     - 0.833
+     - 0.725
+     - 40.6
+     - 21.4
+     - 82.6
+     - 112.9
+     - 195.5
+     - 116.7
+     - 112.9
+     - 229.6
      - met
    * - ff_hot
-     - 0.835
-     - 0.724
-     - 34.0
-     - 25.5
-     - 50.4
-     - 146.9
-     - 197.4
-     - 75.3
-     - 146.9
-     - 222.2
+     - 0.832
+     - 0.725
+     - 38.8
+     - 22.4
+     - 45.0
+     - 129.1
+     - 174.1
+     - 67.1
+     - 129.1
+     - 196.2
      - met
    * - sf
-     - 0.850
-     - 0.784
-     - 30.9
-     - 29.8
-     - 85.7
-     - 164.0
-     - 249.8
-     - 124.4
-     - 164.0
-     - 288.4
+     - 0.848
+     - 0.785
+     - 35.3
+     - 26.2
+     - 76.5
+     - 144.1
+     - 220.6
+     - 110.8
+     - 144.1
+     - 254.9
      - met
    * - fs
-     - 0.850
-     - 0.784
-     - 30.8
-     - 30.0
-     - 86.4
-     - 165.0
-     - 251.4
-     - 125.3
-     - 165.0
-     - 290.3
+     - 0.848
+     - 0.785
+     - 35.1
+     - 26.4
+     - 77.0
+     - 145.1
+     - 222.1
+     - 111.7
+     - 145.1
+     - 256.7
      - met
 
-The slowest corner is ss_cold, with 397.4 ns in the inversion cycle, which
-leaves 52.6 ns to the limit. The linear part is the same in both cycles, and
-the inversion cycle adds 25 to 64 ns of slewing.
+The slowest corner is ss_cold, with 351.9 ns in the inversion cycle, which
+leaves 98.1 ns to the limit. The linear part is the same in both cycles, and
+the inversion cycle adds 22 to 57 ns of slewing.
 
 3.12 Bias lines at wake-up
 --------------------------
@@ -2034,35 +2040,35 @@ their copy counts.
      - 0.50
      - 154
    * - tail hold
-     - 60
-     - 0.253
+     - 67
+     - 0.255
      - 2
      - 0.32
-     - 94
+     - 106
    * - folding sources hold
-     - 113
-     - 0.427
+     - 130
+     - 0.426
      - 4
      - 0.65
-     - 125
-   * - sink reset hold
-     - 561
-     - 0.243
-     - 12
-     - 1.94
      - 144
+   * - sink reset hold
+     - 611
+     - 0.244
+     - 13
+     - 2.10
+     - 145
    * - PMOS cascodes hold
-     - 147
+     - 174
      - 0.579
-     - 5
-     - 0.81
-     - 143
+     - 6
+     - 0.97
+     - 141
    * - NMOS cascode gate hold
-     - 12
+     - 14
      - 0.447
      - 1
      - 0.50
-     - 25
+     - 29
 
 The lines at ss_cold, one of the two slowest corners, are listed below.
 
@@ -2112,39 +2118,39 @@ The lines at ss_cold, one of the two slowest corners, are listed below.
      - 181
      - met
    * - tail hold
-     - 55
-     - 0.314
+     - 62
+     - 0.315
      - 2
      - 0.22
-     - 128
+     - 144
      - met
    * - folding sources hold
-     - 108
+     - 125
      - 0.481
      - 4
      - 0.43
-     - 175
+     - 201
      - met
    * - sink reset hold
-     - 533
-     - 0.298
-     - 12
-     - 1.29
+     - 579
+     - 0.299
+     - 13
+     - 1.40
      - 199
      - met
    * - PMOS cascodes hold
-     - 139
+     - 165
      - 0.590
-     - 5
-     - 0.54
-     - 192
+     - 6
+     - 0.65
+     - 190
      - met
    * - NMOS cascode gate hold
-     - 11
-     - 0.461
+     - 13
+     - 0.462
      - 1
      - 0.33
-     - 29
+     - 34
      - met
 
 The lines at ss_hot are listed below.
@@ -2195,39 +2201,39 @@ The lines at ss_hot are listed below.
      - 167
      - met
    * - tail hold
-     - 59
-     - 0.261
+     - 66
+     - 0.263
      - 2
      - 0.34
-     - 100
+     - 113
      - met
    * - folding sources hold
-     - 108
+     - 124
      - 0.444
      - 4
      - 0.68
-     - 124
+     - 143
      - met
    * - sink reset hold
-     - 556
-     - 0.247
-     - 12
-     - 2.03
-     - 153
+     - 604
+     - 0.248
+     - 13
+     - 2.20
+     - 154
      - met
    * - PMOS cascodes hold
-     - 141
+     - 166
      - 0.625
-     - 5
-     - 0.84
-     - 145
+     - 6
+     - 1.01
+     - 143
      - met
    * - NMOS cascode gate hold
-     - 12
+     - 14
      - 0.489
      - 1
      - 0.52
-     - 27
+     - 31
      - met
 
 Every line at ss_cold and ss_hot is printed within 250 ns, the slowest being
@@ -2268,30 +2274,30 @@ corners are listed below in ns and are not judged.
      - 156
      - 153
    * - tail hold
-     - 92
-     - 77
-     - 97
-     - 91
+     - 104
+     - 87
+     - 109
+     - 102
    * - folding sources hold
-     - 130
-     - 95
-     - 122
-     - 129
-   * - sink reset hold
-     - 142
-     - 117
      - 149
-     - 141
-   * - PMOS cascodes hold
-     - 146
-     - 113
+     - 109
      - 140
-     - 147
+     - 148
+   * - sink reset hold
+     - 143
+     - 118
+     - 150
+     - 142
+   * - PMOS cascodes hold
+     - 144
+     - 112
+     - 138
+     - 145
    * - NMOS cascode gate hold
-     - 24
-     - 23
-     - 25
-     - 25
+     - 28
+     - 26
+     - 29
+     - 29
 
 The model leaves out the one-shot, the wake switches in series with the copies
 and the charge that they leave on the line when they turn off. The booster tail
@@ -2330,11 +2336,11 @@ with its count of parallel paths in parentheses where it has more than one.
      - 0.02
      - 0.00
    * - hold OTA, folding source and cascode to the clamped output (2)
-     - 0.16
-     - 0.04
+     - 0.19
+     - 0.05
    * - hold OTA, folding source, input and tail (2)
-     - 0.16
-     - 0.04
+     - 0.19
+     - 0.05
    * - hold boosters, tail device (2)
      - 0.02
      - 0.00
@@ -2366,10 +2372,10 @@ with its count of parallel paths in parentheses where it has more than one.
      - 11.68
      - 3.18
    * - total
-     - 35.36
-     - 8.67
+     - 35.41
+     - 8.68
 
-The sum at ff is 35.36 nA and is met, 14.64 nA below the limit. The two
+The sum at ff is 35.41 nA and is met, 14.59 nA below the limit. The two
 threshold pins take 23.36 nA of it as upper bounds, and most of the rest is
 the open switches from the pins and the gate current of the pd devices.
 

@@ -3,8 +3,9 @@
 * furl_ota is biased by furl_bias and sits in the amplify-phase network of the
 * x2 stage: on each side a feedback capacitor C4 from the output to the summing
 * node, the two sampling capacitors C1 and C2 and the reference capacitor C3 from
-* the summing node to AC ground, the top-plate wiring, and at each output the
-* specified 1 pF with the sample-and-hold capacitor and 80 fF of wiring.
+* the summing node to AC ground, 90 fF of wiring load on the summing node (the
+* extracted array's), and at each output the specified 1 pF with the
+* sample-and-hold capacitor and 80 fF of wiring.
 *
 * DC: an inductor from each output to its summing node closes the loop at DC only,
 * with a source that sets the differential output to -R/2, 0 or +R/2. The
@@ -19,9 +20,11 @@
 *   loop gain        T = -(v(xa) - v(xb)) / (v(inp) - v(inn))
 *   phase margin     180 degrees plus the phase of T where |T| = 1
 *
-* furl_ota_hold runs beside it on the same bias, in the hold-phase network of
-* the sample-and-hold: its feedback capacitor C from the output to the summing
-* node, the other sampling capacitor C to AC ground, and 0.6 pF at each output.
+* furl_ota_hold runs beside it on the same bias, in the flip-around hold network
+* of the sample-and-hold: its capacitor C from the output to the summing node,
+* 39 fF of wiring and switch on the summing node, and at each output the two x2
+* capacitors, comparator inputs, wiring and switches of the ota_hold_settle
+* bench (717 fF).
 * Its loop is measured at a differential output of 0 in a second AC run, with
 * the x2 sources off, and idd_ua is the supply current of the bias and both
 * OTAs at that operating point.
@@ -35,7 +38,7 @@
 
 .param unit=250f full=0.4
 .param load={1p + unit + 80f}
-.param hold_load=0.6p
+.param hold_load=717f
 
 Vdd   vdd  0 {vdd}
 Vss   vss  0 0
@@ -62,7 +65,7 @@ Chcm hnbs 0 1
 Cfa  outn xa {unit}
 Csa  xa   vcm {2 * unit}
 Cra  xa   vcm {unit}
-Cwa  xa   0 70f
+Cwa  xa   0 90f
 Cla  outn 0 {load}
 Via  inp  xa dc 0 ac 0.5
 Vsa  sa   outn dc 0
@@ -72,7 +75,7 @@ La   sa   xa 1e9
 Cfb  outp xb {unit}
 Csb  xb   vcm {2 * unit}
 Crb  xb   vcm {unit}
-Cwb  xb   0 70f
+Cwb  xb   0 90f
 Clb  outp 0 {load}
 Vib  inn  xb dc 0 ac 0.5 180
 Vsb  sb   outp dc 0
@@ -80,8 +83,7 @@ Lb   sb   xb 1e9
 
 * hold OTA, side a: houtn feeds back to hinp
 Chfa houtn hxa {unit}
-Chsa hxa   vcm {unit}
-Chwa hxa   0 70f
+Chwa hxa   0 39f
 Chla houtn 0 {hold_load}
 Vhia hinp  hxa dc 0 ac 0
 Vhsa hsa   houtn dc 0
@@ -89,8 +91,7 @@ Lha  hsa   hxa 1e9
 
 * hold OTA, side b
 Chfb houtp hxb {unit}
-Chsb hxb   vcm {unit}
-Chwb hxb   0 70f
+Chwb hxb   0 39f
 Chlb houtp 0 {hold_load}
 Vhib hinn  hxb dc 0 ac 0
 Vhsb hsb   houtp dc 0

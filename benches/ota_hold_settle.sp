@@ -33,9 +33,12 @@
 .param full=0.4 level=0.4 inv=0
 .param tsample=440n thold=460n tstrobe=710n tend=1.46u
 
-* output load: comparator inputs, wiring, three off or on switches
-.param comparators=40f wiring=80f switches=27f
-* summing node: top-plate wiring and the off reset switch
+* Output load: comparator inputs, wiring and three switches. The wiring is the
+* array's bottom-plate wiring of C_SH and of the two x2 capacitors with the most
+* (128 fF in the extracted array) and 22 fF of routing. The summing node holds
+* the array's top-plate load of C_SH (21 fF), 9 fF of routing and the off
+* reset switch.
+.param comparators=40f wiring=150f switches=27f
 .param summing=30f reset_switch=9f
 
 Vdd   vdd  0 {vdd}

@@ -3,8 +3,9 @@
 * furl_ota, biased by furl_bias, in the amplify-phase network of the x2 stage:
 * on each side a feedback capacitor C4 from the output to the summing node, the
 * sampling capacitors C1 and C2 (together 2C) from the summing node to their
-* bottom plates, C3 to vcm, the top-plate wiring, and at each output the
-* specified 1 pF with the sample-and-hold capacitor and 80 fF of wiring.
+* bottom plates, C3 to vcm, the top-plate wiring (90 fF, the extracted array's
+* load on the summing node), and at each output the specified 1 pF with the
+* sample-and-hold capacitor and 80 fF of wiring.
 *
 * Reset phase, the x2 stage's 520 ns sampling phase: the bench holds both
 * outputs and both summing nodes at vcm, and the OTA's common-mode loop is reset
@@ -55,7 +56,7 @@ XCsa3 inp ba cap_cmim w=9.075e-6 l=9.075e-6
 XCsa4 inp ba cap_cmim w=9.075e-6 l=9.075e-6
 XCra1 inp vcm cap_cmim w=9.075e-6 l=9.075e-6
 XCra2 inp vcm cap_cmim w=9.075e-6 l=9.075e-6
-Cwa inp  0 70f
+Cwa inp  0 90f
 Cla outn 0 {load}
 XCha1 vcm outn cap_cmim w=9.075e-6 l=9.075e-6
 XCha2 vcm outn cap_cmim w=9.075e-6 l=9.075e-6
@@ -70,7 +71,7 @@ XCsb3 inn bb cap_cmim w=9.075e-6 l=9.075e-6
 XCsb4 inn bb cap_cmim w=9.075e-6 l=9.075e-6
 XCrb1 inn vcm cap_cmim w=9.075e-6 l=9.075e-6
 XCrb2 inn vcm cap_cmim w=9.075e-6 l=9.075e-6
-Cwb inn  0 70f
+Cwb inn  0 90f
 Clb outp 0 {load}
 XChb1 vcm outp cap_cmim w=9.075e-6 l=9.075e-6
 XChb2 vcm outp cap_cmim w=9.075e-6 l=9.075e-6

@@ -579,7 +579,8 @@ large-signal model of the hold, and brought the findings in the table below.
        text gives the schematic figures (39.8 uA at tt, 56.4 uA at ff_hot).
      - ota_settle at every corner, the folding-to-tail ratio per corner, and
        stage_power for the current.
-     - ota_settle meets its 330 ns at every corner (315.5 ns at ss_cold). The
+     - ota_settle meets its 330 ns at every corner (326.4 ns at ss_cold with
+       the capacitor corner and the extracted array's summing-node load). The
        ratio per corner is not printed yet. Open as
        ``release:study:folding_ratio``, and the current as
        ``release:study:ota_current_ff_hot`` and ``release:bench:stage_power``.
@@ -595,9 +596,11 @@ large-signal model of the hold, and brought the findings in the table below.
        cycle with the rotated x2 capacitors charged from the cycle before.
      - ota_hold_settle at every corner, in the first cycle and the inversion
        cycle at +/-0.95 R and +/-R, held by the hold_settling row.
-     - Met on the schematic: 423.7 ns at ss_cold in the inversion cycle at R,
-       309.0 ns at tt (FURL OTA and bias, section 5.8). Extracted with the
-       layout of step 5, open as ``release:cell:furl_ota_hold``.
+     - Met on the schematic: 425.6 ns at ss_cold in the inversion cycle at R,
+       293.7 ns at tt (FURL OTA and bias, section 5.8), after the hold OTA
+       was raised to 18 line currents (2.91 uA), because with the corner's
+       capacitors 16 line currents took 450.4 ns. Extracted with the layout
+       of step 5, open as ``release:cell:furl_ota_hold``.
    * - F4
      - With its reset switch closed the x2 sink reset line carries both sink
        gates and the 1.27 pF level-shift capacitor on a 0.14 uA diode, a time
@@ -620,7 +623,7 @@ large-signal model of the hold, and brought the findings in the table below.
        summing node.
      - The inversion runs of ota_hold_settle, held by the hold_static_error
        row, and stage_conversion.
-     - The inversion cycle holds the negated x2 output within 0.040 % at
+     - The inversion cycle holds the negated x2 output within 0.041 % at
        every corner on the schematic. stage_conversion comes with step 7,
        open as ``release:bench:stage_conversion``.
    * - f2
@@ -641,7 +644,8 @@ large-signal model of the hold, and brought the findings in the table below.
      - The text gives the schematic figures, and the sizing code prints the
        table from operating points that match the schematics.
      - ota_ac's supply current at every corner, and stage_power.
-     - The schematic figures are in FURL OTA and bias, section 5.6 (39.85 uA
-       at tt, 56.45 uA at ff_hot). The sizing code's table still takes the
-       folding sources at the tail current. Open as
+     - The schematic figures are in FURL OTA and bias, section 5.6 (40.46 uA
+       at tt, 57.32 uA at ff_hot, with the hold OTA at 18 line currents). The
+       sizing code's table still takes the folding sources at the tail
+       current, and its mean at ff_hot (60.67 uA) misses the 60 uA. Open as
        ``release:study:ota_current_ff_hot``.

@@ -114,7 +114,7 @@ The sample-and-hold tail and folding sources are 18 line currents of section
 1.3 and its sinks 9. The plan gives the hold tail 2.5 uA, and the sizing code
 targets 2.9 uA instead, because at 16 line currents (2.58 uA) the
 ota_hold_settle bench took 450.4 ns against 450 ns in the inversion cycle at
-ss_cold with that corner's capacitors.
+ss_cold with that corner's capacitors (section 5.8).
 
 1.3 Bias generator
 ------------------
@@ -1276,7 +1276,7 @@ device). The figures are listed below.
      - 103
      - 28.3
      - 8.1
-     - 4.5
+     - 4.4
      - 72
      - met
    * - ss_cold
@@ -1292,7 +1292,7 @@ device). The figures are listed below.
      - 84
      - 27.7
      - 7.3
-     - 3.9
+     - 3.8
      - 67
      - met
    * - ff_cold
@@ -1300,7 +1300,7 @@ device). The figures are listed below.
      - 117
      - 27.9
      - 8.8
-     - 5.2
+     - 5.1
      - 78
      - met
    * - ff_hot
@@ -1308,7 +1308,7 @@ device). The figures are listed below.
      - 74
      - 25.5
      - 8.0
-     - 5.0
+     - 4.9
      - 77
      - met
    * - sf
@@ -1316,7 +1316,7 @@ device). The figures are listed below.
      - 60
      - 25.1
      - 8.1
-     - 4.5
+     - 4.4
      - 72
      - met
    * - fs
@@ -1679,7 +1679,7 @@ pair, the folding sources and the sinks, a channel noise factor of 2/3 times
 the slope factor of the input device, and a single-pole noise bandwidth of
 beta gm / (4 C_L). furl_ota uses the beta and C_L of its settling table in
 section 3.11. furl_ota_hold uses its own sizes, its tail of 2.91 uA and the
-flip-around beta and C_L of the hold table in section 3.11 (0.848 and 0.785 pF
+flip-around beta and C_L of the hold table in section 3.11 (0.848 and 0.855 pF
 at tt), in place of the 0.46 and 0.6 pF of the two-capacitor transfer. The
 samples of the loop add as the sample-and-hold once plus (4 S_hold + S_x2) /
 4^k for k = 1 to 8. The figures below come from ``python3 -m furl.sizing``, the
@@ -1696,45 +1696,45 @@ total being the root sum of squares.
      - Result
    * - tt
      - 0.458
-     - 0.304
-     - 0.550
-     - 0.352
+     - 0.294
+     - 0.545
+     - 0.349
      - met
    * - ss_cold
      - 0.385
-     - 0.256
-     - 0.462
-     - 0.296
+     - 0.249
+     - 0.458
+     - 0.293
      - met
    * - ss_hot
      - 0.477
-     - 0.317
-     - 0.573
-     - 0.367
+     - 0.308
+     - 0.568
+     - 0.363
      - met
    * - ff_cold
      - 0.426
-     - 0.282
-     - 0.510
-     - 0.327
+     - 0.272
+     - 0.505
+     - 0.323
      - met
    * - ff_hot
      - 0.528
-     - 0.350
-     - 0.633
-     - 0.405
+     - 0.338
+     - 0.627
+     - 0.401
      - met
    * - sf
      - 0.458
-     - 0.301
-     - 0.548
-     - 0.351
+     - 0.292
+     - 0.543
+     - 0.348
      - met
    * - fs
      - 0.458
-     - 0.304
-     - 0.550
-     - 0.352
+     - 0.294
+     - 0.545
+     - 0.348
      - met
 
 The totals before and after the flip-around count are compared below at tt and
@@ -1753,19 +1753,19 @@ hold tail of 16 line currents.
    * - tt
      - 0.656
      - 0.420
-     - 0.550
-     - 0.352
+     - 0.545
+     - 0.349
    * - ff_hot
      - 0.741
      - 0.474
-     - 0.633
-     - 0.405
+     - 0.627
+     - 0.401
 
 Most of the fall is in the hold amplifier, whose noise sample scales with
-1 / (beta C_L). That product rises from 0.28 pF to 0.67 pF at tt, and the
-amplifier part falls from 0.445 mV to 0.304 mV, while the kT/C part falls from
+1 / (beta C_L). That product rises from 0.28 pF to 0.73 pF at tt, and the
+amplifier part falls from 0.445 mV to 0.294 mV, while the kT/C part falls from
 0.482 mV to 0.458 mV. Flicker noise, the CMFB and the comparators are not in
-this sum. The largest total is 0.405 LSB at ff_hot, which the noise bench is to
+this sum. The largest total is 0.401 LSB at ff_hot, which the noise bench is to
 confirm (FURL design review, section 4, e5).
 
 3.11 Settling
@@ -1773,7 +1773,8 @@ confirm (FURL design review, section 4, e5).
 
 The settling time of the x2 stage is estimated for a differential step of
 0.9 R (0.36 V) to 0.1 % of the step. The feedback factor is beta = C / (4 C +
-C_in), with C_in the input device's Cgg plus 70 fF of summing-node wiring. The
+C_in), with C_in the input device's Cgg plus 90 fF of summing-node wiring (the
+extracted array's load on the node, FURL primitives, section 5). The
 load is C_L = 1 pF + C + C (1 - beta) + 100 fF of CMFB sense capacitance + 80 fF
 of wiring. The slew rate of the differential output is the tail current over
 C_L. The output slews until the remaining step is the slew rate times tau =
@@ -1794,80 +1795,82 @@ within the 400 ns of the residue_settling row. The figures are listed below.
      - Total (ns)
      - Result
    * - tt
-     - 0.224
-     - 1.624
+     - 0.220
+     - 1.625
      - 203
-     - 35.7
-     - 2.0
-     - 244.6
-     - 246.6
+     - 36.4
+     - 1.4
+     - 249.8
+     - 251.1
      - met
    * - ss_cold
-     - 0.227
-     - 1.668
+     - 0.223
+     - 1.669
      - 182
-     - 40.4
-     - 17.6
-     - 264.7
-     - 282.3
+     - 41.1
+     - 16.9
+     - 269.9
+     - 286.8
      - met
    * - ss_hot
-     - 0.226
-     - 1.668
+     - 0.223
+     - 1.669
      - 179
-     - 41.0
+     - 41.8
      - 0.0
-     - 283.6
-     - 283.6
+     - 288.4
+     - 288.4
      - met
    * - ff_cold
-     - 0.221
-     - 1.580
+     - 0.217
+     - 1.581
      - 234
-     - 30.5
-     - 9.8
-     - 202.4
-     - 212.2
+     - 31.2
+     - 9.2
+     - 207.1
+     - 216.4
      - met
    * - ff_hot
-     - 0.221
-     - 1.580
+     - 0.216
+     - 1.581
      - 227
-     - 31.6
+     - 32.2
      - 0.0
-     - 218.4
-     - 218.4
+     - 222.8
+     - 222.8
      - met
    * - sf
-     - 0.224
-     - 1.624
+     - 0.220
+     - 1.625
      - 204
-     - 35.5
-     - 2.2
-     - 242.9
-     - 245.1
+     - 36.1
+     - 1.6
+     - 248.0
+     - 249.6
      - met
    * - fs
-     - 0.224
-     - 1.624
+     - 0.220
+     - 1.625
      - 202
-     - 35.9
-     - 2.1
-     - 245.6
-     - 247.7
+     - 36.5
+     - 1.5
+     - 250.8
+     - 252.3
      - met
 
-The slowest corner is ss_hot, with 283.6 ns. At ss_hot and ff_hot the linear
+The slowest corner is ss_hot, with 288.4 ns. At ss_hot and ff_hot the linear
 range covers the whole step, so the output does not slew.
 
 The flip-around hold is estimated in the same way for a held value of R
 (0.4 V), settled to 0.1 % of R, in its first cycle and in its inversion cycle.
 The capacitor C_SH = C that sampled the signal is the feedback capacitor, so
 beta = C / (C + C_in + 39 fF), with C_in the Cgg of the hold input device and
-30 fF of top-plate wiring and 9 fF of the off reset switch on the summing node.
-Each output carries the two x2 capacitors that sample in the next cycle (2 C),
-two comparator inputs (40 fF), 80 fF of wiring, 27 fF of switches and the
-100 fF sense capacitor, and C_L adds C (1 - beta) to these. C and the sense
+30 fF of top-plate wiring (the extracted array's 21 fF and routing) and 9 fF of
+the off reset switch on the summing node. Each output carries the two x2
+capacitors that sample in the next cycle (2 C), two comparator inputs (40 fF),
+150 fF of wiring (the extracted array's 128 fF of bottom-plate wiring of C_SH
+and of the two x2 capacitors with the most, and routing), 27 fF of switches and
+the 100 fF sense capacitor, and C_L adds C (1 - beta) to these. C and the sense
 capacitor scale with the corner's capacitor section. The slew rate is the tail
 over C_L, with a tail of 18 line currents (2.91 uA at tt) scaled by the
 corner's bias current.
@@ -1877,8 +1880,8 @@ sharing sets the differential output to (C (1 - beta) V_h + C r1) / C_L, where
 V_h is the held value and r1 the first residue, which the former x2 feedback
 capacitor still holds. In the first cycle r1 = 0, so the output starts about
 5 % of the way toward V_h. In the inversion cycle V_h = -R and r1 = R, so the
-output starts at +beta C R / C_L (108 mV at tt), the wrong way, and the step is
-R (1 + beta C / C_L), 1.27 R at tt. The band is 0.1 % of R in both cycles, as in
+output starts at +beta C R / C_L (99 mV at tt), the wrong way, and the step is
+R (1 + beta C / C_L), 1.25 R at tt. The band is 0.1 % of R in both cycles, as in
 the ota_hold_settle bench. The figures below come from
 ``python3 -m furl.sizing``, against the 450 ns of the hold_settling row.
 
@@ -1899,91 +1902,91 @@ the ota_hold_settle bench. The figures below come from
      - Result
    * - tt
      - 0.848
-     - 0.785
+     - 0.855
      - 35.2
-     - 26.3
-     - 76.5
-     - 144.8
-     - 221.2
-     - 110.9
-     - 144.8
-     - 255.6
+     - 28.7
+     - 83.8
+     - 157.7
+     - 241.4
+     - 118.2
+     - 157.7
+     - 275.8
      - met
    * - ss_cold
      - 0.861
-     - 0.845
+     - 0.915
      - 31.8
-     - 30.9
-     - 135.5
-     - 159.7
-     - 295.2
-     - 192.2
-     - 159.7
-     - 351.9
+     - 33.4
+     - 147.4
+     - 172.9
+     - 320.3
+     - 204.1
+     - 172.9
+     - 377.0
      - met
    * - ss_hot
      - 0.860
-     - 0.846
+     - 0.916
      - 30.9
-     - 31.8
-     - 74.4
-     - 179.8
-     - 254.2
-     - 110.5
-     - 179.8
-     - 290.4
+     - 34.4
+     - 80.9
+     - 194.7
+     - 275.7
+     - 117.1
+     - 194.7
+     - 311.8
      - met
    * - ff_cold
      - 0.833
-     - 0.725
+     - 0.795
      - 40.6
-     - 21.4
-     - 82.6
-     - 112.9
-     - 195.5
-     - 116.7
-     - 112.9
-     - 229.6
+     - 23.5
+     - 91.1
+     - 123.8
+     - 215.0
+     - 125.2
+     - 123.8
+     - 249.1
      - met
    * - ff_hot
      - 0.832
-     - 0.725
+     - 0.795
      - 38.8
-     - 22.4
-     - 45.0
-     - 129.1
-     - 174.1
-     - 67.1
-     - 129.1
-     - 196.2
+     - 24.6
+     - 49.7
+     - 141.6
+     - 191.3
+     - 71.8
+     - 141.6
+     - 213.4
      - met
    * - sf
      - 0.848
-     - 0.785
+     - 0.855
      - 35.3
-     - 26.2
-     - 76.5
-     - 144.1
-     - 220.6
-     - 110.8
-     - 144.1
-     - 254.9
+     - 28.6
+     - 83.7
+     - 157.0
+     - 240.7
+     - 118.1
+     - 157.0
+     - 275.1
      - met
    * - fs
      - 0.848
-     - 0.785
+     - 0.855
      - 35.1
-     - 26.4
-     - 77.0
-     - 145.1
-     - 222.1
-     - 111.7
-     - 145.1
-     - 256.7
+     - 28.8
+     - 84.4
+     - 158.0
+     - 242.4
+     - 119.0
+     - 158.0
+     - 277.0
      - met
 
-The slowest corner is ss_cold, with 351.9 ns in the inversion cycle, which
-leaves 98.1 ns to the limit. The linear part is the same in both cycles, and
+The slowest corner is ss_cold, with 377.0 ns in the inversion cycle, which
+leaves 73.0 ns to the limit. The linear part is the same in both cycles, and
 the inversion cycle adds 22 to 57 ns of slewing.
 
 3.12 Bias lines at wake-up
@@ -2403,7 +2406,7 @@ behaves.
 The gain deck holds the outputs at -R/2, 0 and +R/2 with a DC loop through
 large inductors and reads the differential gain at 10 Hz. The settling deck
 is the x2 network in its amplify phase, with the feedback capacitor, the
-two sampling capacitors, C3 and 70 fF of wiring on each summing node. Each
+two sampling capacitors, C3 and 90 fF of wiring on each summing node. Each
 output carries 1 pF, C, the 100 fF CMFB sense capacitor and 80 fF of wiring. A
 bottom-plate step of the sampling capacitors gives a 0.36 V differential output
 step, and the settling time is the last time after the step at which the output
@@ -2441,8 +2444,8 @@ The plain deck and the tt figures of the sizing code are listed below.
      - 73.24 dB
      - 2.32 dB
    * - Settling of 0.36 V to 0.1 %
-     - 246.6 ns
-     - 264.3 ns
+     - 251.1 ns
+     - 269.1 ns
      - deck 7.2 % longer
    * - Smallest gain, every cascode at 0.13 um
      - 52.0 dB (estimate, section 3.4)
@@ -2453,7 +2456,7 @@ The sizing tests hold the smallest gain within 3 dB and the settling time
 within 20 % of the sizing code's tt figures, and the faulted gain of the deck
 below 60 dB. The plain deck covers tt and furl_ota only. It settles 7.2 %
 slower than the estimate at tt, and it is not run at ss_hot, where the estimate
-leaves 46.4 ns to the limit. The ota_ac and ota_settle benches run the
+leaves 41.6 ns to the limit. The ota_ac and ota_settle benches run the
 schematics at every corner, and their figures are given in section 5.
 
 4.3 Switch noise against the architecture
@@ -2565,8 +2568,9 @@ The ota_ac bench (benches/ota_ac.sp) places furl_ota, biased by furl_bias, in
 the amplify-phase network of the x2 stage. On each side a 250 fF feedback
 capacitor runs from the output to the summing node, 500 fF of sampling
 capacitors and 250 fF of reference capacitor from the summing node to AC
-ground, with 70 fF of top-plate wiring, and each output carries 1 pF, the
-250 fF sample-and-hold capacitor and 80 fF of wiring. An inductor from each
+ground, with 90 fF of top-plate wiring (the extracted array's load on the
+node), and each output carries 1 pF, the 250 fF sample-and-hold capacitor and
+80 fF of wiring. An inductor from each
 output to its summing node closes the loop at DC only, with a source that sets
 the differential output to -R/2, 0 or +R/2. A differential source in series with
 the OTA inputs breaks the loop for AC. The open-loop gain is read at 1 Hz from
@@ -2580,12 +2584,13 @@ vcm. A differential signal moves neither the sense node nor the sink gates, so
 the differential figures are those of the active phase. The step from the sink
 reset line to the sink gates that this loop needs is printed as
 cm_gate_shift_mv. furl_ota_hold runs beside furl_ota on the same bias, in the
-hold-phase network of the sample-and-hold (250 fF of feedback, 250 fF to AC
-ground, 0.6 pF at each output), and idd_ua is the supply current of furl_bias
-and both OTAs.
+flip-around hold network of the sample-and-hold (250 fF of feedback, 39 fF on
+the summing node and 717 fF at each output, the load of the ota_hold_settle
+bench of section 5.8), and idd_ua is the supply current of furl_bias and both
+OTAs.
 
 The figures below come from ``signoff sim signoff/furl.toml ota_ac
---schematic`` on the commit that carries this file. The gains at -R/2 and +R/2
+--schematic --corner C`` for each corner C. The gains at -R/2 and +R/2
 are equal, because the schematic is symmetric.
 
 .. list-table::
@@ -2604,53 +2609,57 @@ are equal, because the schematic is symmetric.
      - 73.50
      - 74.01
      - 90.1
-     - 4.37
+     - 4.28
      - 2.25
-     - 74.25
-     - 89.3
-     - 39.85
+     - 74.34
+     - 88.7
+     - 40.46
    * - ss_cold
      - 76.04
      - 76.44
      - 90.2
-     - 3.69
+     - 3.62
      - 4.22
-     - 76.27
-     - 89.4
-     - 25.99
+     - 76.46
+     - 88.9
+     - 26.39
    * - ss_hot
      - 71.68
      - 72.33
      - 90.3
-     - 3.79
+     - 3.72
      - 0.71
-     - 72.61
-     - 89.5
-     - 42.23
+     - 72.69
+     - 88.9
+     - 42.89
    * - ff_cold
      - 75.32
      - 75.75
      - 89.9
-     - 5.14
+     - 5.04
      - 3.79
-     - 75.81
-     - 89.2
-     - 35.60
+     - 75.94
+     - 88.4
+     - 36.15
    * - ff_hot
      - 70.39
      - 71.16
      - 90.2
-     - 5.08
+     - 4.98
      - -0.93
-     - 71.33
-     - 89.3
-     - 56.45
+     - 71.40
+     - 88.5
+     - 57.32
 
 The smallest gain, 70.4 dB at ff_hot, meets the 60 dB of the ota_dc_gain row
 on the schematic, and the smallest phase margin, 89.9 degrees at ff_cold, meets
 the project's ota_phase_margin row of 60 degrees. The loop has one dominant
 pole in the measured range, and the booster doublets lie beyond the loop's
-unity gain.
+unity gain. The hold OTA's figures and the supply current are those with
+furl_ota_hold at 18 line currents (section 5.8) in its flip-around network. With
+90 fF on the x2 summing node, 20 fF more than before, the unity gain fell by
+about 2 % and the gains and phase margins of furl_ota did not change at the
+precision of the table.
 
 5.3 Settling
 ------------
@@ -2666,10 +2675,12 @@ bottom plates of the sampling capacitors move by 0.9 R / 4 in opposite senses
 on the two sides, which steps the differential output from 0 to +0.9 R, and in
 a second run to -0.9 R. settle_ns is the time from the step until
 the differential output stays within 0.1 % of the step of its value 1.2 us
-after the step, the larger of the two steps. The figures below come from
-``signoff sim signoff/furl.toml ota_settle --schematic`` on the commit that
-carries this file. Both steps give the same figures, because the schematic is
-symmetric.
+after the step, the larger of the two steps. Every capacitor of the network is
+drawn from two cap_cmim half units, as in the array, so that the corner's
+capacitor section applies, and the sample-and-hold capacitor that samples the
+output sits from each output to vcm. The figures below come from ``signoff sim
+signoff/furl.toml ota_settle --schematic --corner C`` for each corner C. Both
+steps give the same figures, because the schematic is symmetric.
 
 .. list-table::
    :header-rows: 1
@@ -2680,37 +2691,45 @@ symmetric.
      - Step against 0.9 R (%)
      - Output common mode against vcm (mV)
    * - tt
-     - 260.4
+     - 265.1
      - 359.59
-     - -0.113
+     - -0.115
      - 20.0
    * - ss_cold
-     - 315.5
+     - 326.4
      - 359.69
-     - -0.086
+     - -0.085
      - 30.9
    * - ss_hot
-     - 298.8
+     - 309.2
      - 359.52
-     - -0.134
+     - -0.133
      - 6.6
    * - ff_cold
-     - 223.6
-     - 359.65
-     - -0.097
-     - 36.5
+     - 224.1
+     - 359.64
+     - -0.101
+     - 36.6
    * - ff_hot
-     - 221.9
-     - 359.45
-     - -0.153
+     - 222.8
+     - 359.43
+     - -0.160
      - -2.2
 
 Every corner meets the project's ota_settling row of 330 ns on the schematic.
-ss_cold is the slowest, with 14.5 ns left. The figures are those of the earlier
-bench, whose reset phase ended at 100 ns with 10 ns before the step. With the
-phases of the stage clock the bench gives the same figures to the precision of
-the table (260.37 ns at tt and 315.46 ns at ss_cold). The output common mode settles 20 to
-37 mV above vcm at tt and at the cold corners. That is the sink gate step of
+ss_cold is the slowest, with 3.6 ns left. The earlier bench, with ideal 250 fF
+capacitors, 70 fF on each summing node and a reset phase that ended 10 ns
+before the step, gave 260.4 ns at tt, 315.5 ns at ss_cold, 298.8 ns at ss_hot,
+223.6 ns at ff_cold and 221.9 ns at ff_hot. Three changes were made in turn,
+each run at every corner. The phases of the stage clock alone changed no figure
+at the precision of the table. The capacitors drawn from cap_cmim half units,
+10 % larger at the ss corners (wcs) and 10 % smaller at the ff corners (bcs),
+gave 260.4, 321.2, 304.0, 219.9 and 218.4 ns. The 90 fF of the extracted array
+on each summing node, against 70 fF before, lowers the feedback factor and gave
+the figures of the table. The margin of 3.6 ns at ss_cold is thin for a
+schematic budget that must hold after extraction, and it stays an open item
+(section 6). The output common mode settles 20 to 37 mV above vcm at tt and at the
+cold corners. That is the sink gate step of
 section 5.2 divided by the common-mode loop's division of about eight, because
 the sink reset line's replica runs its sink finger at its own gate voltage,
 while the boosters hold the sinks' drains at vbr, which lies 79 mV below that
@@ -2730,7 +2749,7 @@ which reaches 0.9 R, where the gain is lower than at R/2.
 sign-off and holds them to the sizing code's estimates within 3 dB of gain and
 20 % of settling time, the limits of the plain deck's comparison (section 4),
 and CI runs it after the sign-off. At tt the bench gives 73.50 dB against
-70.92 dB, and 260.4 ns against 246.6 ns. The figures at every corner are listed
+70.92 dB, and 265.1 ns against 251.1 ns. The figures at every corner are listed
 below, the estimates from sections 3.2 and 3.11.
 
 .. list-table::
@@ -2747,37 +2766,37 @@ below, the estimates from sections 3.2 and 3.11.
      - 73.50
      - 70.9
      - 2.6
-     - 260.4
-     - 246.6
+     - 265.1
+     - 251.1
      - +5.6 %
    * - ss_cold
      - 76.04
      - 73.8
      - 2.2
-     - 315.5
-     - 282.3
-     - +11.8 %
+     - 326.4
+     - 286.8
+     - +13.8 %
    * - ss_hot
      - 71.68
      - 69.8
      - 1.9
-     - 298.8
-     - 283.6
-     - +5.4 %
+     - 309.2
+     - 288.4
+     - +7.2 %
    * - ff_cold
      - 75.32
      - 72.1
      - 3.2
-     - 223.6
-     - 212.2
-     - +5.4 %
+     - 224.1
+     - 216.4
+     - +3.6 %
    * - ff_hot
      - 70.39
      - 68.4
      - 2.0
-     - 221.9
-     - 218.4
-     - +1.6 %
+     - 222.8
+     - 222.8
+     - +0.0 %
 
 The bench's gain exceeds the estimate at every corner and by more than 3 dB at
 ff_cold. The folding sources of the schematic carry less than the sizing code
@@ -2792,9 +2811,10 @@ fingers of 0.3 to 0.6 um.
 ``make compare`` also reads the tt run of ota_hold_settle and holds
 settle_first_ns and settle_inverted_ns each to the hold estimate of section
 3.11 within the same 20 %. The bench figures below come from ``signoff sim
-signoff/furl.toml ota_hold_settle --schematic --corner C`` at each corner, and
-the estimates from section 3.11. The inversion-cycle column is the bench's run
-at +/-R. The difference is that of the bench against the estimate.
+signoff/furl.toml ota_hold_settle --schematic --corner C`` at each corner with
+furl_ota_hold at 18 line currents, and the estimates from section 3.11. The
+inversion-cycle column is the bench's run at +/-R. The difference is that of
+the bench against the estimate.
 
 .. list-table::
    :header-rows: 1
@@ -2807,57 +2827,50 @@ at +/-R. The difference is that of the bench against the estimate.
      - Inversion cycle, sizing code (ns)
      - Difference
    * - tt
-     - 269.21
-     - 250.5
-     - +7.5 %
-     - 309.00
-     - 289.2
-     - +6.8 %
+     - 258.51
+     - 241.4
+     - +7.1 %
+     - 293.68
+     - 275.8
+     - +6.5 %
    * - ss_cold
-     - 361.20
-     - 333.7
-     - +8.2 %
-     - 423.69
-     - 397.4
-     - +6.6 %
-   * - ss_hot
-     - 297.02
-     - 288.1
-     - +3.1 %
-     - 334.62
-     - 328.8
-     - +1.8 %
-   * - ff_cold
-     - 250.51
-     - 221.1
-     - +13.3 %
-     - 295.34
-     - 259.4
+     - 364.73
+     - 320.3
      - +13.9 %
+     - 425.65
+     - 377.0
+     - +12.9 %
+   * - ss_hot
+     - 298.70
+     - 275.7
+     - +8.3 %
+     - 335.39
+     - 311.8
+     - +7.6 %
+   * - ff_cold
+     - 228.00
+     - 215.0
+     - +6.0 %
+     - 263.48
+     - 249.1
+     - +5.8 %
    * - ff_hot
-     - 214.94
-     - 197.4
-     - +8.9 %
-     - 243.21
-     - 222.2
-     - +9.5 %
+     - 196.07
+     - 191.3
+     - +2.5 %
+     - 218.19
+     - 213.4
+     - +2.2 %
 
 The bench is 2 to 14 % slower than the estimate at every corner, inside the
-20 %. From the first to the inversion cycle the bench rises by 39.8 ns at tt
-and the estimate by 38.7 ns, which is the slewing of the charge-sharing start.
+20 %. From the first to the inversion cycle the bench rises by 35.2 ns at tt
+and the estimate by 34.4 ns, which is the slewing of the charge-sharing start.
 The estimate leaves out the OTA's own output capacitance and takes the whole
-tail as slew current. The bench holds C_SH and the x2 capacitors at an ideal
-250 fF at every corner, while the estimate scales them with the capacitor
-section (0.9 at ff, 1.1 at ss). This makes the estimate faster at ff_cold and
-ff_hot, and slower at ss_cold and ss_hot, than a count at the bench's
-capacitors would be. The inversion runs at +/-0.95 R settle 4 to 11 ns sooner
-than those at +/-R on the bench, and the estimate is made at R only.
-
-``python3 -m furl.sizing.compare --runs FOLDER`` was run on the tt runs of
-ota_ac, ota_settle and ota_hold_settle from ``signoff sim ... --schematic
---corner tt`` and passed, with 269.2 ns against 250.5 ns in the first cycle and
-309.0 ns against 289.2 ns in the inversion cycle. ``make compare`` after a
-whole ``signoff run`` was not run.
+tail as slew current, and it is furthest from the bench at ss_cold, where most
+of the step is slewed. Both the bench and the estimate scale C_SH and the x2
+capacitors with the corner's capacitor section. The inversion runs at
++/-0.95 R settle 4 to 11 ns sooner than those at +/-R on the bench, and the
+estimate is made at R only.
 
 5.5 Planted cascode fault
 -------------------------
@@ -2904,15 +2917,19 @@ with the layout.
 5.6 Supply current
 ------------------
 
-furl_bias with both OTAs draws 39.85 uA at tt and 56.45 uA at ff_hot in the
-operating point of ota_ac (section 5.2). The sizing code's estimate for the same
-parts is 41.64 uA at tt and 58.32 uA at ff_hot (section 3.9 less the 0.5 uA of
-comparators and clocks), higher because its folding sources carry the whole
-tail. With the 0.5 uA of comparators and clocks and the wake charge of 6.45 pC
-over the 9 us of a conversion (section 3.9), the bench figure at ff_hot gives a
-mean of about 57.7 uA. That is within the 60 uA of the active_current row but
-above the 57 uA at which section 4.4 of the architecture moves the stage to one
-amplifier after a design review. The stage_power bench of the stage will give
+furl_bias with both OTAs draws 40.46 uA at tt and 57.32 uA at ff_hot in the
+operating point of ota_ac (section 5.2), with furl_ota_hold at 18 line
+currents. At 16 line currents the figures were 39.85 uA and 56.45 uA, so the
+larger hold tail of section 5.8 costs 0.61 uA at tt and 0.87 uA at ff_hot. The
+sizing code's estimate for the same parts is 42.44 uA at tt and 59.44 uA at
+ff_hot (section 3.9 less the 0.5 uA of comparators and clocks), higher because
+its folding sources carry the whole tail. With the 0.5 uA of comparators and
+clocks and the wake charge of 6.56 pC over the 9 us of a conversion (section
+3.9), the bench figure at ff_hot gives a mean of about 58.6 uA, and the sizing
+code's own mean of 60.67 uA misses the 60 uA. The bench figure is within the
+60 uA of the active_current row, but above the 57 uA at which section 4.4 of the
+architecture moves the stage to one amplifier after a design review, and close
+to the 58.5 uA of the stage_power figure at which it must. The stage_power bench of the stage will give
 the figure that decides this, and signoff/pending holds it open.
 
 5.7 Design attempts
@@ -2949,6 +2966,40 @@ cannot be made again from the repository.
        without the input-pair slice of the replica left a sink gate step of
        17 mV at tt.
 
+The hold settling of section 5.8 took four attempts, each run at every corner
+with ``signoff sim signoff/furl.toml ota_hold_settle --schematic``. The worst
+figure, the inversion cycle at R at ss_cold, is listed below against the
+450 ns of the hold_settling row. Attempts 1 and 2 are committed states of the
+bench. Attempt 3 was run on an uncommitted state with the hold at 18 line
+currents and the output wiring of attempt 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Hold tail and bench
+     - Inversion cycle at ss_cold
+   * - 1
+     - 16 line currents (2.58 uA), ideal 250 fF capacitors, 80 fF of output
+       wiring and 30 fF on each summing node
+     - 423.7 ns, met
+   * - 2
+     - 16 line currents, the network capacitors drawn from cap_cmim half units,
+       so 10 % larger at the ss corners
+     - 450.4 ns, missed by 0.4 ns
+   * - 3
+     - 18 line currents (2.91 uA), cap_cmim capacitors
+     - 397.2 ns, met
+   * - 4
+     - 18 line currents, with the extracted array's wiring: 150 fF at each
+       output and 30 fF on each summing node
+     - 425.6 ns, met
+
+A probe of attempt 2 with 63 fF on each summing node, the top-plate load of the
+first ten-capacitor array, took 444.9 ns (an edited copy of the sign-off deck
+run by ngspice, not committed). The array's channel was then rearranged
+(FURL primitives, section 5) to bring that load to 21 fF.
+
 
 5.8 Sample-and-hold settling
 ----------------------------
@@ -2982,13 +3033,15 @@ components are listed below.
      - inputs of both comparators
      - 40 fF
    * - Each output
-     - wiring
-     - 80 fF
+     - wiring: the extracted array's bottom-plate wiring of C_SH and of the two
+       x2 capacitors with the most (128 fF), and routing
+     - 150 fF
    * - Each output
      - three switches
      - 27 fF
    * - Each summing node
-     - top-plate wiring
+     - wiring: the extracted array's top-plate load of C_SH (21 fF), and
+       routing
      - 30 fF
    * - Each summing node
      - off reset switch (furl_switch, measured by an AC run)
@@ -2997,8 +3050,11 @@ components are listed below.
      - on-resistance of the bench switch
      - 2 kOhm
 
-The common-mode sense capacitors of 100 fF are inside furl_ota_hold. The bench
-switches are ideal elements with the on-resistance above, so charge injection
+The common-mode sense capacitors of 100 fF are inside furl_ota_hold. C_SH and
+the x2 capacitors are each two cap_cmim half units of the array's size, so the
+corner's capacitor section applies to them. The array's wiring figures come
+from ``make ratio`` (FURL primitives, section 5). The bench switches are ideal
+elements with the on-resistance above, so charge injection
 is not in these figures. It is in the stage benches, which use furl_switch.
 
 The bench makes seven runs at each corner. The first cycle holds +R and -R
@@ -3019,8 +3075,8 @@ error is the held value 250 ns into the hold, where the comparators decide,
 against the final value.
 
 The settling times below come from ``signoff sim signoff/furl.toml
-ota_hold_settle --schematic --corner C`` for each corner C, on the commit that
-added the bench. Each pair of runs of opposite sign gave the same figures,
+ota_hold_settle --schematic --corner C`` for each corner C, with furl_ota_hold
+at 18 line currents (section 5.7 gives the attempts). Each pair of runs of opposite sign gave the same figures,
 because the schematic is symmetric, so each column gives one of them.
 
 .. list-table::
@@ -3033,39 +3089,39 @@ because the schematic is symmetric, so each column gives one of them.
      - Near the threshold (ns)
      - Largest against 450 ns
    * - tt
-     - 269.2
-     - 302.6
-     - 309.0
-     - 231.6
+     - 258.5
+     - 287.6
+     - 293.7
+     - 220.4
      - met
    * - ss_cold
-     - 361.2
-     - 412.9
-     - 423.7
-     - 283.2
+     - 364.7
+     - 414.7
+     - 425.6
+     - 282.4
      - met
    * - ss_hot
-     - 297.0
-     - 328.8
-     - 334.6
-     - 267.2
+     - 298.7
+     - 329.5
+     - 335.4
+     - 266.3
      - met
    * - ff_cold
-     - 250.5
-     - 287.7
-     - 295.3
-     - 199.5
+     - 228.0
+     - 256.9
+     - 263.5
+     - 180.3
      - met
    * - ff_hot
-     - 214.9
-     - 238.9
-     - 243.2
-     - 195.8
+     - 196.1
+     - 214.6
+     - 218.2
+     - 177.7
      - met
 
 Every corner meets the project's hold_settling row of 450 ns on the schematic,
-and ss_cold is the slowest with 26.3 ns left. The inversion cycle at R is the
-worst case at every corner. It takes 13 to 18 % longer than the first cycle,
+and ss_cold is the slowest with 24.4 ns left. The inversion cycle at R is the
+worst case at every corner. It takes 11 to 17 % longer than the first cycle,
 against the 19 to 27 % that the large-signal model of the design review gave
 at ss_cold. The constant-gm bias gives the hold tail its least current at
 ss_cold, where most of the step is slewed.
@@ -3074,8 +3130,9 @@ The two-capacitor transfer of figure 5.16 of the dissertation, with the same
 amplifier, took 503 ns at tt, 572 ns at ss_hot and 636 ns at ss_cold for a
 0.9 R step from loads at vcm. Those figures come from the probe that the
 architecture records (section 4.3) and were not run again here. The
-flip-around first cycle, at the larger step of R, takes 269.2, 297.0 and
-361.2 ns at the same corners.
+flip-around first cycle, at the larger step of R, takes 258.5, 298.7 and
+364.7 ns at the same corners, with 12.5 % more tail current and its capacitors
+at the corner's section.
 
 The static and strobe errors are listed below in mV, with the sign of the run
 that holds +R in the first cycle and of the run with r1 = +R in the inversion
@@ -3094,59 +3151,59 @@ cycle, which holds -R.
      - Output common mode
    * - tt
      - -0.108
-     - +0.108
+     - +0.109
      - 0.027
-     - -0.74
-     - +2.64
-     - -0.057
-     - 11.7
+     - -0.53
+     - +1.73
+     - -0.038
+     - 11.8
    * - ss_cold
-     - -0.084
-     - +0.084
-     - 0.021
-     - -7.95
-     - +40.76
-     - -0.249
-     - 15.0
+     - -0.081
+     - +0.082
+     - 0.020
+     - -8.85
+     - +43.38
+     - -0.245
+     - 15.3
    * - ss_hot
-     - -0.133
-     - +0.133
+     - -0.131
+     - +0.131
      - 0.033
-     - -1.46
-     - +4.08
-     - -0.163
-     - 6.6
+     - -1.53
+     - +4.20
+     - -0.160
+     - 6.4
    * - ff_cold
-     - -0.091
-     - +0.091
+     - -0.093
+     - +0.093
      - 0.023
-     - -0.41
-     - +2.23
-     - -0.015
-     - 17.9
+     - -0.16
+     - +0.70
+     - -0.006
+     - 18.4
    * - ff_hot
-     - -0.161
-     - +0.157
-     - 0.040
-     - -0.11
-     - +0.31
-     - -0.013
-     - 7.0
+     - -0.166
+     - +0.161
+     - 0.041
+     - -0.04
+     - +0.10
+     - -0.005
+     - 6.6
 
-The held value falls short of the sampled one by 0.021 to 0.040 %, and the
+The held value falls short of the sampled one by 0.020 to 0.041 %, and the
 inversion cycle holds the negated x2 output with the same error, well inside
 the 0.1 % band of the project's hold_static_error row. The static error is a
-second simulation of the hold OTA's gain: 0.0271 % at tt with a feedback factor
-of about 0.80 gives an open-loop gain of 1 / (0.80 x 0.000271) = 4610, or
-73.3 dB, against 74.25 dB from ota_ac at an output of 0. The static error
+second simulation of the hold OTA's gain: 0.0272 % at tt with a feedback factor
+of 0.848 (section 3.11) gives an open-loop gain of 1 / (0.848 x 0.000272) =
+4340, or 72.7 dB, against 74.34 dB from ota_ac at an output of 0. The static error
 averages the gain over the output range up to R, where it is lower.
 
-At the strobe a full-scale inversion step is still 40.8 mV short at ss_cold,
+At the strobe a full-scale inversion step is still 43.4 mV short at ss_cold,
 where it is mostly slewed. That value lies 0.3 V from either threshold, so the
 decision does not change. A held value 2 mV above the threshold is within
 0.25 mV of its final value at the strobe at every corner, so the comparators'
 decision there is the one that the settled value gives. The output common mode
-ends 6.6 to 17.9 mV above vcm.
+ends 6.4 to 18.4 mV above vcm.
 
 One run of the bench at one corner takes about 70 s on one core.
 
@@ -3170,7 +3227,20 @@ The following items are not done yet:
   whole tail current, at about 1 uA more at tt.
 - the output common mode, 20 to 37 mV above vcm at tt and at the cold corners
   (section 5.3).
-- the supply current at ff_hot against the 57 uA rule (section 5.6).
+- the supply current at ff_hot against the 57 uA rule (section 5.6). The
+  sizing code's mean of 60.67 uA misses the 60 uA, and the bench figure gives
+  about 58.6 uA. Two changes that were not tried would take current back: the
+  boosters of furl_ota_hold at one line current instead of three (about
+  0.9 uA at ff_hot, with a gate load a fifth of the x2 booster's), and a reset
+  of the former x2 feedback capacitor's bottom plate to vcm in the non-overlap
+  before the inversion cycle's hold, which removes the 11 to 17 % of section 5.8
+  and would let the hold return to 16 line currents. The second changes the
+  stage's switch sequence and needs a design review first.
+- the settling margin of furl_ota at ss_cold, 3.6 ns against the 330 ns row
+  with the extracted array's 90 fF on each summing node (section 5.3).
+- the ota_ac bench's network capacitors, which are ideal elements, so its
+  unity gain and phase margin do not follow the capacitor corner. Its gains do
+  not depend on them.
 - the mismatch of the reference lines and of the common-mode loop, which the
   OTA Monte Carlo is to cover (FURL design review, section 4, e3).
 - the warning that the kit's rppd model prints in ngspice during each

@@ -262,9 +262,9 @@ def test_ktc_against_the_closed_form():
 
 # A hold OTA of gm = 31 uS and Cgg = 5 fF, a 2.58 uA tail, at typical
 # capacitors: beta = 250 / (250 + 5 + 30 + 9) = 0.85034 and
-# C_L = 2 x 250 + 40 + 80 + 27 + 100 + 250 (1 - beta) = 784.415 fF
+# C_L = 2 x 250 + 40 + 150 + 27 + 100 + 250 (1 - beta) = 854.415 fF
 HAND_BETA = 0.850340
-HAND_LOAD = 784.415e-15
+HAND_LOAD = 854.415e-15
 
 
 def fixed_half(monkeypatch, gm=31e-6, cgg=5e-15):
@@ -281,23 +281,23 @@ def test_hold_settling_by_hand(monkeypatch):
     assert figures["beta"] == pytest.approx(HAND_BETA, rel=1e-5)
     assert figures["load"] == pytest.approx(HAND_LOAD, rel=1e-5)
 
-    # tau = 29.757 ns, slew rate 3.2891 V/us, so linear settling starts 97.87 mV
-    # from the end and takes tau ln(97.87 / 0.4) = 163.66 ns
-    assert figures["tau"] == pytest.approx(29.757e-9, rel=1e-4)
-    assert figures["slew_rate"] == pytest.approx(3.2891e6, rel=1e-4)
+    # tau = 32.413 ns, slew rate 3.0196 V/us, so linear settling starts 97.87 mV
+    # from the end and takes tau ln(97.87 / 0.4) = 178.27 ns
+    assert figures["tau"] == pytest.approx(32.413e-9, rel=1e-4)
+    assert figures["slew_rate"] == pytest.approx(3.0196e6, rel=1e-4)
 
-    # first cycle: the output starts at 37.415 / 784.415 x 0.4 = +19.08 mV
+    # first cycle: the output starts at 37.415 / 854.415 x 0.4 = +17.52 mV
     first = figures["first"]
-    assert first["start"] == pytest.approx(19.079e-3, rel=1e-3)
-    assert first["slewing"] == pytest.approx(86.06e-9, rel=1e-3)
-    assert first["total"] == pytest.approx(249.72e-9, rel=1e-3)
+    assert first["start"] == pytest.approx(17.516e-3, rel=1e-3)
+    assert first["slewing"] == pytest.approx(94.25e-9, rel=1e-3)
+    assert first["total"] == pytest.approx(272.52e-9, rel=1e-3)
 
-    # inversion cycle: (250 - 37.415) / 784.415 x 0.4 = +108.40 mV against -0.4 V
+    # inversion cycle: (250 - 37.415) / 854.415 x 0.4 = +99.52 mV against -0.4 V
     inverted = figures["inverted"]
-    assert inverted["start"] == pytest.approx(108.404e-3, rel=1e-3)
-    assert inverted["step"] == pytest.approx(0.508404, rel=1e-4)
-    assert inverted["slewing"] == pytest.approx(124.82e-9, rel=1e-3)
-    assert inverted["total"] == pytest.approx(288.48e-9, rel=1e-3)
+    assert inverted["start"] == pytest.approx(99.523e-3, rel=1e-3)
+    assert inverted["step"] == pytest.approx(0.499523, rel=1e-4)
+    assert inverted["slewing"] == pytest.approx(133.01e-9, rel=1e-3)
+    assert inverted["total"] == pytest.approx(311.28e-9, rel=1e-3)
     assert figures["total"] == inverted["total"]
 
 
@@ -317,7 +317,7 @@ def test_hold_settling_at_tt(corners):
     figures = ota.hold_settling(targets, hold, corners[0]["tt"], tail)
     assert 25e-6 < figures["gm"] < 37e-6
     assert 0.78 < figures["beta"] < 0.9
-    assert 0.75e-12 < figures["load"] < 0.85e-12
+    assert 0.8e-12 < figures["load"] < 0.9e-12
     assert 200e-9 < figures["first"]["total"] < figures["inverted"]["total"] < 300e-9
     assert compare.hold_estimates(targets) == {cycle: figures[cycle]["total"] for cycle in compare.CYCLES}
 
@@ -328,8 +328,8 @@ def test_amplifier_noise_by_hand(monkeypatch):
     slope = 1 / (kt / 1.602176634e-19 * 25.0)
     density = 2 * 4 * kt * slope * (2 / 3) / 31e-6 * (1 + 40 / 31 + 30 / 31)
 
-    # x2: beta = 250 / (4 x 250 + 5 + 70) and C_L = 1000 + 250 + 250 (1 - beta) + 180 fF
-    x2 = density * 31e-6 / (4 * 0.232558 * 1621.86e-15)
+    # x2: beta = 250 / (4 x 250 + 5 + 90) and C_L = 1000 + 250 + 250 (1 - beta) + 180 fF
+    x2 = density * 31e-6 / (4 * 0.228311 * 1622.92e-15)
     hold = density * 31e-6 / (4 * HAND_BETA * HAND_LOAD)
     weights = (1 - 4.0 ** -8) / 3
     hand = math.sqrt(hold * (1 + 4 * weights) + x2 * weights)

@@ -25,7 +25,7 @@ class Targets:
     load: float         = 1e-12     # specified load of each output
     wiring: float       = 80e-15
     cmfb_sense: float   = 100e-15   # sense capacitor on each output
-    summing_wiring: float = 70e-15  # top plates of one node to vss in the array
+    summing_wiring: float = 90e-15  # x2 summing node load of the extracted array
     tail_x2: float      = 15.5e-6
     tail_hold: float    = 2.9e-6
     booster_tail: float = 0.5e-6
@@ -35,9 +35,9 @@ class Targets:
 
     # flip-around hold, each side
     hold_comparators: float    = 40e-15    # two comparator inputs
-    hold_wiring: float         = 80e-15
+    hold_wiring: float         = 150e-15   # array bottom plates (128 fF) and routing
     hold_switches: float       = 27e-15
-    hold_summing: float        = 30e-15    # top-plate wiring on the summing node
+    hold_summing: float        = 30e-15    # array top plate (21 fF) and routing
     hold_summing_switch: float = 9e-15     # the reset switch there, off
     hold_level: float          = 1.0       # held value and first residue, of R
 

@@ -30,8 +30,8 @@
 * hold would change a decision.
 
 .option reltol=1e-4
-.param full=0.4 level=0.4 inv=0
-.param tsample=440n thold=460n tstrobe=710n tend=1.46u
+.param level=0.4 inv=0
+.param tsample=440n thold=460n
 
 * Output load: comparator inputs, wiring and three switches. The wiring is the
 * array's bottom-plate wiring of C_SH and of the two x2 capacitors with the most

@@ -14,30 +14,36 @@ command below.
    git clone <project> furl && cd furl
    HOME=<empty folder> taskset -c 0,1 bash .ci/run
 
-The times of the run on the commit that added the OTA and bias schematics and
-their benches are listed in the table below, as printed by the script and by
-signoff.
+The times of the run on the commit that added the flip-around hold bench and
+the ten-capacitor array are listed in the table below, as printed by the script
+and by signoff. That clone lay outside the project's parent folder, so the lock
+check reported that it had nothing to compare. ``signoff run
+signoff/furl.toml --only lock`` in the working tree passed 3 of 3.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Time
-   * - make test (543 tests and one listed miss), with the sizing printout,
+   * - make test (631 tests and one listed miss), with the sizing printout,
        the plain OTA deck and the regenerated gm/ID and leakage tables
-     - 231 s
+     - 165 s
    * - DRC of six cells
-     - 28 s
+     - 27 s
    * - Extraction and LVS of six cells
-     - 24 s
-   * - Benches (switch_ron, mirror, ota_ac and ota_settle at five corners,
-       pair_offset and cap_ratio over 40 mismatch samples each)
-     - 247 s
+     - 22 s
+   * - Benches (switch_ron, mirror, ota_ac, ota_settle and ota_hold_settle at
+       five corners, pair_offset and cap_ratio over 40 mismatch samples each)
+     - 345 s
    * - Four planted faults, each drawn and checked in a copy
-     - 77 s
+     - 46 s
    * - Whole script, with netlists, layouts, the structure check, make ratio
        and make compare
-     - 588 s
+     - 577 s
+
+The run on the commit that added the OTA and bias schematics took 588 s in all,
+with 231 s of tests and 247 s of benches. The hold bench makes seven runs at
+each corner, about 70 s of one core each, and its benches share the two cores.
 
 The run on the commit that added the OTA sizing code took 267 s in all. Its
 benches took 28 s against 247 s here, where ota_ac and ota_settle run at five

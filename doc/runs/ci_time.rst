@@ -43,7 +43,7 @@ signoff/furl.toml --only lock`` in the working tree passed 3 of 3.
 
 The run on the commit that added the OTA and bias schematics took 588 s in all,
 with 231 s of tests and 247 s of benches. The hold bench makes seven runs at
-each corner, about 70 s of one core each, and its benches share the two cores.
+each corner, about 70 s of one core for the seven.
 
 The run on the commit that added the OTA sizing code took 267 s in all. Its
 benches took 28 s against 247 s here, where ota_ac and ota_settle run at five

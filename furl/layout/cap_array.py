@@ -361,7 +361,7 @@ def layout_array(top, case, subcircuit, found, grid):
             # bottom plate: Metal5 strap right to its track, a dummy's to the first shield
             y = route.snap(box.bottom + BOTTOM_AT * plate.height())
             x = channel_left(column) + slot_x(bottom_slot[slot] if group else shield_slots[0])
-            end = x + kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+            end = x + route.cut_reach()
             route.box(top, "Metal5.drawing", box.right - 0.1, y - STUB / 2, end, y + STUB / 2)
             route.cut(top, x, y, "Metal4")
             if group:
@@ -380,7 +380,7 @@ def layout_array(top, case, subcircuit, found, grid):
             route.box(top, "Metal5.drawing", via_x - pad_half, y - pad_half, via_x + pad_half,
                       y + pad_half)
             x = base + slot_x(top_slot[slot] if group else shield_slots[-1])
-            end = x - kit.rule("Vn_a") / 2 - kit.rule("Vn_c1")
+            end = x - route.cut_reach()
             route.box(top, "Metal5.drawing", end, y - STUB / 2, via_x, y + STUB / 2)
             route.cut(top, x, y, "Metal4")
             if group:
@@ -412,14 +412,13 @@ def layout_array(top, case, subcircuit, found, grid):
     # buses from the left edge to just past the last drop of their set, a pin at
     # the left end of each
     bus_y = {**low_bus, **high_bus}
-    reach = kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
     pin_length = 2 * bus_pitch
     for members in sets:
         for nets in ([group.top for group in members], [group.bottom for group in members]):
-            end = max(x for bus_net in nets for x in drops[bus_net]) + reach
+            reach = [left_edge + route.cut_reach()] + [x for bus_net in nets for x in drops[bus_net]]
             for bus_net in nets:
                 y = bus_y[bus_net]
-                route.box(top, "Metal3.drawing", left_edge, y - BUS / 2, end, y + BUS / 2)
+                route.bus(top, "Metal3", reach, y, BUS)
                 route.pin(top, "Metal3", bus_net, left_edge, y - BUS / 2, left_edge + pin_length,
                           y + BUS / 2)
 
@@ -438,6 +437,6 @@ def layout_array(top, case, subcircuit, found, grid):
 
 def track(cell, x, y, end):
     """A Metal4 track from a strap's via at (x, y) to the far side of its bus region."""
-    reach = kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+    reach = route.cut_reach()
     low, high = (y - reach, end) if end > y else (end, y + reach)
     route.box(cell, "Metal4.drawing", x - TRACK / 2, low, x + TRACK / 2, high)

@@ -139,9 +139,14 @@ def cut(cell, x, y, bottom):
     return box(cell, f"{VIAS[bottom]}.drawing", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def cut_reach():
+    """Metal from a lone cut's centre to the end that still encloses it."""
+    return kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+
+
 def bus(cell, metal, xs, y, width):
     """A horizontal bus through the points at height y, ends kept past the cuts."""
-    end = kit.rule("Vn_a") / 2 + kit.rule("Vn_c1")
+    end = cut_reach()
     return box(cell, f"{metal}.drawing", min(xs) - end, y - width / 2, max(xs) + end, y + width / 2)
 
 

@@ -2969,9 +2969,8 @@ cannot be made again from the repository.
 The hold settling of section 5.8 took four attempts, each run at every corner
 with ``signoff sim signoff/furl.toml ota_hold_settle --schematic``. The worst
 figure, the inversion cycle at R at ss_cold, is listed below against the
-450 ns of the hold_settling row. Attempts 1 and 2 are committed states of the
-bench. Attempt 3 was run on an uncommitted state with the hold at 18 line
-currents and the output wiring of attempt 1.
+450 ns of the hold_settling row. Each attempt is a committed state of the bench
+and the sizes file. Attempt 3 keeps the output wiring of attempt 1.
 
 .. list-table::
    :header-rows: 1

@@ -59,7 +59,8 @@ NEEDED = [
 ] + [
     ("cells", "furl_bias", part)
     for part in ("core_pmos", "core_nmos", "lines", "sink_replicas", "replicas", "replica_rppd",
-                 "booster_reference", "switch_n", "switch_p", "wake_n", "wake_p", "pull_n", "pull_p")
+                 "booster_reference", "switch_n", "switch_p", "wake_n", "wake_p", "pull_n", "pull_p",
+                 "wake_loop", "wake_pull_n", "wake_pull_p")
 ] + [
     ("cells", "furl_bias", "lines", line) for line in REFERENCE_LINES
 ] + [("cells", "furl_bias", "sink_replicas", line) for line in ("nbs_x2", "nbs_hold")
@@ -258,24 +259,26 @@ def need(item, key, name):
     return item[key]
 
 
-def copies_of(item, name):
-    count = item.get("copies", 1) if isinstance(item, dict) else None
+def multiple_of(item, name, parts=("diode_copies", "source_copies")):
+    """The wake multiple of a line, with the copies it needs."""
+    count = item.get("multiple") if isinstance(item, dict) else None
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise SchematicError(f"sizes file: {name} has no whole copy count")
+        raise SchematicError(f"sizes file: {name} has no whole wake multiple")
     if count > 1:
-        for key in ("diode_copies", "source_copies"):
+        for key in parts:
             if key not in item:
                 raise SchematicError(f"sizes file lacks cells.furl_bias {name}.{key}")
     return count
 
 
-def nmos_wake_copies(cell, own, item, line):
-    """Loop copies and NMOS diode copies of a line, switched on by wk."""
-    tag = line.upper()
-    cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "pg", "vdd", label=f"{line} source copies")
-    cell.mos(f"MWS_{tag}", own["wake_p"], line, "wkb", f"ws_{line}", label="wake_p")
-    cell.mos(f"MDW_{tag}", item["diode_copies"], line, line, f"wd_{line}", label=f"{line} diode copies")
-    cell.mos(f"MWD_{tag}", own["wake_n"], f"wd_{line}", "wk", "vss", label="wake_n")
+def drain_switch(cell, own, tag, drain, line):
+    """Joins wake copies' drains to their line while wk is high.
+
+    The source copies need it as much as the diode copies, because at ff_hot a
+    copy with its gate at the rail still leaks about 6 nA per um of width.
+    """
+    cell.mos(f"MJN_{tag}", own["wake_n"], line, "wk", drain, label="wake_n")
+    cell.mos(f"MJP_{tag}", own["wake_p"], line, "wkb", drain, label="wake_p")
 
 
 def bias(data):
@@ -320,49 +323,76 @@ def bias(data):
     cell.mos("MQPG", own["pull_p"], "pg", "pdb", "vdd", label="pull_p")
     cell.mos("MQNG", own["pull_n"], "ng", "pd", "vss", label="pull_n")
 
-    # wake: copies on while wake is high and the start-up sense node has fallen
+    # wake: wk is high while wake is high and pd low
     cell.inverter("MXW", own["switch_n"], own["switch_p"], "wake", "wakeb")
     cell.mos("MXNP1", own["switch_p"], "nor", "wakeb", "vdd", label="switch_p")
-    cell.mos("MXNP2", own["switch_p"], "wk", "x", "nor", label="switch_p")
+    cell.mos("MXNP2", own["switch_p"], "wk", "pd", "nor", label="switch_p")
     cell.mos("MXNN1", own["switch_n"], "wk", "wakeb", "vss", label="switch_n")
-    cell.mos("MXNN2", own["switch_n"], "wk", "x", "vss", label="switch_n")
+    cell.mos("MXNN2", own["switch_n"], "wk", "pd", "vss", label="switch_n")
     cell.inverter("MXK", own["switch_n"], own["switch_p"], "wk", "wkb")
 
+    # wake loop: the loop's devices at its multiple, joined to the loop while wk
+    # is high and held in its zero state otherwise. Every wake copy hangs on it.
+    loop = own["wake_loop"]
+    multiple_of(loop, "wake_loop", ("pmos", "nmos", "nmos_wide", "rppd"))
+    cell.mos("MWN1", loop["nmos"], "wdn1", "wng", "vss", label="wake loop nmos")
+    cell.mos("MWN2", loop["nmos_wide"], "wdn2", "wng", "wns", label="wake loop nmos")
+    cell.rppd("RWC", loop["rppd"], "wns", "vss", label="wake loop rppd")
+    cell.mos("MWP1", loop["pmos"], "wdp1", "wpg", "vdd", label="wake loop pmos")
+    cell.mos("MWP2", loop["pmos"], "wdp2", "wpg", "vdd", label="wake loop pmos")
+    drain_switch(cell, own, "WN1", "wdn1", "wng")
+    drain_switch(cell, own, "WN2", "wdn2", "wpg")
+    drain_switch(cell, own, "WP1", "wdp1", "wng")
+    drain_switch(cell, own, "WP2", "wdp2", "wpg")
+    cell.mos("MJNN", own["wake_n"], "ng", "wk", "wng", label="wake_n")
+    cell.mos("MJNP", own["wake_p"], "ng", "wkb", "wng", label="wake_p")
+    cell.mos("MJPN", own["wake_n"], "pg", "wk", "wpg", label="wake_n")
+    cell.mos("MJPP", own["wake_p"], "pg", "wkb", "wpg", label="wake_p")
+    cell.mos("MQWN", own["wake_pull_n"], "wng", "wkb", "vss", label="wake_pull_n")
+    cell.mos("MQWP", own["wake_pull_p"], "wpg", "wk", "vdd", label="wake_pull_p")
+
     # reference lines: one finger of the biased role as diode, fed by one loop
-    # finger, with the wake copies switched in parallel. An NMOS loop finger
-    # sits on its own rppd, as the wide NMOS of the loop does.
+    # finger. An NMOS loop finger sits on its own rppd, as the wide NMOS of the
+    # loop does.
     for line in REFERENCE_LINES:
         item = own["lines"][line]
         tag = line.upper()
-        copies = copies_of(item, line)
+        number = multiple_of(item, line)
         if item.get("kind") == "nmos":
             cell.mos(f"MS_{tag}", item["source"], line, "pg", "vdd", label=f"{line} source")
             cell.mos(f"MD_{tag}", item["diode"], line, line, "vss", label=f"{line} diode")
             cell.mos(f"MQ_{tag}", own["pull_n"], line, "pd", "vss", label="pull_n")
-            if copies > 1:
-                nmos_wake_copies(cell, own, item, line)
+            if number > 1:
+                cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "wpg", "vdd",
+                         label=f"{line} source copies")
+                drain_switch(cell, own, f"S{tag}", f"ws_{line}", line)
+                cell.mos(f"MDW_{tag}", item["diode_copies"], f"wd_{line}", line, "vss",
+                         label=f"{line} diode copies")
+                drain_switch(cell, own, tag, f"wd_{line}", line)
         elif item.get("kind") == "pmos":
             cell.mos(f"MS_{tag}", item["source"], line, "ng", f"rs_{line}", label=f"{line} source")
             cell.rppd(f"RS_{tag}", need(item, "source_rppd", line), f"rs_{line}", "vss", label=f"{line} rppd")
             cell.mos(f"MD_{tag}", item["diode"], line, line, "vdd", label=f"{line} diode")
             cell.mos(f"MQ_{tag}", own["pull_p"], line, "pdb", "vdd", label="pull_p")
-            if copies > 1:
-                cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "ng", f"rw_{line}",
+            if number > 1:
+                cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "wng", f"rw_{line}",
                          label=f"{line} source copies")
                 cell.rppd(f"RW_{tag}", need(item, "source_copies_rppd", line), f"rw_{line}", "vss",
                           label=f"{line} copies rppd")
-                cell.mos(f"MWS_{tag}", own["wake_n"], line, "wk", f"ws_{line}", label="wake_n")
-                cell.mos(f"MDW_{tag}", item["diode_copies"], line, line, f"wd_{line}",
+                drain_switch(cell, own, f"S{tag}", f"ws_{line}", line)
+                cell.mos(f"MDW_{tag}", item["diode_copies"], f"wd_{line}", line, "vdd",
                          label=f"{line} diode copies")
-                cell.mos(f"MWD_{tag}", own["wake_p"], f"wd_{line}", "wkb", "vdd", label="wake_p")
+                drain_switch(cell, own, tag, f"wd_{line}", line)
         else:
             raise SchematicError(f"sizes file: line {line} has kind {item.get('kind')!r}, not nmos or pmos")
 
-    # sink reset lines: a replica of each OTA's folding node feeds a sink finger
+    # sink reset lines: a replica of each OTA's folding node feeds a sink finger.
+    # The wake copies replicate all of it, their folding and tail gates switched
+    # from the lines during the one-shot and pulled off outside it.
     for line, level in (("nbs_x2", "x2"), ("nbs_hold", "hold")):
         item = own["sink_replicas"][line]
         tag = line.upper()
-        copies = copies_of(item, line)
+        number = multiple_of(item, line, ("copies",))
         node = f"fr_{level}"
         cell.mos(f"MRF_{tag}", need(item, "fold", line), node, f"pbf_{level}", "vdd", label=f"{line} fold")
         cell.mos(f"MRI_{tag}", need(item, "input", line), node, f"pbc_{level}", f"ft_{level}",
@@ -372,30 +402,50 @@ def bias(data):
         cell.mos(f"MRC_{tag}", need(item, "cascode", line), line, f"pbc_{level}", node, label=f"{line} cascode")
         cell.mos(f"MRS_{tag}", need(item, "sink", line), line, line, "vss", label=f"{line} sink")
         cell.mos(f"MQ_{tag}", own["pull_n"], line, "pd", "vss", label="pull_n")
-        if copies > 1:
-            nmos_wake_copies(cell, own, item, line)
+        if number > 1:
+            parts = item["copies"]
+            for part in ("fold", "tail", "input", "cascode", "sink"):
+                need(parts, part, f"{line}.copies")
+            cell.mos(f"MWF_{tag}", parts["fold"], f"wf_{level}", f"wgf_{level}", "vdd", label=f"{line} fold copies")
+            cell.mos(f"MWI_{tag}", parts["input"], f"wf_{level}", f"pbc_{level}", f"wt_{level}",
+                     label=f"{line} input copies")
+            cell.mos(f"MWT_{tag}", parts["tail"], f"wt_{level}", f"wgt_{level}", "vss", label=f"{line} tail copies")
+            cell.mos(f"MWC_{tag}", parts["cascode"], f"wd_{line}", f"pbc_{level}", f"wf_{level}",
+                     label=f"{line} cascode copies")
+            cell.mos(f"MWS_{tag}", parts["sink"], f"wd_{line}", line, "vss", label=f"{line} sink copies")
+            drain_switch(cell, own, tag, f"wd_{line}", line)
+            cell.mos(f"MGFN_{tag}", own["wake_n"], f"pbf_{level}", "wk", f"wgf_{level}", label="wake_n")
+            cell.mos(f"MGFP_{tag}", own["wake_p"], f"pbf_{level}", "wkb", f"wgf_{level}", label="wake_p")
+            cell.mos(f"MQF_{tag}", own["wake_pull_p"], f"wgf_{level}", "wk", "vdd", label="wake_pull_p")
+            cell.mos(f"MGTN_{tag}", own["wake_n"], f"nbt_{level}", "wk", f"wgt_{level}", label="wake_n")
+            cell.mos(f"MGTP_{tag}", own["wake_p"], f"nbt_{level}", "wkb", f"wgt_{level}", label="wake_p")
+            cell.mos(f"MQT_{tag}", own["wake_pull_n"], f"wgt_{level}", "wkb", "vss", label="wake_pull_n")
 
     # PMOS cascode lines: replica diodes under one rppd from VDD, fed by NMOS copies
     cell.rppd("RR", own["replica_rppd"], "vdd", "rf", label="replica rppd")
     for line in ("pbc_x2", "pbc_hold"):
         item = own["replicas"][line]
         tag = line.upper()
-        copies = copies_of(item, line)
+        number = multiple_of(item, line, ("diode_copies", "source_copies", "source_copies_rppd", "rppd"))
         cell.mos(f"MD_{tag}", item["diode"], line, line, "rf", bulk="vdd", label=f"{line} replica")
         cell.mos(f"MS_{tag}", item["source"], line, "ng", f"rs_{line}", label=f"{line} source")
         cell.rppd(f"RS_{tag}", need(item, "source_rppd", line), f"rs_{line}", "vss", label=f"{line} rppd")
         cell.mos(f"MQ_{tag}", own["pull_p"], line, "pdb", "vdd", label="pull_p")
-        if copies > 1:
-            cell.mos(f"MWT_{tag}", own["wake_p"], f"wt_{line}", "wkb", "vdd", label="wake_p")
-            cell.rppd(f"RWT_{tag}", need(item, "rppd", line), f"wt_{line}", f"wr_{line}",
-                      label=f"{line} wake rppd")
-            cell.mos(f"MDW_{tag}", item["diode_copies"], line, line, f"wr_{line}", bulk="vdd",
+        if number > 1:
+            # The copies' gates are switched rather than their drains, because
+            # their sources sit on an rppd of their own, and a source node that
+            # rose to VDD at the end of the one-shot would couple about 35 mV onto
+            # the line through the copies' gate-source capacitance.
+            cell.rppd(f"RWT_{tag}", item["rppd"], "vdd", f"wr_{line}", label=f"{line} wake rppd")
+            cell.mos(f"MDW_{tag}", item["diode_copies"], line, f"wg_{line}", f"wr_{line}", bulk="vdd",
                      label=f"{line} replica copies")
-            cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "ng", f"rw_{line}",
+            drain_switch(cell, own, tag, f"wg_{line}", line)
+            cell.mos(f"MQG_{tag}", own["wake_pull_p"], f"wg_{line}", "wk", "vdd", label="wake_pull_p")
+            cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "wng", f"rw_{line}",
                      label=f"{line} source copies")
-            cell.rppd(f"RW_{tag}", need(item, "source_copies_rppd", line), f"rw_{line}", "vss",
+            cell.rppd(f"RW_{tag}", item["source_copies_rppd"], f"rw_{line}", "vss",
                       label=f"{line} copies rppd")
-            cell.mos(f"MWS_{tag}", own["wake_n"], line, "wk", f"ws_{line}", label="wake_n")
+            drain_switch(cell, own, f"S{tag}", f"ws_{line}", line)
 
     # booster reference: a loop copy through rppd to VSS
     reference = own["booster_reference"]

@@ -381,10 +381,10 @@ def sizes_file(targets, levels, core, lines, tt, plans, path=SIZES):
                                           "count": bias.STARTUP_INJECTORS}},
                  "rppd": resistor(core.resistance),
                  "reference": bias.REFERENCE,
-                 "wake_copies": {line.name: line.copies for line in lines if line.copies > 1}},
+                 "wake": {"one_shot": bias.WAKE_ON, "multiples": dict(bias.WAKE_MULTIPLES)}},
         "cells": {"furl_ota": cells.ota_cell(sink_gates["x2"], constants),
                   "furl_ota_hold": cells.ota_cell(sink_gates["hold"], constants),
-                  "furl_bias": cells.bias_cell(targets, levels, core, copies, resistor)},
+                  "furl_bias": cells.bias_cell(targets, levels, core, bias.WAKE_MULTIPLES, resistor)},
     }
     path.write_text(json.dumps(data, indent=2) + "\n")
     return path

@@ -25,8 +25,8 @@ CORE_LENGTH  = 2.0
 RESISTOR_W   = 0.5        # rppd width, um
 REFERENCE    = CORE_CURRENT / COPY_STACK   # each reference branch below
 LOGIC        = 0.5e-6     # comparators, latches and clock drivers at 1 MHz
-WAKE_WINDOW  = 150e-9     # wake drive sized at tt to settle a line within this
-WAKE_ON      = 250e-9     # the one-shot that holds the wake copies on after pd release
+WAKE_ON      = 350e-9     # the one-shot from pd release, ending 90 ns before the first sampling phase
+WAKE_WINDOW  = 150e-9
 CONVERSION   = 9e-6       # pd release to the ninth residue at 1 MHz
 SETTLE       = math.log(100)   # time constants from the end of slewing to 1 %
 FALLBACK     = 57e-6       # above it at ff_hot the plan moves to one amplifier
@@ -208,6 +208,21 @@ def startup(core, tables, folder):
 # ============================================================================
 # Current budget
 # ============================================================================
+
+# Wake multiples: during the one-shot the wake loop joins the main loop at
+# "loop" times its current, and each line runs at its multiple
+WAKE_MULTIPLES = {
+    "loop":     8,
+    "nbt_x2":   6,
+    "pbf_x2":   16,
+    "pbc_x2":   10,
+    "nbs_x2":   30,
+    "nbt_hold": 2,
+    "pbf_hold": 4,
+    "pbc_hold": 6,
+    "nbs_hold": 10,
+    "pbb":      1,
+}
 
 REFERENCES = ("tail_x2", "tail_hold", "fold_x2", "fold_hold", "booster_tail", "sink_x2", "sink_hold")
 

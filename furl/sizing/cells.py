@@ -36,7 +36,8 @@ from furl.sizing.devices import MODELS, SizingError
 
 SWITCH       = (0.5, 0.13)   # W and L of the small switches: common-mode reset, logic
 PULL         = (0.5, 0.13)   # W and L of every power-down pull device and output clamp
-WAKE_SWITCH  = (1.0, 0.13)   # W and L of the switches in series with the wake copies
+WAKE_SWITCH  = (0.5, 0.13)   # W and L of the wake joins and the copies' drain switches
+WAKE_PULL    = (0.15, 1.0)   # weak, so that an overlap with the joins at the one-shot's end draws little
 GRID         = 0.005         # kit grid, um
 UNIT_MIN     = 0.3           # least finger width of a biased role, um (contacts need it)
 
@@ -139,22 +140,31 @@ def loop_copies(core, count):
             mos("nmos", nmos * bias.RATIO * count, bias.CORE_LENGTH, bias.RATIO * count))
 
 
-def reference_lines(targets, levels, core, copies, resistor):
-    """Diode finger, loop copy and wake copies of every reference line."""
+def copies(item, count):
+    """count fingers of a one-finger device, as one device."""
+    return dict(item, w=round(item["w"] * count, 3), ng=item["ng"] * count)
+
+
+def reference_lines(targets, levels, core, multiples, resistor):
+    """Diode finger, loop copy and wake copies of every reference line.
+
+    A line of multiple M carries M times its current during the one-shot: M - 1
+    diode fingers join it through a drain switch, and M - 1 source units are
+    gated from the wake loop, so the current density does not change.
+    """
     lines = {}
-    for name, (level, role, wake) in LINES.items():
+    for name, (level, role, _) in LINES.items():
         sizes = levels[level]
         kind = sizes.kinds[role]
-        number = copies.get(wake, 1)
+        number = multiples[name]
         pmos, nmos = loop_copies(core, 1)
-        entry = {"kind": kind, "current": bias.REFERENCE, "copies": number,
+        entry = {"kind": kind, "current": bias.REFERENCE, "multiple": number,
                  "units": sizes.fingers[role], "diode": finger(sizes, role),
                  "source": pmos if kind == "nmos" else nmos}
         if kind == "pmos":
             entry["source_rppd"] = resistor(core.resistance * bias.COPY_STACK)
         if number > 1:
-            diode = finger(sizes, role)
-            entry["diode_copies"] = mos(kind, diode["w"] * (number - 1), diode["l"], number - 1)
+            entry["diode_copies"] = copies(finger(sizes, role), number - 1)
             pmos, nmos = loop_copies(core, number - 1)
             entry["source_copies"] = pmos if kind == "nmos" else nmos
             if kind == "pmos":
@@ -163,11 +173,14 @@ def reference_lines(targets, levels, core, copies, resistor):
     return lines
 
 
-def sink_replicas(levels, core, copies):
-    """The sink reset line of each OTA, a replica of its folding node."""
+def sink_replicas(levels, core, multiples):
+    """The sink reset line of each OTA, a replica of its folding node.
+
+    Its wake copies are M - 1 copies of the whole replica, so that they carry
+    the folding current less the tail current of the corner, as the replica does.
+    """
     replicas = {}
     for level, sizes in levels.items():
-        pmos, _ = loop_copies(core, 1)
         cascode = finger(sizes, "pcascode")
         per_finger = round(ota.REPLICA_CURRENTS[level] / bias.REFERENCE) / sizes.fingers["replica"]
         cascode["w"] = snap(cascode["w"] / per_finger)
@@ -176,40 +189,50 @@ def sink_replicas(levels, core, copies):
         # drain near the OTA's tail node, its gate on the PMOS cascode line
         _, width, length = sizes.device("input")
         current = ota.branch_currents(ota.Targets(), getattr(ota.Targets(), ota.LEVELS[level]))["input"]
+        name = f"nbs_{level}"
         entry = {"fold": mos("pmos", 2 * fold["w"], fold["l"], 2), "tail": finger(sizes, "tail"),
                  "input": mos("nmos", snap(width * bias.REFERENCE / current), length, 1),
                  "cascode": cascode, "sink": finger(sizes, "sink"),
-                 "copies": copies.get(f"sink reset {level}", 1), "current": bias.REFERENCE}
-        number = entry["copies"]
+                 "multiple": multiples[name], "current": bias.REFERENCE}
+        number = entry["multiple"]
         if number > 1:
-            sink = finger(sizes, "sink")
-            entry["diode_copies"] = mos("nmos", sink["w"] * (number - 1), sink["l"], number - 1)
-            entry["source_copies"] = loop_copies(core, number - 1)[0]
-        replicas[f"nbs_{level}"] = entry
+            entry["copies"] = {part: copies(entry[part], number - 1)
+                               for part in ("fold", "tail", "input", "cascode", "sink")}
+        replicas[name] = entry
     return replicas
 
 
-def replica_lines(levels, core, copies, resistor, targets):
-    """PMOS cascode lines: a replica diode under the shared rppd, fed by an NMOS copy."""
+def replica_lines(levels, core, multiples, resistor, targets):
+    """PMOS cascode lines: a replica diode under the shared rppd, fed by NMOS copies."""
     lines = {}
     drop = targets.vdd - targets.fold_node
     for level, sizes in levels.items():
         kind, width, length = sizes.device("replica")
         count = round(ota.REPLICA_CURRENTS[level] / bias.REFERENCE)
-        number = copies.get(f"PMOS cascodes {level}", 1)
+        name = f"pbc_{level}"
+        number = multiples[name]
         _, sink = loop_copies(core, count)
-        entry = {"copies": number, "current": ota.REPLICA_CURRENTS[level],
+        entry = {"multiple": number, "current": ota.REPLICA_CURRENTS[level],
                  "diode": mos("pmos", width, length, sizes.fingers["replica"]), "source": sink,
                  "source_rppd": resistor(core.resistance * bias.COPY_STACK / count)}
         if number > 1:
-            fingers = sizes.fingers["replica"] * (number - 1)
-            entry["diode_copies"] = mos("pmos", width * (number - 1), length, fingers)
+            entry["diode_copies"] = copies(entry["diode"], number - 1)
             _, sinks = loop_copies(core, count * (number - 1))
             entry["source_copies"] = sinks
             entry["source_copies_rppd"] = resistor(core.resistance * bias.COPY_STACK / (count * (number - 1)))
             entry["rppd"] = resistor(drop / (ota.REPLICA_CURRENTS[level] * (number - 1)))
-        lines[f"pbc_{level}"] = entry
+        lines[name] = entry
     return lines
+
+
+def wake_loop(core, multiple, resistor):
+    """The main loop's devices at multiple times their width, on 1/multiple of its rppd."""
+    pmos = mos("pmos", core.pmos_width * multiple, bias.CORE_LENGTH, bias.COPY_STACK * multiple)
+    nmos = mos("nmos", core.nmos_width * multiple, bias.CORE_LENGTH, bias.COPY_STACK * multiple)
+    wide = mos("nmos", core.nmos_width * bias.RATIO * multiple, bias.CORE_LENGTH,
+               bias.COPY_STACK * bias.RATIO * multiple)
+    return {"multiple": multiple, "pmos": pmos, "nmos": nmos, "nmos_wide": wide,
+            "rppd": resistor(core.resistance / multiple)}
 
 
 # ============================================================================
@@ -235,16 +258,17 @@ def ota_cell(sink, constants):
     }
 
 
-def bias_cell(targets, levels, core, copies, resistor):
-    """Every device of furl_bias."""
+def bias_cell(targets, levels, core, multiples, resistor):
+    """Every device of furl_bias, with the wake multiple of the loop and of each line."""
     x2 = levels["x2"]
     pmos, _ = loop_copies(core, bias.COPY_STACK)
     return {
         "core_pmos": mos("pmos", core.pmos_width, bias.CORE_LENGTH, bias.COPY_STACK),
         "core_nmos": mos("nmos", core.nmos_width, bias.CORE_LENGTH, bias.COPY_STACK),
-        "lines": reference_lines(targets, levels, core, copies, resistor),
-        "sink_replicas": sink_replicas(levels, core, copies),
-        "replicas": replica_lines(levels, core, copies, resistor, targets),
+        "wake_loop": wake_loop(core, multiples["loop"], resistor),
+        "lines": reference_lines(targets, levels, core, multiples, resistor),
+        "sink_replicas": sink_replicas(levels, core, multiples),
+        "replicas": replica_lines(levels, core, multiples, resistor, targets),
         "replica_rppd": resistor(x2.replica_resistance),
         "booster_reference": {"current": ota.SINK_CURRENT, "source": pmos,
                               "rppd": resistor(x2.reference_resistance),
@@ -253,6 +277,8 @@ def bias_cell(targets, levels, core, copies, resistor):
         "switch_p": mos("pmos", *SWITCH, 1),
         "wake_n": mos("nmos", *WAKE_SWITCH, 1),
         "wake_p": mos("pmos", *WAKE_SWITCH, 1),
+        "wake_pull_n": mos("nmos", *WAKE_PULL, 1),
+        "wake_pull_p": mos("pmos", *WAKE_PULL, 1),
         "pull_n": mos("nmos", *PULL, 1),
         "pull_p": mos("pmos", *PULL, 1),
     }

@@ -195,6 +195,23 @@ Xb pdb wkb smpb hld xsm xrsb cvcb rvcb amp vcm vrefp vrefm take_p take_n vddb vs
   print time_tail_x2_ns time_fold_x2_ns time_cascode_x2_ns time_sink_x2_ns time_cm_x2_ns
   print time_tail_hold_ns time_fold_hold_ns time_cascode_hold_ns time_sink_hold_ns time_cm_hold_ns
   print time_booster_tail_ns time_booster_reference_ns
+  let times = vector(14)
+  let times[0] = time_loop_nmos_ns
+  let times[1] = time_loop_pmos_ns
+  let times[2] = time_tail_x2_ns
+  let times[3] = time_fold_x2_ns
+  let times[4] = time_cascode_x2_ns
+  let times[5] = time_sink_x2_ns
+  let times[6] = time_cm_x2_ns
+  let times[7] = time_tail_hold_ns
+  let times[8] = time_fold_hold_ns
+  let times[9] = time_cascode_hold_ns
+  let times[10] = time_sink_hold_ns
+  let times[11] = time_cm_hold_ns
+  let times[12] = time_booster_tail_ns
+  let times[13] = time_booster_reference_ns
+  let time_slowest_ns = vecmax(times)
+  print time_slowest_ns
 
   * mean supply current of each copy from t0 to t0 + 1.5 us
   meas tran current_a avg i(vdda) from = 100n to = 1.6u

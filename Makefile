@@ -12,7 +12,7 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault signoff compare test clean
+.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault startup-fault signoff compare test clean
 
 all: netlists layout check ratio signoff compare
 
@@ -79,6 +79,14 @@ ota-fault:
 	cd build/fault && patch -p1 --quiet < tests/faults/ota_cascode_l_min.patch
 	cd build/fault && $(PYTHON) -m furl.schematic && $(PYTHON) -m furl.netlist --out cells
 	cd build/fault && signoff sim signoff/furl.toml ota_ac --schematic | tee ../ota_fault.txt
+
+# The planted start-up fault: furl_bias without its injector, woken at every corner
+startup-fault:
+	rm -rf build/startup && mkdir -p build/startup
+	rsync -a --exclude build --exclude .git ./ build/startup/
+	cd build/startup && patch -p1 --quiet < tests/faults/startup_removed.patch
+	cd build/startup && $(PYTHON) -m furl.schematic && $(PYTHON) -m furl.netlist --out cells
+	cd build/startup && signoff sim signoff/furl.toml ota_wake --schematic | tee ../startup_fault.txt
 
 # ============================================================================
 # Sign-off and tests

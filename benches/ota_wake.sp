@@ -18,7 +18,7 @@
 *
 * residue_diff_mv is copy a's residue less copy b's at t0 + 1.4 us, and
 * strobe_diff_mv the same for the held value at the comparator strobe,
-* 250 ns into the hold. Each time_* figure is the time after t0 from which a
+* 250 ns into the hold. chain_error_pct is copy b's residue against 0.32 V. Each time_* figure is the time after t0 from which a
 * node of copy a stays within 2 mV of the same node of copy b. The supply
 * current is the mean from t0 to t0 + 1.5 us.
 
@@ -161,6 +161,12 @@ Xb pdb wkb smpb hld xsm xrsb cvcb rvcb amp vcm vrefp vrefm take_p take_n vddb vs
   let strobe_mv = strobe_b * 1000
   let residue_mv = residue_b * 1000
   print residue_diff_mv strobe_diff_mv residue_abs_mv strobe_abs_mv residue_mv strobe_mv
+
+  * copy b against the ideal residue 2 (0.9 R) - R = 0.32 V, so that a chain
+  * that never started in either copy cannot pass as a zero difference
+  let chain_error_pct = 100 * (residue_b / 0.32 - 1)
+  let chain_error_abs_pct = abs(chain_error_pct)
+  print chain_error_pct chain_error_abs_pct
 
   * time after t0 from which each node of copy a stays within 2 mV of copy b
   let dev = abs(v(xa.xbias.ng) - v(xb.xbias.ng)) gt 2m

@@ -12,7 +12,7 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault startup-fault signoff compare test clean
+.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault startup-fault wake-check signoff compare test clean
 
 all: netlists layout check ratio signoff compare
 
@@ -79,6 +79,10 @@ ota-fault:
 	cd build/fault && patch -p1 --quiet < tests/faults/ota_cascode_l_min.patch
 	cd build/fault && $(PYTHON) -m furl.schematic && $(PYTHON) -m furl.netlist --out cells
 	cd build/fault && signoff sim signoff/furl.toml ota_ac --schematic | tee ../ota_fault.txt
+
+# ota_wake on the schematic at tt, held to its rows (the start-up fault's check)
+wake-check:
+	$(PYTHON) -m furl.checks.wake
 
 # The planted start-up fault: furl_bias without its injector, woken at every corner
 startup-fault:

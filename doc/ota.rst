@@ -206,24 +206,68 @@ in the supply current.
 1.5 Wake drive
 --------------
 
-Each bias line of the OTAs is pulled to a rail in power-down and must reach its
-level within 250 ns of pd release at the slowest corners (section 4.8 of the
-architecture). A line current of 0.161 uA cannot charge these lines in that
-time. While the wake input of furl_bias is high, every line therefore runs as a
-number of parallel copies of its loop finger and diode finger, which head for
-the line's own level with more current. When wake falls, the copies turn off
-and the line's own diode holds it. The copies of each PMOS cascode replica hang
-from an rppd of their own. The sink reset lines are woken by copies of a plain
-sink diode, which reach the replica's level within a few millivolts, and the
-replica sets the exact level once the copies are off.
+Each bias line of the OTAs is pulled to a rail in power-down. A line current of
+0.161 uA cannot charge these lines before the first hold, and the common-mode
+node of furl_ota hangs on its sink reset line during the reset phase, about
+2.8 pF with a time constant of about 1 us (FURL design review, section 5, F4).
+The first bias hung every wake copy on the loop's own gate lines, about 3 pF on
+the 0.484 uA loop, so the loop itself took 1 to 1.5 us and the x2 sink reset
+line stood 47 mV high at the end of the x2 reset (section 5.9).
 
-The wake pulse is a one-shot of 250 ns after pd release. It comes from the
-stage's sequencer, which already times the phases from the clock, so furl_bias
-has no timer of its own. Inside furl_bias, a NOR gate passes wake to the copies
-only while the start-up sense node is low, so the copies start only after the
-loop has started. The copy count of each line is the fewest,
-up to 400, that settle the line within 150 ns at tt, and the sizes file lists
-them. The NMOS cascode gates have no copies, because their boosters slew them.
+The wake drive runs the loop and each line at a multiple of its current at an
+unchanged current density while the wake one-shot lasts, so that nothing has
+to move when it ends. A wake loop, the loop's four devices at eight times their
+width on an eighth of its rppd, is joined to the loop's two gate lines by
+transmission gates while wake is high and pd low. Weak pulls (0.15 / 1 um) hold
+it in its zero state otherwise. Every wake copy hangs its gate on the wake
+loop, so after the one-shot the loop carries only its own devices, the start-up
+sense and one unit source for each line. A line of multiple M gets M - 1
+copies of its loop finger and M - 1 copies of its diode finger, and both join
+the line through a drain switch. No switch sits in a source, so no switch
+resistance moves a copy's current density, and the drain switch of a source
+copy also stops its leakage, about 6 nA per um of NMOS width with the gate at
+VSS at ff_hot. The wake copies of a sink reset line are copies of the whole
+folding-node replica, so they carry the folding current less the tail current
+of the corner as the replica does. Their folding and tail gates are switched
+from the lines during the one-shot and pulled off outside it. The copies of a
+PMOS cascode replica hang from an rppd of their own, and their gates are
+switched rather than their drains, because a source node that rose to VDD at
+the end of the one-shot coupled about 35 mV onto the line.
+
+The multiples are listed below. The hold's lines other than its sink reset and
+PMOS cascode lines are small enough to reach their levels on the joined loop's
+unit sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Multiple
+     - Loop and lines
+   * - 8
+     - wake loop (joined to the loop, nine times its current)
+   * - 30
+     - nbs_x2
+   * - 16
+     - pbf_x2
+   * - 10
+     - pbc_x2, nbs_hold
+   * - 6
+     - nbt_x2, pbc_hold
+   * - 4
+     - pbf_hold
+   * - 2
+     - nbt_hold
+   * - 1
+     - pbb
+
+The wake pulse is a one-shot of 350 ns from pd release. It ends 90 ns before
+the hold OTA's common-mode reset ends and 630 ns before the x2 OTA's, so the
+switching at its end has decayed before either reset value is stored. It comes
+from the stage's sequencer, which times the phases from the clock, so furl_bias
+has no timer of its own. The wake copies start with pd release and do not wait
+for the start-up sense node, because a wake loop joined to a loop that already
+runs would pull it back toward its zero state by charge sharing. The NMOS
+cascode gates have no copies, because their boosters slew them.
 
 1.6 Departures from the architecture
 ------------------------------------
@@ -270,10 +314,10 @@ below.
        outside it, counted in the mean over a conversion
    * - Line fed by a reference branch
      - 0.3 uA (section 4.8)
-     - 0.161 uA, run as 1 to 42 copies during wake-up
+     - 0.161 uA, run at 1 to 30 times its current during the wake one-shot
    * - Wake one-shot
-     - in the bias generator (section 4.8)
-     - a wake input from the stage's sequencer
+     - 250 ns, in the bias generator (section 4.8)
+     - 350 ns, a wake input from the stage's sequencer
 
 The folding node is set by a 0.18 V drop on the replica rppd at tt. A PTAT
 folding node and a PTAT sink level left each cascode only about 0.16 V at R
@@ -289,13 +333,36 @@ of section 5 and not in the estimates of sections 2 to 4. The other sizes follow
 from the role table of the sizing code, which gives the L, gm/ID and Vds of each
 role at tt without a recorded reason.
 
-The PMOS cascode line of furl_ota holds about 0.9 pF at tt with its copies,
-against about 2 x 310 fF in section 4.8 of the architecture, and the NMOS
-cascode gate holds 76 fF against about 120 fF there. The wake copies replace
-the wake drive that the architecture keeps within the 3 uA of the bias budget.
-Their charge is counted in the mean supply current over a conversion, and the
-57 uA rule of section 4.4 of the architecture is applied to that mean (section
-3.9).
+The PMOS cascode line of furl_ota holds about 0.9 pF at tt, against about
+2 x 310 fF in section 4.8 of the architecture, and the NMOS cascode gate holds
+76 fF against about 120 fF there. The wake loop and the wake copies replace the
+wake drive that the architecture keeps within the 3 uA of the bias budget. They
+draw nothing outside the one-shot. Their charge is counted in the mean supply
+current over a conversion, and the 57 uA rule of section 4.4 of the
+architecture is applied to that mean (section 3.9).
+
+1.7 Interface to the OTAs
+-------------------------
+
+furl_bias delivers voltage lines, and the diode finger of each line sits in
+furl_bias. Each biased role of an OTA is therefore the output side of a
+primitive mirror without its diode side (section 5.2 of the architecture), and
+its diode is one finger of the same unit in furl_bias.
+
+The reason is the wake drive. The multiple of a line runs through copies of
+its diode finger, which must sit next to that diode and switch with the wake
+loop. With reference currents sent into diodes inside each OTA, every OTA would
+need the wake copies, their switches and a wake input of its own, and each
+reference current would need its own wire from the bias, while the OTA would
+gain only a closer match between its diode and its role. That match sets a
+current, not a gain or a settling time, and the current is not a row on its
+own. The sink reset lines and the PMOS cascode lines are replicas, not plain
+diodes, and stay in furl_bias in either choice.
+
+The cost is gradient mismatch between a diode in furl_bias and the role it
+biases, over the distance between the cells. The layout of step 5 places
+furl_bias beside the two OTAs and draws each diode finger with the unit of
+its role.
 
 
 2. Device sizes

@@ -49,7 +49,7 @@ NEEDED = [
                  "booster_load", "booster_tail")
 ] + [
     ("ota", "replica_rppd"),
-    ("bias", "rppd"), ("bias", "ratio"),
+    ("bias", "rppd"), ("bias", "ratio"), ("bias", "wake", "multiples"),
     ("bias", "startup", "pullup"), ("bias", "startup", "switch"), ("bias", "startup", "clear"),
     ("bias", "startup", "sense"), ("bias", "startup", "injector"),
 ] + [
@@ -259,11 +259,13 @@ def need(item, key, name):
     return item[key]
 
 
-def multiple_of(item, name, parts=("diode_copies", "source_copies")):
-    """The wake multiple of a line, with the copies it needs."""
+def multiple_of(item, name, listed, parts=("diode_copies", "source_copies")):
+    """The wake multiple of a line, as bias.wake lists it, with the copies it needs."""
     count = item.get("multiple") if isinstance(item, dict) else None
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise SchematicError(f"sizes file: {name} has no whole wake multiple")
+    if count != listed:
+        raise SchematicError(f"sizes file: {name} has wake multiple {count}, bias.wake lists {listed!r}")
     if count > 1:
         for key in parts:
             if key not in item:
@@ -287,6 +289,9 @@ def bias(data):
     own = data["cells"]["furl_bias"]
     cell = Cell("furl_bias", "furl_bias    constant-gm bias with start-up, reference lines and wake drive",
                 BIAS_PORTS)
+    multiples = core["wake"]["multiples"]
+    if not isinstance(multiples, dict):
+        raise SchematicError("sizes file: bias.wake.multiples is no table of line multiples")
     ratio = core["ratio"]
     if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
         raise SchematicError("sizes file: bias.ratio is no whole number of 2 or more")
@@ -334,7 +339,7 @@ def bias(data):
     # wake loop: the loop's devices at its multiple, joined to the loop while wk
     # is high and held in its zero state otherwise. Every wake copy hangs on it.
     loop = own["wake_loop"]
-    multiple_of(loop, "wake_loop", ("pmos", "nmos", "nmos_wide", "rppd"))
+    multiple_of(loop, "wake_loop", multiples.get("loop"), ("pmos", "nmos", "nmos_wide", "rppd"))
     cell.mos("MWN1", loop["nmos"], "wdn1", "wng", "vss", label="wake loop nmos")
     cell.mos("MWN2", loop["nmos_wide"], "wdn2", "wng", "wns", label="wake loop nmos")
     cell.rppd("RWC", loop["rppd"], "wns", "vss", label="wake loop rppd")
@@ -357,7 +362,7 @@ def bias(data):
     for line in REFERENCE_LINES:
         item = own["lines"][line]
         tag = line.upper()
-        number = multiple_of(item, line)
+        number = multiple_of(item, line, multiples.get(line))
         if item.get("kind") == "nmos":
             cell.mos(f"MS_{tag}", item["source"], line, "pg", "vdd", label=f"{line} source")
             cell.mos(f"MD_{tag}", item["diode"], line, line, "vss", label=f"{line} diode")
@@ -392,7 +397,7 @@ def bias(data):
     for line, level in (("nbs_x2", "x2"), ("nbs_hold", "hold")):
         item = own["sink_replicas"][line]
         tag = line.upper()
-        number = multiple_of(item, line, ("copies",))
+        number = multiple_of(item, line, multiples.get(line), ("copies",))
         node = f"fr_{level}"
         cell.mos(f"MRF_{tag}", need(item, "fold", line), node, f"pbf_{level}", "vdd", label=f"{line} fold")
         cell.mos(f"MRI_{tag}", need(item, "input", line), node, f"pbc_{level}", f"ft_{level}",
@@ -426,7 +431,8 @@ def bias(data):
     for line in ("pbc_x2", "pbc_hold"):
         item = own["replicas"][line]
         tag = line.upper()
-        number = multiple_of(item, line, ("diode_copies", "source_copies", "source_copies_rppd", "rppd"))
+        number = multiple_of(item, line, multiples.get(line),
+                             ("diode_copies", "source_copies", "source_copies_rppd", "rppd"))
         cell.mos(f"MD_{tag}", item["diode"], line, line, "rf", bulk="vdd", label=f"{line} replica")
         cell.mos(f"MS_{tag}", item["source"], line, "ng", f"rs_{line}", label=f"{line} source")
         cell.rppd(f"RS_{tag}", need(item, "source_rppd", line), f"rs_{line}", "vss", label=f"{line} rppd")

@@ -142,6 +142,8 @@ def test_sizes_file_that_is_no_object_is_refused(tmp_path):
     ("cells", "furl_ota", "shift"),
     ("cells", "furl_bias", "lines", "pbb"),
     ("cells", "furl_bias", "sink_replicas", "nbs_hold"),
+    ("cells", "furl_bias", "wake_loop"),
+    ("bias", "wake"),
 ])
 def test_sizes_file_lacking_a_device_is_refused(tmp_path, data, keys):
     path = write(tmp_path / "sizes.json", without(data, *keys))
@@ -152,6 +154,34 @@ def test_sizes_file_lacking_a_device_is_refused(tmp_path, data, keys):
 def test_a_line_lacking_its_copies_is_refused(data):
     changed = without(data, "cells", "furl_bias", "lines", "pbf_x2", "diode_copies")
     with pytest.raises(schematic.SchematicError, match="pbf_x2.diode_copies"):
+        schematic.cells(changed)
+
+
+@pytest.mark.parametrize("keys", [
+    ("cells", "furl_bias", "wake_loop", "multiple"),
+    ("cells", "furl_bias", "lines", "nbt_hold", "multiple"),
+    ("cells", "furl_bias", "sink_replicas", "nbs_x2", "multiple"),
+    ("cells", "furl_bias", "replicas", "pbc_hold", "multiple"),
+])
+def test_a_line_lacking_its_wake_multiple_is_refused(data, keys):
+    with pytest.raises(schematic.SchematicError, match=f"{keys[-2]} has no whole wake multiple"):
+        schematic.cells(without(data, *keys))
+
+
+@pytest.mark.parametrize("line, multiple, listed", [("pbf_x2", 15, 16), ("nbs_hold", 11, 10)])
+def test_a_line_multiple_other_than_bias_wake_is_refused(data, line, multiple, listed):
+    changed = copy.deepcopy(data)
+    group = "sink_replicas" if line.startswith("nbs") else "lines"
+    changed["cells"]["furl_bias"][group][line]["multiple"] = multiple
+    with pytest.raises(schematic.SchematicError, match=f"{line} has wake multiple {multiple}, "
+                                                       f"bias.wake lists {listed}"):
+        schematic.cells(changed)
+
+
+def test_garbled_wake_multiples_are_refused(data):
+    changed = copy.deepcopy(data)
+    changed["bias"]["wake"]["multiples"] = [8, 6, 16]
+    with pytest.raises(schematic.SchematicError, match="bias.wake.multiples is no table"):
         schematic.cells(changed)
 
 

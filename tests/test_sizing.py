@@ -12,11 +12,13 @@ from types import SimpleNamespace
 import pytest
 
 from furl.sizing import __main__ as report
-from furl.sizing import bias, cells, compare, ota, plain
+from furl.sizing import bias, cells, compare, ota, plain, wake
 from furl.sizing.devices import SizingError, Tables
 from furl.studies import gmid, leakage
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT  = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "furl" / "sizing" / "sizes.json"
+BENCH = ROOT / "tests" / "cases" / "ota_wake_tt.txt"
 
 
 @pytest.fixture(scope="module")
@@ -80,6 +82,15 @@ def test_sizes_file_missing_garbled_or_short(tmp_path):
     short.write_text(json.dumps(data))
     with pytest.raises(SizingError, match="lacks ncascode"):
         plain.load(short)
+
+
+def test_sizes_file_without_its_wake_entries_is_refused(tmp_path):
+    data = json.loads(SIZES.read_text())
+    del data["bias"]["wake"]
+    path = tmp_path / "sizes.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(SizingError, match="lacks bias.wake"):
+        plain.load(path)
 
 
 # ============================================================================
@@ -211,7 +222,6 @@ def test_slowest_of_nothing_fails():
     ("noise_lsb",      0.5,      0.5001),
     ("settling",       330e-9,   330.1e-9),
     ("hold_settling",  450e-9,   450.1e-9),
-    ("wake",           250e-9,   250.1e-9),
     ("leakage",        50e-9,    50.01e-9),
 ])
 def test_every_limit_just_inside_and_just_past(name, inside, past):
@@ -232,17 +242,203 @@ def test_booster_order_both_ways():
     assert not report.booster_ok(dict(good, margin=0.049), 4e6)
 
 
-def test_wake_copies_count_their_own_gates():
-    one = bias.wake_line("line", 1e-12, 10e-15, 0.5, 0.15e-6, 3e-6, 1)
-    many = bias.wake_line("line", 1e-12, 10e-15, 0.5, 0.15e-6, 3e-6, 20)
-    assert many.capacitance == pytest.approx(1e-12 + 20 * 10e-15)
-    assert many.time < one.time
-    assert bias.wake_copies("line", 1e-12, 10e-15, 0.5, 0.15e-6, 3e-6) > 1
+# ============================================================================
+# Wake-up
+# ============================================================================
+
+def sizes_data():
+    return json.loads(SIZES.read_text())
 
 
-def test_wake_copies_that_cannot_help_fail():
-    with pytest.raises(SizingError, match="diode copies"):
-        bias.wake_copies("line", 1e-12, 1e-12, 0.5, 0.15e-6, 3e-6)
+def test_wake_estimate_against_the_bench_at_tt(corners):
+    estimate = wake.estimate(sizes_data(), corners[0]["tt"], ota.Targets())
+    bench = wake.bench_times(BENCH)
+    assert bench["nbs_x2"] == pytest.approx(1193.8e-9)
+    assert wake.compare(estimate.times, bench) == []
+
+
+@pytest.mark.parametrize("estimated, misses", [
+    (1299e-9, 0),
+    (1301e-9, 1),
+    (701e-9,  0),
+    (699e-9,  1),
+])
+def test_wake_comparison_limits(estimated, misses):
+    bench = {"loop": 350e-9, "nbs_x2": 1000e-9, "pbc_x2": 900e-9}
+    assert len(wake.compare({"loop": 100e-9, "pbc_x2": estimated, "nbt_x2": 400e-9}, bench)) == misses
+
+
+@pytest.mark.parametrize("times, expected", [
+    ({"nbs_x2": 1.1e-6, "pbc_x2": 1.2e-6}, ("pbc_x2", 1.2e-6)),
+    ({"pbc_x2": 1.2e-6, "nbs_x2": 1.1e-6}, ("pbc_x2", 1.2e-6)),
+    ({"loop": 2e-6, "nbt_x2": 0.4e-6, "pbb": 0.3e-6}, ("nbt_x2", 0.4e-6)),
+])
+def test_slowest_line_in_both_orders(times, expected):
+    assert wake.slowest(times) == expected
+
+
+@pytest.mark.parametrize("times", [{}, {"loop": 1e-6}])
+def test_slowest_of_no_line_fails(times):
+    with pytest.raises(SizingError, match="no line"):
+        wake.slowest(times)
+
+
+def bench_file(tmp_path, text):
+    path = tmp_path / "ota_wake.txt"
+    path.write_text("# signoff sim signoff/furl.toml ota_wake --schematic --corner tt\n" + text + "\n")
+    return path
+
+
+@pytest.mark.parametrize("sink, common, expected", [(900, 700, 900e-9), (700, 900, 900e-9)])
+def test_bench_common_mode_counts_with_its_sink_line(tmp_path, sink, common, expected):
+    text = BENCH.read_text().splitlines()[1]
+    text = text.replace("time_sink_x2_ns=1193.8", f"time_sink_x2_ns={sink}")
+    text = text.replace("time_cm_x2_ns=1092.8", f"time_cm_x2_ns={common}")
+    assert wake.bench_times(bench_file(tmp_path, text))["nbs_x2"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("time_sink_x2_ns=1193.8", "", "no time_sink_x2_ns"),
+    ("time_sink_x2_ns=1193.8", "time_sink_x2_ns=abc", "has no number"),
+    ("time_sink_x2_ns=1193.8", "time_sink_x2_ns", "no name=value"),
+    ("time_sink_x2_ns=1193.8", "time_sink_x2_ns=0", "no positive number"),
+    ("time_cm_hold_ns=555.84", "time_cm_hold_ns=nan", "no positive number"),
+])
+def test_bench_figures_missing_or_garbled_fail(tmp_path, old, new, message):
+    text = BENCH.read_text().splitlines()[1].replace(old, new)
+    with pytest.raises(SizingError, match=message):
+        wake.bench_times(bench_file(tmp_path, text))
+
+
+def test_bench_file_missing_fails(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        wake.bench_times(tmp_path / "absent.txt")
+
+
+def test_wake_entries_of_the_committed_sizes():
+    one_shot, multiples = wake.entries(sizes_data())
+    assert one_shot == bias.WAKE_ON
+    assert multiples == bias.WAKE_MULTIPLES
+
+
+@pytest.mark.parametrize("keys, message", [
+    (("bias", "wake"), "lacks bias.wake.one_shot"),
+    (("bias", "wake", "multiples"), "lacks bias.wake.multiples"),
+    (("bias", "wake", "multiples", "nbs_x2"), "lacks bias.wake.multiples.nbs_x2"),
+    (("cells", "furl_bias", "wake_loop"), "lacks cells.furl_bias.wake_loop.multiple"),
+    (("cells", "furl_bias", "lines", "pbf_x2", "multiple"), "lacks cells.furl_bias.lines.pbf_x2.multiple"),
+    (("cells", "furl_bias", "sink_replicas", "nbs_hold", "multiple"), "sink_replicas.nbs_hold.multiple"),
+    (("cells", "furl_bias", "replicas", "pbc_x2", "multiple"), "replicas.pbc_x2.multiple"),
+])
+def test_sizes_lacking_a_wake_entry_are_refused(corners, keys, message):
+    data = sizes_data()
+    node = data
+    for key in keys[:-1]:
+        node = node[key]
+    del node[keys[-1]]
+    with pytest.raises(SizingError, match=message.replace(".", r"\.")):
+        wake.entries(data)
+    with pytest.raises(SizingError, match=message.replace(".", r"\.")):
+        wake.estimate(data, corners[0]["tt"], ota.Targets())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["bias"]["wake"].update(one_shot="350n"), "one_shot is no positive time"),
+    (lambda data: data["bias"]["wake"].update(one_shot=0), "one_shot is no positive time"),
+    (lambda data: data["cells"]["furl_bias"]["lines"]["nbt_x2"].update(multiple=5), "bias.wake lists 6"),
+    (lambda data: data["bias"]["wake"]["multiples"].update(loop=7), "bias.wake lists 7"),
+    (lambda data: data["cells"]["furl_bias"]["wake_loop"].update(multiple=8.0), "no whole number"),
+])
+def test_garbled_wake_entries_are_refused(change, message):
+    data = sizes_data()
+    change(data)
+    with pytest.raises(SizingError, match=message):
+        wake.entries(data)
+
+
+def test_wake_device_of_another_model_is_refused(corners):
+    data = sizes_data()
+    data["cells"]["furl_bias"]["wake_loop"]["pmos"]["model"] = "nokit_pmos"
+    with pytest.raises(SizingError, match="'nokit_pmos'"):
+        wake.estimate(data, corners[0]["tt"], ota.Targets())
+
+
+def test_wake_charge_by_hand():
+    data = sizes_data()
+    unit, core, replica = 0.484375e-6 / 3, 0.484375e-6, 0.484375e-6
+    current = (2 * 8 * core + (5 + 15 + 1 + 3) * unit + 9 * replica + 5 * replica / 3
+               + (29 + 9) * 2 * unit)
+    assert wake.charge(data, 1.0) == pytest.approx(current * 350e-9, rel=1e-9)
+    assert wake.charge(data, 1.3) == pytest.approx(1.3 * current * 350e-9, rel=1e-9)
+
+
+def test_decay_by_hand():
+    stays = [(math.inf, 1e-12, 0.0)]
+    assert wake.decay(8e-3, 0.0, stays, 1e-6, 0.1e-6) == pytest.approx(1e-6 * math.log(4))
+    assert wake.decay(1.9e-3, 0.35e-6, stays, 1e-6, 0.1e-6) == pytest.approx(0.35e-6)
+
+    # slews on 0.1 uA from 0.3 V to 0.1 V, then one time constant of 1 us to ln(50)
+    assert wake.decay(0.3, 0.0, stays, 1e-6, 0.1e-6) == pytest.approx(2e-6 + 1e-6 * math.log(50))
+
+    # 1 us until 0.5 us, then 0.1 us: 8 mV falls to 4.852 mV, then to 2 mV in 88.6 ns
+    reset = [(0.5e-6, 1e-12, 0.0), (math.inf, 0.1e-12, 0.0)]
+    assert wake.decay(8e-3, 0.0, reset, 1e-6, 0.1e-6) == pytest.approx(0.5e-6 + 0.1e-6 * math.log(
+        8 * math.exp(-0.5) / 2))
+
+    # a series resistance of 1 MOhm doubles the time constant
+    series = [(math.inf, 1e-12, 1e6)]
+    assert wake.decay(8e-3, 0.0, series, 1e-6, 0.1e-6) == pytest.approx(2e-6 * math.log(4))
+
+
+def hand_line(charge, start=0.0):
+    # 1 pF on a diode of gm/ID 20 at 10 x 0.1 uA: 1/(gm/ID) = 50 mV, tau 50 ns
+    return wake.Line("hand", True, 0.25, 0.25, 0.1e-6, 10, 20.0, charge, 1e-12, 1e-12, start=start)
+
+
+def test_one_shot_by_hand():
+    # 0.2 pC less the last 50 fC slews in 150 ns, then 200 ns of 50 ns time constants
+    error, inside = hand_line(0.2e-12).one_shot(350e-9)
+    assert error == pytest.approx(0.05 * math.exp(-4), rel=1e-9)
+    assert inside == pytest.approx(150e-9 + 50e-9 * math.log(25), rel=1e-9)
+
+    # started at 200 ns, 0.15 pC of the 0.2 pC is still to come at the end
+    error, inside = hand_line(0.2e-12, start=300e-9).one_shot(350e-9)
+    assert error == pytest.approx(0.15, rel=1e-9)
+    assert inside is None
+
+
+def test_switch_charge_pushes_toward_the_rail(corners):
+    tables = corners[0]["tt"].tables
+    own = sizes_data()["cells"]["furl_bias"]
+    low = wake.switch_charge(tables, own, 0.25, 1.2, True)
+    high = wake.switch_charge(tables, own, 0.95, 1.2, False)
+    assert 0.05e-15 < low < 1e-15
+    assert 0.05e-15 < high < 1e-15
+    assert wake.switch_charge(tables, own, 0.25, 1.2, False) == pytest.approx(-low)
+
+
+def test_gate_charge_below_the_operating_capacitance(corners):
+    tables = corners[0]["tt"].tables
+    found = tables.point("nmos", 0.6, 4.0, 0.161e-6, 0.2)
+    charge = wake.gate_charge(tables, found)
+    assert 0.3 * found.cgg * found.vgs < charge < found.cgg * found.vgs
+    assert wake.gate_charge(tables, found, found.vgs + 0.1) > charge
+
+
+def test_loop_gain_of_one_is_refused(corners):
+    tt = corners[0]["tt"]
+    flat = dataclasses.replace(tt, slope_ut=1e-6 * tt.slope_ut)
+    with pytest.raises(SizingError, match="loop gain"):
+        wake.loop_wake(sizes_data(), flat)
+
+
+def test_every_corner_wakes_the_loop_before_the_lines(corners):
+    for name, corner in corners[0].items():
+        estimate = wake.estimate(sizes_data(), corner, ota.Targets())
+        assert set(estimate.times) == set(wake.BENCH_NODES), name
+        assert 0 < estimate.loop.gain < 1, name
+        assert all(value >= estimate.times["loop"] for value in estimate.times.values()), name
+        assert estimate.times["nbs_x2"] > wake.RESET_ENDS["x2"], name
 
 
 # ============================================================================

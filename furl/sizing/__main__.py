@@ -10,14 +10,13 @@ import tempfile
 from pathlib import Path
 
 from furl import kit, ngspice
-from furl.sizing import bias, cells, ota
+from furl.sizing import bias, cells, ota, wake
 from furl.sizing.devices import MODELS, SizingError, Tables
 from furl.studies import cap_ratio, gmid, leakage
 
 ROOT    = Path(__file__).resolve().parents[2]
 SIZES   = ROOT / "furl" / "sizing" / "sizes.json"
 CORNERS = tuple(gmid.CORNERS)
-SLOWEST = ("ss_hot", "ss_cold")
 
 
 # Limits that the printout judges, each from the plan's budgets
@@ -30,7 +29,6 @@ LIMITS = {
     "noise_lsb":       ("<=", 0.5),
     "settling":        ("<=", 330e-9),    # s, schematic budget of the 400 ns row
     "hold_settling":   ("<=", 450e-9),    # s, the hold in its inversion cycle, schematic
-    "wake":            ("<=", 250e-9),    # s, each bias line at the slowest corners
     "leakage":         ("<=", 50e-9),     # A, at ff and 27 C
 }
 
@@ -93,7 +91,7 @@ def table(title, header, rows):
     return lines
 
 
-def report(targets, levels, found, core):
+def report(targets, levels, found, core, data):
     out = []
     tt = found["tt"]
     sizes = levels["x2"]
@@ -196,17 +194,17 @@ def report(targets, levels, found, core):
                     + [verdict(meets("current", figures["total"]))])
     out += table("Supply current by part, uA, against 60 uA",
                  ["corner"] + parts + [""], rows)
-    copies = {line.name: line.copies for line in bias_lines(targets, levels, tt)}
     rows, means = [], {}
     for name, corner in found.items():
         static = bias.budget(targets, corner.scale, replica, reference, starts[name]["pullup"],
                              branches)["total"]
-        charge = wake_charge(bias_lines(targets, levels, corner, copies), corner)
+        charge = wake.charge(data, corner.scale)
         means[name] = static + charge / bias.CONVERSION
         rows.append([name, f"{static * 1e6:.2f}", f"{charge * 1e12:.2f}", f"{means[name] * 1e6:.2f}",
                      verdict(meets("current", means[name]))])
-    out += table("Mean supply current from pd release to the ninth residue (9 us): static current, "
-                 "charge of the wake copies in their 250 ns window, mean, against 60 uA",
+    out += table(f"Mean supply current from pd release to the ninth residue (9 us): static current, "
+                 f"charge of the wake loop and copies over the {bias.WAKE_ON * 1e9:.0f} ns one-shot, "
+                 f"mean, against 60 uA",
                  ["corner", "static uA", "wake pC", "mean uA", ""], rows)
     hot = means["ff_hot"]
     if hot > bias.FALLBACK:
@@ -263,16 +261,9 @@ def report(targets, levels, found, core):
     corner, value = ota.slowest(times)
     out.append(f"slowest corner of the hold: {corner}, {value * 1e9:.1f} ns")
 
-    # bias lines
-    copies = {line.name: line.copies for line in bias_lines(targets, levels, tt)}
-    for name, corner in found.items():
-        lines = bias_lines(targets, levels, corner, copies)
-        rows = [[line.name, f"{line.capacitance * 1e15:.0f}", f"{line.swing:.3f}", f"{line.copies}",
-                 f"{line.drive * 1e6:.2f}", f"{line.time * 1e9:.0f}",
-                 verdict(meets("wake", line.time)) if name in SLOWEST else ""] for line in lines]
-        out += table(f"Bias lines at {name}: capacitance fF, swing V, diode copies while waking, "
-                     f"drive uA, time ns (250 ns at the slowest corners)",
-                     ["line", "C", "swing", "copies", "drive", "time", ""], rows)
+    # wake-up
+    estimates = {name: wake.estimate(data, corner, targets) for name, corner in found.items()}
+    out += wake_tables(estimates)
 
     # leakage
     for process in ("ff", "tt"):
@@ -284,57 +275,39 @@ def report(targets, levels, found, core):
     return "\n".join(out)
 
 
-def bias_lines(targets, levels, corner, copies=None):
-    """Every bias line of both OTAs with its wake copies, counted at tt."""
-    lines = []
-    for level, tail in (("x2", targets.tail_x2), ("hold", targets.tail_hold)):
-        half = ota.half_circuit(targets, levels[level], corner, tail, targets.vcm)
-        devices = half["devices"]
-        reference = bias.REFERENCE * corner.scale
-        entries = [
-            (f"tail {level}", devices["tail"], 1, devices["tail"].vgs, reference),
-            (f"folding sources {level}", devices["fold"], 2, devices["fold"].vgs, reference),
-            (f"sink reset {level}", devices["sink"], 2, devices["sink"].vgs, reference),
-        ]
-        cascode = devices["pcascode"]
-        swing = targets.vdd - half["fold"] + cascode.vgs
-        entries.append((f"PMOS cascodes {level}", cascode, 2, swing,
-                        ota.REPLICA_CURRENTS[level] * corner.scale))
-        for name, device, count, swing, current in entries:
-            load = count * device.cgg
-            if name.startswith("sink"):
-                load += 2 * targets.cmfb_sense
-            # the diode is a stack of S fingers of the role's N, each with the role's gate
-            roles = {"tail": "tail", "folding": "fold", "sink": "sink", "PMOS": "pcascode"}
-            role = roles[name.split()[0]]
-            fingers = levels[level].fingers[role]
-            if role == "pcascode":
-                diode = device.cgg * levels[level].fingers["replica"] / fingers
-            else:
-                stack = cells.line_counts(targets, level)[role] // fingers
-                diode = device.cgg * stack / fingers
-            gm = device.gm_id * current
-            number = (bias.wake_copies(name, load, diode, swing, current, gm) if copies is None
-                      else copies[name])
-            lines.append(bias.wake_line(name, load, diode, swing, current, gm, number))
-        booster_input = half["booster"][0]
-        lines.append(bias.Line(f"NMOS cascode gate {level}", devices["ncascode"].cgg, half["gate"],
-                               targets.booster_tail * corner.scale, booster_input.gm))
-    return lines
-
-
-def wake_charge(lines, corner):
-    """Charge that the wake copies beyond each reference diode draw in one wake-up."""
-    return sum((line.copies - 1) * line.drive / line.copies for line in lines) * bias.WAKE_ON
+def wake_tables(estimates):
+    """The wake-up estimate in detail at tt and as times at every corner."""
+    tt = estimates["tt"]
+    loop = tt.loop
+    out = [f"joined loop at tt: charges {loop.charges[0] * 1e15:.0f} and {loop.charges[1] * 1e15:.0f} fC "
+           f"on {loop.capacitances[0] * 1e15:.0f} and {loop.capacitances[1] * 1e15:.0f} fF (NMOS and PMOS "
+           f"gate nodes), start {loop.start * 1e9:.0f} ns, loop gain {loop.gain:.2f}, "
+           f"tau {loop.tau * 1e9:.1f} ns"]
+    rows = []
+    for name, line in tt.lines.items():
+        rows.append([name, f"{line.multiple}", f"{line.current * 1e6:.3f}", f"{line.during * 1e15:.0f}",
+                     f"{line.after * 1e15:.0f}", f"{(line.after - line.reset) * 1e15:.0f}",
+                     f"{line.swing:.3f}", f"{line.start * 1e9:.0f}", f"{tt.errors[name] * 1e3:.2f}",
+                     f"{tt.kicks[name] * 1e3:.2f}", f"{tt.times[name] * 1e9:.0f}"])
+    out += table("Wake-up at tt (estimate): multiple, line current uA, capacitance fF during the one-shot, "
+                  "after it and after the OTA's reset, swing V, start ns, error at the one-shot's end and "
+                  "kick of its end mV toward the rail, time to within 2 mV ns",
+                  ["line", "M", "current", "C on", "C after", "C reset", "swing", "start", "error", "kick",
+                   "time"], rows)
+    names = list(tt.times)
+    rows = [[name] + [f"{estimate.times[name] * 1e9:.0f}" for estimate in estimates.values()]
+            for name in names]
+    out += table("Time from pd release to within 2 mV of the level (estimate), ns",
+                 ["line"] + list(estimates), rows)
+    for corner, estimate in estimates.items():
+        name, value = wake.slowest(estimate.times)
+        out.append(f"slowest line at {corner}: {name}, {value * 1e9:.0f} ns")
+    return out
 
 
 # ============================================================================
 # Sizes file
 # ============================================================================
-
-def copies_of(lines, name):
-    return next(line.copies for line in lines if line.name == name)
-
 
 def resistor(ohm):
     """An rppd of the sizes file: width, length at the tt sheet resistance, value."""
@@ -342,8 +315,8 @@ def resistor(ohm):
     return {"w": bias.RESISTOR_W, "l": round(squares * bias.RESISTOR_W, 2), "ohm": round(ohm, 1)}
 
 
-def sizes_file(targets, levels, core, lines, tt, plans, path=SIZES):
-    copies = {line.name: line.copies for line in lines}
+def sizes_data(targets, levels, core, tt):
+    """Everything the schematics and the wake estimate read, as the sizes file holds it."""
     constants = cap_ratio.model_constants("cap_typ")
     sink_gates = {level: ota.half_circuit(targets, levels[level], tt, getattr(targets, ota.LEVELS[level]),
                                           targets.vcm)["devices"]["sink"].cgg for level in levels}
@@ -386,6 +359,10 @@ def sizes_file(targets, levels, core, lines, tt, plans, path=SIZES):
                   "furl_ota_hold": cells.ota_cell(sink_gates["hold"], constants),
                   "furl_bias": cells.bias_cell(targets, levels, core, bias.WAKE_MULTIPLES, resistor)},
     }
+    return data
+
+
+def sizes_file(data, path=SIZES):
     path.write_text(json.dumps(data, indent=2) + "\n")
     return path
 
@@ -400,10 +377,11 @@ def main(argv=None):
     try:
         found, core = corners(targets, arguments.tables)
         levels = {level: ota.size(targets, found["tt"].tables, level=level) for level in ota.LEVELS}
-        plans = {level: cells.apply_units(targets, levels[level], level) for level in levels}
-        print(report(targets, levels, found, core))
-        sizes_file(targets, levels, core, bias_lines(targets, levels, found["tt"]), found["tt"], plans,
-                   arguments.sizes)
+        for level in levels:
+            cells.apply_units(targets, levels[level], level)
+        data = sizes_data(targets, levels, core, found["tt"])
+        print(report(targets, levels, found, core, data))
+        sizes_file(data, arguments.sizes)
     except (SizingError, gmid.TableError, leakage.LeakageError, kit.KitError,
             cap_ratio.RatioError, ngspice.SimulationError) as error:
         print(f"sizing: FAILED {error}", file=sys.stderr)

@@ -25,10 +25,8 @@ CORE_LENGTH  = 2.0
 RESISTOR_W   = 0.5        # rppd width, um
 REFERENCE    = CORE_CURRENT / COPY_STACK   # each reference branch below
 LOGIC        = 0.5e-6     # comparators, latches and clock drivers at 1 MHz
-WAKE_ON      = 350e-9     # the one-shot from pd release, ending 90 ns before the first sampling phase
-WAKE_WINDOW  = 150e-9
+WAKE_ON      = 350e-9     # the one-shot from pd release, ending 90 ns before the first sampling phase does
 CONVERSION   = 9e-6       # pd release to the ninth residue at 1 MHz
-SETTLE       = math.log(100)   # time constants from the end of slewing to 1 %
 FALLBACK     = 57e-6       # above it at ff_hot the plan moves to one amplifier
 
 
@@ -247,48 +245,6 @@ def budget(targets, scale, replicas, sink_reference, startup=0.0, references=Non
     }
     parts["total"] = sum(parts.values())
     return parts
-
-
-# ============================================================================
-# Bias lines at wake-up
-# ============================================================================
-
-@dataclass
-class Line:
-    name: str
-    capacitance: float   # F, every gate on the line with its reference diode and wake copies
-    swing: float         # V from its power-down rail
-    drive: float         # A, reference branch and wake copies together
-    gm: float            # S that holds the line while the copies are on
-    copies: int = 1      # the reference diode counted once
-
-    @property
-    def time(self):
-        return self.capacitance * self.swing / self.drive + SETTLE * self.capacitance / self.gm
-
-
-def wake_line(name, load, diode, swing, current, gm, copies):
-    """A line whose reference diode runs as copies parallel diodes during wake-up.
-
-    Each copy has the diode's width and current, so the line heads for the same
-    level with more drive, and each copy's gate adds to the line. The copies of
-    a PMOS cascode replica beyond the replica itself hang from an rppd of their
-    own, the replica branch's resistance divided by their number, so that they
-    see the same drop.
-    """
-    return Line(name, load + copies * diode, swing, copies * current, copies * gm, copies)
-
-
-def wake_copies(name, load, diode, swing, current, gm):
-    """Fewest diode copies that bring the line in within WAKE_WINDOW at tt."""
-    for copies in range(1, MAX_COPIES + 1):
-        if wake_line(name, load, diode, swing, current, gm, copies).time <= WAKE_WINDOW:
-            return copies
-    raise SizingError(f"{name}: {MAX_COPIES} diode copies do not bring the line in within "
-                      f"{WAKE_WINDOW * 1e9:.0f} ns")
-
-
-MAX_COPIES = 400
 
 
 # ============================================================================

@@ -13,7 +13,7 @@ import tempfile
 from pathlib import Path
 
 from furl import ngspice
-from furl.sizing import ota
+from furl.sizing import ota, wake
 from furl.sizing.devices import SizingError, Tables
 
 ROOT      = Path(__file__).resolve().parents[2]
@@ -44,6 +44,10 @@ def load(path=SIZES):
         if not isinstance(entry, dict) or not all(
                 isinstance(entry.get(key), (int, float)) and entry[key] > 0 for key in ("w", "l")):
             raise SizingError(f"sizes file {path}: {role} has no positive w and l")
+    try:
+        wake.entries(data)
+    except SizingError as error:
+        raise SizingError(f"{path}: {error}") from error
     return data
 
 

@@ -23,10 +23,11 @@
 * residue against 0.32 V. Each time_* figure is the time after t0 from which a
 * node of the woken run stays within 2 mV of the same node of the always-on
 * run (1500 when it never does within the run). The supply current is the mean
-* from t0 to t0 + 1.5 us.
+* from t0 to t0 + 1.5 us. Each copy_shift figure is a line's level with wake
+* held high against its level without it, from two operating points.
 
 .option reltol=1e-4
-.param full=0.4 fraction=0.9 woken=1
+.param full=0.4 fraction=0.9 woken=1 held=0
 .param t0=100n twake=350n
 .param tsample={t0 + 440n} thold={t0 + 460n} tend_hold={t0 + 980n} tamp={t0 + 1000n}
 
@@ -52,7 +53,8 @@ Vtn   take_n 0 {vdd/2 - fraction * full/2}
 * pd, the one-shot and the phases; before t0 the woken run has every switch
 * open and the always-on run sits in reset
 Vpd   pd   0 pwl(0 {vdd * woken} {t0} {vdd * woken} {t0 + 1n} 0)
-Vwake wake 0 pwl(0 0 {t0} 0 {t0 + 1n} {vdd * woken} {t0 + twake} {vdd * woken} {t0 + twake + 1n} 0)
+Vwake wake 0 pwl(0 {vdd * held} {t0} {vdd * held} {t0 + 1n} {vdd * (woken + held)} {t0 + twake}
++                {vdd * (woken + held)} {t0 + twake + 1n} {vdd * held})
 Vsmp  smp  0 pwl(0 {early} {t0} {early} {t0 + 1n} {vdd} {tsample} {vdd} {tsample + 1n} 0)
 Vxrs  xrs  0 pwl(0 {early} {t0} {early} {t0 + 1n} {vdd} {tend_hold} {vdd} {tend_hold + 1n} 0)
 Vcvc  cvc  0 pwl(0 {early} {t0} {early} {t0 + 1n} {vdd} {tsample} {vdd} {tsample + 1n} 0 {tamp} 0
@@ -219,6 +221,44 @@ Clb   rp 0 {load}
   print time_tail_x2_ns time_fold_x2_ns time_cascode_x2_ns time_sink_x2_ns time_cm_x2_ns
   print time_tail_hold_ns time_fold_hold_ns time_cascode_hold_ns time_sink_hold_ns time_cm_hold_ns
   print time_booster_tail_ns time_booster_reference_ns time_slowest_ns
+
+  * each line's level with wake held high against its level, both powered up,
+  * which shows how well the copies match the units' current density
+  alterparam held = 1
+  reset
+  op
+  let copies_nbt_x2 = v(nbt_x2)
+  let copies_pbf_x2 = v(pbf_x2)
+  let copies_pbc_x2 = v(pbc_x2)
+  let copies_nbs_x2 = v(nbs_x2)
+  let copies_nbt_hold = v(nbt_hold)
+  let copies_pbf_hold = v(pbf_hold)
+  let copies_pbc_hold = v(pbc_hold)
+  let copies_nbs_hold = v(nbs_hold)
+  set copies = $curplot
+  alterparam held = 0
+  reset
+  op
+  let shifts = vector(8)
+  let copy_shift_nbt_x2_mv = ({$copies}.copies_nbt_x2 - v(nbt_x2)) * 1000
+  let shifts[0] = abs(copy_shift_nbt_x2_mv)
+  let copy_shift_pbf_x2_mv = ({$copies}.copies_pbf_x2 - v(pbf_x2)) * 1000
+  let shifts[1] = abs(copy_shift_pbf_x2_mv)
+  let copy_shift_pbc_x2_mv = ({$copies}.copies_pbc_x2 - v(pbc_x2)) * 1000
+  let shifts[2] = abs(copy_shift_pbc_x2_mv)
+  let copy_shift_nbs_x2_mv = ({$copies}.copies_nbs_x2 - v(nbs_x2)) * 1000
+  let shifts[3] = abs(copy_shift_nbs_x2_mv)
+  let copy_shift_nbt_hold_mv = ({$copies}.copies_nbt_hold - v(nbt_hold)) * 1000
+  let shifts[4] = abs(copy_shift_nbt_hold_mv)
+  let copy_shift_pbf_hold_mv = ({$copies}.copies_pbf_hold - v(pbf_hold)) * 1000
+  let shifts[5] = abs(copy_shift_pbf_hold_mv)
+  let copy_shift_pbc_hold_mv = ({$copies}.copies_pbc_hold - v(pbc_hold)) * 1000
+  let shifts[6] = abs(copy_shift_pbc_hold_mv)
+  let copy_shift_nbs_hold_mv = ({$copies}.copies_nbs_hold - v(nbs_hold)) * 1000
+  let shifts[7] = abs(copy_shift_nbs_hold_mv)
+  let copy_shift_mv = vecmax(shifts)
+  print copy_shift_nbt_x2_mv copy_shift_pbf_x2_mv copy_shift_pbc_x2_mv copy_shift_nbs_x2_mv
+  print copy_shift_nbt_hold_mv copy_shift_pbf_hold_mv copy_shift_pbc_hold_mv copy_shift_nbs_hold_mv copy_shift_mv
 
   * mean supply current of each run from t0 to t0 + 1.5 us
   let supply_wake_ua = $supply_wake

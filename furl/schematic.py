@@ -273,14 +273,15 @@ def multiple_of(item, name, listed, parts=("diode_copies", "source_copies")):
     return count
 
 
-def drain_switch(cell, own, tag, drain, line):
+def drain_switch(cell, own, tag, drain, line, sizes=None):
     """Joins wake copies' drains to their line while wk is high.
 
     The source copies need it as much as the diode copies, because at ff_hot a
     copy with its gate at the rail still leaks about 6 nA per um of width.
     """
-    cell.mos(f"MJN_{tag}", own["wake_n"], line, "wk", drain, label="wake_n")
-    cell.mos(f"MJP_{tag}", own["wake_p"], line, "wkb", drain, label="wake_p")
+    switch_n, switch_p = sizes or (own["wake_n"], own["wake_p"])
+    cell.mos(f"MJN_{tag}", switch_n, line, "wk", drain, label="wake_n")
+    cell.mos(f"MJP_{tag}", switch_p, line, "wkb", drain, label="wake_p")
 
 
 def bias(data):
@@ -339,16 +340,19 @@ def bias(data):
     # wake loop: the loop's devices at its multiple, joined to the loop while wk
     # is high and held in its zero state otherwise. Every wake copy hangs on it.
     loop = own["wake_loop"]
-    multiple_of(loop, "wake_loop", multiples.get("loop"), ("pmos", "nmos", "nmos_wide", "rppd"))
+    multiple_of(loop, "wake_loop", multiples.get("loop"),
+                ("pmos", "nmos", "nmos_wide", "rppd", "switch_n", "switch_p"))
+    switches = (loop["switch_n"], loop["switch_p"])
     cell.mos("MWN1", loop["nmos"], "wdn1", "wng", "vss", label="wake loop nmos")
     cell.mos("MWN2", loop["nmos_wide"], "wdn2", "wng", "wns", label="wake loop nmos")
-    cell.rppd("RWC", loop["rppd"], "wns", "vss", label="wake loop rppd")
+    for index in range(loop["multiple"]):
+        cell.rppd(f"RWC{index}", loop["rppd"], "wns", "vss", label="wake loop rppd")
     cell.mos("MWP1", loop["pmos"], "wdp1", "wpg", "vdd", label="wake loop pmos")
     cell.mos("MWP2", loop["pmos"], "wdp2", "wpg", "vdd", label="wake loop pmos")
-    drain_switch(cell, own, "WN1", "wdn1", "wng")
-    drain_switch(cell, own, "WN2", "wdn2", "wpg")
-    drain_switch(cell, own, "WP1", "wdp1", "wng")
-    drain_switch(cell, own, "WP2", "wdp2", "wpg")
+    drain_switch(cell, own, "WN1", "wdn1", "wng", switches)
+    drain_switch(cell, own, "WN2", "wdn2", "wpg", switches)
+    drain_switch(cell, own, "WP1", "wdp1", "wng", switches)
+    drain_switch(cell, own, "WP2", "wdp2", "wpg", switches)
     cell.mos("MJNN", own["wake_n"], "ng", "wk", "wng", label="wake_n")
     cell.mos("MJNP", own["wake_p"], "ng", "wkb", "wng", label="wake_p")
     cell.mos("MJPN", own["wake_n"], "pg", "wk", "wpg", label="wake_n")
@@ -362,7 +366,9 @@ def bias(data):
     for line in REFERENCE_LINES:
         item = own["lines"][line]
         tag = line.upper()
-        number = multiple_of(item, line, multiples.get(line))
+        number = multiple_of(item, line, multiples.get(line),
+                             ("diode_copies", "source_copies", "switch_n", "switch_p"))
+        switches = (item.get("switch_n"), item.get("switch_p"))
         if item.get("kind") == "nmos":
             cell.mos(f"MS_{tag}", item["source"], line, "pg", "vdd", label=f"{line} source")
             cell.mos(f"MD_{tag}", item["diode"], line, line, "vss", label=f"{line} diode")
@@ -370,10 +376,10 @@ def bias(data):
             if number > 1:
                 cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "wpg", "vdd",
                          label=f"{line} source copies")
-                drain_switch(cell, own, f"S{tag}", f"ws_{line}", line)
+                drain_switch(cell, own, f"S{tag}", f"ws_{line}", line, switches)
                 cell.mos(f"MDW_{tag}", item["diode_copies"], f"wd_{line}", line, "vss",
                          label=f"{line} diode copies")
-                drain_switch(cell, own, tag, f"wd_{line}", line)
+                drain_switch(cell, own, tag, f"wd_{line}", line, switches)
         elif item.get("kind") == "pmos":
             cell.mos(f"MS_{tag}", item["source"], line, "ng", f"rs_{line}", label=f"{line} source")
             cell.rppd(f"RS_{tag}", need(item, "source_rppd", line), f"rs_{line}", "vss", label=f"{line} rppd")
@@ -384,10 +390,10 @@ def bias(data):
                          label=f"{line} source copies")
                 cell.rppd(f"RW_{tag}", need(item, "source_copies_rppd", line), f"rw_{line}", "vss",
                           label=f"{line} copies rppd")
-                drain_switch(cell, own, f"S{tag}", f"ws_{line}", line)
+                drain_switch(cell, own, f"S{tag}", f"ws_{line}", line, switches)
                 cell.mos(f"MDW_{tag}", item["diode_copies"], f"wd_{line}", line, "vdd",
                          label=f"{line} diode copies")
-                drain_switch(cell, own, tag, f"wd_{line}", line)
+                drain_switch(cell, own, tag, f"wd_{line}", line, switches)
         else:
             raise SchematicError(f"sizes file: line {line} has kind {item.get('kind')!r}, not nmos or pmos")
 
@@ -397,7 +403,8 @@ def bias(data):
     for line, level in (("nbs_x2", "x2"), ("nbs_hold", "hold")):
         item = own["sink_replicas"][line]
         tag = line.upper()
-        number = multiple_of(item, line, multiples.get(line), ("copies",))
+        number = multiple_of(item, line, multiples.get(line), ("copies", "switch_n", "switch_p"))
+        switches = (item.get("switch_n"), item.get("switch_p"))
         node = f"fr_{level}"
         cell.mos(f"MRF_{tag}", need(item, "fold", line), node, f"pbf_{level}", "vdd", label=f"{line} fold")
         cell.mos(f"MRI_{tag}", need(item, "input", line), node, f"pbc_{level}", f"ft_{level}",
@@ -418,7 +425,7 @@ def bias(data):
             cell.mos(f"MWC_{tag}", parts["cascode"], f"wd_{line}", f"pbc_{level}", f"wf_{level}",
                      label=f"{line} cascode copies")
             cell.mos(f"MWS_{tag}", parts["sink"], f"wd_{line}", line, "vss", label=f"{line} sink copies")
-            drain_switch(cell, own, tag, f"wd_{line}", line)
+            drain_switch(cell, own, tag, f"wd_{line}", line, switches)
             cell.mos(f"MGFN_{tag}", own["wake_n"], f"pbf_{level}", "wk", f"wgf_{level}", label="wake_n")
             cell.mos(f"MGFP_{tag}", own["wake_p"], f"pbf_{level}", "wkb", f"wgf_{level}", label="wake_p")
             cell.mos(f"MQF_{tag}", own["wake_pull_p"], f"wgf_{level}", "wk", "vdd", label="wake_pull_p")
@@ -432,7 +439,9 @@ def bias(data):
         item = own["replicas"][line]
         tag = line.upper()
         number = multiple_of(item, line, multiples.get(line),
-                             ("diode_copies", "source_copies", "source_copies_rppd", "rppd"))
+                             ("diode_copies", "source_copies", "source_copies_rppd", "rppd", "switch_n",
+                              "switch_p"))
+        switches = (item.get("switch_n"), item.get("switch_p"))
         cell.mos(f"MD_{tag}", item["diode"], line, line, "rf", bulk="vdd", label=f"{line} replica")
         cell.mos(f"MS_{tag}", item["source"], line, "ng", f"rs_{line}", label=f"{line} source")
         cell.rppd(f"RS_{tag}", need(item, "source_rppd", line), f"rs_{line}", "vss", label=f"{line} rppd")
@@ -451,7 +460,7 @@ def bias(data):
                      label=f"{line} source copies")
             cell.rppd(f"RW_{tag}", item["source_copies_rppd"], f"rw_{line}", "vss",
                       label=f"{line} copies rppd")
-            drain_switch(cell, own, f"S{tag}", f"ws_{line}", line)
+            drain_switch(cell, own, f"S{tag}", f"ws_{line}", line, switches)
 
     # booster reference: a loop copy through rppd to VSS
     reference = own["booster_reference"]

@@ -140,6 +140,16 @@ def loop_copies(core, count):
             mos("nmos", nmos * bias.RATIO * count, bias.CORE_LENGTH, bias.RATIO * count))
 
 
+SWITCH_CURRENT = 0.5e-6   # A that one wake switch width carries
+
+
+def wake_switches(current):
+    """Drain switches of copies that carry current, widened so their drop stays small."""
+    width, length = WAKE_SWITCH
+    scale = max(1, round(current / SWITCH_CURRENT))
+    return {"switch_n": mos("nmos", width * scale, length), "switch_p": mos("pmos", width * scale, length)}
+
+
 def copies(item, count):
     """count fingers of a one-finger device, as one device."""
     return dict(item, w=round(item["w"] * count, 3), ng=item["ng"] * count)
@@ -165,6 +175,7 @@ def reference_lines(targets, levels, core, multiples, resistor):
             entry["source_rppd"] = resistor(core.resistance * bias.COPY_STACK)
         if number > 1:
             entry["diode_copies"] = copies(finger(sizes, role), number - 1)
+            entry.update(wake_switches((number - 1) * bias.REFERENCE))
             pmos, nmos = loop_copies(core, number - 1)
             entry["source_copies"] = pmos if kind == "nmos" else nmos
             if kind == "pmos":
@@ -196,6 +207,7 @@ def sink_replicas(levels, core, multiples):
                  "multiple": multiples[name], "current": bias.REFERENCE}
         number = entry["multiple"]
         if number > 1:
+            entry.update(wake_switches((number - 1) * bias.REFERENCE))
             entry["copies"] = {part: copies(entry[part], number - 1)
                                for part in ("fold", "tail", "input", "cascode", "sink")}
         replicas[name] = entry
@@ -217,6 +229,7 @@ def replica_lines(levels, core, multiples, resistor, targets):
                  "source_rppd": resistor(core.resistance * bias.COPY_STACK / count)}
         if number > 1:
             entry["diode_copies"] = copies(entry["diode"], number - 1)
+            entry.update(wake_switches((number - 1) * ota.REPLICA_CURRENTS[level]))
             _, sinks = loop_copies(core, count * (number - 1))
             entry["source_copies"] = sinks
             entry["source_copies_rppd"] = resistor(core.resistance * bias.COPY_STACK / (count * (number - 1)))
@@ -226,13 +239,17 @@ def replica_lines(levels, core, multiples, resistor, targets):
 
 
 def wake_loop(core, multiple, resistor):
-    """The main loop's devices at multiple times their width, on 1/multiple of its rppd."""
+    """The main loop's devices at multiple times their width, on multiple copies of its rppd.
+
+    The rppd is repeated rather than shortened, because the kit's contact
+    resistance of each rppd end does not scale with its length.
+    """
     pmos = mos("pmos", core.pmos_width * multiple, bias.CORE_LENGTH, bias.COPY_STACK * multiple)
     nmos = mos("nmos", core.nmos_width * multiple, bias.CORE_LENGTH, bias.COPY_STACK * multiple)
     wide = mos("nmos", core.nmos_width * bias.RATIO * multiple, bias.CORE_LENGTH,
                bias.COPY_STACK * bias.RATIO * multiple)
     return {"multiple": multiple, "pmos": pmos, "nmos": nmos, "nmos_wide": wide,
-            "rppd": resistor(core.resistance / multiple)}
+            "rppd": resistor(core.resistance), **wake_switches(multiple * bias.CORE_CURRENT)}
 
 
 # ============================================================================

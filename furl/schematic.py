@@ -419,10 +419,10 @@ def bias(data):
             for part in ("fold", "tail", "input", "cascode", "sink"):
                 need(parts, part, f"{line}.copies")
             cell.mos(f"MWF_{tag}", parts["fold"], f"wf_{level}", f"wgf_{level}", "vdd", label=f"{line} fold copies")
-            cell.mos(f"MWI_{tag}", parts["input"], f"wf_{level}", f"pbc_{level}", f"wt_{level}",
+            cell.mos(f"MWI_{tag}", parts["input"], f"wf_{level}", f"wgc_{level}", f"wt_{level}",
                      label=f"{line} input copies")
             cell.mos(f"MWT_{tag}", parts["tail"], f"wt_{level}", f"wgt_{level}", "vss", label=f"{line} tail copies")
-            cell.mos(f"MWC_{tag}", parts["cascode"], f"wd_{line}", f"pbc_{level}", f"wf_{level}",
+            cell.mos(f"MWC_{tag}", parts["cascode"], f"wd_{line}", f"wgc_{level}", f"wf_{level}",
                      label=f"{line} cascode copies")
             cell.mos(f"MWS_{tag}", parts["sink"], f"wd_{line}", line, "vss", label=f"{line} sink copies")
             drain_switch(cell, own, tag, f"wd_{line}", line, switches)
@@ -432,6 +432,12 @@ def bias(data):
             cell.mos(f"MGTN_{tag}", own["wake_n"], f"nbt_{level}", "wk", f"wgt_{level}", label="wake_n")
             cell.mos(f"MGTP_{tag}", own["wake_p"], f"nbt_{level}", "wkb", f"wgt_{level}", label="wake_p")
             cell.mos(f"MQT_{tag}", own["wake_pull_n"], f"wgt_{level}", "wkb", "vss", label="wake_pull_n")
+            # The cascode and input-slice gates are switched too, because at
+            # ff_hot the copies' inner nodes drift through leakage after the
+            # one-shot and would drag the PMOS cascode line through their gates.
+            cell.mos(f"MGCN_{tag}", own["wake_n"], f"pbc_{level}", "wk", f"wgc_{level}", label="wake_n")
+            cell.mos(f"MGCP_{tag}", own["wake_p"], f"pbc_{level}", "wkb", f"wgc_{level}", label="wake_p")
+            cell.mos(f"MQC_{tag}", own["wake_pull_p"], f"wgc_{level}", "wk", "vdd", label="wake_pull_p")
 
     # PMOS cascode lines: replica diodes under one rppd from VDD, fed by NMOS copies
     cell.rppd("RR", own["replica_rppd"], "vdd", "rf", label="replica rppd")
@@ -455,7 +461,9 @@ def bias(data):
             cell.mos(f"MDW_{tag}", item["diode_copies"], line, f"wg_{line}", f"wr_{line}", bulk="vdd",
                      label=f"{line} replica copies")
             drain_switch(cell, own, tag, f"wg_{line}", line)
-            cell.mos(f"MQG_{tag}", own["wake_pull_p"], f"wg_{line}", "wk", "vdd", label="wake_pull_p")
+            # a strong pull, because the copies keep pushing current into the line
+            # until their gates are off
+            cell.mos(f"MQG_{tag}", own["pull_p"], f"wg_{line}", "wk", "vdd", label="pull_p")
             cell.mos(f"MSW_{tag}", item["source_copies"], f"ws_{line}", "wng", f"rw_{line}",
                      label=f"{line} source copies")
             cell.rppd(f"RW_{tag}", item["source_copies_rppd"], f"rw_{line}", "vss",

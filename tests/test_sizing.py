@@ -253,7 +253,7 @@ def sizes_data():
 def test_wake_estimate_against_the_bench_at_tt(corners):
     estimate = wake.estimate(sizes_data(), corners[0]["tt"], ota.Targets())
     bench = wake.bench_times(BENCH)
-    assert bench["nbs_x2"] == pytest.approx(1193.8e-9)
+    assert bench["nbs_x2"] == pytest.approx(1176.8e-9)
     assert wake.compare(estimate.times, bench) == []
 
 

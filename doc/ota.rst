@@ -2077,7 +2077,7 @@ is an estimate made of three parts:
 - the channel charge that diode and sink copies take from the line as their
   drains fall to their sources (their gate capacitance over their gm/ID),
 - on a PMOS cascode line, the current that the replica copies keep sourcing
-  into the line until the weak pull has raised their gates by the wake rppd's
+  into the line until the pull has raised their gates by the wake rppd's
   drop and one n UT.
 
 The error left then decays with the line's own time constant, with the

@@ -171,7 +171,7 @@ def switch_charge(tables, own, level, vdd, toward_vss):
 
 
 def pull_current(tables, item, vdd):
-    """Saturation current of a weak pull with its gate at the far rail, square law from the table."""
+    """Saturation current of a pull with its gate at the far rail, square law from the table."""
     kind = kind_of(item)
     row = strongest(tables, kind, item["l"])
     return row["id_w"] * item["w"] * ((vdd - row["vth"]) / (row["vgs"] - row["vth"])) ** 2
@@ -424,7 +424,7 @@ def cascode_lines(data, corner, targets, unit, drop):
     """
     tables = corner.tables
     own = need(data, "cells", "furl_bias")
-    pull = pull_current(tables, own["wake_pull_p"], targets.vdd)
+    pull = pull_current(tables, own["pull_p"], targets.vdd)
     found = {}
     for name, level in CASCODES.items():
         item = own["replicas"][name]
@@ -439,14 +439,14 @@ def cascode_lines(data, corner, targets, unit, drop):
                       ota_currents(data, targets, level, corner.scale)["pcascode"], vds, 2),
                  Gate(sink["cascode"], unit, vds), Gate(sink["input"], unit, ota.ROLES["input"][3])]
         if slices:
-            gates += [Gate(sink["copies"]["cascode"], slices * unit, vds),
-                      Gate(sink["copies"]["input"], slices * unit, ota.ROLES["input"][3])]
+            gates += [Gate(sink["copies"]["cascode"], slices * unit, vds, leaves="one_shot"),
+                      Gate(sink["copies"]["input"], slices * unit, ota.ROLES["input"][3], leaves="one_shot")]
         if multiple > 1:
             gates.append(Gate(item["diode_copies"], (multiple - 1) * current, vds, leaves="one_shot"))
         diode_point = point(tables, item["diode"], current, vds)
         result = line(tables, name, gates, diode, current, multiple, targets.vdd, drop + diode_point.vgs)
         if multiple > 1:
-            # The copies keep sourcing their current into the line until the weak
+            # The copies keep sourcing their current into the line until the
             # pull has raised their gates by their rppd's drop and one n UT, their
             # current falling about linearly meanwhile.
             copies = point(tables, item["diode_copies"], (multiple - 1) * current, vds)

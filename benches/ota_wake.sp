@@ -24,7 +24,8 @@
 * node of the woken run stays within 2 mV of the same node of the always-on
 * run (1500 when it never does within the run). The supply current is the mean
 * from t0 to t0 + 1.5 us. Each copy_shift figure is a line's level with wake
-* held high against its level without it, from two operating points.
+* held high against its level without it, from two operating points, and
+* wake_current_ua is the supply current that wake adds there.
 
 .option reltol=1e-4
 .param full=0.4 fraction=0.9 woken=1 held=0
@@ -227,6 +228,7 @@ Clb   rp 0 {load}
   alterparam held = 1
   reset
   op
+  let copies_supply = -i(vdd)
   let copies_nbt_x2 = v(nbt_x2)
   let copies_pbf_x2 = v(pbf_x2)
   let copies_pbc_x2 = v(pbc_x2)
@@ -257,6 +259,8 @@ Clb   rp 0 {load}
   let copy_shift_nbs_hold_mv = ({$copies}.copies_nbs_hold - v(nbs_hold)) * 1000
   let shifts[7] = abs(copy_shift_nbs_hold_mv)
   let copy_shift_mv = vecmax(shifts)
+  let wake_current_ua = ({$copies}.copies_supply + i(vdd)) * 1e6
+  print wake_current_ua
   print copy_shift_nbt_x2_mv copy_shift_pbf_x2_mv copy_shift_pbc_x2_mv copy_shift_nbs_x2_mv
   print copy_shift_nbt_hold_mv copy_shift_pbf_hold_mv copy_shift_pbc_hold_mv copy_shift_nbs_hold_mv copy_shift_mv
 

@@ -10,12 +10,14 @@ runs of the bias loop, and the same code prints the gain, current, noise,
 settling, wake-up and leakage figures of the sized circuits at every corner.
 ``python3 -m furl.sizing`` prints them and writes the sizes file,
 furl/sizing/sizes.json, in under a minute. ``python3 -m furl.schematic`` draws the
-three xschem schematics from that file, and the ota_ac, ota_settle and
-ota_hold_settle benches run on them at every corner (section 5). None of the three cells is laid out
-yet. The figures of sections 2 to 4 are estimates from the sizing code on the
-commit that carries this file, not results of sign-off. The folding node level,
-the second OTA cell, the wake drive and the start-up follow the review of the
-sizing change (FURL design review, section 4).
+three xschem schematics from that file, and the ota_ac, ota_settle,
+ota_hold_settle and ota_wake benches run on them at every corner (section 5).
+None of the three cells is laid out yet. The figures of sections 2 to 4 are
+estimates from the sizing code on the commit that carries this file, not
+results of sign-off. The folding node level, the second OTA cell and the
+start-up follow the review of the sizing change (FURL design review,
+section 4), and the wake drive the review of the wake-up redesign (FURL design
+review, section 6).
 
 
 1. Design
@@ -217,8 +219,8 @@ line stood 47 mV high at the end of the x2 reset (section 5.9).
 The wake drive runs the loop and each line at a multiple of its current at an
 unchanged current density while the wake one-shot lasts, so that nothing has
 to move when it ends. A wake loop, the loop's four devices at eight times their
-width on an eighth of its rppd, is joined to the loop's two gate lines by
-transmission gates while wake is high and pd low. Weak pulls (0.15 / 1 um) hold
+width on eight copies of its rppd in parallel, is joined to the loop's two
+gate lines by transmission gates while wake is high and pd low. Weak pulls (0.15 / 1 um) hold
 it in its zero state otherwise. Every wake copy hangs its gate on the wake
 loop, so after the one-shot the loop carries only its own devices, the start-up
 sense and one unit source for each line. A line of multiple M gets M - 1
@@ -226,17 +228,25 @@ copies of its loop finger and M - 1 copies of its diode finger, and both join
 the line through a drain switch. No switch sits in a source, so no switch
 resistance moves a copy's current density, and the drain switch of a source
 copy also stops its leakage, about 6 nA per um of NMOS width with the gate at
-VSS at ff_hot. The wake copies of a sink reset line are copies of the whole
+VSS at ff_hot. Each drain switch is widened by 0.5 um for each 0.5 uA that it
+carries, because at 0.5 um the drop of the wake loop's switches lowered the
+joined loop's density by 1 mV on its NMOS gate at ss_cold. The wake copies of a sink reset line are copies of the whole
 folding-node replica, so they carry the folding current less the tail current
-of the corner as the replica does. Their folding and tail gates are switched
-from the lines during the one-shot and pulled off outside it. The copies of a
+of the corner as the replica does. Their folding, tail, cascode and input-slice
+gates are switched from the lines during the one-shot and pulled off outside
+it, because at ff_hot their inner nodes drift through leakage after the
+one-shot and dragged the PMOS cascode lines through their gates. The copies of a
 PMOS cascode replica hang from an rppd of their own, and their gates are
 switched rather than their drains, because a source node that rose to VDD at
-the end of the one-shot coupled about 35 mV onto the line.
+the end of the one-shot coupled about 35 mV onto the line. Their gates are
+pulled off by a strong pull (0.5 / 0.13 um), because the copies keep pushing
+current into the line until their gates are off.
 
-The multiples are listed below. The hold's lines other than its sink reset and
-PMOS cascode lines are small enough to reach their levels on the joined loop's
-unit sources.
+The multiples are listed below. They are design choices, checked by the
+wake-up estimate (section 3.12) and by ota_wake (section 5.9). Only the booster
+tail line, about 80 fF, reaches its level on its unit current. A set of about
+half these multiples (loop 4, nbs_x2 20) left the residue 11.6 mV off at ff_hot
+and 0.67 mV at ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -686,11 +696,22 @@ the cells section of the sizes file.
      - 0.5 / 0.13
      - three inverters and a NOR gate
      - no static current
+   * - Wake loop
+     - sg13_lv_nmos and sg13_lv_pmos
+     - the four loop devices at 8 times their width
+     - 1, on 8 copies of the loop's rppd in parallel
+     - 3.9 uA in each branch in the one-shot
    * - Wake switches
      - sg13_lv_nmos and sg13_lv_pmos
-     - 0.5 / 0.13
-     - transmission gates on the copies' drains and switched gates
+     - 0.5 / 0.13, widened by 0.5 um for each 0.5 uA that they carry
+     - transmission gates on the copies' drains, on the wake loop's drains and
+       on the switched gates
      - the copies' current in the one-shot
+   * - Wake pulls
+     - sg13_lv_nmos and sg13_lv_pmos
+     - 0.15 / 1, and 0.5 / 0.13 on the PMOS cascode copies' gates
+     - one on each wake loop gate and switched gate
+     - off in the one-shot
    * - Power-down pull devices
      - sg13_lv_nmos and sg13_lv_pmos
      - 0.5 / 0.13
@@ -2128,13 +2149,13 @@ the kick of its end are counted toward the power-down rail.
    * - pbc_x2
      - 10
      - 1159
-     - 964
-     - 964
+     - 726
+     - 726
      - 0.550
      - 42
      - 0.00
-     - 26.71
-     - 1418
+     - 2.00
+     - 164
    * - nbs_x2
      - 30
      - 2942
@@ -2168,13 +2189,13 @@ the kick of its end are counted toward the power-down rail.
    * - pbc_hold
      - 6
      - 253
-     - 217
-     - 217
+     - 146
+     - 146
      - 0.550
      - 42
      - 0.00
-     - 26.71
-     - 1418
+     - 2.00
+     - 164
    * - nbs_hold
      - 10
      - 609
@@ -2234,13 +2255,13 @@ The times at every corner are listed below in ns.
      - 598
      - 581
    * - pbc_x2
-     - 1418
-     - 1139
-     - 1680
-     - 1120
-     - 1571
-     - 1400
-     - 1432
+     - 164
+     - 218
+     - 467
+     - 145
+     - 453
+     - 351
+     - 160
    * - nbs_x2
      - 1078
      - 1286
@@ -2266,13 +2287,13 @@ The times at every corner are listed below in ns.
      - 423
      - 411
    * - pbc_hold
-     - 1418
-     - 1139
-     - 1680
-     - 1120
-     - 1571
-     - 1400
-     - 1432
+     - 164
+     - 230
+     - 467
+     - 154
+     - 453
+     - 351
+     - 160
    * - nbs_hold
      - 499
      - 493
@@ -2290,39 +2311,46 @@ The times at every corner are listed below in ns.
      - 377
      - 388
 
-The ota_wake bench runs a woken chain beside an always-on one and prints, for
-each node, the time after pd release from which the two stay within 2 mV of
-each other. A common-mode node counts with its sink reset line. The slowest
-lines of the estimate and of the bench are compared below.
+The ota_wake bench (section 5.9) runs one chain woken and always on and prints,
+for each node, the time after pd release from which the two runs stay within
+2 mV of each other. A common-mode node counts with its sink reset line. The
+slowest lines of the estimate and of the bench are compared below, the bench
+figures from ``signoff sim signoff/furl.toml ota_wake --schematic --corner C``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Estimate, slowest line (ns)
-     - ota_wake, slowest line (ns)
+     - ota_wake, slowest node (ns)
      - Difference
    * - tt
-     - 1418 (pbc_x2)
-     - 1194 (nbs_x2)
-     - +19 %
+     - 1078 (nbs_x2)
+     - 1177 (nbs_x2)
+     - -8 %
    * - ss_cold
      - 1286 (nbs_x2)
-     - 1330 (nbs_x2)
-     - -3 %
+     - 1294 (pbc_x2, nbs_x2 1288)
+     - -1 %
    * - ff_hot
-     - 1571 (pbc_x2)
-     - 1500 (pbc_x2 and pbc_hold, not within 2 mV by the end of the run)
-     - the bench figure is a lower bound
+     - 1122 (nbs_x2)
+     - 1217 (pbc_x2, nbs_x2 1192)
+     - -8 %
 
 The test suite holds the estimate's slowest line at tt within 30 % of the
 bench's, from the bench figures in tests/cases/ota_wake_tt.txt. The estimate
-puts the x2 sink reset line at 1078 ns at tt, 10 % below the bench. The PMOS
-cascode lines come out slower than on the bench, because the sources of the
-cascodes and of the replica slices follow the line, so part of their gate
-capacitance is bootstrapped, and the estimate counts it in full. The bench's
-loop figure, 351 ns at tt, is set by the disturbance at the end of the
-one-shot, which the estimate leaves out.
+misses the PMOS cascode lines by a factor of about 7 at tt: 164 ns against
+1174 ns for pbc_x2 on the bench. On the bench these lines take a kick of about
+30 mV (pbc_x2) and 63 mV (pbc_hold) at the end of the one-shot, which the
+estimate's charge model (2 mV) does not contain, and which then decays through
+the shared replica rppd. The bench's loop figure, 351 ns at tt, is set by the
+disturbance at the end of the one-shot, which the estimate leaves out.
+
+The wake charge that the estimate counts, every copy at its full current for
+the whole one-shot, is held against the bench's own operating points: with
+wake held high, ota_wake prints the supply current that wake adds
+(wake_current_ua). The estimate's charge over 350 ns gives 29.06 uA at tt and
+40.71 uA at ff_hot, against 27.96 uA and 40.02 uA on the bench.
 
 3.13 Power-down leakage
 -----------------------
@@ -2935,20 +2963,23 @@ with the layout.
 5.6 Supply current
 ------------------
 
-furl_bias with both OTAs draws 40.46 uA at tt and 57.32 uA at ff_hot in the
+furl_bias with both OTAs draws 40.47 uA at tt and 57.12 uA at ff_hot in the
 operating point of ota_ac (section 5.2), with furl_ota_hold at 18 line
-currents. At 16 line currents the figures were 39.85 uA and 56.45 uA, so the
-larger hold tail of section 5.8 costs 0.61 uA at tt and 0.87 uA at ff_hot. The
-sizing code's estimate for the same parts is 42.44 uA at tt and 59.44 uA at
-ff_hot (section 3.9 less the 0.5 uA of comparators and clocks), higher because
-its folding sources carry the whole tail. With the 0.5 uA of comparators and
-clocks and the wake charge of 14.25 pC over the 9 us of a conversion (section
-3.9), the bench figure at ff_hot gives a mean of about 59.4 uA, and the sizing
-code's own mean of 61.52 uA misses the 60 uA. The bench figure is within the
-60 uA of the active_current row, but above the 57 uA at which section 4.4 of the
+currents and the wake drive of section 1.5. Before the wake redesign the
+figures were 40.46 uA and 57.32 uA, and at 16 line currents of the hold tail
+39.85 uA and 56.45 uA, so the larger hold tail of section 5.8 costs 0.61 uA at
+tt and 0.87 uA at ff_hot. The sizing code's estimate for the same parts is
+42.44 uA at tt and 59.44 uA at ff_hot (section 3.9 less the 0.5 uA of
+comparators and clocks), higher because its folding sources carry the whole
+tail. With the 0.5 uA of comparators and clocks and the wake charge over the
+9 us of a conversion (40.02 uA for 350 ns in ota_wake, section 5.9), the bench
+figures at ff_hot give a mean of about 59.2 uA, and the sizing code's own mean
+of 61.52 uA misses the 60 uA. The bench figure is within the 60 uA of the
+active_current row, but above the 57 uA at which section 4.4 of the
 architecture moves the stage to one amplifier after a design review, and above
-the 58.5 uA of the stage_power figure at which it must. The stage_power bench of the stage will give
-the figure that decides this, and signoff/pending holds it open.
+the 58.5 uA of the stage_power figure at which it must. The stage_power bench
+of the stage will give the figure that decides this, and signoff/pending holds
+it open.
 
 5.7 Design attempts
 -------------------
@@ -3225,6 +3256,388 @@ ends 6.4 to 18.4 mV above vcm.
 One run of the bench at one corner takes about 70 s on one core.
 
 
+5.9 Wake-up
+-----------
+
+The ota_wake bench (benches/ota_wake.sp) runs furl_bias with both OTAs
+through the first cycle of a conversion, chained as in the stage (section 7.8
+of the architecture). In the sampling phase, from t0 to t0 + 440 ns, the
+hold capacitors take a 0.9 R input, the hold OTA's outputs sit at vcm and its
+common-mode loop is reset. After 20 ns the hold OTA holds, and the x2 stage
+samples the held value on its two sampling capacitors per side. The x2 OTA is
+in reset from t0 until the hold ends at t0 + 980 ns. From t0 + 1.0 us it
+amplifies with a reference step for a decision of +1, so its residue is twice
+the held value less R, 0.32 V. The loads are those of ota_hold_settle
+(section 5.8) and ota_settle (section 5.3).
+
+The chain runs twice. In the first run pd is high until t0 = 100 ns and every
+switch of the chain is open, then pd falls and wake is high for 350 ns. In the
+second run pd is low throughout and the chain sits in its reset phase before
+t0, so it stands for a stage that has been running. A mismatch sample is kept
+across both runs. The bench prints the figures listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - residue_diff_mv
+     - residue of the woken run less the always-on run's, at t0 + 1.4 us
+   * - strobe_diff_mv
+     - the same for the held value at the comparator strobe, t0 + 710 ns
+   * - chain_error_pct
+     - the always-on residue against 0.32 V, so that a chain that never
+       starts in either run cannot pass as a zero difference
+   * - time_*_ns
+     - time after t0 from which a node of the woken run stays within 2 mV of
+       the always-on run (1500 when it never does within the run)
+   * - copy_shift_*_mv
+     - a line's level with wake held high against its level, from two
+       operating points of the powered chain
+   * - wake_current_ua
+     - the supply current that wake adds at that operating point
+   * - supply_wake_ua, supply_on_ua
+     - mean supply current of each run from t0 to t0 + 1.5 us
+
+Three project rows hold the bench: wake_residue (at most 0.4 mV), wake_strobe
+(at most 1 mV) and wake_chain_error (at most 0.5 %), each met on the schematic
+at every corner and held as a goal. The figures below come from
+``signoff sim signoff/furl.toml ota_wake --schematic --corner C`` for each
+corner C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue difference (mV)
+     - Strobe difference (mV)
+     - Chain error (%)
+     - Slowest node (ns)
+     - Largest copy shift (mV)
+     - Wake current (uA)
+     - Always-on supply (uA)
+     - Woken supply, t0 to t0 + 1.5 us (uA)
+   * - tt
+     - -0.060
+     - -0.007
+     - -0.176
+     - 1177 (nbs_x2)
+     - 0.93 (pbc_x2)
+     - 27.96
+     - 40.48
+     - 42.77
+   * - ss_cold
+     - -0.060
+     - +0.001
+     - -0.154
+     - 1294 (pbc_x2)
+     - 1.06 (pbc_x2)
+     - 18.43
+     - 26.39
+     - 27.07
+   * - ss_hot
+     - -0.136
+     - -0.012
+     - -0.216
+     - 1322 (nbs_x2)
+     - 0.91 (pbc_x2)
+     - 29.48
+     - 42.90
+     - 43.76
+   * - ff_cold
+     - -0.039
+     - -0.005
+     - -0.152
+     - 1076 (nbs_x2)
+     - 0.77 (pbc_x2)
+     - 25.18
+     - 36.16
+     - 39.47
+   * - ff_hot
+     - -0.189
+     - -0.015
+     - -0.259
+     - 1217 (pbc_x2)
+     - 2.96 (nbs_hold)
+     - 40.02
+     - 57.12
+     - 62.03
+
+The time of each node, in ns after t0, is listed below from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - loop NMOS gate
+     - 351
+     - 351
+     - 351
+     - 351
+     - 351
+   * - loop PMOS gate
+     - 361
+     - 352
+     - 358
+     - 363
+     - 364
+   * - nbt_x2
+     - 485
+     - 476
+     - 512
+     - 479
+     - 479
+   * - pbf_x2
+     - 359
+     - 352
+     - 380
+     - 351
+     - 413
+   * - pbc_x2
+     - 1174
+     - 1294
+     - 1317
+     - 736
+     - 1217
+   * - nbs_x2
+     - 1177
+     - 1288
+     - 1322
+     - 1076
+     - 1192
+   * - x2 common-mode node
+     - 1080
+     - 1136
+     - 1148
+     - 1036
+     - 1090
+   * - nbt_hold
+     - 394
+     - 393
+     - 400
+     - 390
+     - 392
+   * - pbf_hold
+     - 369
+     - 357
+     - 369
+     - 371
+     - 375
+   * - pbc_hold
+     - 778
+     - 1246
+     - 1269
+     - 729
+     - 773
+   * - nbs_hold
+     - 530
+     - 544
+     - 558
+     - 514
+     - 540
+   * - hold common-mode node
+     - 585
+     - 622
+     - 632
+     - 556
+     - 598
+   * - pbb
+     - 270
+     - 334
+     - 317
+     - 230
+     - 227
+   * - vbr
+     - 400
+     - 377
+     - 391
+     - 403
+     - 410
+
+A probe at tt and ff_hot (the bench's deck with the differences of the loop,
+pbc and nbs lines printed at ten times) found every one of those lines within
+2 mV of its level 10 ns before the one-shot ends. The end of the one-shot
+moves the loop for about a nanosecond, which sets the loop's figure of
+351 ns. The slow lines are those that the end of the
+one-shot kicks. The PMOS cascode lines take about 30 mV (pbc_x2) and 63 mV
+(pbc_hold) at tt, which decay through the shared replica rppd, and the x2 sink
+reset line about 9 mV, which decays with its own time constant of about
+0.8 us. The x2 common-mode node leaves that line when the x2 reset ends at
+t0 + 980 ns, 2 to 5 mV away from its level, which moves the x2 output common
+mode by about 8 mV per mV in the amplify phase. The residue moves far less,
+because the x2 stage's differential gain hardly depends on its common mode.
+
+The static current of the bias with both OTAs, from ota_ac's operating point
+(``signoff sim signoff/furl.toml ota_ac --schematic --corner ff_hot``), is
+57.12 uA at ff_hot and 40.47 uA at tt, against 57.32 uA and 40.46 uA before
+the redesign. The wake loop and the copies draw nothing outside the one-shot
+but their switches' leakage. The plan's figure of 56.4 uA predates the hold
+OTA's 18 line currents (section 5.7), and against 56.4 uA plus 0.5 uA the
+static current is 0.22 uA high. Over a 9 us conversion the wake charge adds
+40.02 uA x 350 ns / 9 us = 1.56 uA at ff_hot, so the bias, the OTAs and the
+wake draw 58.7 uA, and with the 0.5 uA of the comparators and clocks about
+59.2 uA. That is under the 60 uA row but above the 58.5 uA at which section 4.4
+of the architecture moves the stage to one amplifier. The active_current row
+averages cycles of a running conversion and does not see the wake charge.
+
+5.9.1 Attempts
+~~~~~~~~~~~~~~
+
+The first bias hung every wake copy on the loop's own gate lines and gated
+them by the start-up sense node. The first form of the bench, a woken and an
+always-on copy of the chain in one transient, gave the figures below on that
+bias (runs of ``signoff sim ... ota_wake`` at each corner before the
+redesign).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue difference (mV)
+     - Strobe difference (mV)
+   * - tt
+     - -5.30
+     - -0.47
+   * - ss_cold
+     - +0.05
+     - -3.65
+   * - ss_hot
+     - -22.07
+     - -0.39
+   * - ff_cold
+     - +0.10
+     - -0.67
+   * - ff_hot
+     - -13.41
+     - -0.08
+
+At ss_hot the x2 sink reset line stood 47 mV high when the x2 reset ended, so
+the x2 output common mode fell to 0.26 V in the amplify phase. The redesign
+went through the attempts listed below, each run at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - The first bias with a 400 ns one-shot
+     - The loop's NMOS gate overshot by 85 mV during the one-shot and fell
+       40 mV below its level after it, then took over 1 us to return.
+   * - Wake loop and copies, the source copies switched only by their gates
+     - The off copies leaked, so the static current at ff_hot rose to
+       63.9 uA and the lines sat up to 38 mV away from their levels.
+   * - Drain switches on every copy, small multiples (loop 3, nbs_x2 16),
+       400 ns one-shot
+     - Residue 29 to 292 mV off at four corners, and no operating point at
+       ss_cold, because the lines slewed on too little current.
+   * - Multiples of section 1.5, 250 ns one-shot
+     - Residue within 0.4 mV at three corners, 0.85 mV off at ss_hot and
+       3.96 mV at ff_hot, where the x2 sink reset line was 29 mV from its
+       level at the one-shot's end.
+   * - 350 ns one-shot, PMOS cascode copies switched by their gates
+     - Every row met, residue at most 0.16 mV.
+   * - About half the multiples
+     - Residue 11.6 mV off at ff_hot and 0.67 mV at ss_hot.
+   * - Wake switches widened with their current, strong pull on the PMOS
+       cascode copies, sink replica slices switched by their gates
+     - Every row met and every node within 2 mV by t0 + 1.32 us (the design
+       of this section).
+
+5.9.2 Start-up fault
+~~~~~~~~~~~~~~~~~~~~
+
+The planted fault tests/faults/startup_removed.patch leaves the start-up
+injector out of furl_bias. ``make startup-fault`` runs ota_wake on the faulted
+schematic at every corner, with the figures listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue difference (mV)
+     - Strobe difference (mV)
+     - Caught
+   * - tt
+     - 89.18
+     - 1.80
+     - yes
+   * - ss_cold
+     - 306.15
+     - 340.15
+     - yes
+   * - ss_hot
+     - 50.77
+     - 1.26
+     - yes
+   * - ff_cold
+     - 3.00
+     - 313.59
+     - yes
+   * - ff_hot
+     - 0.214
+     - 0.015
+     - no
+
+Without the injector the loop stays in its zero state for 0.4 to more than
+1.4 us after pd release, except at ff_hot, where leakage starts the joined
+loop within the one-shot and the bench cannot tell the fault from the design.
+That corner is a listed miss of the fault. Sign-off plants the fault as the
+[[fault]] startup_removed, whose command ``make wake-check`` (python3 -m
+furl.checks.wake) runs ota_wake at tt on the schematic and fails when a wake
+row is missed. The wake rows are stretch rows, which no fault can fail in
+sign-off itself.
+
+5.9.3 Mismatch
+~~~~~~~~~~~~~~
+
+Because both runs keep one mismatch sample, the bench also gives the
+wake-up's Monte Carlo. A run of 40 samples at tt (``signoff sim
+signoff/furl.toml ota_wake --schematic --corner tt --samples 40``, outside CI)
+gave the figures below. It is a score, not a gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Sigma
+   * - Residue difference (mV)
+     - -0.483
+     - +0.783
+     - 0.205
+   * - Strobe difference (mV)
+     - -0.122
+     - +0.115
+     - 0.043
+   * - Copy shift of nbs_x2 (mV)
+     - -19.2
+     - +45.7
+     - 12.9
+   * - Copy shift of pbc_x2 (mV)
+     - -16.0
+     - +20.9
+     - 7.9
+   * - Chain error (%)
+     - -7.09
+     - +10.40
+     - 4.35
+
+38 of the 40 samples keep the residue difference within 0.4 mV, and every
+sample keeps the strobe difference within 1 mV. The copy shifts are the steps
+that the lines take when the copies leave, from the mismatch between the
+copies and the units (FURL design review, section 6, G2). On the x2 sink
+reset line that step decays with a time constant of about 0.8 us and is not
+gone when the x2 reset ends. The chain error is mostly the offset of the two
+amplifiers, which the RSD redundancy takes up, and only its nominal value is a
+row. The 0.4 mV row at 40 samples is open as
+``release:study:ota_wake_monte_carlo``.
+
 6. Open items
 =============
 
@@ -3232,9 +3645,20 @@ The following items are not done yet:
 
 - the layouts of furl_ota, furl_ota_hold and furl_bias, their DRC, LVS and
   extracted benches, and the [[fault]] entry of the cascode fault (plan step 5).
-- the ota_wake bench: the start-up from the zero state, the wake-up of every
-  bias line with its copies, and the startup_removed fault. furl_bias has been
-  simulated in its operating point only.
+- ota_wake on the extracted netlists, once the bias and the OTAs are laid
+  out (section 7.8 of the architecture).
+- the wake-up in mismatch: 2 of 40 samples miss the 0.4 mV residue difference
+  (section 5.9.3), and the copies leave steps of 12.9 mV sigma on the x2 sink
+  reset line.
+- the kick at the end of the one-shot on the PMOS cascode lines, about 30 and
+  63 mV at tt, which the wake-up estimate does not contain (section 3.12).
+- the start-up fault at ff_hot, where leakage starts the loop without the
+  injector, so ota_wake cannot catch it there (section 5.9.2).
+- the one-shot, which the stage's sequencer must time from the clock to end
+  90 ns before the hold OTA's first reset ends, with a stated spread (FURL
+  design review, section 6, G3).
+- the power-down leakage of the wake loop, the wake copies and their switches,
+  which the leakage sum of section 3.13 does not list yet.
 - the hold bench's switches, which are ideal elements with a fixed
   on-resistance (section 5.8), so the charge injection of the stage's switches
   is left to the stage benches.
@@ -3245,8 +3669,8 @@ The following items are not done yet:
 - the output common mode, 20 to 37 mV above vcm at tt and at the cold corners
   (section 5.3).
 - the supply current at ff_hot against the 57 uA rule (section 5.6). The
-  sizing code's mean of 61.52 uA misses the 60 uA, and the bench figure gives
-  about 59.4 uA. Two changes that were not tried would take current back: the
+  sizing code's mean of 61.52 uA misses the 60 uA, and the bench figures give
+  about 59.2 uA with the wake charge (section 5.9). Two changes that were not tried would take current back: the
   boosters of furl_ota_hold at one line current instead of three (about
   0.9 uA at ff_hot, with a gate load a fifth of the x2 booster's), and a reset
   of the former x2 feedback capacitor's bottom plate to vcm in the non-overlap

@@ -567,7 +567,9 @@ large-signal model of the hold, and brought the findings in the table below.
        residue difference holds twice the hold error, and it is held to
        0.4 mV.
      - ota_wake at every corner (architecture, section 7.8).
-     - Not written yet, step 4d. Open as ``release:bench:ota_wake``.
+     - Met on the schematic: the residue difference is at most 0.19 mV
+       (ff_hot), held by the wake_residue row (FURL OTA and bias, section 5.9).
+       Extracted with the layout of step 5.
    * - F2
      - On the schematics the folding sources carry 5 to 11 % less than the
        tail at four corners (x2 OTA at ff_hot: 20.9 against 23.5 uA).
@@ -612,7 +614,9 @@ large-signal model of the hold, and brought the findings in the table below.
        design and in the sizing code's line table, and is shrunk or driven at
        matched current density during the wake one-shot.
      - ota_wake, which prints the common-mode node's settling.
-     - Not written yet, step 4d. Open as ``release:bench:ota_wake``.
+     - The x2 common-mode node is within 2 mV 1036 to 1148 ns after pd
+       release, driven by 29 copies of the sink replica during the one-shot
+       (FURL OTA and bias, section 5.9). Its step in mismatch is open (G2).
    * - f1
      - Crossing only the output side of the hold capacitors in the inversion
        cycle closes each capacitor from an output to the wrong OTA input, a
@@ -635,8 +639,8 @@ large-signal model of the hold, and brought the findings in the table below.
        run, within 1 mV.
      - ota_wake, and the strobe error of ota_hold_settle.
      - ota_hold_settle holds a value 2 mV above the threshold within 0.25 mV
-       at the strobe at every corner. ota_wake is open as
-       ``release:bench:ota_wake``.
+       at the strobe at every corner, and ota_wake's strobe difference is at
+       most 0.015 mV, held by the wake_strobe row.
    * - f3
      - The budget table still stated 41.5 uA at tt, 53.5 uA at ff_hot and a
        29 % rise.
@@ -649,3 +653,134 @@ large-signal model of the hold, and brought the findings in the table below.
        sizing code's table still takes the folding sources at the tail
        current, and its mean at ff_hot (60.67 uA) misses the 60 uA. Open as
        ``release:study:ota_current_ff_hot``.
+
+6. Review of the wake-up redesign
+=================================
+
+The first bias did not wake in time on the new ota_wake bench (FURL OTA and
+bias, section 5.9.1). The redesign joins a wake loop to the bias loop during
+the one-shot and gives each line copies at an unchanged current density. One
+reviewer read the requirements and the plan with this change (before the bias
+was drawn), ran leakage, mismatch and injection probes on the first bias, and
+brought the findings in the table below. The fixes were made before the bias
+was drawn, and the runs that cover them are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - The source copies were turned off by their gates alone. A 2 um NMOS
+       at Vgs = 0 leaks 15.3 nA/um at ff_hot, so the copies would add about
+       1.8 uA of static current there and pull the pbf and pbc lines off
+       their levels, and leak in power-down against the 100 nA row.
+     - serious
+     - A drain switch on every copy and on every branch of the wake loop,
+       opened with the one-shot.
+     - ota_ac's supply current at ff_hot, and ota_wake's always-on run.
+     - Fixed: 57.12 uA at ff_hot against 57.32 uA before the redesign. A
+       first drawing without the switches drew 63.9 uA. The power-down
+       leakage of the new devices is not in the leakage sum yet.
+   * - G2
+     - When the copies leave, each line steps by the mismatch between copies
+       and units. The sink replica unit has a sigma of 7.7 mV, and on the x2
+       sink reset line the step decays over about 1 us, so a 3 sigma part
+       could leave about 100 mV on the x2 output common mode. The two-copy
+       bench could not see it.
+     - serious
+     - The bench runs one chain twice, woken and always on, on one mismatch
+       sample, and prints each line's shift with wake held high.
+     - ota_wake with 40 mismatch samples at tt, outside CI (FURL OTA and
+       bias, section 5.9.3).
+     - Measured: 38 of 40 samples within 0.4 mV (worst 0.78 mV), every
+       strobe within 0.13 mV, copy shift of nbs_x2 12.9 mV sigma. Open as
+       ``release:study:ota_wake_monte_carlo``.
+   * - G3
+     - A 400 ns one-shot ends 40 ns before the hold OTA's common-mode reset
+       ends, so the step at its end is stored for the whole hold, and an
+       analog one-shot 10 % long would end on that edge.
+     - serious
+     - The one-shot is 350 ns and ends 90 ns before that reset ends. The
+       stage's sequencer times it from the clock.
+     - ota_wake at every corner.
+     - The strobe difference is at most 0.015 mV and the hold common-mode
+       node is within 2 mV by 556 to 632 ns. The sequencer comes with the
+       stage (step 7), so its timing and spread are open under
+       ``release:cell:furl_stage``.
+   * - G4
+     - If the joins and the wake loop's pulls overlap at the end of the
+       one-shot, the pulls drag the running loop toward its zero state. A
+       probe that pulled the first loop to its rails for 2 ns left it
+       189 ns from its level.
+     - serious
+     - The wake loop's pulls are weak (0.15 / 1 um), so an overlap draws
+       little. No guaranteed gap is generated.
+     - ota_wake, whose wake edge drives both from one inverter.
+     - The loop is within 2 mV 1 ns after the one-shot ends at every corner
+       (351 ns). No overlap case with a wide gap error is run.
+   * - G5
+     - The wake charge was under-counted: each sink replica copy draws two
+       folding units, about 50 uA flow at ff_hot during the one-shot, and the
+       active_current row never sees the charge.
+     - serious
+     - The sizing code counts the wake loop, every copy and two folding units
+       for each replica copy, and ota_wake prints the current that wake adds.
+     - The sizing code's mean current (FURL OTA and bias, section 3.9) and
+       ota_wake's wake_current_ua.
+     - The estimate gives 29.06 and 40.71 uA, the bench 27.96 and 40.02 uA at
+       tt and ff_hot. The wake adds 1.56 uA over a conversion at ff_hot, so
+       the mean with the comparators is about 59.2 uA. Open as
+       ``release:study:ota_current_ff_hot``.
+   * - g1
+     - The diode copies' gates stay on the line after the one-shot and slow
+       it.
+     - minor
+     - The wake-up estimate counts them after the one-shot.
+     - The sizing code's wake table.
+     - Done.
+   * - g2
+     - An rppd of 1/M of the length carries a contact resistance that does
+       not scale, so the wake loop's density is off by about 0.8 %.
+     - minor
+     - The wake loop's rppd is eight copies of the loop's in parallel.
+     - cells/furl_bias.spice.
+     - Done.
+   * - g3
+     - The PMOS cascode copies' own rppd must drop what the shared rppd drops
+       at every corner.
+     - minor
+     - ota_wake prints each line's level with wake held high against its
+       level.
+     - ota_wake's copy_shift figures.
+     - pbc_x2 moves by 0.77 to 1.06 mV and pbc_hold by 0.29 to 1.86 mV over
+       the corners.
+   * - g4
+     - The copies' overlap and switch charge kick the lines at the end of the
+       one-shot, about 5 mV on pbc_x2 by estimate.
+     - minor
+     - The PMOS cascode copies are switched by their gates with a strong
+       pull, and the sink replica copies' slices by their gates.
+     - ota_wake's node times.
+     - The kick is about 30 mV on pbc_x2 and 63 mV on pbc_hold at tt, and
+       the lines are within 2 mV by 729 to 1317 ns. The estimate's charge
+       model misses it, so it is open in signoff/pending as
+       ``release:study:wake_estimate_cascode``.
+   * - g5
+     - The start-up fault was probed at three corners only.
+     - minor
+     - ``make startup-fault`` runs it at every corner.
+     - FURL OTA and bias, section 5.9.2.
+     - Caught at four corners. At ff_hot leakage starts the loop without the
+       injector, a listed miss.
+   * - g6
+     - The wake-up estimate was to be compared at tt only.
+     - minor
+     - It is compared at tt, ss_cold and ff_hot.
+     - tests/test_sizing.py at tt, and FURL OTA and bias, section 3.12.
+     - The slowest line is within 8 % at the three corners.

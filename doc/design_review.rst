@@ -722,8 +722,9 @@ was drawn, and the runs that cover them are named.
      - The wake loop's pulls are weak (0.15 / 1 um), so an overlap draws
        little. No guaranteed gap is generated.
      - ota_wake, whose wake edge drives both from one inverter.
-     - The loop is within 2 mV 1 ns after the one-shot ends at every corner
-       (351 ns). No overlap case with a wide gap error is run.
+     - The loop's gates are within 2 mV 1 to 14 ns after the one-shot ends at
+       every corner. No case with one edge delayed against the other is
+       run.
    * - G5
      - The wake charge was under-counted: each sink replica copy draws two
        folding units, about 50 uA flow at ff_hot during the one-shot, and the

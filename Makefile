@@ -70,27 +70,29 @@ sizing:
 	$(PYTHON) -m furl.sizing | tee build/sizing.txt
 	$(PYTHON) -m furl.sizing.plain
 
-# The planted cascode fault on the schematics: every cascode L at 0.13 um in a
-# copy of the tree, the schematics and netlists made again, and the gain bench
-# run at every corner
+# A planted fault of the schematics: the tree copied to build/$(1), the patch
+# tests/faults/$(2).patch applied, the schematics and netlists made again
+define plant
+	rm -rf build/$(1) && mkdir -p build/$(1)
+	rsync -a --exclude build --exclude .git ./ build/$(1)/
+	cd build/$(1) && patch -p1 --quiet < tests/faults/$(2).patch
+	cd build/$(1) && $(PYTHON) -m furl.schematic && $(PYTHON) -m furl.netlist --out cells
+endef
+
+# The planted cascode fault: every cascode L at 0.13 um, the gain bench run at
+# every corner
 ota-fault:
-	rm -rf build/fault && mkdir -p build/fault
-	rsync -a --exclude build --exclude .git ./ build/fault/
-	cd build/fault && patch -p1 --quiet < tests/faults/ota_cascode_l_min.patch
-	cd build/fault && $(PYTHON) -m furl.schematic && $(PYTHON) -m furl.netlist --out cells
+	$(call plant,fault,ota_cascode_l_min)
 	cd build/fault && signoff sim signoff/furl.toml ota_ac --schematic | tee ../ota_fault.txt
+
+# The planted start-up fault: furl_bias without its injector, woken at every corner
+startup-fault:
+	$(call plant,startup,startup_removed)
+	cd build/startup && signoff sim signoff/furl.toml ota_wake --schematic | tee ../startup_fault.txt
 
 # ota_wake on the schematic at tt, held to its rows (the start-up fault's check)
 wake-check:
 	$(PYTHON) -m furl.checks.wake
-
-# The planted start-up fault: furl_bias without its injector, woken at every corner
-startup-fault:
-	rm -rf build/startup && mkdir -p build/startup
-	rsync -a --exclude build --exclude .git ./ build/startup/
-	cd build/startup && patch -p1 --quiet < tests/faults/startup_removed.patch
-	cd build/startup && $(PYTHON) -m furl.schematic && $(PYTHON) -m furl.netlist --out cells
-	cd build/startup && signoff sim signoff/furl.toml ota_wake --schematic | tee ../startup_fault.txt
 
 # ============================================================================
 # Sign-off and tests

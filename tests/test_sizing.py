@@ -20,6 +20,13 @@ ROOT  = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "furl" / "sizing" / "sizes.json"
 BENCH = ROOT / "tests" / "cases" / "ota_wake_tt.txt"
 
+# A bench line of fixed figures for the reader's own cases, apart from the
+# committed bench figures, which follow the design
+SAMPLE = ("time_loop_nmos_ns=351.01  time_loop_pmos_ns=350.81  time_tail_x2_ns=470.64  time_fold_x2_ns=499.04  "
+          "time_cascode_x2_ns=1169.4  time_sink_x2_ns=1193.8  time_cm_x2_ns=1092.8  time_tail_hold_ns=405.27  "
+          "time_fold_hold_ns=351.21  time_cascode_hold_ns=843.04  time_sink_hold_ns=515.64  "
+          "time_cm_hold_ns=555.84  time_booster_tail_ns=275.29  time_booster_reference_ns=356.47")
+
 
 @pytest.fixture(scope="module")
 def corners():
@@ -291,8 +298,7 @@ def bench_file(tmp_path, text):
 
 @pytest.mark.parametrize("sink, common, expected", [(900, 700, 900e-9), (700, 900, 900e-9)])
 def test_bench_common_mode_counts_with_its_sink_line(tmp_path, sink, common, expected):
-    text = BENCH.read_text().splitlines()[1]
-    text = text.replace("time_sink_x2_ns=1193.8", f"time_sink_x2_ns={sink}")
+    text = SAMPLE.replace("time_sink_x2_ns=1193.8", f"time_sink_x2_ns={sink}")
     text = text.replace("time_cm_x2_ns=1092.8", f"time_cm_x2_ns={common}")
     assert wake.bench_times(bench_file(tmp_path, text))["nbs_x2"] == pytest.approx(expected)
 
@@ -305,7 +311,7 @@ def test_bench_common_mode_counts_with_its_sink_line(tmp_path, sink, common, exp
     ("time_cm_hold_ns=555.84", "time_cm_hold_ns=nan", "no positive number"),
 ])
 def test_bench_figures_missing_or_garbled_fail(tmp_path, old, new, message):
-    text = BENCH.read_text().splitlines()[1].replace(old, new)
+    text = SAMPLE.replace(old, new)
     with pytest.raises(SizingError, match=message):
         wake.bench_times(bench_file(tmp_path, text))
 

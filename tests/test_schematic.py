@@ -158,6 +158,18 @@ def test_a_line_lacking_its_copies_is_refused(data):
 
 
 @pytest.mark.parametrize("keys", [
+    ("lines", "nbt_x2", "switch_n"),
+    ("sink_replicas", "nbs_hold", "switch_p"),
+    ("replicas", "pbc_x2", "switch_n"),
+    ("wake_loop", "switch_p"),
+])
+def test_copies_lacking_their_drain_switches_are_refused(data, keys):
+    changed = without(data, "cells", "furl_bias", *keys)
+    with pytest.raises(schematic.SchematicError, match=r"\.".join(keys[-2:])):
+        schematic.cells(changed)
+
+
+@pytest.mark.parametrize("keys", [
     ("cells", "furl_bias", "wake_loop", "multiple"),
     ("cells", "furl_bias", "lines", "nbt_hold", "multiple"),
     ("cells", "furl_bias", "sink_replicas", "nbs_x2", "multiple"),

@@ -152,7 +152,7 @@ table below.
        unmet with this analysis, because it needs gain boosting.
      - The ota_dc_gain row at every corner (ota_ac bench) and the gain_error
        stretch row.
-     - ota_ac runs on the schematic at every corner (70.4 dB at ff_hot) and
+     - ota_ac runs on the schematic at every corner (70.3 dB at ff_hot) and
        runs extracted from step 5, open as ``furl:spec:ota_dc_gain``.
        gain_error comes with steps 7 and 8, open as ``release:row:gain_error``.
    * - m3
@@ -229,7 +229,7 @@ which L1 is the project's own entry of the first.
        gain table with the faulted gain, and the ota_cascode_l_min fault
        entry.
      - The gain table is printed, and ota_ac runs on the schematic at every
-       corner (70.4 dB at ff_hot). ota_ac runs extracted and the fault entry
+       corner (70.3 dB at ff_hot). ota_ac runs extracted and the fault entry
        comes with step 5. Open as ``furl:spec:ota_dc_gain`` and
        ``release:fault:ota_cascode_l_min``.
    * - C3
@@ -581,7 +581,7 @@ large-signal model of the hold, and brought the findings in the table below.
        text gives the schematic figures (39.8 uA at tt, 56.4 uA at ff_hot).
      - ota_settle at every corner, the folding-to-tail ratio per corner, and
        stage_power for the current.
-     - ota_settle meets its 330 ns at every corner (326.4 ns at ss_cold with
+     - ota_settle meets its 330 ns at every corner (326.3 ns at ss_cold with
        the capacitor corner and the extracted array's summing-node load). The
        ratio per corner is not printed yet. Open as
        ``release:study:folding_ratio``, and the current as
@@ -627,7 +627,7 @@ large-signal model of the hold, and brought the findings in the table below.
        summing node.
      - The inversion runs of ota_hold_settle, held by the hold_static_error
        row, and stage_conversion.
-     - The inversion cycle holds the negated x2 output within 0.041 % at
+     - The inversion cycle holds the negated x2 output within 0.042 % at
        every corner on the schematic. stage_conversion comes with step 7,
        open as ``release:bench:stage_conversion``.
    * - f2
@@ -648,10 +648,11 @@ large-signal model of the hold, and brought the findings in the table below.
      - The text gives the schematic figures, and the sizing code prints the
        table from operating points that match the schematics.
      - ota_ac's supply current at every corner, and stage_power.
-     - The schematic figures are in FURL OTA and bias, section 5.6 (40.46 uA
-       at tt, 57.32 uA at ff_hot, with the hold OTA at 18 line currents). The
-       sizing code's table still takes the folding sources at the tail
-       current, and its mean at ff_hot (60.67 uA) misses the 60 uA. Open as
+     - The schematic figures are in FURL OTA and bias, section 5.6 (40.47 uA
+       at tt, 57.12 uA at ff_hot, with the hold OTA at 18 line currents and
+       the wake drive of section 6). The sizing code's table still takes the
+       folding sources at the tail current, and its mean at ff_hot with the
+       wake charge (61.52 uA) misses the 60 uA. Open as
        ``release:study:ota_current_ff_hot``.
 
 6. Review of the wake-up redesign

@@ -2656,48 +2656,48 @@ are equal, because the schematic is symmetric.
      - 74.01
      - 90.1
      - 4.28
-     - 2.25
+     - 2.30
      - 74.34
      - 88.7
-     - 40.46
+     - 40.47
    * - ss_cold
      - 76.04
      - 76.44
      - 90.2
      - 3.62
-     - 4.22
+     - 4.23
      - 76.46
      - 88.9
      - 26.39
    * - ss_hot
-     - 71.68
+     - 71.67
      - 72.33
      - 90.3
      - 3.72
-     - 0.71
+     - 0.76
      - 72.69
      - 88.9
-     - 42.89
+     - 42.90
    * - ff_cold
      - 75.32
      - 75.75
      - 89.9
-     - 5.04
-     - 3.79
+     - 5.05
+     - 3.81
      - 75.94
      - 88.4
-     - 36.15
+     - 36.16
    * - ff_hot
-     - 70.39
-     - 71.16
+     - 70.32
+     - 71.09
      - 90.2
-     - 4.98
-     - -0.93
-     - 71.40
-     - 88.5
-     - 57.32
+     - 4.93
+     - 1.50
+     - 71.37
+     - 88.6
+     - 57.12
 
-The smallest gain, 70.4 dB at ff_hot, meets the 60 dB of the ota_dc_gain row
+The smallest gain, 70.3 dB at ff_hot, meets the 60 dB of the ota_dc_gain row
 on the schematic, and the smallest phase margin, 89.9 degrees at ff_cold, meets
 the project's ota_phase_margin row of 60 degrees. The loop has one dominant
 pole in the measured range, and the booster doublets lie beyond the loop's
@@ -2740,30 +2740,37 @@ steps give the same figures, because the schematic is symmetric.
      - 265.1
      - 359.59
      - -0.115
-     - 20.0
+     - 20.3
    * - ss_cold
-     - 326.4
+     - 326.3
      - 359.69
      - -0.085
      - 30.9
    * - ss_hot
      - 309.2
      - 359.52
-     - -0.133
-     - 6.6
+     - -0.134
+     - 6.9
    * - ff_cold
      - 224.1
      - 359.64
      - -0.101
-     - 36.6
+     - 36.7
    * - ff_hot
-     - 222.8
-     - 359.43
-     - -0.160
-     - -2.2
+     - 224.0
+     - 359.36
+     - -0.177
+     - 20.5
+
+The figures are those of the bias of section 1.5. With the first bias ff_hot
+gave 222.8 ns and an output common mode 2.2 mV below vcm. Its off wake copies
+leaked about 2 nA into each NMOS line at ff_hot (operating points of furl_bias
+with both netlists), which the drain switches of the new wake drive remove, so
+the x2 sink reset line now sits 1.7 mV lower there and the common mode about
+23 mV higher.
 
 Every corner meets the project's ota_settling row of 330 ns on the schematic.
-ss_cold is the slowest, with 3.6 ns left. The earlier bench, with ideal 250 fF
+ss_cold is the slowest, with 3.7 ns left. The earlier bench, with ideal 250 fF
 capacitors, 70 fF on each summing node and a reset phase that ended 10 ns
 before the step, gave 260.4 ns at tt, 315.5 ns at ss_cold, 298.8 ns at ss_hot,
 223.6 ns at ff_cold and 221.9 ns at ff_hot. Three changes were made in turn,
@@ -2772,10 +2779,10 @@ at the precision of the table. The capacitors drawn from cap_cmim half units,
 10 % larger at the ss corners (wcs) and 10 % smaller at the ff corners (bcs),
 gave 260.4, 321.2, 304.0, 219.9 and 218.4 ns. The 90 fF of the extracted array
 on each summing node, against 70 fF before, lowers the feedback factor and gave
-the figures of the table. The margin of 3.6 ns at ss_cold is thin for a
+the figures of the table. The margin of 3.7 ns at ss_cold is thin for a
 schematic budget that must hold after extraction, and it stays an open item
-(section 6). The output common mode settles 20 to 37 mV above vcm at tt and at the
-cold corners. That is the sink gate step of
+(section 6). The output common mode settles 20 to 37 mV above vcm at every
+corner but ss_hot (6.9 mV). That is the sink gate step of
 section 5.2 divided by the common-mode loop's division of about eight, because
 the sink reset line's replica runs its sink finger at its own gate voltage,
 while the boosters hold the sinks' drains at vbr, which lies 79 mV below that
@@ -2819,11 +2826,11 @@ below, the estimates from sections 3.2 and 3.11.
      - 76.04
      - 73.8
      - 2.2
-     - 326.4
+     - 326.3
      - 286.8
      - +13.8 %
    * - ss_hot
-     - 71.68
+     - 71.67
      - 69.8
      - 1.9
      - 309.2
@@ -2837,12 +2844,12 @@ below, the estimates from sections 3.2 and 3.11.
      - 216.4
      - +3.6 %
    * - ff_hot
-     - 70.39
+     - 70.32
      - 68.4
-     - 2.0
+     - 1.9
+     - 224.0
      - 222.8
-     - 222.8
-     - +0.0 %
+     - +0.5 %
 
 The bench's gain exceeds the estimate at every corner and by more than 3 dB at
 ff_cold. The folding sources of the schematic carry less than the sizing code
@@ -2873,42 +2880,42 @@ the bench against the estimate.
      - Inversion cycle, sizing code (ns)
      - Difference
    * - tt
-     - 258.51
+     - 258.50
      - 241.4
      - +7.1 %
-     - 293.68
+     - 293.66
      - 275.8
      - +6.5 %
    * - ss_cold
-     - 364.73
+     - 364.68
      - 320.3
      - +13.9 %
-     - 425.65
+     - 425.60
      - 377.0
      - +12.9 %
    * - ss_hot
-     - 298.70
+     - 298.74
      - 275.7
-     - +8.3 %
-     - 335.39
+     - +8.4 %
+     - 335.43
      - 311.8
      - +7.6 %
    * - ff_cold
-     - 228.00
+     - 227.94
      - 215.0
      - +6.0 %
-     - 263.48
+     - 263.37
      - 249.1
-     - +5.8 %
+     - +5.7 %
    * - ff_hot
-     - 196.07
+     - 198.13
      - 191.3
-     - +2.5 %
-     - 218.19
+     - +3.6 %
+     - 220.36
      - 213.4
-     - +2.2 %
+     - +3.3 %
 
-The bench is 2 to 14 % slower than the estimate at every corner, inside the
+The bench is 3 to 14 % slower than the estimate at every corner, inside the
 20 %. From the first to the inversion cycle the bench rises by 35.2 ns at tt
 and the estimate by 34.4 ns, which is the slewing of the charge-sharing start.
 The estimate leaves out the OTA's own output capacitance and takes the whole
@@ -3144,7 +3151,7 @@ because the schematic is symmetric, so each column gives one of them.
      - met
    * - ss_cold
      - 364.7
-     - 414.7
+     - 414.6
      - 425.6
      - 282.4
      - met
@@ -3155,16 +3162,16 @@ because the schematic is symmetric, so each column gives one of them.
      - 266.3
      - met
    * - ff_cold
-     - 228.0
-     - 256.9
-     - 263.5
-     - 180.3
+     - 227.9
+     - 256.8
+     - 263.4
+     - 180.2
      - met
    * - ff_hot
-     - 196.1
-     - 214.6
-     - 218.2
-     - 177.7
+     - 198.1
+     - 216.7
+     - 220.4
+     - 179.7
      - met
 
 Every corner meets the project's hold_settling row of 450 ns on the schematic,
@@ -3198,19 +3205,19 @@ cycle, which holds -R.
      - Strobe, near the threshold
      - Output common mode
    * - tt
-     - -0.108
+     - -0.109
      - +0.109
      - 0.027
      - -0.53
      - +1.73
      - -0.038
-     - 11.8
+     - 11.7
    * - ss_cold
      - -0.081
-     - +0.082
+     - +0.081
      - 0.020
-     - -8.85
-     - +43.38
+     - -8.84
+     - +43.33
      - -0.245
      - 15.3
    * - ss_hot
@@ -3218,7 +3225,7 @@ cycle, which holds -R.
      - +0.131
      - 0.033
      - -1.53
-     - +4.20
+     - +4.21
      - -0.160
      - 6.4
    * - ff_cold
@@ -3227,18 +3234,18 @@ cycle, which holds -R.
      - 0.023
      - -0.16
      - +0.70
-     - -0.006
-     - 18.4
-   * - ff_hot
-     - -0.166
-     - +0.161
-     - 0.041
-     - -0.04
-     - +0.10
      - -0.005
-     - 6.6
+     - 18.1
+   * - ff_hot
+     - -0.170
+     - +0.161
+     - 0.042
+     - -0.05
+     - +0.12
+     - -0.006
+     - 10.9
 
-The held value falls short of the sampled one by 0.020 to 0.041 %, and the
+The held value falls short of the sampled one by 0.020 to 0.042 %, and the
 inversion cycle holds the negated x2 output with the same error, well inside
 the 0.1 % band of the project's hold_static_error row. The static error is a
 second simulation of the hold OTA's gain: 0.0272 % at tt with a feedback factor
@@ -3666,7 +3673,7 @@ The following items are not done yet:
   so a fully steered pair takes the difference from the cascode branch while
   slewing. A diode finger run at the folding source's Vds would restore the
   whole tail current, at about 1 uA more at tt.
-- the output common mode, 20 to 37 mV above vcm at tt and at the cold corners
+- the output common mode, 20 to 37 mV above vcm at every corner but ss_hot
   (section 5.3).
 - the supply current at ff_hot against the 57 uA rule (section 5.6). The
   sizing code's mean of 61.52 uA misses the 60 uA, and the bench figures give
@@ -3677,7 +3684,7 @@ The following items are not done yet:
   before the inversion cycle's hold, which removes the 11 to 17 % of section 5.8
   and would let the hold return to 16 line currents. The second changes the
   stage's switch sequence and needs a design review first.
-- the settling margin of furl_ota at ss_cold, 3.6 ns against the 330 ns row
+- the settling margin of furl_ota at ss_cold, 3.7 ns against the 330 ns row
   with the extracted array's 90 fF on each summing node (section 5.3).
 - the ota_ac bench's network capacitors, which are ideal elements, so its
   unity gain and phase margin do not follow the capacitor corner. Its gains do

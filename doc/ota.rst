@@ -2094,7 +2094,8 @@ currents and then settles with its own time constant C / gm divided by M. When
 the one-shot ends, the copies leave and put a charge on the line. That charge
 is an estimate made of three parts:
 
-- half the channel charge of each wake switch that opens on the line,
+- half the channel charge of each wake switch that opens on the line, at the
+  width that the sizes file gives it,
 - the channel charge that diode and sink copies take from the line as their
   drains fall to their sources (their gate capacitance over their gm/ID),
 - on a PMOS cascode line, the current that the replica copies keep sourcing
@@ -2128,46 +2129,51 @@ the kick of its end are counted toward the power-down rail.
      - Time (ns)
    * - nbt_x2
      - 6
+     - 0.161
      - 447
      - 349
      - 349
      - 0.258
      - 42
      - 0.00
-     - 4.82
-     - 456
+     - 6.23
+     - 487
    * - pbf_x2
      - 16
+     - 0.161
      - 867
      - 679
      - 679
      - 0.426
      - 42
      - 0.00
-     - 5.05
-     - 592
+     - 6.63
+     - 664
    * - pbc_x2
      - 10
+     - 0.484
      - 1159
      - 726
      - 726
      - 0.550
      - 42
      - 0.00
-     - 2.00
-     - 164
+     - 2.34
+     - 397
    * - nbs_x2
      - 30
+     - 0.161
      - 2942
      - 2942
      - 397
      - 0.244
      - 106
      - 0.35
-     - 7.32
-     - 1078
+     - 8.01
+     - 1090
    * - nbt_hold
      - 2
+     - 0.161
      - 102
      - 71
      - 71
@@ -2178,6 +2184,7 @@ the kick of its end are counted toward the power-down rail.
      - 396
    * - pbf_hold
      - 4
+     - 0.161
      - 194
      - 136
      - 136
@@ -2188,26 +2195,29 @@ the kick of its end are counted toward the power-down rail.
      - 419
    * - pbc_hold
      - 6
+     - 0.161
      - 253
      - 146
      - 146
      - 0.550
      - 42
      - 0.00
-     - 2.00
-     - 164
+     - 2.34
+     - 397
    * - nbs_hold
      - 10
+     - 0.161
      - 609
      - 609
      - 132
      - 0.244
      - 112
      - 0.01
-     - 11.26
-     - 499
+     - 12.09
+     - 502
    * - pbb
      - 1
+     - 0.161
      - 81
      - 81
      - 81
@@ -2239,37 +2249,37 @@ The times at every corner are listed below in ns.
      - 168
      - 160
    * - nbt_x2
+     - 487
      - 456
-     - 423
-     - 484
-     - 432
-     - 485
-     - 451
-     - 461
+     - 514
+     - 464
+     - 515
+     - 481
+     - 494
    * - pbf_x2
-     - 592
-     - 517
-     - 643
-     - 538
-     - 637
-     - 598
-     - 581
+     - 664
+     - 579
+     - 704
+     - 624
+     - 708
+     - 681
+     - 632
    * - pbc_x2
-     - 164
+     - 397
      - 218
-     - 467
-     - 145
      - 453
-     - 351
+     - 374
+     - 510
+     - 466
      - 160
    * - nbs_x2
-     - 1078
-     - 1286
-     - 1145
-     - 1023
-     - 1122
-     - 1080
-     - 1078
+     - 1090
+     - 1288
+     - 1155
+     - 1037
+     - 1133
+     - 1090
+     - 1091
    * - nbt_hold
      - 396
      - 390
@@ -2287,21 +2297,21 @@ The times at every corner are listed below in ns.
      - 423
      - 411
    * - pbc_hold
-     - 164
+     - 397
      - 230
-     - 467
-     - 154
      - 453
-     - 351
+     - 374
+     - 510
+     - 466
      - 160
    * - nbs_hold
-     - 499
-     - 493
-     - 520
-     - 480
-     - 517
-     - 499
-     - 500
+     - 502
+     - 495
+     - 523
+     - 484
+     - 519
+     - 502
+     - 503
    * - pbb
      - 383
      - 545
@@ -2325,24 +2335,24 @@ figures from ``signoff sim signoff/furl.toml ota_wake --schematic --corner C``.
      - ota_wake, slowest node (ns)
      - Difference
    * - tt
-     - 1078 (nbs_x2)
+     - 1090 (nbs_x2)
      - 1177 (nbs_x2)
-     - -8 %
+     - -7 %
    * - ss_cold
-     - 1286 (nbs_x2)
+     - 1288 (nbs_x2)
      - 1294 (pbc_x2, nbs_x2 1288)
-     - -1 %
+     - -0.5 %
    * - ff_hot
-     - 1122 (nbs_x2)
+     - 1133 (nbs_x2)
      - 1217 (pbc_x2, nbs_x2 1192)
-     - -8 %
+     - -7 %
 
 The test suite holds the estimate's slowest line at tt within 30 % of the
 bench's, from the bench figures in tests/cases/ota_wake_tt.txt. The estimate
-misses the PMOS cascode lines by a factor of about 7 at tt: 164 ns against
+misses the PMOS cascode lines by a factor of about 3 at tt: 397 ns against
 1174 ns for pbc_x2 on the bench. On the bench these lines take a kick of about
 30 mV (pbc_x2) and 63 mV (pbc_hold) at the end of the one-shot, which the
-estimate's charge model (2 mV) does not contain, and which then decays through
+estimate's charge model (2.3 mV) does not contain, and which then decays through
 the shared replica rppd. The bench's loop figure, 351 ns at tt, is set by the
 disturbance at the end of the one-shot, which the estimate leaves out.
 

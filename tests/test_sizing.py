@@ -416,11 +416,11 @@ def test_one_shot_by_hand():
 def test_switch_charge_pushes_toward_the_rail(corners):
     tables = corners[0]["tt"].tables
     own = sizes_data()["cells"]["furl_bias"]
-    low = wake.switch_charge(tables, own, 0.25, 1.2, True)
-    high = wake.switch_charge(tables, own, 0.95, 1.2, False)
+    low = wake.switch_charge(tables, (own["wake_n"], own["wake_p"]), 0.25, 1.2, True)
+    high = wake.switch_charge(tables, (own["wake_n"], own["wake_p"]), 0.95, 1.2, False)
     assert 0.05e-15 < low < 1e-15
     assert 0.05e-15 < high < 1e-15
-    assert wake.switch_charge(tables, own, 0.25, 1.2, False) == pytest.approx(-low)
+    assert wake.switch_charge(tables, (own["wake_n"], own["wake_p"]), 0.25, 1.2, False) == pytest.approx(-low)
 
 
 def test_gate_charge_below_the_operating_capacitance(corners):

@@ -31,15 +31,13 @@ SINKS    = {"nbs_x2": "x2", "nbs_hold": "hold"}
 CASCODES = {"pbc_x2": "x2", "pbc_hold": "hold"}
 SHIFTS   = {"x2": "furl_ota", "hold": "furl_ota_hold"}
 
-# Transmission gates that open on each kind of line at the one-shot's end, as
-# furl/schematic.py places them: the drain switches of the source and diode
-# copies, the gate switch of the sink replica copies on the folding and tail
-# lines, the sink copies' drain switch, and on a PMOS cascode line the gate
-# switch of its replica copies and the drain switch of their sources.
+# Transmission gates that open on each line at the one-shot's end are counted
+# where furl/schematic.py places them: the drain switches of the source and
+# diode copies (sized with their current), the gate switches of the sink
+# replica copies on the folding, tail and PMOS cascode lines, the sink copies'
+# drain switch, and on a PMOS cascode line the gate switch of its replica
+# copies and the drain switch of their sources.
 GATES_OF_COPIES = 2
-GATE_OF_REPLICA = 1
-GATES_OF_SINK   = 1
-GATES_OF_CASCODE = 2
 
 # ota_wake figures that belong to each line; a common-mode node counts with
 # its sink reset line
@@ -155,19 +153,29 @@ def strongest(tables, kind, length):
     return table.at(length, vds, table.floor(length, vds))
 
 
-def switch_charge(tables, own, level, vdd, toward_vss):
+def switch_charge(tables, switches, level, vdd, toward_vss):
     """Half the channel charge of one transmission gate at the line level, toward the rail.
+
+    switches is the gate's NMOS and PMOS device of the sizes file.
 
     The NMOS half injects electrons and the PMOS half holes, so on a line at
     VSS in power-down the NMOS half pushes toward the rail and the PMOS half
     away from it, and the reverse on a line at VDD. Their overlap charges cancel.
     """
     charges = {}
-    for kind, item, overdrive in (("nmos", own["wake_n"], lambda row: vdd - level - row["vth"]),
-                                  ("pmos", own["wake_p"], lambda row: level - row["vth"])):
+    for kind, item, overdrive in (("nmos", switches[0], lambda row: vdd - level - row["vth"]),
+                                  ("pmos", switches[1], lambda row: level - row["vth"])):
         row = strongest(tables, kind, item["l"])
         charges[kind] = 0.5 * row["cgg_w"] * item["w"] * max(overdrive(row), 0.0)
     return charges["nmos"] - charges["pmos"] if toward_vss else charges["pmos"] - charges["nmos"]
+
+
+def gate_switch(own):
+    return own["wake_n"], own["wake_p"]
+
+
+def drain_switch(item):
+    return need(item, "switch_n"), need(item, "switch_p")
 
 
 def pull_current(tables, item, vdd):
@@ -365,10 +373,10 @@ def reference_lines(data, corner, targets, unit):
             gates.append(Gate(ota_device(data, level, role), ota_currents(data, targets, level,
                                                                          corner.scale)[role], vds,
                               2 if role == "fold" else 1))
-        switches = 0
+        switches = []
         if multiple > 1:
             gates.append(Gate(item["diode_copies"], (multiple - 1) * unit, vds))
-            switches += GATES_OF_COPIES
+            switches += GATES_OF_COPIES * [drain_switch(item)]
         sink = f"nbs_{level}"
         if role in ("tail", "fold"):
             replica = own["sink_replicas"][sink]
@@ -377,9 +385,10 @@ def reference_lines(data, corner, targets, unit):
             if replica["multiple"] > 1:
                 gates.append(Gate(replica["copies"][role], (replica["multiple"] - 1) * units * unit, vds,
                                   leaves="one_shot"))
-                switches += GATE_OF_REPLICA
+                switches.append(gate_switch(own))
         result = line(tables, name, gates, diode, unit, multiple, targets.vdd)
-        kick = switches * switch_charge(tables, own, result.level, targets.vdd, result.toward_vss)
+        kick = sum(switch_charge(tables, switch, result.level, targets.vdd, result.toward_vss)
+                   for switch in switches)
         if multiple > 1:
             copies = point(tables, item["diode_copies"], (multiple - 1) * unit, vds)
             kick += copies.cgg / copies.gm_id
@@ -408,7 +417,7 @@ def sink_lines(data, corner, targets, unit):
                       capacitors=[(shift * corner.cap_scale, "reset")])
         if multiple > 1:
             copies = point(tables, replica["copies"]["sink"], (multiple - 1) * unit, vds)
-            result.kick = (GATES_OF_SINK * switch_charge(tables, own, result.level, targets.vdd, True)
+            result.kick = (switch_charge(tables, drain_switch(replica), result.level, targets.vdd, True)
                            + copies.cgg / copies.gm_id)
         result.reset_end = RESET_ENDS[level]
         found[name] = result
@@ -451,7 +460,9 @@ def cascode_lines(data, corner, targets, unit, drop):
             # current falling about linearly meanwhile.
             copies = point(tables, item["diode_copies"], (multiple - 1) * current, vds)
             release = copies.cgg * (drop + 1 / copies.gm_id) / pull
-            result.kick = (GATES_OF_CASCODE * switch_charge(tables, own, result.level, targets.vdd, False)
+            switches = [gate_switch(own), drain_switch(item)] + [gate_switch(own)] * (slices > 0)
+            result.kick = (sum(switch_charge(tables, switch, result.level, targets.vdd, False)
+                               for switch in switches)
                            + 0.5 * (multiple - 1) * current * release)
         found[name] = result
     return found

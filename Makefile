@@ -12,9 +12,9 @@ CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells schematics layout check ratio tables sizing ota-fault startup-fault wake-check signoff compare test clean
+.PHONY: all setup netlists cells schematics composition layout check ratio tables sizing ota-fault startup-fault wake-check signoff compare test clean
 
-all: netlists layout check ratio signoff compare
+all: netlists composition layout check ratio signoff compare
 
 # ============================================================================
 # Set-up
@@ -38,9 +38,13 @@ netlists:
 cells:
 	$(PYTHON) -m furl.netlist --out cells
 
-# OTA and bias schematics from the sizing code's sizes file
+# OTA, primitive variant and bias schematics from the sizing code's sizes file
 schematics:
 	$(PYTHON) -m furl.schematic
+
+# Every OTA device inside an instance of a primitive that its generator can draw
+composition:
+	$(PYTHON) -m furl.checks.composition
 
 layout: $(GDS)
 

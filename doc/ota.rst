@@ -59,8 +59,8 @@ dissertation "Systematic design of analog low-power circuits in CMOS using a
 capacitive sensor readout", in the full-reset form of section 5.2 of the
 architecture. A sense capacitor of 100 fF runs from each output to the sense
 node, and the level-shift capacitor runs from the sense node to the sink gates.
-Its value equals the gate capacitance of both sinks at tt (1.27 pF in furl_ota,
-0.24 pF in furl_ota_hold). While rst is high, small transmission gates tie the
+Its value is close to the gate capacitance of both sinks at tt (1.30 pF in
+furl_ota, 0.20 pF in furl_ota_hold, section 2.1). While rst is high, small transmission gates tie the
 sense node to vcm and the sink gates to the sink reset line nbs of furl_bias.
 The stage holds the outputs at vcm in the same phase, so every reset restores
 the whole charge. When rst falls, an output common mode above vcm moves the sink
@@ -82,8 +82,8 @@ The sample-and-hold OTA is a cell of its own, furl_ota_hold, with the circuit of
 furl_ota. It is sized at its own currents for the same gm/ID of every role, so
 both cells run at the same current densities (FURL design review, section 4,
 E3). Its input pair has four fingers of 0.6 / 0.5 um per half, against the
-5 / 0.5 um units of furl_diffpair in furl_ota, and it is drawn from two kit
-devices. The boosters are the same in both cells and share the booster tail
+5 / 0.5 um units of furl_diffpair in furl_ota, and it is a variant of
+furl_diffpair at that size (section 5.10). The boosters are the same in both cells and share the booster tail
 line and vbr. Each cell has its own tail, folding-source, sink reset and PMOS
 cascode lines. The currents of the two cells at tt are listed below.
 
@@ -483,8 +483,8 @@ listed below, with the current of one device.
      - sg13_lv_pmos
      - 0.7
      - 1
-     - 1
-     - 0.7
+     - 2
+     - 0.35
      - 16
      - 0.25
    * - booster_load
@@ -566,8 +566,8 @@ targets are those of furl_ota.
    * - booster_input
      - 0.7
      - 1
-     - 1
-     - 0.7
+     - 2
+     - 0.35
      - 0.25
    * - booster_load
      - 0.15
@@ -603,13 +603,13 @@ drawn from it. The devices of each OTA beyond its roles are listed below.
      - furl_ota_hold
    * - CMFB sense capacitor, one on each output
      - cap_cmim
-     - 8.115 x 8.115 um, 100 fF
-     - 8.115 x 8.115 um, 100 fF
+     - 2 units, 100 fF
+     - 2 units, 100 fF
    * - CMFB level-shift capacitor
      - cap_cmim
-     - 29.085 x 29.085 um, 1.27 pF
-     - 12.565 x 12.565 um, 239 fF
-   * - CMFB reset switches and their inverter
+     - 26 units, 1.30 pF
+     - 4 units, 200 fF
+   * - CMFB reset switches, each with its own inverter
      - sg13_lv_nmos and sg13_lv_pmos
      - 0.5 / 0.13 um
      - 0.5 / 0.13 um
@@ -618,8 +618,12 @@ drawn from it. The devices of each OTA beyond its roles are listed below.
      - 0.5 / 0.13 um
      - 0.5 / 0.13 um
 
-The level-shift capacitor equals the gate capacitance of both sinks at tt, so
-the sink gates take half of the sense node's movement.
+The capacitors are built from one unit of 5.725 x 5.725 um (50 fF at tt) in a
+furl_cap_array variant, which places each capacitor as an even number of units.
+The level-shift capacitor is the even unit count nearest to the gate capacitance
+of both sinks at tt (1.27 pF in furl_ota, 0.24 pF in furl_ota_hold), so the sink
+gates take about half of the sense node's movement. The booster input devices
+have two fingers each, because furl_diffpair crosses each half over two rows.
 
 2.2 Bias generator
 ------------------
@@ -2539,20 +2543,30 @@ with a trnoise run (section 7.5 of the architecture) is not made yet.
 
 ``python3 -m furl.schematic`` (``make schematics``) reads the sizes file and
 writes xschem/furl_ota, furl_ota_hold and furl_bias, each as a schematic and a
-symbol. Every device is placed on a grid with a net label on each pin, as in the
-drawn primitives, and every size comes from the sizes file. furl_ota places
-furl_diffpair, whose devices must equal the sizes file's input pair, and kit
-devices. ``python3 -m furl.netlist`` netlists the schematics into cells/, where
-the definition of a placed project cell is left to that cell's own netlist, and
-sign-off holds the committed netlists equal to fresh ones. ``python3 -m
-furl.schematic --check`` fails when a committed schematic differs from what the
-sizes file gives, and the tests run it.
+symbol, and the primitive variants that the two OTA cells place in
+xschem/variants. Every device is placed on a grid with a net label on each pin,
+as in the drawn primitives, and every size comes from the sizes file.
+``python3 -m furl.netlist`` netlists the schematics into cells/. The definition
+of a placed project cell is left to that cell's own netlist, and the variants
+that an OTA cell places follow it in its netlist. Sign-off holds the committed
+netlists equal to fresh ones. ``python3 -m furl.schematic --check`` fails when a
+committed schematic differs from what the sizes file gives, and the tests run
+it.
+
+The OTA cells contain no kit device of their own. Every device sits in an
+instance of one of the five primitives (section 5.10), either the primitive's
+signed-off cell itself or a variant of it: a cell named PRIMITIVE__LEVEL_ROLE
+(furl_mirror_cascode__x2_fold, for example) with the primitive's topology for
+one option set, the sizes of its role and the row-end dummies of its generator.
+Each variant comes with the case that its generator draws it from.
 
 The generator refuses a sizes file that is missing, that does not parse, or
 that lacks an entry a schematic reads, and a device with no positive size, with
 a model other than sg13_lv_nmos or sg13_lv_pmos, or an input pair other than
-furl_diffpair's. Each refusal names the file and the entry, and
-tests/test_schematic.py holds a case for each.
+furl_diffpair's. It also refuses a capacitor whose unit count is not even, the
+capacitors of one array with units of unequal size, a cascode of the other
+device type than its sources, and a pull device that is no NMOS. Each refusal
+names the file and the entry, and tests/test_schematic.py holds a case for each.
 
 The ports of furl_ota and furl_ota_hold are listed below.
 
@@ -3655,6 +3669,174 @@ amplifiers, which the RSD redundancy takes up, and only its nominal value is a
 row. The 0.4 mV row at 40 samples is open as
 ``release:study:ota_wake_monte_carlo``.
 
+5.10 Primitive instances
+------------------------
+
+Every device of furl_ota and furl_ota_hold sits in an instance of a primitive,
+so that the layout step only places and routes primitives. The instances of
+both cells are listed below. Each subcircuit name stands for the x2 variant in
+furl_ota and the hold variant in furl_ota_hold (furl_mirror_cascode__x2_tail
+and furl_mirror_cascode__hold_tail, for example).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instances
+     - Subcircuit
+     - Option
+     - Devices
+   * - XPAIR
+     - furl_diffpair (furl_ota), furl_diffpair__hold_input (furl_ota_hold)
+     - NMOS pair
+     - input pair
+   * - XTAIL
+     - furl_mirror_cascode__LEVEL_tail
+     - NMOS, no cascode, no diode side, one branch
+     - tail
+   * - XFOLD
+     - furl_mirror_cascode__LEVEL_fold
+     - PMOS, cascode with a shared gate, no diode side, two branches
+     - folding sources and PMOS cascodes
+   * - XSINK
+     - furl_mirror_cascode__LEVEL_sink
+     - NMOS, cascode with a gate per branch, no diode side, two branches
+     - sinks and boosted NMOS cascodes
+   * - XBTA, XBTB
+     - furl_mirror_cascode__LEVEL_booster_tail
+     - PMOS, no cascode, no diode side, one branch
+     - booster tails
+   * - XBPA, XBPB
+     - furl_diffpair__LEVEL_booster
+     - PMOS pair
+     - booster input pairs
+   * - XBLA, XBLB
+     - furl_mirror_cascode__LEVEL_booster_load
+     - NMOS, no cascode, with its diode, 1:1
+     - booster loads
+   * - XCMFB
+     - furl_cap_array__LEVEL_cmfb
+     - three named groups of unequal unit counts
+     - sense capacitors (2 units each) and level-shift capacitor (26 or 4 units)
+   * - XRS, XRG
+     - furl_switch__LEVEL_reset
+     - transmission gate with its own inverter
+     - reset of the sense node to vcm and of the sink gates to nbs
+   * - XQP, XQN, XQC, XQA, XQB
+     - furl_switch__LEVEL_pull
+     - single NMOS
+     - power-down clamps of both outputs, the sink gates and both cascode gates
+
+Each cell thus holds 18 instances of 10 subcircuits. The two reset gates each
+have an inverter of their own, where the first schematics shared one. Every
+primitive generator draws its devices inside rings of the guard-ring primitive
+(furl.layout.guard_ring), which carry no device and appear in the netlists as
+the bulk nets. The options and their signed-off test cases are described in the
+FURL primitives datasheet.
+
+``python3 -m furl.checks.composition`` (``make composition``, run by CI) reads
+cells/furl_ota.spice and cells/furl_ota_hold.spice and fails on any device of
+the cell that is not an instance of a primitive or of a variant of one, on a
+variant that holds anything but kit devices, on a variant that the schematic
+generator does not know, and on a variant that its primitive's generator
+refuses to draw from its case. An unparsed line fails it too.
+tests/test_composition.py runs it on the committed cells and on copies with one
+device moved out of its primitive (a tail device, a level-shift unit, an NMOS
+cascode and a reset inverter device), each of which fails.
+
+The three OTA benches were run on the schematics before the change (commit
+ce05de6) and after it, each with ``signoff sim signoff/furl.toml BENCH
+--schematic``. The figures are listed below. The gains rise by 0.02 to 0.08 dB,
+because the booster input devices now have two fingers, and no settling time
+moves by more than 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - DC gain before (dB)
+     - 73.50
+     - 76.04
+     - 71.67
+     - 75.32
+     - 70.32
+   * - DC gain after (dB)
+     - 73.55
+     - 76.10
+     - 71.73
+     - 75.36
+     - 70.34
+   * - Phase margin before (deg)
+     - 90.10
+     - 90.16
+     - 90.27
+     - 89.88
+     - 90.17
+   * - Phase margin after (deg)
+     - 90.10
+     - 90.16
+     - 90.27
+     - 89.88
+     - 90.17
+   * - Hold loop gain before (dB)
+     - 74.34
+     - 76.46
+     - 72.69
+     - 75.94
+     - 71.37
+   * - Hold loop gain after (dB)
+     - 74.41
+     - 76.54
+     - 72.77
+     - 75.99
+     - 71.38
+   * - ota_settle before (ns)
+     - 265.11
+     - 326.34
+     - 309.19
+     - 224.09
+     - 223.95
+   * - ota_settle after (ns)
+     - 265.08
+     - 326.30
+     - 309.15
+     - 224.09
+     - 223.95
+   * - ota_hold_settle before (ns)
+     - 293.7
+     - 425.6
+     - 335.4
+     - 263.4
+     - 220.4
+   * - ota_hold_settle after (ns)
+     - 293.7
+     - 425.6
+     - 335.4
+     - 263.4
+     - 220.4
+   * - Supply current before (uA)
+     - 40.47
+     - 26.39
+     - 42.90
+     - 36.16
+     - 57.12
+   * - Supply current after (uA)
+     - 40.48
+     - 26.39
+     - 42.90
+     - 36.16
+     - 57.13
+
+The wake rows hold as well. ``signoff sim signoff/furl.toml ota_wake
+--schematic`` gives residue differences of -0.060, -0.059, -0.137, -0.039 and
+-0.137 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, against -0.060, -0.060,
+-0.136, -0.039 and -0.189 mV before (section 5.9). The change at ff_hot follows
+the hold cell's level-shift capacitor, which fell from 239 fF to 200 fF.
+
 6. Open items
 =============
 
@@ -3662,6 +3844,11 @@ The following items are not done yet:
 
 - the layouts of furl_ota, furl_ota_hold and furl_bias, their DRC, LVS and
   extracted benches, and the [[fault]] entry of the cascode fault (plan step 5).
+  The OTA variants are accepted by their generators, but the long rows of the
+  tail, folding sources and sinks (up to 192 units in one row) are to be folded
+  over several rows there.
+- furl_bias, which still places kit devices directly. The specification's rule
+  of the five primitives binds the OTA cells.
 - ota_wake on the extracted netlists, once the bias and the OTAs are laid
   out (section 7.8 of the architecture).
 - the wake-up in mismatch: 2 of 40 samples miss the 0.4 mV residue difference

@@ -16,6 +16,7 @@ from furl import kit
 ROOT    = Path(__file__).resolve().parents[1]
 TIMEOUT = 60
 NOISE   = ("Using run time", "Sourcing", "-----", "MODELS_")
+VARIANT = "__"
 
 # Undo is kept in memory because xschem runs started in the same second
 # can exit 1 with the undo buffer on disk.
@@ -142,8 +143,13 @@ def check(name, text, ports):
     lines = joined(text.splitlines())
     header = f".subckt {name} {' '.join(ports)}"
     subckt = [line for line in lines if line.lower().startswith(".subckt")]
-    if subckt != [header]:
+    if subckt[:1] != [header]:
         raise NetlistError(f"{name}: expected '{header}', found {subckt or 'no .subckt line'}")
+
+    # primitive variants that the cell places follow it
+    for line in subckt[1:]:
+        if VARIANT not in line.split()[1]:
+            raise NetlistError(f"{name}: '{line}' is neither the cell nor a primitive variant")
     if any("IS MISSING" in line for line in lines):
         raise NetlistError(f"{name}: netlist has instances with missing symbols")
 

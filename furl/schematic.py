@@ -163,6 +163,175 @@ def kind_of(item, name):
 
 
 # ============================================================================
+# Primitive variants
+# ============================================================================
+
+# Every OTA device sits in a variant of one of the five primitives: a cell of
+# its own, named PRIMITIVE__OWNER_ROLE, drawn by that primitive's generator from
+# the case that goes with it.
+PRIMITIVES = {"furl_guard_ring": "furl.layout.guard_ring", "furl_switch": "furl.layout.switch",
+              "furl_mirror_cascode": "furl.layout.mirror_cascode", "furl_diffpair": "furl.layout.diffpair",
+              "furl_cap_array": "furl.layout.cap_array"}
+VARIANTS  = "variants"
+SEPARATOR = "__"
+
+
+@dataclass
+class Variant:
+    primitive: str
+    cell: Cell
+    case: dict
+
+    @property
+    def name(self):
+        return self.cell.name
+
+    @property
+    def symbol(self):
+        return f"{VARIANTS}/{self.cell.name}.sym"
+
+
+def variant(primitive, owner, role, title, ports, case):
+    name = f"{primitive}{SEPARATOR}{owner}_{role}"
+    return Variant(primitive, Cell(name, f"{name}    {title}", ports), dict(case, cell=name,
+                                                                            generator=PRIMITIVES[primitive]))
+
+
+def rail_of(item, name):
+    return "vss" if kind_of(item, name) == "nmos" else "vdd"
+
+
+def units(item, count, name):
+    """count single fingers of a device's unit, as a dummy of its row."""
+    width = dimension(item, "w", name)
+    fingers = item.get("ng", 1)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise SchematicError(f"sizes file: {name} has no whole finger count")
+    return dict(item, w=round(width / fingers * count, 4), ng=count)
+
+
+def dummy(cell, name, item, rail, count, label):
+    cell.mos(name, units(item, count, label), rail, rail, rail, bulk=rail, label=label)
+
+
+def source(owner, role, item, label):
+    """A mirror's output side alone: its diode sits in furl_bias."""
+    rail = rail_of(item, label)
+    result = variant("furl_mirror_cascode", owner, role, "mirror output without its diode side",
+                     [("d", "inout"), ("g", "in"), (rail, "inout")],
+                     {"cascode": False, "diode": False, "devices": {"output": "MO", "source_dummy": "MDS"}})
+    result.cell.mos("MO", item, "d", "g", rail, label=label)
+    dummy(result.cell, "MDS", item, rail, 2, label)
+    return result
+
+
+def simple(owner, role, item, label):
+    """A 1:1 mirror with its diode and no cascode."""
+    rail = rail_of(item, label)
+    result = variant("furl_mirror_cascode", owner, role, "simple 1:1 mirror",
+                     [("iin", "inout"), ("iout", "inout"), (rail, "inout")],
+                     {"cascode": False, "diode": True, "ratio": 1,
+                      "devices": {"input": "MI", "output": "MO", "source_dummy": "MDS"}})
+    result.cell.mos("MI", item, "iin", "iin", rail, label=label)
+    result.cell.mos("MO", item, "iout", "iin", rail, label=label)
+    dummy(result.cell, "MDS", item, rail, 2, label)
+    return result
+
+
+def stacks(owner, role, lower, upper, split, labels):
+    """Two matched cascoded branches without a diode side, their inner nodes as ports."""
+    rail = rail_of(lower, labels[0])
+    if kind_of(upper, labels[1]) != kind_of(lower, labels[0]):
+        raise SchematicError(f"sizes file: {labels[1]} and {labels[0]} are of two device types")
+    gates = [("ca", "in"), ("cb", "in")] if split else [("vcas", "in")]
+    result = variant("furl_mirror_cascode", owner, role, "two cascoded branches without a diode side",
+                     [("da", "inout"), ("db", "inout"), ("ma", "inout"), ("mb", "inout"), ("g", "in")]
+                     + gates + [(rail, "inout")],
+                     {"cascode": True, "diode": False, "ratio": 1,
+                      "cascode_gates": "split" if split else "shared",
+                      "devices": {"input": "MI", "output": "MO", "input_cascode": "MCI",
+                                  "output_cascode": "MCO", "source_dummy": "MDS", "cascode_dummy": "MDC"}})
+    cell = result.cell
+    cell.mos("MI", lower, "ma", "g", rail, label=labels[0])
+    cell.mos("MO", lower, "mb", "g", rail, label=labels[0])
+    cell.mos("MCI", upper, "da", "ca" if split else "vcas", "ma", bulk=rail, label=labels[1])
+    cell.mos("MCO", upper, "db", "cb" if split else "vcas", "mb", bulk=rail, label=labels[1])
+    dummy(cell, "MDS", lower, rail, 2, labels[0])
+    dummy(cell, "MDC", upper, rail, 2, labels[1])
+    return result
+
+
+def pair(owner, role, item, label):
+    """Two halves in crossed rows with a dummy at both ends of each row."""
+    kind = kind_of(item, label)
+    rail = rail_of(item, label)
+    result = variant("furl_diffpair", owner, role, f"{kind.upper()} pair in common-centroid rows",
+                     [("inp", "in"), ("inn", "in"), ("dp", "inout"), ("dn", "inout"), ("tail", "inout"),
+                      (rail, "inout")],
+                     {"kind": kind, "devices": {"a": "MA", "b": "MB", "dummy": "MD"}})
+    result.cell.mos("MA", item, "dp", "inp", "tail", bulk=rail, label=label)
+    result.cell.mos("MB", item, "dn", "inn", "tail", bulk=rail, label=label)
+    dummy(result.cell, "MD", item, rail, 4, label)
+    return result
+
+
+def gate(owner, role, own):
+    """Transmission gate with its own inverter."""
+    result = variant("furl_switch", owner, role, "transmission gate with its own inverter",
+                     [("a", "inout"), ("b", "inout"), ("en", "in"), ("vdd", "inout"), ("vss", "inout")],
+                     {"kind": "tg", "devices": {"pass_n": "MN", "pass_p": "MP", "inverter_n": "MNI",
+                                                "inverter_p": "MPI"}})
+    cell = result.cell
+    cell.mos("MN", own["reset_n"], "a", "en", "b", label="reset_n")
+    cell.mos("MP", own["reset_p"], "a", "enb", "b", label="reset_p")
+    cell.mos("MPI", own["inverter_p"], "enb", "en", "vdd", label="inverter_p")
+    cell.mos("MNI", own["inverter_n"], "enb", "en", "vss", label="inverter_n")
+    return result
+
+
+def pull(owner, role, item):
+    """One NMOS switch to VSS."""
+    if kind_of(item, "pull") != "nmos":
+        raise SchematicError("sizes file: pull must be an NMOS")
+    result = variant("furl_switch", owner, role, "single NMOS switch",
+                     [("a", "inout"), ("b", "inout"), ("en", "in"), ("vss", "inout")],
+                     {"kind": "n", "devices": {"pass_n": "MN"}})
+    result.cell.mos("MN", item, "a", "en", "b", label="pull")
+    return result
+
+
+def array(owner, role, groups):
+    """Named groups of equal cap_cmim units in one array with its dummy ring."""
+    from furl.layout import cap_array
+    sizes = {(item["w"], item["l"]) for _, item, _ in groups}
+    if len(sizes) != 1:
+        raise SchematicError(f"sizes file: the {role} capacitors have units of unequal size {sorted(sizes)}")
+    counts = []
+    for name, item, _ in groups:
+        count = item.get("units")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+            raise SchematicError(f"sizes file: {name} has no even unit count")
+        counts.append(count)
+    try:
+        columns, rows, dummies = cap_array.grid(counts)
+    except ValueError as error:
+        raise SchematicError(f"{role} capacitors: {error}") from error
+    ports = [(f"{name}_{plate}", "inout") for name, _, _ in groups for plate in ("top", "bot")]
+    result = variant("furl_cap_array", owner, role, "named capacitor groups with a dummy ring",
+                     ports + [("vss", "inout")],
+                     {"columns": columns, "rows": rows, "dummy_net": "vss",
+                      "groups": [{"name": name, "devices": [f"C{tag}_{index}" for index in range(1, count + 1)]}
+                                 for (name, _, tag), count in zip(groups, counts)]})
+    for (name, item, tag), count in zip(groups, counts):
+        for index in range(1, count + 1):
+            result.cell.cap(f"C{tag}_{index}", item, f"{name}_top", f"{name}_bot", label=name)
+    unit = groups[0][1]
+    for index in range(1, dummies + 1):
+        result.cell.cap(f"CD{index}", unit, "vss", "vss", label="dummy")
+    return result
+
+
+# ============================================================================
 # furl_ota and furl_ota_hold
 # ============================================================================
 
@@ -188,59 +357,85 @@ def diffpair_devices(root=ROOT):
     return found
 
 
-def ota(data, name):
+def place(cell, name, used, pins):
+    cell.sub(name, used.symbol, pins)
+
+
+def ota_variants(data, name):
+    """The primitive variants of one OTA cell, by role."""
     level = LEVELS[name]
     role = data["ota"][level]["devices"]
     own = data["cells"][name]
-    cell = Cell(name, f"{name}    boosted folded-cascode OTA, {level} level", OTA_PORTS)
+    out = {
+        "tail": source(level, "tail", role["tail"], "tail"),
+        "fold": stacks(level, "fold", role["fold"], role["pcascode"], False, ("fold", "pcascode")),
+        "sink": stacks(level, "sink", role["sink"], role["ncascode"], True, ("sink", "ncascode")),
+        "booster": pair(level, "booster", role["booster_input"], "booster_input"),
+        "booster_load": simple(level, "booster_load", role["booster_load"], "booster_load"),
+        "booster_tail": source(level, "booster_tail", role["booster_tail"], "booster_tail"),
+        "cmfb": array(level, "cmfb", [("sa", own["sense"], "SA"), ("sb", own["sense"], "SB"),
+                                      ("shift", own["shift"], "L")]),
+        "reset": gate(level, "reset", own),
+        "pull": pull(level, "pull", own["pull"]),
+    }
+    if level != "x2":
+        out["input"] = pair(level, "input", role["input"], "input")
+    return out
 
-    # input pair: furl_diffpair in furl_ota, two kit devices in furl_ota_hold
+
+def ota(data, name):
+    level = LEVELS[name]
+    role = data["ota"][level]["devices"]
+    cell = Cell(name, f"{name}    boosted folded-cascode OTA, {level} level, of primitive instances", OTA_PORTS)
+    parts = ota_variants(data, name)
+
+    # input pair: furl_diffpair itself in furl_ota, a variant of it in furl_ota_hold
+    pins = {"inp": "inp", "inn": "inn", "dp": "fa", "dn": "fb", "tail": "tail", "vss": "vss"}
     if level == "x2":
-        pair = role["input"]
-        drawn = diffpair_devices()
-        wanted = (f"{dimension(pair, 'w', 'input'):g}u", f"{dimension(pair, 'l', 'input'):g}u",
-                  str(pair.get("ng")))
-        for device, size in drawn.items():
+        pair_item = role["input"]
+        wanted = (f"{dimension(pair_item, 'w', 'input'):g}u", f"{dimension(pair_item, 'l', 'input'):g}u",
+                  str(pair_item.get("ng")))
+        for device, size in diffpair_devices().items():
             if size != wanted:
                 raise SchematicError(f"sizes file input {wanted} differs from furl_diffpair {device} {size}")
-        cell.sub("XPAIR", "furl_diffpair.sym", {"inp": "inp", "inn": "inn", "dp": "fa", "dn": "fb",
-                                                "tail": "tail", "vss": "vss"})
-        cell.notes.append("XPAIR: furl_diffpair, the input pair in common-centroid rows")
+        cell.sub("XPAIR", "furl_diffpair.sym", pins)
     else:
-        cell.mos("MIA", role["input"], "fa", "inp", "tail", label="input")
-        cell.mos("MIB", role["input"], "fb", "inn", "tail", label="input")
-    cell.mos("MT", role["tail"], "tail", "nbt", "vss", label="tail")
+        place(cell, "XPAIR", parts["input"], pins)
+    place(cell, "XTAIL", parts["tail"], {"d": "tail", "g": "nbt", "vss": "vss"})
 
-    # folding sources, PMOS cascodes on the tracking replica, NMOS cascodes, sinks
-    for side, fold, out in (("A", "fa", "outn"), ("B", "fb", "outp")):
-        cell.mos(f"MF{side}", role["fold"], fold, "pbf", "vdd", label="fold")
-        cell.mos(f"MC{side}", role["pcascode"], out, "pbc", fold, label="pcascode")
-        cell.mos(f"MN{side}", role["ncascode"], out, f"g{side.lower()}", f"s{side.lower()}", label="ncascode")
-        cell.mos(f"MS{side}", role["sink"], f"s{side.lower()}", "cm", "vss", label="sink")
+    # folding sources under their PMOS cascodes, NMOS cascodes over the sinks
+    place(cell, "XFOLD", parts["fold"], {"da": "outn", "db": "outp", "ma": "fa", "mb": "fb", "g": "pbf",
+                                         "vcas": "pbc", "vdd": "vdd"})
+    place(cell, "XSINK", parts["sink"], {"da": "outn", "db": "outp", "ma": "sa", "mb": "sb", "g": "cm",
+                                         "ca": "ga", "cb": "gb", "vss": "vss"})
 
-    # boosters: PMOS pair on the sink drain and vbr, NMOS mirror, output on the cascode gate
-    for side in ("A", "B"):
-        low = side.lower()
-        cell.mos(f"MBT{side}", role["booster_tail"], f"bs{low}", "pbb", "vdd", label="booster_tail")
-        cell.mos(f"MBR{side}", role["booster_input"], f"bd{low}", "vbr", f"bs{low}", label="booster_input")
-        cell.mos(f"MBS{side}", role["booster_input"], f"g{low}", f"s{low}", f"bs{low}", label="booster_input")
-        cell.mos(f"MBL{side}", role["booster_load"], f"bd{low}", f"bd{low}", "vss", label="booster_load")
-        cell.mos(f"MBM{side}", role["booster_load"], f"g{low}", f"bd{low}", "vss", label="booster_load")
+    # boosters: PMOS pair on the sink source and vbr, NMOS mirror, output on the cascode gate
+    for side in ("a", "b"):
+        tag = side.upper()
+        place(cell, f"XBT{tag}", parts["booster_tail"], {"d": f"bs{side}", "g": "pbb", "vdd": "vdd"})
+        place(cell, f"XBP{tag}", parts["booster"], {"inp": "vbr", "inn": f"s{side}", "dp": f"bd{side}",
+                                                    "dn": f"g{side}", "tail": f"bs{side}", "vdd": "vdd"})
+        place(cell, f"XBL{tag}", parts["booster_load"], {"iin": f"bd{side}", "iout": f"g{side}", "vss": "vss"})
 
     # switched-capacitor common-mode loop, full-reset form
-    cell.cap("CSA", own["sense"], "cms", "outp", label="sense")
-    cell.cap("CSB", own["sense"], "cms", "outn", label="sense")
-    cell.cap("CL", own["shift"], "cms", "cm", label="shift")
-    cell.mos("MRSN", own["reset_n"], "cms", "rst", "vcm", label="reset_n")
-    cell.mos("MRSP", own["reset_p"], "cms", "rstb", "vcm", label="reset_p")
-    cell.mos("MRGN", own["reset_n"], "cm", "rst", "nbs", label="reset_n")
-    cell.mos("MRGP", own["reset_p"], "cm", "rstb", "nbs", label="reset_p")
-    cell.inverter("MRI", own["inverter_n"], own["inverter_p"], "rst", "rstb")
+    place(cell, "XCMFB", parts["cmfb"], {"sa_top": "cms", "sa_bot": "outp", "sb_top": "cms", "sb_bot": "outn",
+                                         "shift_top": "cms", "shift_bot": "cm", "vss": "vss"})
+    place(cell, "XRS", parts["reset"], {"a": "cms", "b": "vcm", "en": "rst", "vdd": "vdd", "vss": "vss"})
+    place(cell, "XRG", parts["reset"], {"a": "cm", "b": "nbs", "en": "rst", "vdd": "vdd", "vss": "vss"})
 
     # power-down: outputs clamped to VSS, sink gates and cascode gates pulled down
     for net, tag in (("outp", "P"), ("outn", "N"), ("cm", "C"), ("ga", "A"), ("gb", "B")):
-        cell.mos(f"MQ{tag}", own["pull"], net, "pd", "vss", label="pull")
+        place(cell, f"XQ{tag}", parts["pull"], {"a": net, "b": "vss", "en": "pd", "vss": "vss"})
     return cell
+
+
+def variants(data):
+    """Every primitive variant that the OTA cells place, by name."""
+    found = {}
+    for name in LEVELS:
+        for part in ota_variants(data, name).values():
+            found[part.name] = part
+    return found
 
 
 # ============================================================================
@@ -485,16 +680,18 @@ def bias(data):
 # xschem files
 # ============================================================================
 
-def symbol_pins(symbol, root=ROOT):
+def symbol_pins(symbol, root=ROOT, text=None):
     """Pin name and position of a symbol, from its B 5 boxes."""
-    if symbol.startswith("sg13g2_pr/"):
-        path = kit.kit_root() / "libs.tech" / "xschem" / symbol
-    else:
-        path = root / "xschem" / symbol
-    if not path.is_file():
-        raise SchematicError(f"symbol not found: {path}")
+    if text is None:
+        if symbol.startswith("sg13g2_pr/"):
+            path = kit.kit_root() / "libs.tech" / "xschem" / symbol
+        else:
+            path = root / "xschem" / symbol
+        if not path.is_file():
+            raise SchematicError(f"symbol not found: {path}")
+        text = path.read_text()
     pins = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if line.startswith("B 5 "):
             words = line.split()
             name = re.search(r"\bname=([^\s}]+)", line)
@@ -504,7 +701,7 @@ def symbol_pins(symbol, root=ROOT):
     return pins
 
 
-def schematic(cell, root=ROOT):
+def schematic(cell, root=ROOT, symbols=None):
     lines = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}",
              f"T {{{cell.title}}} -400 -400 0 0 0.4 0.4 {{}}",
              f"T {{{HEADER[2:]}}} -400 -360 0 0 0.3 0.3 {{}}"]
@@ -515,7 +712,9 @@ def schematic(cell, root=ROOT):
     for index, item in enumerate(cell.instances):
         x = COLUMN * (index // PER_COLUMN)
         y = ROW * (index % PER_COLUMN)
-        pins = cache.setdefault(item.symbol, symbol_pins(item.symbol, root))
+        if item.symbol not in cache:
+            cache[item.symbol] = symbol_pins(item.symbol, root, (symbols or {}).get(item.symbol))
+        pins = cache[item.symbol]
         if set(pins) != set(item.pins):
             raise SchematicError(f"{cell.name} {item.name}: pins {sorted(item.pins)} against the "
                                  f"symbol's {sorted(pins)}")
@@ -566,9 +765,13 @@ def cells(data):
 
 def files(data, root=ROOT):
     """Every generated file's path and text."""
-    out = {}
+    out, symbols = {}, {}
+    for part in variants(data).values():
+        symbols[part.symbol] = symbol(part.cell)
+        out[root / "xschem" / f"{part.symbol[:-4]}.sch"] = schematic(part.cell, root)
+        out[root / "xschem" / part.symbol] = symbols[part.symbol]
     for cell in cells(data):
-        out[root / "xschem" / f"{cell.name}.sch"] = schematic(cell, root)
+        out[root / "xschem" / f"{cell.name}.sch"] = schematic(cell, root, symbols)
         out[root / "xschem" / f"{cell.name}.sym"] = symbol(cell)
     return out
 
@@ -590,6 +793,7 @@ def main(argv=None):
             if not path.is_file() or path.read_text() != text:
                 stale.append(path.name)
         else:
+            path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
             print(f"wrote {path.relative_to(ROOT)}")
     if stale:

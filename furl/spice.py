@@ -80,6 +80,18 @@ def logical_lines(text):
 
 def read(path, name=None):
     """The subcircuit called name (or the only one) from a netlist file."""
+    found = subcircuits(path)
+    if name is None:
+        if len(found) != 1:
+            raise NetlistError(f"{path}: {len(found)} subcircuits, name one")
+        return next(iter(found.values()))
+    if name not in found:
+        raise NetlistError(f"{path}: no subcircuit {name}")
+    return found[name]
+
+
+def subcircuits(path):
+    """Every subcircuit of a netlist file, by name."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"netlist missing: {path}")
@@ -104,10 +116,4 @@ def read(path, name=None):
             current.devices[device.name] = device
     if not found:
         raise NetlistError(f"{path}: no .subckt found")
-    if name is None:
-        if len(found) != 1:
-            raise NetlistError(f"{path}: {len(found)} subcircuits, name one")
-        return next(iter(found.values()))
-    if name not in found:
-        raise NetlistError(f"{path}: no subcircuit {name}")
-    return found[name]
+    return found

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from furl import netlist, schematic
+from furl import netlist, schematic, spice
 from furl.sizing import cells
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -62,42 +62,61 @@ def test_check_option_passes_on_the_committed_tree():
     assert schematic.main(["--check"]) == 0
 
 
+def subcircuits(name):
+    return spice.subcircuits(ROOT / "cells" / f"{name}.spice")
+
+
 def test_ota_devices_carry_the_sizes(data):
-    found = devices("furl_ota")
+    found = subcircuits("furl_ota")
     role = data["ota"]["x2"]["devices"]
-    for instance, name in (("XMT", "tail"), ("XMFA", "fold"), ("XMCB", "pcascode"), ("XMNA", "ncascode"),
-                           ("XMSB", "sink"), ("XMBTA", "booster_tail"), ("XMBSB", "booster_input"),
-                           ("XMBLA", "booster_load")):
-        nets, params = found[instance]
-        assert params["w"] == f"{role[name]['w']:g}u", instance
-        assert params["l"] == f"{role[name]['l']:g}u", instance
-        assert params["ng"] == str(role[name]["ng"]), instance
-        assert nets[-1] == role[name]["model"]
-    nets, _ = found["XPAIR"]
-    assert nets == ["inp", "inn", "fa", "fb", "tail", "vss", "furl_diffpair"]
+    for variant, device, name in (("x2_tail", "XMO", "tail"), ("x2_fold", "XMI", "fold"),
+                                  ("x2_fold", "XMCO", "pcascode"), ("x2_sink", "XMCI", "ncascode"),
+                                  ("x2_sink", "XMO", "sink"), ("x2_booster_tail", "XMO", "booster_tail"),
+                                  ("x2_booster", "XMB", "booster_input"), ("x2_booster_load", "XMI", "booster_load")):
+        primitive = "furl_diffpair" if variant == "x2_booster" else "furl_mirror_cascode"
+        params = found[f"{primitive}__{variant}"].devices[device].params
+        assert params["w"] == f"{role[name]['w']:g}u", (variant, device)
+        assert params["l"] == f"{role[name]['l']:g}u", (variant, device)
+        assert params["ng"] == str(role[name]["ng"]), (variant, device)
+        assert found[f"{primitive}__{variant}"].devices[device].model == role[name]["model"]
+    assert found["furl_ota"].devices["XPAIR"].nets == ["inp", "inn", "fa", "fb", "tail", "vss"]
+    assert found["furl_ota"].devices["XPAIR"].model == "furl_diffpair"
+
+
+def test_dummies_are_units_of_their_row(data):
+    found = subcircuits("furl_ota")["furl_mirror_cascode__x2_fold"].devices
+    role = data["ota"]["x2"]["devices"]
+    for dummy, name in (("XMDS", "fold"), ("XMDC", "pcascode")):
+        assert set(found[dummy].nets) == {"vdd"}
+        assert found[dummy].w_um == pytest.approx(2 * role[name]["w"] / role[name]["ng"], abs=1e-4)
+        assert found[dummy].ng == 2
 
 
 def test_hold_ota_has_its_own_sizes(data):
-    found = devices("furl_ota_hold")
+    found = subcircuits("furl_ota_hold")
     role = data["ota"]["hold"]["devices"]
-    assert "XPAIR" not in found
-    for instance in ("XMIA", "XMIB"):
-        assert found[instance][1]["w"] == f"{role['input']['w']:g}u"
-    assert found["XMT"][1]["w"] == f"{role['tail']['w']:g}u"
+    assert found["furl_ota_hold"].devices["XPAIR"].model == "furl_diffpair__hold_input"
+    for device in ("XMA", "XMB"):
+        assert found["furl_diffpair__hold_input"].devices[device].params["w"] == f"{role['input']['w']:g}u"
+    assert found["furl_mirror_cascode__hold_tail"].devices["XMO"].params["w"] == f"{role['tail']['w']:g}u"
 
 
-def test_common_mode_loop_and_power_down_are_wired():
-    found = devices("furl_ota")
-    assert found["XCSA"][0][:2] == ["cms", "outp"]
-    assert found["XCSB"][0][:2] == ["cms", "outn"]
-    assert found["XCL"][0][:2] == ["cms", "cm"]
-    assert found["XMSA"][0][:3] == ["sa", "cm", "vss"]
+def test_common_mode_loop_and_power_down_are_wired(data):
+    found = subcircuits("furl_ota")
+    top = found["furl_ota"].devices
+    # sense capacitors from the outputs, level shift to the sink gates, all on cms
+    assert top["XCMFB"].nets == ["cms", "outp", "cms", "outn", "cms", "cm", "vss"]
+    units = found["furl_cap_array__x2_cmfb"].devices
+    shift = [name for name in units if name.startswith("XCL_")]
+    assert len(shift) == data["cells"]["furl_ota"]["shift"]["units"]
+    assert top["XSINK"].nets[:5] == ["outn", "outp", "sa", "sb", "cm"]
     # reset switches: sense node to vcm, sink gates to the sink reset line
-    assert found["XMRSN"][0][:3] == ["cms", "rst", "vcm"]
-    assert found["XMRGN"][0][:3] == ["cm", "rst", "nbs"]
+    assert top["XRS"].nets[:3] == ["cms", "vcm", "rst"]
+    assert top["XRG"].nets[:3] == ["cm", "nbs", "rst"]
     # pd clamps the outputs and pulls the sink and cascode gates to VSS
-    for instance, net in (("XMQP", "outp"), ("XMQN", "outn"), ("XMQC", "cm"), ("XMQA", "ga"), ("XMQB", "gb")):
-        assert found[instance][0][:4] == [net, "pd", "vss", "vss"]
+    for instance, net in (("XQP", "outp"), ("XQN", "outn"), ("XQC", "cm"), ("XQA", "ga"), ("XQB", "gb")):
+        assert top[instance].nets == [net, "vss", "pd", "vss"]
+        assert top[instance].model == "furl_switch__x2_pull"
 
 
 def test_bias_lines_are_one_finger_of_their_role(data):
@@ -219,6 +238,42 @@ def test_an_input_pair_other_than_furl_diffpair_is_refused(data):
         schematic.cells(changed)
 
 
+@pytest.mark.parametrize("units", [25, 0, "26", None])
+def test_a_capacitor_without_an_even_unit_count_is_refused(data, units):
+    changed = copy.deepcopy(data)
+    changed["cells"]["furl_ota"]["shift"]["units"] = units
+    with pytest.raises(schematic.SchematicError, match="shift has no even unit count"):
+        schematic.cells(changed)
+
+
+def test_the_least_even_unit_count_still_builds(data):
+    changed = copy.deepcopy(data)
+    changed["cells"]["furl_ota_hold"]["shift"]["units"] = 2
+    part = schematic.variants(changed)["furl_cap_array__hold_cmfb"]
+    assert [len(group["devices"]) for group in part.case["groups"]] == [2, 2, 2]
+
+
+def test_capacitors_of_unequal_units_are_refused(data):
+    changed = copy.deepcopy(data)
+    changed["cells"]["furl_ota"]["sense"]["w"] = 6.0
+    with pytest.raises(schematic.SchematicError, match="units of unequal size"):
+        schematic.cells(changed)
+
+
+def test_a_cascode_of_the_other_device_type_is_refused(data):
+    changed = copy.deepcopy(data)
+    changed["ota"]["hold"]["devices"]["ncascode"]["model"] = "sg13_lv_pmos"
+    with pytest.raises(schematic.SchematicError, match="ncascode and sink are of two device types"):
+        schematic.cells(changed)
+
+
+def test_a_pull_that_is_no_nmos_is_refused(data):
+    changed = copy.deepcopy(data)
+    changed["cells"]["furl_ota"]["pull"]["model"] = "sg13_lv_pmos"
+    with pytest.raises(schematic.SchematicError, match="pull must be an NMOS"):
+        schematic.cells(changed)
+
+
 def test_command_fails_on_a_bad_sizes_file(tmp_path, capsys):
     path = tmp_path / "sizes.json"
     path.write_text("not json")
@@ -262,6 +317,32 @@ def test_definitions_of_own_cells_are_dropped():
     assert "xpair a b vss furl_diffpair" in text
     assert "expanding" not in text
     assert text.count(".ends") == 1
+
+
+VARIANTS = """.subckt furl_ota a b vss
+XQ a b vss furl_switch__x2_pull
+.ends
+
+.subckt furl_switch__x2_pull a b vss
+XMN a b vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+.ends
+"""
+
+
+def test_a_cell_may_be_followed_by_its_variants():
+    assert netlist.check("furl_ota", VARIANTS, ["a", "b", "vss"]) == VARIANTS
+
+
+def test_a_cell_followed_by_another_subcircuit_is_refused():
+    text = VARIANTS.replace("furl_switch__x2_pull", "furl_switch")
+    with pytest.raises(netlist.NetlistError, match="'.subckt furl_switch a b vss' is neither the cell nor"):
+        netlist.check("furl_ota", text, ["a", "b", "vss"])
+
+
+def test_a_variant_before_the_cell_is_refused():
+    text = VARIANTS.split("\n\n")[1] + "\n" + VARIANTS.split("\n\n")[0] + "\n"
+    with pytest.raises(netlist.NetlistError, match="expected '.subckt furl_ota a b vss'"):
+        netlist.check("furl_ota", text, ["a", "b", "vss"])
 
 
 def test_definitions_of_other_subcircuits_stay():

@@ -188,6 +188,24 @@ def test_every_finger_at_most_ten_um_and_on_the_grid(sizes):
         assert abs(finger / 0.05 - round(finger / 0.05)) < 1e-6, role
 
 
+def test_pair_roles_get_an_even_finger_count(sizes):
+    for role in ota.PAIRS:
+        assert sizes.fingers[role] % 2 == 0, role
+
+
+@pytest.mark.parametrize("width, even, expected", [
+    (0.7,  True,  (0.7, 2)),
+    (0.7,  False, (0.7, 1)),
+    (10.0, True,  (10.0, 2)),
+    (10.1, True,  (10.1, 2)),
+    (20.1, True,  (20.2, 4)),
+    (20.1, False, (20.1, 3)),
+])
+def test_split_into_fingers(width, even, expected):
+    total, count = ota.split(width, even)
+    assert (round(total, 4), count) == expected
+
+
 # ============================================================================
 # Weakest corner and limits
 # ============================================================================

@@ -62,6 +62,11 @@ def cap(value, constants):
     return {"model": "cap_cmim", "w": side, "l": side, "farad": value}
 
 
+def cap_units(unit, count):
+    """A capacitor of count equal units of furl_cap_array, which places them in pairs."""
+    return dict(unit, units=count, farad=unit["farad"] * count)
+
+
 # ============================================================================
 # Units of the biased roles
 # ============================================================================
@@ -261,12 +266,13 @@ def ota_cell(sink, constants):
 
     sink is the gate capacitance of one sink at tt, F.
     """
+    unit = cap(ota.Targets().cmfb_sense / 2, constants)
     return {
         # both sense capacitors load each output as the budget's cmfb_sense
-        "sense": cap(ota.Targets().cmfb_sense, constants),
+        "sense": cap_units(unit, 2),
         # the level-shift capacitor equals the gate capacitance of both sinks, so
         # the sink gates take half of the sense node's movement
-        "shift": cap(2 * sink, constants),
+        "shift": cap_units(unit, 2 * max(1, round(sink / unit["farad"]))),
         "reset_n": mos("nmos", *SWITCH, 1),
         "reset_p": mos("pmos", *SWITCH, 1),
         "inverter_n": mos("nmos", *SWITCH, 1),

@@ -65,6 +65,7 @@ HEADROOM = 0.1          # least Vds of any device in the output stacks
 # The gm/ID tables were swept on 10 um devices, so no finger is wider
 FINGER_MAX  = 10.0
 FINGER_STEP = 0.05
+PAIRS       = ("booster_input",)
 
 
 @dataclass
@@ -138,7 +139,7 @@ def size(targets, tables, roles=None, level="x2"):
             widths[role], fingers[role] = round(4 * unit, 4), 4
         else:
             wanted = tables.width_for(kind, length, vds, gm_id, currents[role], FINGER_STEP)
-            widths[role], fingers[role] = split(wanted)
+            widths[role], fingers[role] = split(wanted, even=role in PAIRS)
 
     # replica: a diode copy of the PMOS cascode at its density, hung from rppd
     kinds["replica"], lengths["replica"] = "pmos", lengths["pcascode"]
@@ -159,9 +160,15 @@ def size(targets, tables, roles=None, level="x2"):
     return Sizes(widths, lengths, kinds, notes, resistance, reference, fingers, level_v)
 
 
-def split(width):
-    """Fingers of at most FINGER_MAX, each on the FINGER_STEP grid, and their total."""
+def split(width, even=False):
+    """Fingers of at most FINGER_MAX, each on the FINGER_STEP grid, and their total.
+
+    A pair role gets an even count, because furl_diffpair crosses its halves
+    over two rows.
+    """
     count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    if even and count % 2:
+        count += 1
     finger = max(minimum_width(), FINGER_STEP * math.ceil(width / count / FINGER_STEP - 1e-9))
     return round(finger * count, 4), count
 

@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 0 80 0 {}
+L 4 80 0 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 0 {}
+L 4 80 20 100 20 {}
+L 4 -100 20 -80 20 {}
+L 4 80 40 100 40 {}
+B 5 97.5 17.5 102.5 22.5 {name=d dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=g dir=in}
+B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
+T {d} 85 12.5 0 1 0.2 0.2 {}
+T {g} -75 12.5 0 0 0.2 0.2 {}
+T {vss} 85 32.5 0 1 0.2 0.2 {}
+T {@symname} 0 25 0 0 0.25 0.25 {hcenter=true}
+T {@name} 85 -25 0 0 0.25 0.25 {}

@@ -3741,7 +3741,11 @@ generator does not know, and on a variant that its primitive's generator
 refuses to draw from its case. An unparsed line fails it too.
 tests/test_composition.py runs it on the committed cells and on copies with one
 device moved out of its primitive (a tail device, a level-shift unit, an NMOS
-cascode and a reset inverter device), each of which fails.
+cascode and a reset inverter device), each of which fails. The planted fault
+ota_device_outside (tests/faults/ota_device_outside.patch) edits the schematic
+generator so that both cells place their tail transistor directly, and
+sign-off's faults check requires ``make composition`` to fail on that copy with
+"stands directly in the cell".
 
 The three OTA benches were run on the schematics before the change (commit
 ce05de6) and after it, each with ``signoff sim signoff/furl.toml BENCH

@@ -2,6 +2,8 @@
 # test_composition.py    OTA cells made only of primitive instances
 # ----------------------------------------------------------------------------
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +13,7 @@ from furl.checks import composition
 
 ROOT  = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
+FAULT = ROOT / "tests" / "faults" / "ota_device_outside.patch"
 
 
 @pytest.fixture(scope="module")
@@ -86,6 +89,20 @@ def test_the_command_fails_on_a_moved_device(tmp_path, capsys):
     path = write(tmp_path, "furl_ota", text)
     assert composition.main([str(path)]) == 1
     assert "stands directly" in capsys.readouterr().err
+
+
+def test_the_planted_fault_places_the_tail_in_the_cell(tmp_path, data):
+    if shutil.which("patch") is None:
+        pytest.fail("patch not found on PATH")
+    assert FAULT.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "furl").mkdir()
+    shutil.copy(ROOT / "furl" / "schematic.py", tmp_path / "furl" / "schematic.py")
+    run = subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULT)], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    text = (tmp_path / "furl" / "schematic.py").read_text()
+    assert 'cell.mos("MT", role["tail"]' in text
+    assert 'place(cell, "XTAIL"' not in text
 
 
 def test_a_kit_device_added_beside_the_primitives_fails(tmp_path, data):

@@ -78,8 +78,9 @@ furl_switch is a transmission gate with its own inverter for the complementary
 gate. The NMOS pass device and the inverter NMOS lie in a p+ substrate ring
 (vss), the PMOS pass device and the inverter PMOS in an n+ well ring (vdd). The
 channel strips of the two pass devices are joined on Metal2 across the gap
-between the rings, and strips of the same net on Metal3. The ports and device
-sizes are listed below.
+between the rings, and strips of the same net on Metal3. The same generator
+also draws a single pass device (section 2.4). The ports and device sizes are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +192,92 @@ tests/test_switch_ron.py holds the two within 10 %.
 The extracted figure is 1.5 % higher because of the wire resistance. The same
 test runs the bench on a 2 kOhm resistor in place of the switch and requires
 2 kOhm back, so a scale or sign error of the bench arithmetic fails.
+
+2.4 Single pass device
+----------------------
+
+The test case entry kind selects the circuit: tg (the default) is the
+transmission gate above, n is a single NMOS pass device in a p+ ring and p a
+single PMOS pass device in an n+ ring, both without an inverter. The gate pads
+of a single device lie below its diffusion on one Metal1 line, which carries
+the en pin. Its strips alternate between a and b and rise on Metal2 to a pin
+above the diffusion, and the strips of one net are joined on a Metal3 bus. The
+ring is tied to the bulk of the device, which is the rail port. The entries of
+the test case are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Meaning
+     - Default
+   * - kind
+     - tg, n or p
+     - tg
+   * - devices
+     - netlist names by role: pass_n, pass_p, inverter_n and inverter_p for
+       tg, pass_n for n, pass_p for p
+     - none
+   * - clearance
+     - devices and wiring to the ring, in um
+     - none
+   * - column
+     - space between the pass device and the inverter (tg only), in um
+     - none
+   * - ring_width
+     - ring width, in um
+     - 0.36
+
+The generator refuses an unknown kind, a role that the kind does not hold (an
+inverter named for a single device), a missing role, a device of the wrong type
+for its role, and a pass device whose bulk is on its own drain, gate or source
+or on a net that is no port. A transmission gate is also refused when an
+inverter's source or bulk is not on the rail of its ring. ``switch.devices()``
+runs these checks without drawing, and tests/test_switch.py holds a case for
+each of them. A transmission gate whose PMOS pass device is no taller than its
+inverter PMOS, as in the OTA's reset switches of 0.5 um each, has its pass
+device raised until its gate wire passes 0.5 um above the inverter's gate pad.
+furl_switch, with its taller pass device, is drawn as before.
+
+Two test cases draw the single devices. Their ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - a, b
+     - switched terminals
+   * - en
+     - gate, active high for n and active low for p
+   * - vss (furl_switch_n), vdd (furl_switch_p)
+     - rail, tied to the ring and the bulk
+
+Their devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W / L
+     - Fingers
+   * - furl_switch_n
+     - MN, pass NMOS
+     - 1 / 0.13 um
+     - 2
+   * - furl_switch_p
+     - MP, pass PMOS
+     - 0.5 / 0.13 um
+     - 1
+
+furl_switch_n is 3.30 um by 4.38 um (14.44 um2) and furl_switch_p 3.35 um by
+4.94 um (16.53 um2), from the figures CELL.area_um2 of ``signoff run
+signoff/furl.toml --only drc,lvs,pex``. Both have no DRC marker on the kit's
+full deck and match their schematics in LVS with one device and four ports.
+Extraction keeps wire resistance on both (8 resistors and 1.24 fF, 4 resistors
+and 1.19 fF). The two fingers of furl_switch_n exercise the Metal3 bus of a,
+and furl_switch_p has the size of the OTA's single pull devices.
 
 
 3. Cascode current mirror
@@ -369,7 +456,8 @@ their sign.
 4.1 Design
 ----------
 
-furl_diffpair is the NMOS input pair of the OTA. Each half is drawn as
+furl_diffpair is the NMOS input pair of the OTA. The same generator draws a
+PMOS pair for the gain boosters (section 4.5). Each half is drawn as
 single-finger units, each with its own PCell and diffusion, in two rows that
 cross: the lower row holds A B B A and the upper row B A A B. Every row holds
 half the units of each device, and the upper row is the lower one with A and B
@@ -527,6 +615,55 @@ two fails. It also runs the bench on two stand-in pairs built from ideal
 sources (tests/cases/ideal_pair_plus.spice and ideal_pair_minus.spice), whose
 offsets of +3 mV and -3 mV must come back with their sign.
 
+4.5 PMOS pair
+-------------
+
+The test case entry kind selects the device type, nmos (the default) or pmos.
+A PMOS pair is drawn in sg13_lv_pmos with the same crossed rows, row-end
+dummies and wiring as the NMOS pair, inside an n+ ring tied to the bulk net
+(vdd), and its dummies are tied to that ring. The pSD of each row is one box
+over all units, as in the PMOS mirror. The generator refuses an unknown kind
+and a device whose model is not that of the kind, dummy included. The least
+clearance is 0.21 um for both kinds. Inside a p+ ring it is the ring's pSD
+growth of 0.03 um plus the 0.18 um pSD space to the NMOS diffusion (pSD.c1,
+pSD.d), and inside an n+ ring the PMOS pSD enclosure of 0.18 um plus the
+0.03 um pSD space to the n+ tap (pSD.c, pSD.d1). The gap and channel limits
+are those of the NMOS pair (0.54 and 1.78 um). tests/test_diffpair.py builds
+PMOS cases at each limit and with four fingers, refuses each one step below its
+limit, and runs ``diffpair.devices()`` on both pairs of the OTA, the hold OTA's
+NMOS input pair and the x2 OTA's PMOS booster pair.
+
+The test case furl_diffpair_p has the size of the x2 OTA's booster pair. Its
+ports are those of furl_diffpair, with vdd in place of vss, and its devices
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - W / L
+     - Units
+   * - MA
+     - half on inp
+     - 0.7 / 1 um
+     - 2 of 0.35 / 1 um
+   * - MB
+     - half on inn
+     - 0.7 / 1 um
+     - 2 of 0.35 / 1 um
+   * - MD
+     - dummies, one at each end of each row, all terminals on vdd
+     - 1.4 / 1 um
+     - 4 of 0.35 / 1 um
+
+The units are 0.6 um apart with a channel of 2.0 um and 0.6 um of clearance.
+The cell is 11.06 um by 8.05 um (89.03 um2, the figure furl_diffpair_p.area_um2
+of ``signoff run signoff/furl.toml --only drc,lvs,pex``), has no DRC marker on
+the kit's full deck, and matches its schematic in LVS with three devices and
+six ports. Extraction keeps wire resistance on this cell as on furl_diffpair
+(73 resistors, 7.58 fF).
+
 
 5. Capacitor array
 ==================
@@ -608,7 +745,9 @@ the last drop of its set. The buses of a set are therefore of equal length, and
 the C_SH buses end at the middle column.
 
 The generator reads the unit size and the nets from the netlist and the groups
-from the test case, in the order in which they take positions. It takes the
+from the test case, in the order in which they take positions. The grid is
+given by the entries columns and rows, or chosen from the groups when the test
+case gives neither (section 5.7). It takes the
 positions of the lower half of the active grid in reading order, gives them to
 the groups in turn, and gives each position's image the same group. It refuses
 a group with an odd count of half units, a group name used twice, a device
@@ -1097,7 +1236,128 @@ Two faults of ``signoff/furl.toml`` edit the generator, and ``signoff run
 signoff/furl.toml --only faults`` catches both. cap_spacing_cut draws the rows
 0.5 um apart, below the kit's 0.6 um MIM space, and DRC fails with 35 MIM.b
 markers on this array. array_dummy_removed leaves out the unit in column 4 of
-the bottom edge, and the structure check reports it.
+the bottom edge, and the structure check reports it. Both faults hit
+furl_cap_array_cmfb of section 5.7 as well.
+
+5.7 Grid and common-mode arrays
+-------------------------------
+
+The common-mode loop of each OTA holds three capacitors: the sense capacitors
+sa and sb of two half units each and the level-shift capacitor shift, of 26
+half units in the x2 OTA and 4 in the hold OTA. Each has its own two plate nets
+in the array, and the OTA joins the three top plates outside it. The generator
+places groups of unequal counts as it places equal ones. The groups take the
+positions of the lower half of the grid in turn, a group that has run out drops
+out of the turn, and each position's image about the centre takes the same
+group, so every group has its centroid on the centre.
+
+When the test case gives neither columns nor rows, the generator takes the
+grid that ``cap_array.grid(counts)`` returns for the groups' half-unit counts.
+Of all grids that hold the half units in pairs of images about the centre, it
+is the one that draws the fewest units with the dummy ring, and of two such
+grids the one with fewer rows, because every pair of rows adds tracks to each
+channel. The function returns the columns, the rows and the number of dummy
+units, which is the ring and any active position left empty, and the netlist
+must hold exactly that many units with both plates on the dummy net. It
+refuses an odd count, a count below 2 and a garbled list, and the generator
+refuses a test case that gives only one of columns and rows. The other entries
+keep their defaults: one bus set of all groups, a row gap of 1.0 um, the
+channel that the tracks need rounded up to 0.05 um, and a ring width of
+0.36 um. The grids for the OTAs are listed below, with the size of the drawn
+arrays of 5.74 um units from the build's printout, which tests/test_cap_array.py
+holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Half units
+     - Grid
+     - Dummies
+     - Channel
+     - Size
+   * - x2 OTA
+     - 2, 2 and 26
+     - 6 x 5
+     - 26
+     - 11.75 um
+     - 164.05 x 64.46 um
+   * - hold OTA
+     - 2, 2 and 4
+     - 4 x 2
+     - 16
+     - 4.75 um
+     - 77.67 x 40.64 um
+   * - furl_cap_array_cmfb
+     - 2, 2 and 6
+     - 5 x 2
+     - 18
+     - 4.75 um
+     - 89.36 x 40.64 um
+   * - furl_cap_array
+     - ten groups of 2
+     - 5 x 4
+     - 22
+     - 8.75 um
+     - 144.70 x 93.33 um
+
+The test case furl_cap_array_cmfb holds sa and sb of two half units and shift
+of six, each half unit a 5.74 um square of MIM (50.3 fF by the model of
+section 5.3). It gives the groups and the dummy net only. Its ports are
+sa_top, sa_bot, sb_top, sb_bot, shift_top, shift_bot and vss. The floor plan is
+listed below, counted as in section 5.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - 4
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+   * - 3
+     - D
+     - shift
+     - shift
+     - shift
+     - sb
+     - sa
+     - D
+   * - 2
+     - D
+     - sa
+     - sb
+     - shift
+     - shift
+     - shift
+     - D
+   * - 1
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+     - D
+
+The cell is 89.36 um by 40.64 um (3,632 um2, the figure
+furl_cap_array_cmfb.area_um2 of ``signoff run signoff/furl.toml --only
+drc,lvs,pex``), has no DRC marker on the kit's full deck, and LVS matches 28
+devices and seven ports. Extraction gives 206.7 fF of wiring capacitance in
+all. tests/test_cap_array.py runs ``cap_array.arrangement()``, which checks a
+test case against its netlist without drawing, on both OTA arrays, and builds
+them.
 
 
 6. Structure check
@@ -1161,7 +1421,11 @@ of one grid step cut into each side of a ring, with the left or right dummy
 removed from either mirror row, with one half of the pair moved by one grid
 step either way, with a dummy removed from each edge and from two corners of
 the array, with two neighbouring units of the array plan swapped, and on
-missing, garbled and mismatched inputs.
+missing, garbled and mismatched inputs. The same edits run on the option cells:
+a ring gap in furl_switch_n, furl_switch_p and furl_diffpair_p, a dummy removed
+from each end of each row and a half moved by one grid step in
+furl_diffpair_p, and an edge dummy removed and two units of unequal groups
+swapped in furl_cap_array_cmfb. The check needed no change for the options.
 Three planted faults of ``signoff/furl.toml`` (guard_ring_removed on the
 mirror, pair_dummy_removed on the pair and array_dummy_removed on the array)
 edit the generators, and sign-off requires the check to catch each.

@@ -7,12 +7,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from furl import kit
+from furl import kit, spice
 from furl.layout import cap_array
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "layout"
-ARRAY = ROOT / "tests" / "cases" / "furl_cap_array.json"
+ROOT     = Path(__file__).resolve().parents[1]
+CASES    = ROOT / "tests" / "cases" / "layout"
+ARRAY    = ROOT / "tests" / "cases" / "furl_cap_array.json"
+VARIANTS = CASES / "ota_variants.spice"
 
 
 def images(grid):
@@ -68,6 +69,112 @@ def test_full_grid_adds_a_ring():
     assert len(grid) == 4 and all(len(row) == 4 for row in grid)
     assert grid[0] == [None] * 4 and grid[-1] == [None] * 4
     assert [row[0] for row in grid] == [None] * 4
+
+
+# ============================================================================
+# Grid for a set of groups
+# ============================================================================
+
+@pytest.mark.parametrize("counts, expected", [
+    ([2] * 10,    (5, 4, 22)),
+    ([2, 2, 26],  (6, 5, 26)),
+    ([2, 2, 4],   (4, 2, 16)),
+    ([2, 2, 6],   (5, 2, 18)),
+    ([2, 2],      (2, 2, 12)),
+    ([2],         (2, 1, 10)),
+    ([4, 2, 18],  (6, 4, 24)),
+])
+def test_grid_of_counts(counts, expected):
+    assert cap_array.grid(counts) == expected
+
+
+@pytest.mark.parametrize("total", range(2, 62, 2))
+def test_grid_draws_the_fewest_units(total):
+    columns, rows, dummies = cap_array.grid([total])
+    drawn = (columns + 2) * (rows + 2)
+    assert cap_array.capacity(columns, rows) >= total
+    assert dummies == drawn - total
+    for other_rows in range(1, total + 1):
+        for other_columns in range(1, total + 1):
+            if cap_array.capacity(other_columns, other_rows) >= total:
+                other = (other_columns + 2) * (other_rows + 2)
+                assert other > drawn or (other == drawn and other_rows >= rows)
+
+
+@pytest.mark.parametrize("counts", [[2, 2, 26], [2, 2, 4], [2, 2, 6], [6, 4, 2, 2]])
+def test_grid_holds_every_group_about_the_centre(counts):
+    columns, rows, dummies = cap_array.grid(counts)
+    names = [f"g{index}" for index in range(len(counts))]
+    active = cap_array.plan(columns, rows, [(name, number // 2) for name, number in zip(names, counts)])
+    assert images(active)
+    placed = [name for row in active for name in row]
+    assert [placed.count(name) for name in names] == counts
+    assert sum(name is None for row in cap_array.full_grid(active) for name in row) == dummies
+
+
+@pytest.mark.parametrize("counts, message", [
+    ([2, 3],     "a group of 3 half units cannot be placed in pairs"),
+    ([1],        r"must be a list of whole numbers of at least 2, got \[1\]"),
+    ([2, 0],     "must be a list of whole numbers of at least 2, got"),
+    ([2, True],  "must be a list of whole numbers of at least 2, got"),
+    ([2, 2.0],   "must be a list of whole numbers of at least 2, got"),
+    ([],         "must be a list of whole numbers of at least 2, got"),
+    ("2, 2",     "must be a list of whole numbers of at least 2, got"),
+    (None,       "must be a list of whole numbers of at least 2, got"),
+])
+def test_grid_refused(counts, message):
+    with pytest.raises(ValueError, match=message):
+        cap_array.grid(counts)
+
+
+def test_grid_of_case():
+    found = groups("a", "b")
+    found[0].devices, found[1].devices = [None] * 2, [None] * 6
+    assert cap_array.grid_of({}, found) == (4, 2)
+    assert cap_array.grid_of({"columns": 8, "rows": 1}, found) == (8, 1)
+    with pytest.raises(ValueError, match="the case gives only 'columns'"):
+        cap_array.grid_of({"columns": 8}, found)
+    with pytest.raises(ValueError, match="'rows' must be a whole number of at least 1, got 0"):
+        cap_array.grid_of({"columns": 8, "rows": 0}, found)
+
+
+# ============================================================================
+# The OTA's common-mode arrays
+# ============================================================================
+
+def ota_case(shift):
+    return {"groups": [{"name": "sa", "devices": ["CSA_1", "CSA_2"]},
+                       {"name": "sb", "devices": ["CSB_1", "CSB_2"]},
+                       {"name": "shift", "devices": [f"CL_{index}" for index in range(1, shift + 1)]}],
+            "dummy_net": "vss"}
+
+
+@pytest.mark.parametrize("name, shift, size", [("furl_cap_array__x2_cmfb", 26, (6, 5)),
+                                               ("furl_cap_array__hold_cmfb", 4, (4, 2))])
+def test_ota_array_accepted(name, shift, size):
+    subcircuit = spice.read(VARIANTS, name)
+    found, active = cap_array.arrangement(ota_case(shift), subcircuit)
+    assert [(group.name, group.top, group.bottom, len(group.devices)) for group in found] == [
+        ("sa", "sa_top", "sa_bot", 2), ("sb", "sb_top", "sb_bot", 2),
+        ("shift", "shift_top", "shift_bot", shift)]
+    assert (len(active[0]), len(active)) == size
+    assert images(active)
+    dummies = [device for device in subcircuit.devices.values() if device.nets == ["vss", "vss"]]
+    assert len(dummies) == cap_array.grid([2, 2, shift])[2]
+
+
+def test_ota_array_one_dummy_short():
+    subcircuit = spice.read(VARIANTS, "furl_cap_array__x2_cmfb")
+    del subcircuit.devices["XCD26"]
+    with pytest.raises(ValueError, match="the array draws 26 dummy units, the netlist holds 25"):
+        cap_array.arrangement(ota_case(26), subcircuit)
+
+
+def test_ota_array_odd_group():
+    subcircuit = spice.read(VARIANTS, "furl_cap_array__x2_cmfb")
+    case = ota_case(25)
+    with pytest.raises(ValueError, match="group shift has 25 half units, an odd count"):
+        cap_array.arrangement(case, subcircuit)
 
 
 # ============================================================================
@@ -174,7 +281,10 @@ def test_room_refused(room, message):
                                                  ("array_small.json", 67.63, 52.78),
                                                  ("array_room.json", 67.63, 55.18),
                                                  ("array_even.json", 82.66, 52.78),
-                                                 ("array_three_rows.json", 82.63, 64.06)])
+                                                 ("array_three_rows.json", 82.63, 64.06),
+                                                 ("array_grid_chosen.json", 67.63, 52.78),
+                                                 ("array_x2_cmfb.json", 164.05, 64.46),
+                                                 ("array_hold_cmfb.json", 77.67, 40.64)])
 def test_limit_case_builds(build_layout, tmp_path, name, width, height):
     out = tmp_path / "limit.gds"
     done = build_layout(CASES / name, out)

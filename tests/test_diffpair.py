@@ -8,12 +8,14 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from furl import kit
+from furl import kit, spice
 from furl.layout import diffpair
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASE      = ROOT / "tests" / "cases" / "furl_diffpair.json"
 BAD_CASES = ROOT / "tests" / "cases" / "layout"
+VARIANTS  = BAD_CASES / "ota_variants.spice"
+DEVICES   = {"a": "MA", "b": "MB", "dummy": "MD"}
 WIRING    = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 
@@ -102,7 +104,8 @@ def test_every_port_on_a_net_of_its_own(cell):
 # ============================================================================
 
 AT_LIMIT = ["pair_gap_limit", "pair_channel_limit", "pair_clearance_limit",
-            "pair_two_fingers", "pair_eight_fingers"]
+            "pair_two_fingers", "pair_eight_fingers", "pair_p_gap_limit", "pair_p_channel_limit",
+            "pair_p_clearance_limit", "pair_p_four_fingers"]
 
 BAD = [
     ("pair_odd",              "XMA3 and XMB3 have 3 fingers each, an odd count cannot be split"),
@@ -113,7 +116,16 @@ BAD = [
     ("pair_narrow",           "XMAN: finger width 0.14 um is below the kit's minimum of 0.15 um"),
     ("pair_short",            "XMAS: L = 0.12 um is below the kit's minimum of 0.13 um"),
     ("pair_tail",             "XMA and XMBT must share their source and bulk nets"),
-    ("pair_pmos",             "XMAP: model sg13_lv_pmos, the pair is drawn in sg13_lv_nmos only"),
+    ("pair_pmos",             "XMAP: model sg13_lv_pmos, a pair of kind nmos is drawn in sg13_lv_nmos only"),
+    ("pair_nmos_as_pmos",     "XMA: model sg13_lv_nmos, a pair of kind pmos is drawn in sg13_lv_pmos only"),
+    ("pair_p_nmos_half",      "XMAN: model sg13_lv_nmos, a pair of kind pmos is drawn in sg13_lv_pmos only"),
+    ("pair_p_nmos_dummy",     "XMDN: model sg13_lv_nmos, a pair of kind pmos is drawn in sg13_lv_pmos only"),
+    ("pair_p_dummy_on_vss",   "XMDS is no dummy: drain, gate, source and bulk must all be on vdd"),
+    ("pair_kind_unknown",     "case entry 'kind' must be one of nmos, pmos, got 'cmos'"),
+    ("pair_kind_number",      "case entry 'kind' must be one of nmos, pmos, got 1"),
+    ("pair_p_gap_narrow",     "gap of 0.535 um is below the 0.54 um"),
+    ("pair_p_channel_narrow", "channel of 1.775 um leaves no room for two gate lines, at least 1.78 um"),
+    ("pair_p_clearance_narrow", "case entry 'clearance' must be a length of at least 0.21 um, got 0.205"),
     ("pair_dummy_count",      "XMD2 has 2 fingers, which cannot be split over both ends of two rows"),
     ("pair_dummy_size",       "XMD4: unit 4/0.5 um differs from the XMA unit 5/0.5 um"),
     ("pair_dummy_untied",     "XMDG is no dummy"),
@@ -130,6 +142,42 @@ UNREADABLE = [
     ("pair_garbled",          "line 5 column 1"),
     ("pair_absent",           "pair_absent.json"),
 ]
+
+
+# ============================================================================
+# Kind and the OTA's pairs
+# ============================================================================
+
+@pytest.mark.parametrize("name, kind", [("furl_diffpair__hold_input", "nmos"),
+                                        ("furl_diffpair__x2_booster", "pmos")])
+def test_ota_pair_accepted(name, kind):
+    found, units = diffpair.devices({"kind": kind, "devices": DEVICES}, spice.read(VARIANTS, name))
+    assert {role: device.name for role, device in found.items()} == \
+        {"a": "XMA", "b": "XMB", "dummy": "XMD"}
+    assert {device.model for device in found.values()} == {diffpair.MODELS[kind]}
+    assert found["dummy"].ng % 4 == 0
+
+
+def test_kind_defaults_to_nmos():
+    found, _ = diffpair.devices({"devices": DEVICES}, spice.read(VARIANTS, "furl_diffpair__hold_input"))
+    assert found["a"].model == "sg13_lv_nmos"
+
+
+@pytest.mark.parametrize("name, kind", [("furl_diffpair__hold_input", "pmos"),
+                                        ("furl_diffpair__x2_booster", "nmos")])
+def test_ota_pair_of_other_kind_refused(name, kind):
+    with pytest.raises(ValueError, match=f"XMA: model .*, a pair of kind {kind} is drawn in "):
+        diffpair.devices({"kind": kind, "devices": DEVICES}, spice.read(VARIANTS, name))
+
+
+@pytest.mark.parametrize("kind", ["NMOS", "p", None, ["pmos"]])
+def test_unknown_kind_refused(kind):
+    with pytest.raises(ValueError, match="case entry 'kind' must be one of nmos, pmos"):
+        diffpair.devices({"kind": kind, "devices": DEVICES}, spice.read(VARIANTS, "furl_diffpair__x2_booster"))
+
+
+def test_clearance_is_the_same_for_both_kinds():
+    assert diffpair.clearance("pmos") == diffpair.clearance("nmos") == pytest.approx(0.21)
 
 
 @pytest.fixture(scope="module")

@@ -62,6 +62,7 @@ def test_cases_found():
     assert "furl_switch" in names
     assert "furl_mirror_cascode" in names
     assert "furl_mirror_cascode_p" in names
+    assert {"furl_diffpair_p", "furl_switch_n", "furl_switch_p", "furl_cap_array_cmfb"} <= set(names)
 
 
 # ============================================================================
@@ -156,6 +157,8 @@ def test_guard_ring_closed(built):
     ("array_room_negative.json", "'bus_room' must give p a whole number of empty bus slots, got -1"),
     ("array_room_text.json",     "'bus_room' must map group names to counts of empty bus slots"),
     ("array_gap_narrow.json",    "case entry 'gap' must be a length of at least 0.21 um"),
+    ("array_dummy_size.json",    "units of unequal size: [(9.0, 9.0), (9.075, 9.075)]"),
+    ("array_rows_only.json",     "case entries 'columns' and 'rows' go together, the case gives only 'rows'"),
 ])
 def test_bad_case_fails(build_layout, tmp_path, name, message):
     out = tmp_path / "bad.gds"

@@ -18,7 +18,11 @@ CASES      = ROOT / "tests" / "cases"
 GUARD_RING = CASES / "furl_guard_ring.json"
 MIRROR     = CASES / "furl_mirror_cascode.json"
 PAIR       = CASES / "furl_diffpair.json"
+PAIR_P     = CASES / "furl_diffpair_p.json"
+SWITCH_N   = CASES / "furl_switch_n.json"
+SWITCH_P   = CASES / "furl_switch_p.json"
 ARRAY      = CASES / "furl_cap_array.json"
+CMFB       = CASES / "furl_cap_array_cmfb.json"
 SWAP       = CASES / "layout" / "cap_array_swap.py"
 
 
@@ -101,6 +105,16 @@ def test_ring_gap_of_one_grid_step(built_gds, tmp_path, capsys, side):
     assert "not inside a closed p+ guard ring" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("case_path, ring", [(SWITCH_N, "p"), (SWITCH_P, "n"), (PAIR_P, "n")],
+                         ids=lambda value: getattr(value, "stem", value))
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_ring_gap_of_one_grid_step_in_an_option(built_gds, tmp_path, case_path, ring, side):
+    gds = copy_case(case_path, built_gds, tmp_path)
+    edit(gds, ring_cut(side))
+    _, misses, _ = structure.check_cell(case_path, gds.parent)
+    assert misses and all(f"is not inside a closed {ring}+ guard ring" in miss for miss in misses), misses
+
+
 def test_ring_of_wrong_kind(built_gds, tmp_path):
     gds = copy_case(GUARD_RING, built_gds, tmp_path)
     case = json.loads(GUARD_RING.read_text())
@@ -133,6 +147,24 @@ def test_row_without_dummy(built_gds, tmp_path, capsys, row, side):
     assert len(misses) == 1 and f"no dummy at its {side} end" in misses[0], misses
     assert structure.main(["--gds", str(gds.parent), str(MIRROR)]) == 1
     assert f"no dummy at its {side} end" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", ["bottom", "top"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_pmos_pair_row_without_dummy(built_gds, tmp_path, row, side):
+    gds = copy_case(PAIR_P, built_gds, tmp_path)
+
+    def remove(layout, top):
+        instances = list(top.each_inst())
+        level = min if row == "bottom" else max
+        y = level(instance.dbbox().bottom for instance in instances)
+        in_row = [instance for instance in instances if abs(instance.dbbox().bottom - y) < 1e-6]
+        end = min if side == "left" else max
+        end(in_row, key=lambda instance: instance.dbbox().left).delete()
+
+    edit(gds, remove)
+    _, misses, _ = structure.check_cell(PAIR_P, gds.parent)
+    assert len(misses) == 1 and f"no dummy at its {side} end" in misses[0], misses
 
 
 def test_rows_found_in_any_order():
@@ -179,21 +211,23 @@ def test_matched_gate_net_absent():
 # Centroids
 # ============================================================================
 
+@pytest.mark.parametrize("case_path, units", [(PAIR, 4), (PAIR_P, 2)],
+                         ids=lambda value: getattr(value, "stem", value))
 @pytest.mark.parametrize("steps, passes", [(0, True), (1, False), (-1, False)])
-def test_pair_half_moved_by_grid_steps(built_gds, tmp_path, steps, passes):
-    gds = copy_case(PAIR, built_gds, tmp_path)
+def test_pair_half_moved_by_grid_steps(built_gds, tmp_path, case_path, units, steps, passes):
+    gds = copy_case(case_path, built_gds, tmp_path)
 
     def move(layout, top):
         transistors, _ = structure.extract(layout, top)
         centres = [transistor.box.center() for transistor in transistors if transistor.gate == "inp"]
-        assert len(centres) == 4
+        assert len(centres) == units
         shift = kdb.DTrans(kdb.DVector(steps * 0.005, 0))
         for instance in list(top.each_inst()):
             if any(instance.dbbox().contains(centre) for centre in centres):
                 instance.transform(shift)
 
     edit(gds, move)
-    _, misses, _ = structure.check_cell(PAIR, gds.parent)
+    _, misses, _ = structure.check_cell(case_path, gds.parent)
     if passes:
         assert misses == []
     else:
@@ -265,7 +299,7 @@ def replace(units, column, row, **change):
     return found
 
 
-def remove_unit(column, row):
+def remove_unit(column, row, lattice=(7, 6)):
     """An edit that deletes the cmim instance at a lattice position of the built array."""
     def remove(layout, top):
         instances = list(top.each_inst())
@@ -274,19 +308,23 @@ def remove_unit(column, row):
         target = [each for each in instances
                   if (round(each.dbbox().center().x, 3), round(each.dbbox().center().y, 3))
                   == (columns[column], rows[row])]
-        assert len(columns) == 7 and len(rows) == 6 and len(target) == 1
+        assert (len(columns), len(rows)) == lattice and len(target) == 1
         target[0].delete()
 
     return remove
 
 
-@pytest.fixture(scope="session")
-def swapped_gds(tmp_path_factory, run_klayout):
-    """The array drawn from its own plan with the first two units of row 0 swapped."""
-    out = tmp_path_factory.mktemp("swapped") / "furl_cap_array.gds"
-    done = run_klayout(SWAP, case=ARRAY, out=out, row=0, column=0)
+def swap(tmp_path_factory, run_klayout, case_path, column):
+    """The array drawn from its own plan with two neighbouring units of row 0 swapped."""
+    out = tmp_path_factory.mktemp("swapped") / f"{case_path.stem}.gds"
+    done = run_klayout(SWAP, case=case_path, out=out, row=0, column=column)
     assert done.returncode == 0, done.stderr
     return out
+
+
+@pytest.fixture(scope="session")
+def swapped_gds(tmp_path_factory, run_klayout):
+    return swap(tmp_path_factory, run_klayout, ARRAY, 0)
 
 
 def test_array_plate_nets(built_gds, tmp_path):
@@ -332,6 +370,47 @@ def test_array_ring_gap(built_gds, tmp_path):
     assert len(misses) == 42 and all(
         miss.startswith("cmim 9.075 x 9.075 um at (") and miss.endswith(
             "is not inside a closed p+ guard ring") for miss in misses), misses
+
+
+def test_cmfb_array_plate_nets(built_gds, tmp_path):
+    gds = copy_case(CMFB, built_gds, tmp_path)
+    _, misses, summary = structure.check_cell(CMFB, gds.parent)
+    assert misses == [] and summary == "28 units, 18 dummies on vss, 3 groups", (misses, summary)
+
+
+@pytest.mark.parametrize("column, row, where", [
+    (3, 0, "column 4 of the bottom edge"),
+    (6, 2, "row 3 of the right edge"),
+    (0, 3, "its top left corner"),
+])
+def test_cmfb_array_edge_dummy_removed(built_gds, tmp_path, column, row, where):
+    gds = copy_case(CMFB, built_gds, tmp_path)
+    edit(gds, remove_unit(column, row, lattice=(7, 4)))
+    _, misses, _ = structure.check_cell(CMFB, gds.parent)
+    assert misses == [f"array has no dummy at {where}"], misses
+
+
+def test_cmfb_array_groups_of_unequal_count_off_centre(tmp_path_factory, run_klayout):
+    # sb trades its lower unit with the shift unit on its right
+    gds = swap(tmp_path_factory, run_klayout, CMFB, 1)
+    _, misses, _ = structure.check_cell(CMFB, gds.parent)
+    assert [miss.split(" lies ")[0] for miss in misses] == [
+        "centroid of the units on sb_top and sb_bot",
+        "centroid of the units on shift_top and shift_bot"], misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_array_plan_of_unequal_groups(order):
+    rows = ["........", ".abccca.", ".acccba.", "........"]
+    assert structure.check_array(floor(rows)[::order], "vss") == []
+    rows[1] = ".acbcca."
+    misses = structure.check_array(floor(rows)[::order], "vss")
+    assert misses == [
+        "centroid of the units on b_top and b_bot lies 5000 nm from the array centre "
+        "(x +5000 nm, y 0 nm), one grid step is 5 nm",
+        "centroid of the units on c_top and c_bot lies 1666.67 nm from the array centre "
+        "(x -1666.67 nm, y 0 nm), one grid step is 5 nm",
+    ], misses
 
 
 @pytest.mark.parametrize("order", [1, -1])

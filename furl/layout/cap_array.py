@@ -166,6 +166,52 @@ def bus_room(case, found):
 # Floor plan
 # ============================================================================
 
+def capacity(columns, rows):
+    """Half units that a grid places in pairs of images about its centre."""
+    return 2 * (columns * rows // 2)
+
+
+def grid(counts):
+    """Columns, rows and dummy units of the array for groups of these half-unit counts.
+
+    The grid is the one that draws the fewest units, dummy ring included. A tie
+    goes to fewer rows, because every row class adds tracks to each channel.
+    The dummies are the ring and any active position the groups leave empty.
+    """
+    if (not isinstance(counts, (list, tuple)) or not counts
+            or any(isinstance(number, bool) or not isinstance(number, int) or number < 2
+                   for number in counts)):
+        raise ValueError(f"half-unit counts must be a list of whole numbers of at least 2, "
+                         f"got {counts!r}")
+    odd = [number for number in counts if number % 2]
+    if odd:
+        raise ValueError(f"a group of {odd[0]} half units cannot be placed in pairs about the "
+                         f"array centre")
+    total = sum(counts)
+    best = None
+    for rows in range(1, total + 1):
+        columns = math.ceil(total / rows)
+        while capacity(columns, rows) < total:
+            columns += 1
+        drawn = (columns + 2) * (rows + 2)
+        if best is None or drawn < best[0]:
+            best = (drawn, columns, rows)
+    drawn, columns, rows = best
+    return columns, rows, drawn - total
+
+
+def grid_of(case, found):
+    """The case's columns and rows, or the grid that the groups need when it gives neither."""
+    given = [key for key in ("columns", "rows") if key in case]
+    if not given:
+        columns, rows, _ = grid([len(group.devices) for group in found])
+        return columns, rows
+    if len(given) == 1:
+        raise ValueError(f"case entries 'columns' and 'rows' go together, the case gives only "
+                         f"'{given[0]}'")
+    return count(case, "columns"), count(case, "rows")
+
+
 def plan(columns, rows, pairs):
     """Active positions by row (bottom first), each a group name or None.
 
@@ -257,22 +303,37 @@ def layer_box(cell, name):
     return box
 
 
-def draw(top, case, subcircuit):
-    columns, rows = count(case, "columns"), count(case, "rows")
+def arrangement(case, subcircuit):
+    """The groups and their active plan, with the netlist's dummies and sizes checked."""
     found = groups(case, subcircuit)
-    grid = plan(columns, rows, [(group.name, len(group.devices) // 2) for group in found])
-    layout_array(top, case, subcircuit, found, grid)
+    columns, rows = grid_of(case, found)
+    active = plan(columns, rows, [(group.name, len(group.devices) // 2) for group in found])
+    check_units(case, subcircuit, found, active)
+    bus_sets(case, found)
+    bus_room(case, found)
+    return found, active
 
 
-def layout_array(top, case, subcircuit, found, grid):
+def check_units(case, subcircuit, found, active):
+    """The dummy net and the unit size, with every drawn dummy in the netlist."""
+    dummy_count = sum(name is None for row in full_grid(active) for name in row)
+    net, spares = dummies(case, subcircuit, dummy_count)
+    width, height = unit_size([device for group in found for device in group.devices] + spares)
+    return net, width, height
+
+
+def draw(top, case, subcircuit):
+    found, active = arrangement(case, subcircuit)
+    layout_array(top, case, subcircuit, found, active)
+
+
+def layout_array(top, case, subcircuit, found, active):
     """Units, straps, tracks, buses, ring and pins for a given active plan."""
     layout = top.layout()
-    rows, columns = len(grid), len(grid[0])
-    full = full_grid(grid)
+    rows, columns = len(active), len(active[0])
+    full = full_grid(active)
     by_name = {group.name: group for group in found}
-    dummy_count = sum(name is None for row in full for name in row)
-    net, _ = dummies(case, subcircuit, dummy_count)
-    width, height = unit_size([device for group in found for device in group.devices])
+    net, width, height = check_units(case, subcircuit, found, active)
 
     gap = length(case, "gap", GAP, kit.rule("Mn_b"))
     enclosure = kit.rule("Mim_c")

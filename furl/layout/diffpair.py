@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# diffpair.py    common-centroid NMOS pair with row-end dummies
+# diffpair.py    common-centroid NMOS or PMOS pair with row-end dummies
 # ----------------------------------------------------------------------------
 
 import klayout.db as kdb
@@ -7,7 +7,8 @@ import klayout.db as kdb
 from furl import kit
 from furl.layout import guard_ring, mos, route
 
-MODEL   = "sg13_lv_nmos"
+MODELS  = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+RINGS   = {"nmos": "p", "pmos": "n"}
 WIRE    = 0.21
 GAP     = 0.6
 CHANNEL = 2.0
@@ -29,13 +30,30 @@ def length(case, key, default=None, minimum=0.0):
     return float(value)
 
 
-def clearance():
-    """Least room inside the ring: Metal1 and Activ spacing, pSD grown inward."""
-    return max(kit.rule("M1_b"), kit.rule("Act_b"), kit.rule("pSD_c1") + kit.rule("pSD_d"))
+def kind_of(case):
+    kind = case.get("kind", "nmos")
+    if not isinstance(kind, str) or kind not in MODELS:
+        raise ValueError(f"case entry 'kind' must be one of {', '.join(MODELS)}, got {kind!r}")
+    return kind
+
+
+def clearance(kind="nmos"):
+    """Least room inside the ring: Metal1 and Activ spacing, and the pSD space.
+
+    The p+ ring's pSD grows inward over an NMOS row, and a PMOS row's own pSD
+    grows outward toward the n+ ring.
+    """
+    if kind == "pmos":
+        implant = kit.rule("pSD_c") + kit.rule("pSD_d1")
+    else:
+        implant = kit.rule("pSD_c1") + kit.rule("pSD_d")
+    return max(kit.rule("M1_b"), kit.rule("Act_b"), implant)
 
 
 def devices(case, subcircuit):
     """The two halves and the dummy from the netlist, checked for a centroid split."""
+    kind = kind_of(case)
+    model = MODELS[kind]
     names = case.get("devices")
     if not isinstance(names, dict) or any(not isinstance(names.get(role), str) for role in ROLES):
         raise ValueError(f"case entry 'devices' must name the devices {', '.join(ROLES)}, "
@@ -45,8 +63,9 @@ def devices(case, subcircuit):
 
     units = {role: mos.unit(device) for role, device in found.items()}
     for role, device in found.items():
-        if device.model != MODEL:
-            raise ValueError(f"{device.name}: model {device.model}, the pair is drawn in {MODEL} only")
+        if device.model != model:
+            raise ValueError(f"{device.name}: model {device.model}, a pair of kind {kind} is drawn "
+                             f"in {model} only")
         size = (units[role].w_um, units[role].l_um)
         if size != (units["a"].w_um, units["a"].l_um):
             raise ValueError(f"{device.name}: unit {size[0]:g}/{size[1]:g} um differs from the "
@@ -90,9 +109,10 @@ def rows(fingers):
 
 def draw(top, case, subcircuit):
     """Two crossed rows, point-symmetric about the array centre with A and B exchanged."""
+    kind = kind_of(case)
     gap = length(case, "gap", GAP)
     channel = length(case, "channel", CHANNEL)
-    margin = length(case, "clearance", None, clearance())
+    margin = length(case, "clearance", None, clearance(kind))
     ring_width = length(case, "ring_width", guard_ring.WIDTH)
 
     found, units = devices(case, subcircuit)
@@ -114,6 +134,10 @@ def draw(top, case, subcircuit):
     placed = [[mos.place(top, units[role], route.snap(index * pitch), route.snap(number * lift))
                for index, role in enumerate(row)] for number, row in enumerate(order)]
     lower, upper = placed
+
+    # one pSD box per PMOS row, as the units' own implants leave slots below the pSD space
+    for row in placed:
+        mos.merge_implants(top, row)
 
     # gate pads: row 1 A and row 2 B toward the channel, the others outward
     pads = {"a_inner": [], "a_outer": [], "b_inner": [], "b_outer": []}
@@ -196,7 +220,7 @@ def draw(top, case, subcircuit):
             + list(drain_buses.values()):
         clear += shape
     clear = clear.enlarged(margin, margin)
-    outer = guard_ring.ring(top, clear, "p", bulk, ring_width)
+    outer = guard_ring.ring(top, clear, RINGS[kind], bulk, ring_width)
 
     # dummy bars out to the ring
     for index, bar in bars:

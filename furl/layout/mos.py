@@ -101,10 +101,14 @@ def place(top, device, x, y):
                   shape.implant.moved(offset) if shape.implant is not None else None)
 
 
+def pad_side():
+    """Side of a gate pad, kept above the Metal1 minimum area, not just the contact enclosure."""
+    return max(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d"), 0.32)
+
+
 def gate_contact(top, gate, side="top", reach=0.3):
     """Extends a gate finger past the diffusion and lands it on a Metal1 pad."""
-    # pad kept above the Metal1 minimum area, not just the contact enclosure
-    pad = max(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d"), 0.32)
+    pad = pad_side()
     centre = gate.center().x
     if side == "top":
         start, near = gate.top, gate.top + reach

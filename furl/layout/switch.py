@@ -1,14 +1,25 @@
 # ----------------------------------------------------------------------------
-# switch.py    CMOS transmission gate with local inverter
+# switch.py    CMOS transmission gate or single pass device
 # ----------------------------------------------------------------------------
 
 import klayout.db as kdb
 
 from furl.layout import guard_ring, mos, route
 
-WIRE = 0.21
-GAP = 1.0
+WIRE   = 0.21
+GAP    = 1.0
+RISE   = 0.5     # active edge to the first strip bus
+PITCH  = 0.45    # between the strip buses
+CLEAR  = 0.5     # PMOS pass gate wire above the inverter's gate pad
+KINDS  = {"tg": ("pass_n", "pass_p", "inverter_n", "inverter_p"), "n": ("pass_n",), "p": ("pass_p",)}
+MODELS = {"pass_n": "sg13_lv_nmos", "inverter_n": "sg13_lv_nmos",
+          "pass_p": "sg13_lv_pmos", "inverter_p": "sg13_lv_pmos"}
+RINGS  = {"sg13_lv_nmos": "p", "sg13_lv_pmos": "n"}
 
+
+# ============================================================================
+# Case and devices
+# ============================================================================
 
 def nets(device):
     """Drain, gate, source and bulk of a netlist MOS."""
@@ -17,30 +28,129 @@ def nets(device):
     return device.nets
 
 
-def draw(top, case, subcircuit):
-    """Pass pair left, inverter right; NMOS ringed below, PMOS in a well ring above."""
-    margin = float(case["clearance"])
-    spacing = float(case["column"])
-    ring_width = float(case.get("ring_width", guard_ring.WIDTH))
-    names = case["devices"]
-    pass_n = subcircuit.device(names["pass_n"])
-    pass_p = subcircuit.device(names["pass_p"])
-    inverter_n = subcircuit.device(names["inverter_n"])
-    inverter_p = subcircuit.device(names["inverter_p"])
+def kind_of(case):
+    kind = case.get("kind", "tg")
+    if not isinstance(kind, str) or kind not in KINDS:
+        raise ValueError(f"case entry 'kind' must be one of {', '.join(KINDS)}, got {kind!r}")
+    return kind
 
-    side_a, _, side_b, _ = nets(pass_n)
-    enable = nets(pass_n)[1]
-    enable_bar = nets(pass_p)[1]
-    for inverter in (inverter_n, inverter_p):
+
+def devices(case, subcircuit):
+    """The devices by role, checked against the kind, their models and their nets."""
+    kind = kind_of(case)
+    roles = KINDS[kind]
+    names = case.get("devices")
+    if not isinstance(names, dict) or any(not isinstance(name, str) for name in names.values()):
+        raise ValueError(f"case entry 'devices' must map roles to device names, got {names!r}")
+    extra = [role for role in names if role not in roles]
+    if extra:
+        raise ValueError(f"a switch of kind {kind} has no {', '.join(extra)}, it holds "
+                         f"{', '.join(roles)} only")
+    missing = [role for role in roles if role not in names]
+    if missing:
+        raise ValueError(f"a switch of kind {kind} needs {', '.join(missing)} in case entry "
+                         f"'devices'")
+    found = {role: subcircuit.device(names[role]) for role in roles}
+
+    for role, device in found.items():
+        if device.model != MODELS[role]:
+            raise ValueError(f"{device.name}: model {device.model}, the {role} device is a "
+                             f"{MODELS[role]}")
+    for role in ("pass_n", "pass_p"):
+        if role in found:
+            drain, gate, source, bulk = nets(found[role])
+            if bulk in (drain, gate, source) or bulk not in subcircuit.ports:
+                raise ValueError(f"{found[role].name}: bulk {bulk} is not the rail of its ring, "
+                                 f"which must be a port apart from {drain}, {gate} and {source}")
+    if kind != "tg":
+        return found
+
+    # transmission gate and its inverter
+    pass_n, pass_p = found["pass_n"], found["pass_p"]
+    side_a, enable, side_b, vss = nets(pass_n)
+    enable_bar, vdd = nets(pass_p)[1], nets(pass_p)[3]
+    for inverter in (found["inverter_n"], found["inverter_p"]):
         if nets(inverter)[1] != enable or enable_bar not in (nets(inverter)[0], nets(inverter)[2]):
             raise ValueError(f"{inverter.name} does not drive the PMOS pass gate from the enable")
+    for inverter, rail in ((found["inverter_n"], vss), (found["inverter_p"], vdd)):
+        drain, _, source, bulk = nets(inverter)
+        if {drain, source} != {enable_bar, rail} or bulk != rail:
+            raise ValueError(f"{inverter.name}: source and bulk must be on {rail}, the rail of its "
+                             f"ring, got {nets(inverter)}")
+    if vss == vdd:
+        raise ValueError(f"both rings of the switch are on {vss}")
     if {nets(pass_p)[0], nets(pass_p)[2]} != {side_a, side_b}:
         raise ValueError("pass devices do not share their channel nets")
-    vss = nets(pass_n)[3]
-    vdd = nets(pass_p)[3]
-
     if pass_n.ng != pass_p.ng or pass_n.l_um != pass_p.l_um:
         raise ValueError("pass devices need equal fingers and lengths to share their strips")
+    if found["inverter_n"].ng != 1 or found["inverter_p"].ng != 1:
+        raise ValueError("the local inverter is drawn with single fingers")
+    return found
+
+
+# ============================================================================
+# Layout
+# ============================================================================
+
+def draw(top, case, subcircuit):
+    """A transmission gate, or one pass device in a ring of its own."""
+    margin = float(case["clearance"])
+    ring_width = float(case.get("ring_width", guard_ring.WIDTH))
+    found = devices(case, subcircuit)
+    if kind_of(case) == "tg":
+        return draw_gate(top, case, found, margin, ring_width)
+    return draw_single(top, next(iter(found.values())), margin, ring_width)
+
+
+def draw_single(top, device, margin, ring_width):
+    """Gate pads below the diffusion, strips up to one bus per channel net."""
+    side_a, enable, side_b, rail = nets(device)
+    placed = mos.place(top, device, 0.0, 0.0)
+    pads = [mos.gate_contact(top, gate, "bottom") for gate in placed.gates]
+    line = mos.gate_line(top, pads)
+
+    # alternate strips to a and b
+    heights = {side_a: route.snap(placed.active.top + RISE),
+               side_b: route.snap(placed.active.top + RISE + PITCH)}
+    columns = {side_a: [], side_b: []}
+    reach = route.cut_reach()
+    for index, strip in enumerate(placed.strips):
+        name = side_a if index % 2 == 0 else side_b
+        x = strip.center().x
+        route.strip_via(top, x, strip.center().y)
+        route.wire(top, "Metal2", [(x, strip.center().y), (x, heights[name] + reach - WIRE / 2)], WIRE)
+        columns[name].append(x)
+    buses = []
+    for name, xs in columns.items():
+        if len(xs) > 1:
+            for x in xs:
+                route.cut(top, x, heights[name], "Metal2")
+            buses.append(route.bus(top, "Metal3", xs, heights[name], WIRE))
+
+    # ring tied to the bulk
+    clear = placed.bbox + line
+    for shape in pads + buses:
+        clear += shape
+    clear += kdb.DPoint(placed.active.center().x, heights[side_b] + reach)
+    clear = clear.enlarged(margin, margin)
+    guard_ring.ring(top, clear, RINGS[device.model], rail, ring_width)
+
+    # pins
+    half = WIRE / 2
+    route.pin(top, "Metal1", enable, line.left, line.bottom, line.left + line.height(), line.top)
+    for name, xs in columns.items():
+        y = heights[name] + reach
+        route.pin(top, "Metal2", name, xs[0] - half, y - 0.5, xs[0] + half, y)
+    return top
+
+
+def draw_gate(top, case, found, margin, ring_width):
+    """Pass pair left, inverter right; NMOS ringed below, PMOS in a well ring above."""
+    spacing = float(case["column"])
+    pass_n, pass_p = found["pass_n"], found["pass_p"]
+    inverter_n, inverter_p = found["inverter_n"], found["inverter_p"]
+    side_a, enable, side_b, vss = nets(pass_n)
+    vdd = nets(pass_p)[3]
 
     # NMOS row
     n_pass = mos.place(top, pass_n, 0.0, 0.0)
@@ -62,7 +172,13 @@ def draw(top, case, subcircuit):
     endcap = n_pass.active.bottom - n_pass.bbox.bottom
     well_margin = guard_ring.well_margin()
     p_base = route.snap_up(n_outer.top + GAP + well_margin + ring_width + margin + endcap)
-    p_pass = mos.place(top, pass_p, 0.0, p_base)
+
+    # a pass device no taller than the inverter is raised, so that its gate wire
+    # passes the inverter's gate pad
+    _, _, pass_shape = mos.footprint(top.layout(), pass_p)
+    _, _, inverter_shape = mos.footprint(top.layout(), inverter_p)
+    shortfall = inverter_shape.bbox.top + mos.pad_side() / 2 + CLEAR - pass_shape.bbox.top
+    p_pass = mos.place(top, pass_p, 0.0, p_base + max(0.0, route.snap_up(shortfall)))
     p_inverter = mos.place(top, inverter_p, p_pass.active.right + spacing, p_base)
     p_pass_pads = [mos.gate_contact(top, gate, "top") for gate in p_pass.gates]
     p_inverter_pads = [mos.gate_contact(top, gate, "top") for gate in p_inverter.gates]
@@ -75,11 +191,9 @@ def draw(top, case, subcircuit):
 
     # inverter output to the PMOS pass gates; a single finger is symmetric, so
     # the output takes the left strip whichever side the netlist names drain
-    if inverter_n.ng != 1 or inverter_p.ng != 1:
-        raise ValueError("the local inverter is drawn with single fingers")
     output_x = n_inverter.strips[0].center().x
     pass_gate_y = p_pass_pads[0].center().y
-    if pass_gate_y < p_inverter_pads[0].top + 0.5:
+    if pass_gate_y < p_inverter_pads[0].top + CLEAR - 1e-9:
         raise ValueError("the PMOS pass device is too short to clear the inverter gate wire")
     route.strip_via(top, output_x, n_inverter.strips[0].center().y)
     route.strip_via(top, output_x, p_inverter.strips[0].center().y)

@@ -159,3 +159,22 @@ XCD11 vss vss cap_cmim w=9.075u l=9.075u m=1
 XCD12 vss vss cap_cmim w=9.075u l=9.075u m=1
 XCD13 vss vss cap_cmim w=9.075u l=9.075u m=1
 .ends
+
+.subckt array_dummy_size p_top p_bot q_top q_bot vss
+XCP_0 p_top p_bot cap_cmim w=9.075u l=9.075u m=1
+XCP_1 p_top p_bot cap_cmim w=9.075u l=9.075u m=1
+XCQ_2 q_top q_bot cap_cmim w=9.075u l=9.075u m=1
+XCQ_3 q_top q_bot cap_cmim w=9.075u l=9.075u m=1
+XCD0 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD1 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD2 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD3 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD4 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD5 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD6 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD7 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD8 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD9 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD10 vss vss cap_cmim w=9.075u l=9.075u m=1
+XCD11 vss vss cap_cmim w=9.0u l=9.0u m=1
+.ends

@@ -26,9 +26,7 @@ def build(case_path, out_path, row, column):
     name = case["cell"]
     subcircuit = spice.read(case.get("netlist", f"cells/{name}.spice"), name)
 
-    found = cap_array.groups(case, subcircuit)
-    grid = cap_array.plan(cap_array.count(case, "columns"), cap_array.count(case, "rows"),
-                          [(group.name, len(group.devices) // 2) for group in found])
+    found, grid = cap_array.arrangement(case, subcircuit)
     line = grid[row]
     if line[column] == line[column + 1]:
         raise ValueError(f"row {row} holds {line[column]} at columns {column} and {column + 1}")

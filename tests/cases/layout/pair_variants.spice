@@ -19,3 +19,15 @@ XMD2  vss vss vss  vss sg13_lv_nmos w=10u   l=0.5u  ng=2 m=1
 XMD4  vss vss vss  vss sg13_lv_nmos w=16u   l=0.5u  ng=4 m=1
 XMDG  vss inp vss  vss sg13_lv_nmos w=20u   l=0.5u  ng=4 m=1
 .ends
+
+.subckt furl_diffpair_p inp inn dp dn tail vdd
+XMA   dp  inp tail vdd sg13_lv_pmos w=0.7u  l=1u   ng=2 m=1
+XMB   dn  inn tail vdd sg13_lv_pmos w=0.7u  l=1u   ng=2 m=1
+XMD   vdd vdd vdd  vdd sg13_lv_pmos w=1.4u  l=1u   ng=4 m=1
+XMA4  dp  inp tail vdd sg13_lv_pmos w=20u   l=0.5u ng=4 m=1
+XMB4  dn  inn tail vdd sg13_lv_pmos w=20u   l=0.5u ng=4 m=1
+XMD4  vdd vdd vdd  vdd sg13_lv_pmos w=20u   l=0.5u ng=4 m=1
+XMAN  dp  inp tail vdd sg13_lv_nmos w=0.7u  l=1u   ng=2 m=1
+XMDN  vdd vdd vdd  vdd sg13_lv_nmos w=1.4u  l=1u   ng=4 m=1
+XMDS  vss vss vss  vss sg13_lv_pmos w=1.4u  l=1u   ng=4 m=1
+.ends

@@ -10,10 +10,14 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 |---|---|---|---|---|
 | furl_guard_ring | p+ tap ring in p-well around one NMOS (test case of the ring generator) | clean | match | none |
 | furl_switch | transmission gate with its own inverter, each half inside its own ring | clean | match | switch_ron at five corners |
+| furl_switch_n | the same generator's single NMOS pass device of 1/0.13 um in two fingers, in a p+ ring | clean | match | none |
+| furl_switch_p | the same generator's single PMOS pass device of 0.5/0.13 um, in an n+ ring | clean | match | none |
 | furl_mirror_cascode | low-voltage cascode mirror, NMOS 1:2 of 5/2 um units, dummies at both row ends, in a ring | clean | match | mirror at five corners |
 | furl_mirror_cascode_p | the same generator's PMOS 1:2 mirror of 5/2 um units, in an n+ ring | clean | match | mirror_p, printed by signoff sim only |
 | furl_diffpair | NMOS input pair of 20/0.5 um halves in crossed ABBA rows with end dummies, in a p+ ring | clean | match | pair_offset, 40 mismatch samples at tt |
+| furl_diffpair_p | the same generator's PMOS pair at the x2 OTA's booster size (0.7/1 um halves in two units), in an n+ ring | clean | match | none |
 | furl_cap_array | ten 250 fF capacitors (C1 to C4 of the x2 stage and the sample-and-hold capacitor, on each side) of two cap_cmim half units each, point-symmetric about the centre, in a ring of dummies and a p+ ring, 144.70 x 93.33 um | clean | match | cap_ratio, 40 mismatch samples at tt |
+| furl_cap_array_cmfb | the same generator's common-mode array: sense capacitors of two and level-shift capacitor of six 5.74 um half units, grid chosen from the groups, 89.36 x 40.64 um | clean | match | none |
 | furl_ota | boosted folded-cascode OTA of the x2 stage with switched-capacitor common-mode loop, schematic only | not laid out | not laid out | ota_ac and ota_settle on the schematic at five corners |
 | furl_ota_hold | the same circuit at the sample-and-hold's currents, schematic only | not laid out | not laid out | ota_ac and ota_hold_settle (flip-around hold, first and inversion cycles) on the schematic at five corners |
 | furl_bias | constant-gm bias with start-up, reference lines, replicas, a wake loop and wake copies, schematic only | not laid out | not laid out | ota_wake (both OTAs woken from pd against an always-on run) on the schematic at five corners |

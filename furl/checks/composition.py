@@ -9,10 +9,14 @@ from pathlib import Path
 
 from furl import schematic, spice
 
-ROOT    = Path(__file__).resolve().parents[2]
-CELLS   = ROOT / "cells"
-OWNERS  = tuple(schematic.LEVELS)
+ROOT     = Path(__file__).resolve().parents[2]
+CELLS    = ROOT / "cells"
+OWNERS   = tuple(schematic.LEVELS)
 KEYWORDS = ("x", "m", "c", "r")
+
+# each generator's check of a case against a netlist, which draws nothing
+CHECKS = {"furl_mirror_cascode": "devices", "furl_diffpair": "devices", "furl_switch": "devices",
+          "furl_cap_array": "arrangement"}
 
 
 class CompositionError(RuntimeError):
@@ -58,9 +62,9 @@ def primitive_of(model):
 def validate(variant, subcircuit):
     """The primitive's generator, given the variant's case, accepts its devices."""
     module = importlib.import_module(schematic.PRIMITIVES[variant.primitive])
-    check = getattr(module, "validate", None) or getattr(module, "devices", None)
+    check = getattr(module, CHECKS.get(variant.primitive, ""), None)
     if check is None:
-        raise CompositionError(f"{subcircuit.name}: {module.__name__} has no validation of a case")
+        raise CompositionError(f"{subcircuit.name}: {module.__name__} has no check of a case")
     try:
         check(variant.case, subcircuit)
     except (ValueError, KeyError, spice.NetlistError) as error:

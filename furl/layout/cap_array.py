@@ -81,14 +81,6 @@ def unit_size(devices):
     return width, height
 
 
-def grid(counts):
-    """Columns, rows and dummy units of the array that holds groups of these unit counts."""
-    total = sum(counts)
-    rows = max(row for row in range(1, int(math.isqrt(total)) + 1) if total % row == 0)
-    columns = total // rows
-    return columns, rows, (columns + 2) * (rows + 2) - total
-
-
 def groups(case, subcircuit):
     """The named groups in centroid order, each a capacitor drawn as half units."""
     entries = case.get("groups")

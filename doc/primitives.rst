@@ -210,7 +210,8 @@ generator drives it in the OTA. The generator draws NMOS mirrors in a p+ ring an
 PMOS mirrors in an n+ ring, takes the ratio from the test case and every size
 from the netlist. It refuses a ratio below 1, a ratio that the netlist does not
 hold, a finger below the kit's minimum size and a dummy count that cannot be
-split over both row ends. The ports are listed below.
+split over both row ends. A test case that sets none of the options of section
+3.4 draws this mirror. The ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +362,266 @@ most of the figure. Leaving gmb out of the formula gives 3.22 MOhm, 17 % low.
 The same test runs the bench on an ideal stand-in of 2 MOhm with an output
 current 1 % above and 1 % below the ratio, and requires both errors back with
 their sign.
+
+3.4 Options
+-----------
+
+The OTAs build their tail, booster tails, booster loads, folding sources and
+sinks from the same generator, each as a variant subcircuit named
+furl_mirror_cascode__<owner>_<role>. The test case selects the variant with the
+keys below. A key that is left out keeps the mirror of section 3.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Values
+     - Default
+     - Effect
+   * - cascode
+     - true, false
+     - true
+     - false draws the source row only, and the case names no input_cascode,
+       output_cascode or cascode_dummy
+   * - diode
+     - true, false
+     - true
+     - true ties the drain of the input cascode (of the input source when
+       cascode is false) to the source gate line. false leaves the gate line a
+       port of its own, and the input device becomes optional
+   * - cascode_gates
+     - shared, split
+     - shared
+     - split gives the input and output cascodes a gate net each. It needs a
+       cascode row, an input device and diode false
+   * - ratio
+     - whole number of 1 or more
+     - none
+     - output units per input unit, held in each row. It is required with an
+       input device and refused without one
+   * - channel
+     - length in um
+     - 2.0 for stacks, the least that fits for separate rows
+     - space between the source and cascode diffusions
+
+With a diode side and equal unit counts in both rows, the generator keeps the
+stacks of section 3.1. Every other variant places each row on its own, centred
+over the other, with its own interdigitated order and a dummy unit at each end.
+The input units are spread among the output units and each rounded toward the
+row centre, so a 1:1 row with an even count per branch is mirror-symmetric
+(B A A B for two units per branch) and the two branches share their centroid.
+An odd count per branch leaves half a pitch between the centroids, which no
+single row can avoid. The drains of the source units rise on Metal2 to Metal3
+buses in the channel, and the sources of the cascode units drop to buses of
+their own above them. Each inner node's two buses are joined by a Metal2 wire
+past the outermost riser, on the left for the input branch and on the right
+for the output, so that no riser from below crosses one from above. The
+cascode drains rise to Metal3 buses above the cascode gate line. Split gates
+sit on two Metal1 lines, the input branch's below the output's, and each gate
+finger of the output branch passes under the lower line in poly. Without a
+cascode the diode-connected input drains rise straight to the source gate line.
+A diode-connected input cascode in separate rows reaches the source gate line
+through a Metal2 wire left of both rows. By default the channel is the least
+that holds the source gate line, the inner buses and the tie bars of the
+cascode dummies (4.12 um for two branches of 1/1 um sources under 2/0.5 um
+cascodes), and a smaller channel key is refused.
+
+Every port of the subcircuit gets a pin label. Gate lines carry theirs on
+Metal1 and buses on Metal3, each at the left end, and the rail is labelled on
+the ring. An inner node gets a pin only where it is a port. The generator
+refuses the inputs listed below, each with a message that names the key,
+device or net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Refusal
+   * - ratio that the netlist does not hold in the source or the cascode row
+     - names the row and both unit counts
+   * - odd dummy count in a row
+     - the count cannot be split over both row ends
+   * - diode true with an input that is not diode-connected
+     - names the device whose drain is not the source gate
+   * - diode true without an input device
+     - no input device named
+   * - diode false with the source gate on a drain
+     - names the devices
+   * - split gates with diode true, without a cascode or with one branch
+     - names the key that split needs
+   * - cascode_gates that the netlist does not follow
+     - names both cascodes and their gate nets
+   * - cascode false with cascode roles named, or true with some missing
+     - names the roles
+   * - value of cascode, diode or cascode_gates outside its set
+     - names the key and the value
+   * - unknown role, dummy that is not on the rail, ratio without an input
+     - names the role, the device or the key
+   * - channel below the least that fits, or a port that is no net of the mirror
+     - gives the least channel, or names the ports
+
+The dummy devices stay as they are: one device per row, holding one unit at
+each row end (ng=2, W of two units). The x2 OTA's tail draws 98 units in one
+row and its folding sources 194, which is legal but long (444.4 um by 13.4 um
+for the folding sources). Folding a row into several is left to the OTA layout.
+It can be added to the separate-row layout as a row count per row: every
+sub-row gets its share of the order, its own end dummies (so the dummy device
+grows to ng = 2 per sub-row) and its own inner and drain buses, joined by the
+same end wires.
+
+Narrow fingers such as the 0.15 um units of the booster load are drawn by the
+kit's PCell with dog-bone contact ends. The generator then takes the contacted
+Metal1 pieces as the strips. tests/test_mirror_cascode.py checks each of the six
+OTA variants with the case that the OTA uses, draws it from
+tests/cases/layout/ota_mirror_variants.spice, and runs the structure check on
+it. The same file holds a test for every refusal above, a build just inside
+each limit (two dummy units per row end, the least channel), and builds of a
+diode-connected mirror in separate rows, of a single cascoded branch and of
+stacks whose inner nodes are ports.
+
+3.5 Test cases of the options
+-----------------------------
+
+Four more test cases cover the options, each with its own schematic, netlist
+and entry in ``signoff/furl.toml``. The areas, DRC and LVS results and wiring
+capacitances below come from ``signoff run signoff/furl.toml``. Every cell has
+no DRC marker on the kit's full deck, matches its schematic in LVS after
+parallel units are merged, and passes the structure check of ``make check``.
+
+furl_mirror_cascode_simple is the booster-load form, an NMOS 1:2 mirror without
+a cascode row and with its input diode-connected. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - iin
+     - input current, into the drain and gate of MI
+   * - iout
+     - output current, twice iin
+   * - vss
+     - source rail, tied to the ring and the bulk
+
+Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - W / L
+     - Units
+   * - MI
+     - input source
+     - 2 / 1 um
+     - 1
+   * - MO
+     - output source
+     - 4 / 1 um
+     - 2
+   * - MDS
+     - dummies at both row ends, all terminals on vss
+     - 4 / 1 um
+     - 2
+
+The cell is 12.78 um by 6.11 um (78.0 um2) with 3.4 fF of wiring capacitance.
+
+furl_mirror_cascode_source is the tail form, one PMOS branch without a cascode
+row and without a diode side. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - d
+     - output current
+   * - g
+     - source gate, driven from the bias generator
+   * - vdd
+     - source rail, tied to the ring and the n-well
+
+Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - W / L
+     - Units
+   * - MO
+     - output source
+     - 8 / 1 um
+     - 4
+   * - MDS
+     - dummies at both row ends, all terminals on vdd
+     - 4 / 1 um
+     - 2
+
+The cell is 16.08 um by 6.66 um (107.2 um2) with 5.7 fF of wiring capacitance.
+
+furl_mirror_cascode_fold is the folding-source form, two PMOS branches of 1:1
+with one shared cascode gate, six source units and two cascode units per
+branch, and the inner nodes as ports. furl_mirror_cascode_split is the sink
+form, two NMOS branches of 1:1 with four source and two cascode units per
+branch and a cascode gate for each branch. Their ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - da, db
+     - drains of the input and output cascodes
+   * - ma, mb
+     - inner nodes, drains of MI and MO
+   * - g
+     - source gate, driven from the bias generator
+   * - vcas
+     - shared cascode gate (fold only)
+   * - ca, cb
+     - cascode gates of the input and output branch (split only)
+   * - vdd, vss
+     - source rail of the fold and of the split, tied to the ring and the bulk
+
+Their devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - Fold W / L
+     - Split W / L
+     - Units (fold, split)
+   * - MI, MO
+     - input and output sources
+     - 6 / 1 um each
+     - 4 / 2 um each
+     - 6 and 4 each
+   * - MCI, MCO
+     - input and output cascodes
+     - 8 / 0.5 um each
+     - 6 / 0.5 um each
+     - 2 each
+   * - MDS
+     - source row dummies, all terminals on the rail
+     - 2 / 1 um
+     - 2 / 2 um
+     - 2
+   * - MDC
+     - cascode row dummies, all terminals on the rail
+     - 8 / 0.5 um
+     - 6 / 0.5 um
+     - 2
+
+The source rows are in B A B A B A A B A B A B order (fold) and B A B A A B A B
+order (split), and the cascode rows in B A A B order, so the structure check
+holds both halves of every row to one centroid. The fold cell is 34.20 um by
+14.21 um (485.8 um2) with 29.5 fF of wiring capacitance, and the split cell
+34.18 um by 13.14 um (449.3 um2) with 24.9 fF.
 
 
 4. Differential pair
@@ -1129,7 +1390,9 @@ cannot read. Its rules are listed below.
    * - Centroid
      - The gate-area centroids of the devices on the two gate nets of a group
        must lie less than one grid step (5 nm) apart, and their gate areas must
-       agree within 1 %.
+       agree within 1 %. Halves that share one gate (a 1:1 mirror) are given
+       as {"gate": net, "halves": [net, net]}, and each half is then the
+       devices on that gate with a source or drain on its net.
 
 The capacitor array (furl_cap_array) has an array entry in its structure section
 instead, which names the dummy net and the kind of the guard ring. Every MIM
@@ -1158,10 +1421,11 @@ generators draws one. The ring rule looks at the tap diffusion only, so a ring
 without contacts would pass, and the net of the ring is left to LVS.
 tests/test_structure.py runs the check on copies of the built cells with a gap
 of one grid step cut into each side of a ring, with the left or right dummy
-removed from either mirror row, with one half of the pair moved by one grid
+removed from either row of the mirror and of the split-gate mirror, with one
+half of the pair, of the fold's rows and of the split's rows moved by one grid
 step either way, with a dummy removed from each edge and from two corners of
 the array, with two neighbouring units of the array plan swapped, and on
 missing, garbled and mismatched inputs.
-Three planted faults of ``signoff/furl.toml`` (guard_ring_removed on the
+Three planted faults of ``signoff/furl.toml`` (guard_ring_removed on every
 mirror, pair_dummy_removed on the pair and array_dummy_removed on the array)
 edit the generators, and sign-off requires the check to catch each.

@@ -62,6 +62,8 @@ def test_cases_found():
     assert "furl_switch" in names
     assert "furl_mirror_cascode" in names
     assert "furl_mirror_cascode_p" in names
+    for option in ("simple", "source", "fold", "split"):
+        assert f"furl_mirror_cascode_{option}" in names
 
 
 # ============================================================================

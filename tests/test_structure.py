@@ -17,6 +17,8 @@ ROOT       = Path(__file__).resolve().parents[1]
 CASES      = ROOT / "tests" / "cases"
 GUARD_RING = CASES / "furl_guard_ring.json"
 MIRROR     = CASES / "furl_mirror_cascode.json"
+FOLD       = CASES / "furl_mirror_cascode_fold.json"
+SPLIT      = CASES / "furl_mirror_cascode_split.json"
 PAIR       = CASES / "furl_diffpair.json"
 ARRAY      = CASES / "furl_cap_array.json"
 SWAP       = CASES / "layout" / "cap_array_swap.py"
@@ -115,10 +117,12 @@ def test_ring_of_wrong_kind(built_gds, tmp_path):
 # Dummies
 # ============================================================================
 
+@pytest.mark.parametrize("case_path", [MIRROR, SPLIT], ids=lambda path: path.stem)
 @pytest.mark.parametrize("row", ["bottom", "top"])
 @pytest.mark.parametrize("side", ["left", "right"])
-def test_row_without_dummy(built_gds, tmp_path, capsys, row, side):
-    gds = copy_case(MIRROR, built_gds, tmp_path)
+def test_row_without_dummy(built_gds, tmp_path, capsys, case_path, row, side):
+    # the top row of the split case holds the gates of ca and cb, one matched group
+    gds = copy_case(case_path, built_gds, tmp_path)
 
     def remove(layout, top):
         instances = list(top.each_inst())
@@ -129,9 +133,9 @@ def test_row_without_dummy(built_gds, tmp_path, capsys, row, side):
         end(in_row, key=lambda instance: instance.dbbox().left).delete()
 
     edit(gds, remove)
-    _, misses, _ = structure.check_cell(MIRROR, gds.parent)
+    _, misses, _ = structure.check_cell(case_path, gds.parent)
     assert len(misses) == 1 and f"no dummy at its {side} end" in misses[0], misses
-    assert structure.main(["--gds", str(gds.parent), str(MIRROR)]) == 1
+    assert structure.main(["--gds", str(gds.parent), str(case_path)]) == 1
     assert f"no dummy at its {side} end" in capsys.readouterr().out
 
 
@@ -198,6 +202,74 @@ def test_pair_half_moved_by_grid_steps(built_gds, tmp_path, steps, passes):
         assert misses == []
     else:
         assert len(misses) == 1 and "centroids of inp and inn lie 5 nm apart" in misses[0], misses
+
+
+def move_half(case_path, built_gds, folder, chosen, steps):
+    """A copy of a case's GDS with every chosen device moved by whole grid steps in x."""
+    gds = copy_case(case_path, built_gds, folder)
+
+    def move(layout, top):
+        transistors, _ = structure.extract(layout, top)
+        centres = [each.box.center() for each in transistors if chosen(each)]
+        assert centres
+        shift = kdb.DTrans(kdb.DVector(steps * 0.005, 0))
+        for instance in list(top.each_inst()):
+            if any(instance.dbbox().contains(centre) for centre in centres):
+                instance.transform(shift)
+
+    edit(gds, move)
+    return gds
+
+
+@pytest.mark.parametrize("case_path, chosen, message", [
+    (FOLD,  lambda each: each.gate == "g" and "ma" in (each.source, each.drain),
+     "centroids of ma and mb lie 5 nm apart"),
+    (FOLD,  lambda each: each.gate == "vcas" and "db" in (each.source, each.drain),
+     "centroids of da and db lie 5 nm apart"),
+    (SPLIT, lambda each: each.gate == "g" and "mb" in (each.source, each.drain),
+     "centroids of ma and mb lie 5 nm apart"),
+    (SPLIT, lambda each: each.gate == "ca", "centroids of ca and cb lie 5 nm apart"),
+], ids=["fold_sources", "fold_cascodes", "split_sources", "split_cascodes"])
+@pytest.mark.parametrize("steps, passes", [(0, True), (1, False), (-1, False)])
+def test_mirror_half_moved_by_grid_steps(built_gds, tmp_path, case_path, chosen, message, steps,
+                                         passes):
+    gds = move_half(case_path, built_gds, tmp_path, chosen, steps)
+    _, misses, _ = structure.check_cell(case_path, gds.parent)
+    if passes:
+        assert misses == []
+    else:
+        assert misses == [f"{message}, one grid step is 5 nm"], misses
+
+
+def shared_quad(offset_nm):
+    """Four units on one gate, told apart by their drains."""
+    shift = offset_nm / 1000
+    return [device(0 + shift, 0, gate="g", drain="ma"), device(1, 0, gate="g", drain="mb"),
+            device(1, 10, gate="g", source="ma", drain="s"), device(0, 10, gate="g", drain="mb")]
+
+
+SHARED = {"gate": "g", "halves": ["ma", "mb"]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("offset_nm, passes", [(0, True), (9.9, True), (10, False), (-10, False)])
+def test_shared_gate_centroid_limit(order, offset_nm, passes):
+    misses = structure.check_centroids(shared_quad(offset_nm)[::order], [SHARED])
+    assert (misses == []) == passes, misses
+    if not passes:
+        assert misses == ["centroids of ma and mb lie 5 nm apart, one grid step is 5 nm"]
+
+
+def test_shared_gate_halves_keep_to_their_gate():
+    # a unit on another gate with a diffusion on ma belongs to neither half
+    devices = shared_quad(0) + [device(5, 0, gate="vcas", source="ma", drain="da")]
+    assert structure.check_centroids(devices, [SHARED]) == []
+
+
+def test_shared_gate_half_missing():
+    devices = [device(0, 0, gate="g", drain="ma"), device(1, 0, gate="other", drain="mb")]
+    assert structure.check_centroids(devices, [SHARED]) == [
+        "no device on gate g has a diffusion on mb"]
 
 
 def quad(offset_nm):
@@ -509,6 +581,15 @@ def test_case_names_cell_not_in_gds(built_gds, tmp_path):
     ('{"cell": "x", "structure": {"rings": {"nmos": "q"}}}',      "is not nmos or pmos"),
     ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, "matched": "a"}}', "list of net lists"),
     ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, "centroid": [["a"]]}}', "two halves"),
+    ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, "centroid": ["a"]}}', "list of net lists"),
+    ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, "centroid": [{"halves": ["a", "b"]}]}}',
+     "must give a gate net and the halves' diffusion nets"),
+    ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, '
+     '"centroid": [{"gate": "g", "halves": "a"}]}}', "must give a gate net"),
+    ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, '
+     '"centroid": [{"gate": "g", "halves": ["a"]}]}}', "two halves"),
+    ('{"cell": "x", "structure": {"rings": {"nmos": "p"}, '
+     '"centroid": [{"gate": "g", "halves": ["a", "b"], "rows": 2}]}}', "must give a gate net"),
     ('{"cell": "x", "structure": {"array": "vss"}}',                       "dummy net and a ring"),
     ('{"cell": "x", "structure": {"array": {"dummy_net": "vss"}}}',        "dummy net and a ring"),
     ('{"cell": "x", "structure": {"array": {"dummy_net": "", "ring": "p"}}}', "must name a dummy net"),

@@ -126,16 +126,27 @@ def load_case(path):
         if kind not in KINDS or ring not in RING_KINDS:
             raise StructureError(f"case file {path}: ring entry {kind}: {ring} is not "
                                  f"nmos or pmos with p or n")
-    for key in ("matched", "centroid"):
-        groups = structure.get(key, [])
-        if not isinstance(groups, list) or not all(
-                isinstance(group, list) and group and all(isinstance(net, str) for net in group)
-                for group in groups):
-            raise StructureError(f"case file {path}: structure {key} must be a list of net lists")
-    for pair in structure.get("centroid", []):
-        if len(pair) != 2:
-            raise StructureError(f"case file {path}: centroid group {pair} does not have two halves")
+    matched = structure.get("matched", [])
+    if not isinstance(matched, list) or not all(net_list(group) for group in matched):
+        raise StructureError(f"case file {path}: structure matched must be a list of net lists")
+    groups = structure.get("centroid", [])
+    if not isinstance(groups, list) or not all(
+            net_list(group) or isinstance(group, dict) for group in groups):
+        raise StructureError(f"case file {path}: structure centroid must be a list of net lists")
+    for group in groups:
+        if isinstance(group, dict):
+            if set(group) != {"gate", "halves"} or not isinstance(group["gate"], str) \
+                    or not net_list(group["halves"]):
+                raise StructureError(f"case file {path}: centroid group {group} must give a gate "
+                                     f"net and the halves' diffusion nets")
+        halves = group["halves"] if isinstance(group, dict) else group
+        if len(halves) != 2:
+            raise StructureError(f"case file {path}: centroid group {group} does not have two halves")
     return case
+
+
+def net_list(group):
+    return isinstance(group, list) and bool(group) and all(isinstance(net, str) for net in group)
 
 
 def read_layout(path, cell):
@@ -358,14 +369,27 @@ def centroid(members):
     return x, y, area
 
 
+def halves_of(transistors, group):
+    """The two halves of a centroid group: by gate net, or by diffusion net on one shared gate."""
+    if isinstance(group, dict):
+        gate = group["gate"]
+        return [[each for each in transistors if each.gate == gate and net in (each.source, each.drain)]
+                for net in group["halves"]]
+    return [[each for each in transistors if each.gate == net] for net in group]
+
+
 def check_centroids(transistors, groups):
     """The two halves of each group share their gate-area centroid to under one grid step."""
     misses = []
-    for first, second in groups:
-        halves = [[each for each in transistors if each.gate == net] for net in (first, second)]
+    for group in groups:
+        first, second = group["halves"] if isinstance(group, dict) else group
+        halves = halves_of(transistors, group)
         if not all(halves):
-            missing = [net for net, half in zip((first, second), halves) if not half]
-            misses.append(f"no device has its gate on {', '.join(missing)}")
+            missing = ", ".join(net for net, half in zip((first, second), halves) if not half)
+            if isinstance(group, dict):
+                misses.append(f"no device on gate {group['gate']} has a diffusion on {missing}")
+            else:
+                misses.append(f"no device has its gate on {missing}")
             continue
         (xa, ya, area_a), (xb, yb, area_b) = centroid(halves[0]), centroid(halves[1])
         if abs(area_a - area_b) > SIZE_TOL * max(area_a, area_b):

@@ -79,6 +79,12 @@ def footprint(layout, device):
     for strip in shapes_of(pcell, "Metal1.drawing"):
         if strip.height() >= active.height() - 1e-6 and all(strip != s for s in strips):
             strips.append(strip)
+
+    # A finger narrower than a contact gets dog-bone ends, whose strips are shorter.
+    if not strips:
+        cuts = shapes_of(pcell, "Cont.drawing")
+        strips = [strip for strip in shapes_of(pcell, "Metal1.drawing")
+                  if any(strip.contains(cut.center()) for cut in cuts)]
     strips.sort(key=lambda s: s.left)
     if len(gates) != device.ng or len(strips) != device.ng + 1:
         raise RuntimeError(f"{device.name}: PCell drew {len(gates)} gates and {len(strips)} strips")
@@ -101,10 +107,14 @@ def place(top, device, x, y):
                   shape.implant.moved(offset) if shape.implant is not None else None)
 
 
+def pad_side():
+    """Side of a gate pad, kept above the Metal1 minimum area, not just the contact enclosure."""
+    return max(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d"), 0.32)
+
+
 def gate_contact(top, gate, side="top", reach=0.3):
     """Extends a gate finger past the diffusion and lands it on a Metal1 pad."""
-    # pad kept above the Metal1 minimum area, not just the contact enclosure
-    pad = max(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d"), 0.32)
+    pad = pad_side()
     centre = gate.center().x
     if side == "top":
         start, near = gate.top, gate.top + reach

@@ -12,6 +12,10 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 | furl_switch | transmission gate with its own inverter, each half inside its own ring | clean | match | switch_ron at five corners |
 | furl_mirror_cascode | low-voltage cascode mirror, NMOS 1:2 of 5/2 um units, dummies at both row ends, in a ring | clean | match | mirror at five corners |
 | furl_mirror_cascode_p | the same generator's PMOS 1:2 mirror of 5/2 um units, in an n+ ring | clean | match | mirror_p, printed by signoff sim only |
+| furl_mirror_cascode_simple | the mirror generator's booster-load option: NMOS 1:2 without cascode, diode-connected input | clean | match | none |
+| furl_mirror_cascode_source | the tail option: one PMOS branch without cascode or diode side, gate as a port | clean | match | none |
+| furl_mirror_cascode_fold | the folding-source option: PMOS 1:1 with 6 source and 2 cascode units per branch, shared cascode gate, inner nodes as ports | clean | match | none |
+| furl_mirror_cascode_split | the sink option: NMOS 1:1 with 4 source and 2 cascode units per branch, a cascode gate per branch, inner nodes as ports | clean | match | none |
 | furl_diffpair | NMOS input pair of 20/0.5 um halves in crossed ABBA rows with end dummies, in a p+ ring | clean | match | pair_offset, 40 mismatch samples at tt |
 | furl_cap_array | ten 250 fF capacitors (C1 to C4 of the x2 stage and the sample-and-hold capacitor, on each side) of two cap_cmim half units each, point-symmetric about the centre, in a ring of dummies and a p+ ring, 144.70 x 93.33 um | clean | match | cap_ratio, 40 mismatch samples at tt |
 | furl_ota | boosted folded-cascode OTA of the x2 stage with switched-capacitor common-mode loop, schematic only | not laid out | not laid out | ota_ac and ota_settle on the schematic at five corners |

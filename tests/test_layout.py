@@ -63,6 +63,8 @@ def test_cases_found():
     assert "furl_mirror_cascode" in names
     assert "furl_mirror_cascode_p" in names
     assert {"furl_diffpair_p", "furl_switch_n", "furl_switch_p", "furl_cap_array_cmfb"} <= set(names)
+    for option in ("simple", "source", "fold", "split"):
+        assert f"furl_mirror_cascode_{option}" in names
 
 
 # ============================================================================

@@ -79,6 +79,12 @@ def footprint(layout, device):
     for strip in shapes_of(pcell, "Metal1.drawing"):
         if strip.height() >= active.height() - 1e-6 and all(strip != s for s in strips):
             strips.append(strip)
+
+    # A finger narrower than a contact gets dog-bone ends, whose strips are shorter.
+    if not strips:
+        cuts = shapes_of(pcell, "Cont.drawing")
+        strips = [strip for strip in shapes_of(pcell, "Metal1.drawing")
+                  if any(strip.contains(cut.center()) for cut in cuts)]
     strips.sort(key=lambda s: s.left)
     if len(gates) != device.ng or len(strips) != device.ng + 1:
         raise RuntimeError(f"{device.name}: PCell drew {len(gates)} gates and {len(strips)} strips")

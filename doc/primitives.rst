@@ -9,6 +9,14 @@ fixed parameter set, drawn by ``make layout`` and signed off by
 ``signoff run signoff/furl.toml``. The figures below come from that run on the
 commit that carries this file, unless a row names another command.
 
+Each generator takes options in its test case, and each option has a test case
+of its own. The OTA cells place their devices only in primitives, as variants
+named PRIMITIVE__LEVEL_ROLE (furl_mirror_cascode__x2_fold, for example) that the
+schematic generator writes from the sizing code's sizes file together with the
+case that the primitive's generator draws them from. ``make composition`` fails
+when a variant is one that its generator refuses. The variants themselves are
+drawn and signed off inside the OTA layouts, not as cells of their own.
+
 
 1. Substrate guard ring
 =======================

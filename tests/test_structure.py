@@ -131,13 +131,8 @@ def test_ring_of_wrong_kind(built_gds, tmp_path):
 # Dummies
 # ============================================================================
 
-@pytest.mark.parametrize("case_path", [MIRROR, SPLIT], ids=lambda path: path.stem)
-@pytest.mark.parametrize("row", ["bottom", "top"])
-@pytest.mark.parametrize("side", ["left", "right"])
-def test_row_without_dummy(built_gds, tmp_path, capsys, case_path, row, side):
-    # the top row of the split case holds the gates of ca and cb, one matched group
-    gds = copy_case(case_path, built_gds, tmp_path)
-
+def end_dummy_removed(row, side):
+    """An edit that deletes the end instance of the bottom or top row."""
     def remove(layout, top):
         instances = list(top.each_inst())
         level = min if row == "bottom" else max
@@ -145,8 +140,17 @@ def test_row_without_dummy(built_gds, tmp_path, capsys, case_path, row, side):
         in_row = [instance for instance in instances if abs(instance.dbbox().bottom - y) < 1e-6]
         end = min if side == "left" else max
         end(in_row, key=lambda instance: instance.dbbox().left).delete()
+    return remove
 
-    edit(gds, remove)
+
+@pytest.mark.parametrize("case_path", [MIRROR, SPLIT], ids=lambda path: path.stem)
+@pytest.mark.parametrize("row", ["bottom", "top"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_row_without_dummy(built_gds, tmp_path, capsys, case_path, row, side):
+    # the top row of the split case holds the gates of ca and cb, one matched group
+    gds = copy_case(case_path, built_gds, tmp_path)
+
+    edit(gds, end_dummy_removed(row, side))
     _, misses, _ = structure.check_cell(case_path, gds.parent)
     assert len(misses) == 1 and f"no dummy at its {side} end" in misses[0], misses
     assert structure.main(["--gds", str(gds.parent), str(case_path)]) == 1
@@ -158,15 +162,7 @@ def test_row_without_dummy(built_gds, tmp_path, capsys, case_path, row, side):
 def test_pmos_pair_row_without_dummy(built_gds, tmp_path, row, side):
     gds = copy_case(PAIR_P, built_gds, tmp_path)
 
-    def remove(layout, top):
-        instances = list(top.each_inst())
-        level = min if row == "bottom" else max
-        y = level(instance.dbbox().bottom for instance in instances)
-        in_row = [instance for instance in instances if abs(instance.dbbox().bottom - y) < 1e-6]
-        end = min if side == "left" else max
-        end(in_row, key=lambda instance: instance.dbbox().left).delete()
-
-    edit(gds, remove)
+    edit(gds, end_dummy_removed(row, side))
     _, misses, _ = structure.check_cell(PAIR_P, gds.parent)
     assert len(misses) == 1 and f"no dummy at its {side} end" in misses[0], misses
 

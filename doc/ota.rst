@@ -3850,7 +3850,8 @@ The following items are not done yet:
   extracted benches, and the [[fault]] entry of the cascode fault (plan step 5).
   The OTA variants are accepted by their generators, but the long rows of the
   tail, folding sources and sinks (up to 192 units in one row) are to be folded
-  over several rows there.
+  over several rows there. The sinks of furl_ota_hold have 9 units per branch,
+  which one row cannot place about a common centroid.
 - furl_bias, which still places kit devices directly. The specification's rule
   of the five primitives binds the OTA cells.
 - ota_wake on the extracted netlists, once the bias and the OTAs are laid

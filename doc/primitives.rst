@@ -498,6 +498,10 @@ keys below. A key that is left out keeps the mirror of section 3.1.
      - length in um
      - 2.0 for stacks, the least that fits for separate rows
      - space between the source and cascode diffusions
+   * - rows
+     - a whole row count of 1 or more for each group, source and cascode
+     - none
+     - folds each group over that many rows (section 3.6)
 
 With a diode side and equal unit counts in both rows, the generator keeps the
 stacks of section 3.1. Every other variant places each row on its own, centred
@@ -555,14 +559,9 @@ device or net.
    * - channel below the least that fits, or a port that is no net of the mirror
      - gives the least channel, or names the ports
 
-The dummy devices stay as they are: one device per row, holding one unit at
-each row end (ng=2, W of two units). The x2 OTA's tail draws 98 units in one
-row and its folding sources 194, which is legal but long (444.4 um by 13.4 um
-for the folding sources). Folding a row into several is left to the OTA layout.
-It can be added to the separate-row layout as a row count per row: every
-sub-row gets its share of the order, its own end dummies (so the dummy device
-grows to ng = 2 per sub-row) and its own inner and drain buses, joined by the
-same end wires.
+The dummy devices stay as they are: one device per row group, holding one unit
+at each row end (ng=2, W of two units) unless the rows key folds the group
+(section 3.6).
 
 Narrow fingers such as the 0.15 um units of the booster load are drawn by the
 kit's PCell with dog-bone contact ends. The generator then takes the contacted
@@ -717,6 +716,64 @@ order (split), and the cascode rows in B A A B order, so the structure check
 holds both halves of every row to one centroid. The fold cell is 34.20 um by
 14.21 um (485.8 um2) with 29.5 fF of wiring capacitance, and the split cell
 34.18 um by 13.14 um (449.3 um2) with 24.9 fF.
+
+
+3.6 Folded rows
+---------------
+
+The rows key folds each group over rows of one pattern, so that the long
+mirrors of the OTAs fit a block whose units all lie within reach of a tap.
+Every row has its own dummy at each end, a Metal1 rail bar below it into which
+the dummies are tied and the source strips strapped, its gate lines above it,
+and above those a channel of Metal3 buses, one for each net that its units
+drain into, three tracks apart against coupling. Metal2 joiners beyond the row
+ends, three tracks apart, tie each net's gate lines and buses of all rows
+together: the input branch's nets and the source gate on the left, the others
+on the right. A net of the cascode rows is pinned on its joiner above the
+rows, a net of the source rows alone below them, every other joiner's pin a
+micron further out so that via stacks on neighbouring pins clear each other.
+
+Each row takes the mirror order of its share of both branches. Where the two
+branches have one equal odd count in a row, a dummy takes the row's middle and
+the input places are the most even spread that balances about it (A B B D A A
+B for three units each), so both branches still share one centroid. One unit
+a branch has no such place, and keeps the plain order. A count above nine per
+branch and row is not searched and is refused. The netlist must hold the
+dummies that the rows need, two a row and one more for each centre dummy, and
+a group whose units do not split evenly over its rows is refused.
+
+The OTA variants take their row counts from the schematic generator, which
+asks the generator's fold rule: the fewest rows whose row, at an estimate of
+L + 1.28 um a place, is at most 55 um long and whose row or stack of rows
+(both groups of the ring, W + 2.6 um a row) is at most 36 um, so that no unit
+lies further than about 18 um from the ring's taps (rules LU.a and LU.b). The
+refusals of the rows key are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Refusal
+   * - rows that is no mapping of every group to a count
+     - names the groups that it must give
+   * - a count that is no whole number of 1 or more
+     - names the group and the value
+   * - a group whose units do not split evenly over its rows
+     - names both unit counts and the rows
+   * - a dummy count other than the rows need
+     - gives both counts
+   * - an odd count above nine per branch and row
+     - names the count
+
+The test case furl_mirror_cascode_folded (schematic and netlist of the same
+name) is an NMOS 1:1 cascode sink with split cascode gates, six source units
+per branch of 1/2 um in two rows of three about a centre dummy, and two
+cascode units per branch of 3/0.5 um in one row. It is 33.99 um by 18.30 um
+(933.4 um2), DRC and LVS clean in sign-off, and the structure check holds its
+rows' dummies and the centroids of both halves of the sources and of the
+split cascodes. tests/test_mirror_cascode.py checks the centre-dummy patterns
+of three to nine units a branch, the fold rule on the OTA's groups and just
+inside and past each limit, and every refusal above.
 
 
 4. Differential pair

@@ -85,6 +85,69 @@ def test_order_of_even_branches_is_centred(units):
 
 
 # ============================================================================
+# Folded rows
+# ============================================================================
+
+@pytest.mark.parametrize("count", [3, 5, 7, 9])
+def test_odd_rows_balance_about_a_centre_dummy(count):
+    pattern = mirror_cascode.centred(count, count)
+    assert len(pattern) == 2 * count + 1 and pattern[count] == "dummy"
+    a = sum(index for index, role in enumerate(pattern) if role == "a")
+    b = sum(index for index, role in enumerate(pattern) if role == "b")
+    assert a == b == count * count
+
+
+def test_one_unit_a_branch_keeps_the_plain_order():
+    assert mirror_cascode.centred(1, 1) == mirror_cascode.order(1, 1)
+
+
+@pytest.mark.parametrize("inputs, outputs", [(4, 4), (2, 4), (0, 3)])
+def test_even_or_unequal_rows_keep_the_plain_order(inputs, outputs):
+    assert mirror_cascode.centred(inputs, outputs) == mirror_cascode.order(inputs, outputs)
+
+
+def test_odd_count_above_the_search_is_refused():
+    with pytest.raises(ValueError, match="11 units of each branch in one row is odd and above 9"):
+        mirror_cascode.centred(11, 11)
+
+
+@pytest.mark.parametrize("inputs, outputs, length, width, other, rows", [
+    (0, 96, 2.0, 0.3, 0.0, (8, 16)),            # x2 tail
+    (96, 96, 1.0, 0.445, 0.0, (16, 32)),        # x2 folding sources
+    (16, 16, 1.0, 3.695, 48.8, (4, 8)),         # x2 PMOS cascodes over them
+    (48, 48, 4.0, 0.6, 0.0, (24, 48)),          # x2 sinks
+    (9, 9, 4.0, 0.6, 5.55, (3, 9)),             # hold sinks, about centre dummies
+    (1, 1, 1.0, 2.95, 0.0, (1, 2)),             # hold NMOS cascodes
+    (0, 13, 1.0, 40.0, 0.0, (1, 2)),            # a tall row of 34.2 um, inside the span
+    (0, 14, 1.0, 40.0, 0.0, (2, 4)),            # 36.48 um, just past it
+    (0, 22, 1.0, 0.3, 0.0, (1, 2)),             # a short row of 54.72 um, inside the widest
+    (0, 23, 1.0, 0.3, 0.0, (23, 46)),           # 57.0 um, past it
+])
+def test_fold(inputs, outputs, length, width, other, rows):
+    assert mirror_cascode.fold(inputs, outputs, length, width, other) == rows
+
+
+@pytest.mark.parametrize("rows, message", [
+    (2, "case entry 'rows' must give a row count for source and cascode, got 2"),
+    ({"source": 2}, "case entry 'rows' must give a row count for source and cascode"),
+    ({"source": 0, "cascode": 1}, "a whole number of 1 or more for source, got 0"),
+    ({"source": True, "cascode": 1}, "a whole number of 1 or more for source, got True"),
+    ({"source": 5, "cascode": 1}, "the source group's 96 input and 96 output units cannot be split "
+                                  "evenly over 5 rows"),
+    ({"source": 2, "cascode": 1}, "the netlist holds 2 source dummy units, 2 rows of 98 places need 4"),
+])
+def test_bad_rows(rows, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        mirror_cascode.devices(with_(FOLD, rows=rows), variant(OTA, "x2_fold"))
+
+
+def test_rows_that_fit_the_netlist_are_taken():
+    mirror = mirror_cascode.devices(with_(FOLD, rows={"source": 1, "cascode": 1}), variant(OTA, "x2_fold"))
+    assert [len(rows) for rows in mirror.folds.values()] == [1, 1]
+    assert not mirror.stack
+
+
+# ============================================================================
 # Bad cases
 # ============================================================================
 

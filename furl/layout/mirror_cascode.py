@@ -2,6 +2,7 @@
 # mirror_cascode.py    low-voltage cascode current mirror and its variants
 # ----------------------------------------------------------------------------
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -18,6 +19,15 @@ RINGS    = {"sg13_lv_nmos": "p", "sg13_lv_pmos": "n"}
 ROLES    = ("input", "output", "input_cascode", "output_cascode", "source_dummy", "cascode_dummy")
 CASCODES = ("input_cascode", "output_cascode", "cascode_dummy")
 GATES    = ("shared", "split")
+GROUPS   = ("source", "cascode")
+SPAN     = 36.0   # row or stack of rows, um: every unit within 20 um of a tap (LU.a, LU.b)
+WIDEST   = 55.0   # longest folded row, um
+PITCH    = 1.28   # unit pitch beyond L: contacted diffusion and the gap
+RISE     = 2.6    # row height beyond W: gate line, channel and rail bar
+FOOT     = 0.5    # pin length at a joiner's foot
+STAGGER  = 1.0    # drop of every other joiner's foot, so that via stacks on them clear
+APART    = 3      # tracks between the buses and joiners of two nets in folded rows, against coupling
+SEARCH   = 9      # largest odd count per branch searched for a centred row
 
 
 # ============================================================================
@@ -96,6 +106,90 @@ def order(inputs, outputs):
     return ["a" if position in spots else "b" for position in range(total)]
 
 
+def centred(inputs, outputs):
+    """A row pattern whose branches share their centre: the mirror order, or a centre dummy.
+
+    Equal odd counts cannot both average to the middle of an even number of
+    places, so a dummy takes the middle and the input places are searched for
+    the most even spread that balances about it.
+    """
+    if inputs != outputs or inputs % 2 == 0:
+        return order(inputs, outputs)
+    if inputs > SEARCH:
+        raise ValueError(f"{inputs} units of each branch in one row is odd and above {SEARCH}, "
+                         f"which no centred row is searched for")
+    middle = inputs
+    places = [place for place in range(2 * inputs + 1) if place != middle]
+    best = None
+    for chosen in itertools.combinations(places, inputs):
+        if sum(chosen) != inputs * middle:
+            continue
+        pattern = ["a" if place in chosen else "b" for place in places]
+        pattern.insert(middle, "dummy")
+        lead, spread = 0, 0
+        for role in pattern:
+            lead += {"a": 1, "b": -1}.get(role, 0)
+            spread = max(spread, abs(lead))
+        if best is None or spread < best[0]:
+            best = (spread, pattern)
+
+    # one unit a branch has no centred place at all
+    return best[1] if best is not None else order(inputs, outputs)
+
+
+def fold(inputs, outputs, length, width, other=0.0, span=SPAN):
+    """Rows for a group of units of gate length L and width W, and the dummy units they need.
+
+    The fewest rows are taken whose pattern fits the widest span, and that
+    keep either the row or the stack of rows within SPAN, so that no unit lies
+    more than about half of it from the ring's taps. other is the height of
+    the rows of another group inside the same ring. A place is estimated at
+    L + PITCH wide and a row at W + RISE high.
+    """
+    if isinstance(inputs, bool) or isinstance(outputs, bool) or inputs < 0 or outputs < 1:
+        raise ValueError(f"a group needs output units and no negative input count, got "
+                         f"{inputs} and {outputs}")
+    counts = [count for count in range(1, outputs + 1)
+              if outputs % count == 0 and inputs % count == 0]
+    for count in counts:
+        try:
+            pattern = ["dummy"] + centred(inputs // count, outputs // count) + ["dummy"]
+        except ValueError:
+            continue
+        row = len(pattern) * (length + PITCH)
+        height = other + count * (width + RISE)
+        if (row <= WIDEST and min(row, height) <= span) or count == counts[-1]:
+            return count, count * pattern.count("dummy")
+    raise ValueError(f"no row count places {inputs} input and {outputs} output units")
+
+
+def folds(case, mirror):
+    """The column pattern of every row of each group, from the case's row counts."""
+    counts = case["rows"]
+    groups = [group for group in GROUPS if group in mirror.rows]
+    if not isinstance(counts, dict) or sorted(counts) != sorted(groups):
+        raise ValueError(f"case entry 'rows' must give a row count for {' and '.join(groups)}, "
+                         f"got {counts!r}")
+    plan = {}
+    for group in groups:
+        count = counts[group]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"case entry 'rows' must give a whole number of 1 or more for "
+                             f"{group}, got {count!r}")
+        row = mirror.rows[group]
+        inputs, outputs = len(row["a"]), len(row["b"])
+        if inputs % count or outputs % count:
+            raise ValueError(f"the {group} group's {inputs} input and {outputs} output units "
+                             f"cannot be split evenly over {count} rows")
+        pattern = ["dummy"] + centred(inputs // count, outputs // count) + ["dummy"]
+        needed = count * pattern.count("dummy")
+        if len(row["dummy"]) != needed:
+            raise ValueError(f"the netlist holds {len(row['dummy'])} {group} dummy units, "
+                             f"{count} rows of {len(pattern)} places need {needed}")
+        plan[group] = [list(pattern) for _ in range(count)]
+    return plan
+
+
 def units(device, like=None):
     """The single-finger units of a device, checked against a reference unit."""
     unit = mos.unit(device)
@@ -122,6 +216,7 @@ class Mirror:
     drains: dict
     inner: dict = field(default_factory=dict)
     cascode_gates: dict = field(default_factory=dict)
+    folds: dict = None
 
     @property
     def branches(self):
@@ -130,7 +225,7 @@ class Mirror:
     @property
     def stack(self):
         """Cascode units stand one on one source unit, as the plain mirror draws them."""
-        return (self.cascode and self.diode
+        return (self.folds is None and self.cascode and self.diode
                 and len(self.rows["source"]["a"]) == len(self.rows["cascode"]["a"]))
 
 
@@ -161,7 +256,7 @@ def devices(case, subcircuit):
             raise ValueError(f"the {name} row of the netlist holds {len(row['b'])} output and "
                              f"{len(row['a'])} input units, which is not the ratio 1:{ratio} of "
                              f"the case")
-        if len(row["dummy"]) % 2:
+        if "rows" not in case and len(row["dummy"]) % 2:
             raise ValueError(f"{len(row['dummy'])} dummy units cannot be split over both row ends")
     if cascode and rows["source"]["b"][0].model != rows["cascode"]["b"][0].model:
         raise ValueError("sources and cascodes must be of one device type")
@@ -231,7 +326,10 @@ def devices(case, subcircuit):
     if len(set(nodes.values())) != len(nodes):
         listed = ", ".join(f"{role} {net}" for role, net in nodes.items())
         raise ValueError(f"the mirror needs a net of its own for each node, got {listed}")
-    return Mirror(cascode, diode, split, found, rows, rail, gate, drains, inner, cascode_gates)
+    mirror = Mirror(cascode, diode, split, found, rows, rail, gate, drains, inner, cascode_gates)
+    if "rows" in case:
+        mirror.folds = folds(case, mirror)
+    return mirror
 
 
 # ============================================================================
@@ -283,7 +381,9 @@ def side_straps(top, bars, left_end, outer, ring_width):
 def draw(top, case, subcircuit):
     mirror = devices(case, subcircuit)
     pins = Pins(top, subcircuit.ports)
-    if mirror.stack:
+    if mirror.folds is not None:
+        draw_folded(top, case, mirror, pins)
+    elif mirror.stack:
         draw_stack(top, case, mirror, pins)
     else:
         draw_rows(top, case, mirror, pins)
@@ -626,3 +726,170 @@ def draw_rows(top, case, mirror, pins):
             pins.add("Metal3", mirror.inner[branch], shape, 0.5)
     for branch, shape in drain_buses.items():
         pins.add("Metal3", mirror.drains[branch], shape, 0.5)
+
+
+# ============================================================================
+# Folded rows
+# ============================================================================
+
+def place_columns(top, columns, unit, y, gap):
+    """One row of units in the given column order, centred on x = 0."""
+    _, _, shape = mos.footprint(top.layout(), unit)
+    pitch = route.snap(shape.active.width() + gap)
+    start = route.snap(-(len(columns) * pitch - gap) / 2)
+    placed = [mos.place(top, unit, route.snap(start + index * pitch), y) for index in range(len(columns))]
+    mos.merge_implants(top, placed)
+    return Row(columns, placed, 1)
+
+
+def row_nets(mirror, group, branch):
+    """Nets of a unit's left and right strips; None where the strip goes to the rail."""
+    if group == "source":
+        right = mirror.inner[branch] if mirror.cascode else mirror.drains[branch]
+        return None, right
+    return mirror.drains[branch], mirror.inner[branch]
+
+
+def draw_folded(top, case, mirror, pins):
+    """Each group folded over rows of one pattern, every row with its own end dummies.
+
+    Each row has a rail bar below it, its gate lines above it and a channel of
+    Metal3 buses above those, one for each net that its units drain into.
+    Metal2 joiners beyond the row ends tie each net's lines and buses of all
+    rows together, and run on to the ports' pins, above the rows for a net of
+    the cascode rows and below them for the others.
+    """
+    layout = top.layout()
+    gap = float(case.get("gap", GAP))
+    margin = float(case["clearance"])
+    ring_width = float(case.get("ring_width", guard_ring.WIDTH))
+    track = route.snap_up(WIRE + kit.rule("Mn_b"))
+    reach = route.cut_reach()
+    pad = mos.pad_side()
+    shapes = []
+    lines = {}
+    buses = {}
+    bars = []
+    units = []
+    raised = set()
+
+    # rows, bottom up
+    base = 0.0
+    floor = None
+    for group in GROUPS:
+        if group not in mirror.folds:
+            continue
+        unit = mirror.rows[group]["b"][0]
+        _, _, shape = mos.footprint(layout, unit)
+        depth = (shape.active.bottom - shape.gates[0].bottom) + REACH + pad
+        for columns in mirror.folds[group]:
+            y = route.snap_up(base + depth)
+            row = place_columns(top, columns, unit, y, gap)
+            units += row.placed
+
+            # rail bar under the row, dummies tied into it
+            ties = [mos.tie(top, row.placed[index], "bottom", REACH)
+                    for index, role in enumerate(columns) if role == "dummy"]
+            bar = route.box(top, "Metal1.drawing", row.placed[0].strips[0].left, ties[0].bottom,
+                            row.placed[-1].strips[-1].right, ties[0].top)
+            bars.append(bar)
+            floor = bar.bottom if floor is None else floor
+            if group == "source":
+                for index in row.active():
+                    strip = row.placed[index].strips[0]
+                    route.box(top, "Metal1.drawing", strip.left, bar.top, strip.right, strip.bottom)
+
+            # gate lines, the output branch's a pad higher where the gates are split
+            split = group == "cascode" and mirror.split
+            upper = REACH + pad + kit.rule("M1_b") if split else REACH
+            pads = {}
+            for index in row.active():
+                branch = columns[index]
+                lift = upper if branch == "b" else REACH
+                pads.setdefault(branch if split else "both", []).extend(
+                    mos.gate_contact(top, gate, "top", lift) for gate in row.placed[index].gates)
+            for key, found in pads.items():
+                net = mirror.gate if group == "source" else mirror.cascode_gates[key if split else "b"]
+                line = mos.gate_line(top, found)
+                lines.setdefault(net, []).append(line)
+                if group == "cascode":
+                    raised.add(net)
+                shapes.append(line)
+            ceiling = max(shape.top for shape in shapes[-len(pads):])
+
+            # channel buses, one per strip net of the row
+            spots = {}
+            for index in row.active():
+                for strip, net in zip((row.placed[index].strips[0], row.placed[index].strips[-1]),
+                                      row_nets(mirror, group, columns[index])):
+                    if net is not None:
+                        centre = strip.center()
+                        spots.setdefault(net, []).append(kdb.DPoint(route.snap(centre.x),
+                                                                    route.snap(centre.y)))
+            level = route.snap(ceiling + track)
+            for net in sorted(spots):
+                for spot in spots[net]:
+                    riser(top, spot.x, spot.y, level)
+                buses.setdefault(net, []).append((level, [spot.x for spot in spots[net]]))
+                if group == "cascode":
+                    raised.add(net)
+                level = route.snap(level + APART * track)
+            base = max(level - (APART - 1) * track, ceiling + kit.rule("M1_b"))
+
+    # joiners: input branch nets and the source gate on the left, the others on the right
+    left_nets = [mirror.gate] + [mirror.inner.get("a"), mirror.drains.get("a"),
+                                 mirror.cascode_gates.get("a") if mirror.split else None]
+    nets = sorted(set(lines) | set(buses))
+    row_left = min(bar.left for bar in bars)
+    row_right = max(bar.right for bar in bars)
+    sides = {"left": [], "right": []}
+    for net in nets:
+        sides["left" if net in left_nets else "right"].append(net)
+    joiner_x = {}
+    for side, members in sides.items():
+        for number, net in enumerate(members):
+            offset = (number * APART + 1) * track
+            joiner_x[net] = route.snap(row_left - offset if side == "left" else row_right + offset)
+
+    # lines and buses out to their joiners, joiners to two pin lines taken in turn: above
+    # the rows for a net of the cascode rows, below them for a net of the source rows alone
+    pin_y = {}
+    for number, net in enumerate(sorted(nets, key=lambda each: joiner_x[each])):
+        drop = track + (number % 2) * STAGGER
+        pin_y[net] = route.snap(base + drop) if net in raised else route.snap(floor - drop)
+    for net in nets:
+        x = joiner_x[net]
+        ys = []
+        for line in lines.get(net, []):
+            y = route.snap(line.center().y)
+            shapes.append(route.box(top, "Metal1.drawing", min(line.left, x - reach), line.bottom,
+                                    max(line.right, x + reach), line.top))
+            route.cut(top, x, y, "Metal1")
+            ys.append(y)
+        for level, xs in buses.get(net, []):
+            shapes.append(bus(top, xs + [x], level))
+            route.cut(top, x, level, "Metal2")
+            ys.append(level)
+        low, high = min(ys + [pin_y[net]]) - reach, max(ys + [pin_y[net]]) + reach
+        low, high = min(low, pin_y[net] - FOOT / 2), max(high, pin_y[net] + FOOT / 2)
+        shapes.append(route.box(top, "Metal2.drawing", x - WIRE / 2, low, x + WIRE / 2, high))
+
+    # ring around everything, rail bars out to both sides
+    clear = kdb.DBox(bars[0])
+    for shape in shapes + bars:
+        clear += shape
+    for placed in units:
+        clear += placed.bbox
+    clear = clear.enlarged(margin, margin)
+    outer = enclose(top, clear, mirror, ring_width)
+    for bar in bars:
+        route.box(top, "Metal1.drawing", outer.left + ring_width / 2, bar.bottom,
+                  outer.right - ring_width / 2, bar.top)
+
+    # pins on the joiners' feet
+    for net in nets:
+        if net in pins.ports and net not in pins.done:
+            x = joiner_x[net]
+            route.pin(top, "Metal2", net, x - WIRE / 2, pin_y[net] - FOOT / 2, x + WIRE / 2,
+                      pin_y[net] + FOOT / 2)
+            pins.done.add(net)

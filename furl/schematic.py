@@ -191,10 +191,17 @@ class Variant:
         return f"{VARIANTS}/{self.cell.name}.sym"
 
 
+# drawing entries of each primitive's variants, as in its own test case
+DRAWING = {"furl_mirror_cascode": {"gap": 0.6, "clearance": 0.6, "ring_width": 0.36},
+           "furl_diffpair": {"gap": 0.6, "channel": 2.0, "clearance": 0.6, "ring_width": 0.36},
+           "furl_switch": {"clearance": 0.6, "column": 1.0, "ring_width": 0.36},
+           "furl_cap_array": {}}
+
+
 def variant(primitive, owner, role, title, ports, case):
     name = f"{primitive}{SEPARATOR}{owner}_{role}"
-    return Variant(primitive, Cell(name, f"{name}    {title}", ports), dict(case, cell=name,
-                                                                            generator=PRIMITIVES[primitive]))
+    return Variant(primitive, Cell(name, f"{name}    {title}", ports),
+                   dict(DRAWING[primitive], **case, cell=name, generator=PRIMITIVES[primitive]))
 
 
 def rail_of(item, name):
@@ -204,37 +211,56 @@ def rail_of(item, name):
 def units(item, count, name):
     """count single fingers of a device's unit, as a dummy of its row."""
     width = dimension(item, "w", name)
-    fingers = item.get("ng", 1)
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise SchematicError(f"sizes file: {name} has no whole finger count")
-    return dict(item, w=round(width / fingers * count, 4), ng=count)
+    return dict(item, w=round(width / fingers_of(item, name) * count, 4), ng=count)
 
 
 def dummy(cell, name, item, rail, count, label):
     cell.mos(name, units(item, count, label), rail, rail, rail, bulk=rail, label=label)
 
 
+def folded(inputs, outputs, item, name, other=0.0):
+    """Row count, dummy units and row height of a mirror group, as its generator folds it."""
+    from furl.layout import mirror_cascode
+    width = dimension(item, "w", name) / fingers_of(item, name)
+    try:
+        rows, dummies = mirror_cascode.fold(inputs, outputs, dimension(item, "l", name), width, other)
+    except ValueError as error:
+        raise SchematicError(f"sizes file: {name}: {error}") from error
+    return rows, dummies, rows * (width + mirror_cascode.RISE)
+
+
+def fingers_of(item, name):
+    count = item.get("ng", 1)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise SchematicError(f"sizes file: {name} has no whole finger count")
+    return count
+
+
 def source(owner, role, item, label):
     """A mirror's output side alone: its diode sits in furl_bias."""
     rail = rail_of(item, label)
+    rows, dummies, _ = folded(0, fingers_of(item, label), item, label)
     result = variant("furl_mirror_cascode", owner, role, "mirror output without its diode side",
                      [("d", "inout"), ("g", "in"), (rail, "inout")],
-                     {"cascode": False, "diode": False, "devices": {"output": "MO", "source_dummy": "MDS"}})
+                     {"cascode": False, "diode": False, "rows": {"source": rows},
+                      "devices": {"output": "MO", "source_dummy": "MDS"}})
     result.cell.mos("MO", item, "d", "g", rail, label=label)
-    dummy(result.cell, "MDS", item, rail, 2, label)
+    dummy(result.cell, "MDS", item, rail, dummies, label)
     return result
 
 
 def simple(owner, role, item, label):
     """A 1:1 mirror with its diode and no cascode."""
     rail = rail_of(item, label)
+    count = fingers_of(item, label)
+    rows, dummies, _ = folded(count, count, item, label)
     result = variant("furl_mirror_cascode", owner, role, "simple 1:1 mirror",
                      [("iin", "inout"), ("iout", "inout"), (rail, "inout")],
-                     {"cascode": False, "diode": True, "ratio": 1,
+                     {"cascode": False, "diode": True, "ratio": 1, "rows": {"source": rows},
                       "devices": {"input": "MI", "output": "MO", "source_dummy": "MDS"}})
     result.cell.mos("MI", item, "iin", "iin", rail, label=label)
     result.cell.mos("MO", item, "iout", "iin", rail, label=label)
-    dummy(result.cell, "MDS", item, rail, 2, label)
+    dummy(result.cell, "MDS", item, rail, dummies, label)
     return result
 
 
@@ -244,10 +270,17 @@ def stacks(owner, role, lower, upper, split, labels):
     if kind_of(upper, labels[1]) != kind_of(lower, labels[0]):
         raise SchematicError(f"sizes file: {labels[1]} and {labels[0]} are of two device types")
     gates = [("ca", "in"), ("cb", "in")] if split else [("vcas", "in")]
+    lower_count, upper_count = fingers_of(lower, labels[0]), fingers_of(upper, labels[1])
+
+    # both groups share one ring, so each is folded against the other's height
+    _, _, height = folded(upper_count, upper_count, upper, labels[1])
+    source_rows, source_dummies, height = folded(lower_count, lower_count, lower, labels[0], height)
+    cascode_rows, cascode_dummies, _ = folded(upper_count, upper_count, upper, labels[1], height)
     result = variant("furl_mirror_cascode", owner, role, "two cascoded branches without a diode side",
                      [("da", "inout"), ("db", "inout"), ("ma", "inout"), ("mb", "inout"), ("g", "in")]
                      + gates + [(rail, "inout")],
                      {"cascode": True, "diode": False, "ratio": 1,
+                      "rows": {"source": source_rows, "cascode": cascode_rows},
                       "cascode_gates": "split" if split else "shared",
                       "devices": {"input": "MI", "output": "MO", "input_cascode": "MCI",
                                   "output_cascode": "MCO", "source_dummy": "MDS", "cascode_dummy": "MDC"}})
@@ -256,8 +289,8 @@ def stacks(owner, role, lower, upper, split, labels):
     cell.mos("MO", lower, "mb", "g", rail, label=labels[0])
     cell.mos("MCI", upper, "da", "ca" if split else "vcas", "ma", bulk=rail, label=labels[1])
     cell.mos("MCO", upper, "db", "cb" if split else "vcas", "mb", bulk=rail, label=labels[1])
-    dummy(cell, "MDS", lower, rail, 2, labels[0])
-    dummy(cell, "MDC", upper, rail, 2, labels[1])
+    dummy(cell, "MDS", lower, rail, source_dummies, labels[0])
+    dummy(cell, "MDC", upper, rail, cascode_dummies, labels[1])
     return result
 
 
@@ -373,8 +406,8 @@ def ota_variants(data, name):
         "booster": pair(level, "booster", role["booster_input"], "booster_input"),
         "booster_load": simple(level, "booster_load", role["booster_load"], "booster_load"),
         "booster_tail": source(level, "booster_tail", role["booster_tail"], "booster_tail"),
-        "cmfb": array(level, "cmfb", [("sa", own["sense"], "SA"), ("sb", own["sense"], "SB"),
-                                      ("shift", own["shift"], "L")]),
+        "sense": array(level, "sense", [("sa", own["sense"], "SA"), ("sb", own["sense"], "SB")]),
+        "shift": array(level, "shift", [("shift", own["shift"], "L")]),
         "reset": gate(level, "reset", own),
         "pull": pull(level, "pull", own["pull"]),
     }
@@ -418,8 +451,11 @@ def ota(data, name):
         place(cell, f"XBL{tag}", parts["booster_load"], {"iin": f"bd{side}", "iout": f"g{side}", "vss": "vss"})
 
     # switched-capacitor common-mode loop, full-reset form
-    place(cell, "XCMFB", parts["cmfb"], {"sa_top": "cms", "sa_bot": "outp", "sb_top": "cms", "sb_bot": "outn",
-                                         "shift_top": "cms", "shift_bot": "cm", "vss": "vss"})
+    # sense capacitors in an array of their own beside the outputs, so that the
+    # level-shift array's wiring does not load them
+    place(cell, "XSENSE", parts["sense"], {"sa_top": "cms", "sa_bot": "outp", "sb_top": "cms", "sb_bot": "outn",
+                                           "vss": "vss"})
+    place(cell, "XSHIFT", parts["shift"], {"shift_top": "cms", "shift_bot": "cm", "vss": "vss"})
     place(cell, "XRS", parts["reset"], {"a": "cms", "b": "vcm", "en": "rst", "vdd": "vdd", "vss": "vss"})
     place(cell, "XRG", parts["reset"], {"a": "cm", "b": "nbs", "en": "rst", "vdd": "vdd", "vss": "vss"})
 

@@ -73,7 +73,7 @@ def test_the_command_passes_on_the_committed_cells(capsys):
 
 @pytest.mark.parametrize("cell, instance, device", [
     ("furl_ota",      "XTAIL", "XMO"),
-    ("furl_ota",      "XCMFB", "XCL_26"),
+    ("furl_ota",      "XSHIFT", "XCL_26"),
     ("furl_ota_hold", "XSINK", "XMCO"),
     ("furl_ota_hold", "XRS",   "XMNI"),
 ])

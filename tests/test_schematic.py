@@ -83,13 +83,25 @@ def test_ota_devices_carry_the_sizes(data):
     assert found["furl_ota"].devices["XPAIR"].model == "furl_diffpair"
 
 
-def test_dummies_are_units_of_their_row(data):
+def test_dummies_are_units_of_their_rows(data):
+    parts = schematic.variants(data)
     found = subcircuits("furl_ota")["furl_mirror_cascode__x2_fold"].devices
     role = data["ota"]["x2"]["devices"]
-    for dummy, name in (("XMDS", "fold"), ("XMDC", "pcascode")):
+    rows = parts["furl_mirror_cascode__x2_fold"].case["rows"]
+    assert rows == {"source": 16, "cascode": 4}
+    for dummy, name, group in (("XMDS", "fold", "source"), ("XMDC", "pcascode", "cascode")):
         assert set(found[dummy].nets) == {"vdd"}
-        assert found[dummy].w_um == pytest.approx(2 * role[name]["w"] / role[name]["ng"], abs=1e-4)
-        assert found[dummy].ng == 2
+        count = 2 * rows[group]
+        assert found[dummy].w_um == pytest.approx(count * role[name]["w"] / role[name]["ng"], abs=1e-4)
+        assert found[dummy].ng == count
+
+
+def test_odd_rows_get_a_centre_dummy_each(data):
+    parts = schematic.variants(data)
+    found = subcircuits("furl_ota_hold")["furl_mirror_cascode__hold_sink"].devices
+    assert parts["furl_mirror_cascode__hold_sink"].case["rows"] == {"source": 3, "cascode": 1}
+    assert found["XMDS"].ng == 3 * 3
+    assert found["XMDC"].ng == 2
 
 
 def test_hold_ota_has_its_own_sizes(data):
@@ -105,8 +117,9 @@ def test_common_mode_loop_and_power_down_are_wired(data):
     found = subcircuits("furl_ota")
     top = found["furl_ota"].devices
     # sense capacitors from the outputs, level shift to the sink gates, all on cms
-    assert top["XCMFB"].nets == ["cms", "outp", "cms", "outn", "cms", "cm", "vss"]
-    units = found["furl_cap_array__x2_cmfb"].devices
+    assert top["XSENSE"].nets == ["cms", "outp", "cms", "outn", "vss"]
+    assert top["XSHIFT"].nets == ["cms", "cm", "vss"]
+    units = found["furl_cap_array__x2_shift"].devices
     shift = [name for name in units if name.startswith("XCL_")]
     assert len(shift) == data["cells"]["furl_ota"]["shift"]["units"]
     assert top["XSINK"].nets[:5] == ["outn", "outp", "sa", "sb", "cm"]
@@ -249,15 +262,24 @@ def test_a_capacitor_without_an_even_unit_count_is_refused(data, units):
 def test_the_least_even_unit_count_still_builds(data):
     changed = copy.deepcopy(data)
     changed["cells"]["furl_ota_hold"]["shift"]["units"] = 2
-    part = schematic.variants(changed)["furl_cap_array__hold_cmfb"]
-    assert [len(group["devices"]) for group in part.case["groups"]] == [2, 2, 2]
+    part = schematic.variants(changed)["furl_cap_array__hold_shift"]
+    assert [len(group["devices"]) for group in part.case["groups"]] == [2]
 
 
-def test_capacitors_of_unequal_units_are_refused(data):
+def test_capacitors_of_unequal_units_are_refused_in_one_array():
+    unit = {"model": "cap_cmim", "w": 5.725, "l": 5.725, "units": 2}
+    with pytest.raises(schematic.SchematicError, match="units of unequal size"):
+        schematic.array("x2", "sense", [("sa", unit, "SA"), ("sb", dict(unit, w=6.0), "SB")])
+
+
+def test_sense_and_level_shift_arrays_take_their_own_unit(data):
     changed = copy.deepcopy(data)
     changed["cells"]["furl_ota"]["sense"]["w"] = 6.0
-    with pytest.raises(schematic.SchematicError, match="units of unequal size"):
-        schematic.cells(changed)
+    parts = schematic.variants(changed)
+    sense = parts["furl_cap_array__x2_sense"].cell.instances
+    shift = parts["furl_cap_array__x2_shift"].cell.instances
+    assert {dict(item.params)["w"] for item in sense} == {"6e-6"}
+    assert {dict(item.params)["w"] for item in shift} == {"5.725e-6"}
 
 
 def test_a_cascode_of_the_other_device_type_is_refused(data):

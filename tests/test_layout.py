@@ -63,8 +63,9 @@ def test_cases_found():
     assert "furl_mirror_cascode" in names
     assert "furl_mirror_cascode_p" in names
     assert {"furl_diffpair_p", "furl_switch_n", "furl_switch_p", "furl_cap_array_cmfb"} <= set(names)
-    for option in ("simple", "source", "fold", "split"):
+    for option in ("simple", "source", "fold", "split", "folded"):
         assert f"furl_mirror_cascode_{option}" in names
+    assert {"furl_ota", "furl_ota_hold"} <= set(names)
 
 
 # ============================================================================
@@ -161,6 +162,10 @@ def test_guard_ring_closed(built):
     ("array_gap_narrow.json",    "case entry 'gap' must be a length of at least 0.21 um"),
     ("array_dummy_size.json",    "units of unequal size: [(9.0, 9.0), (9.075, 9.075)]"),
     ("array_rows_only.json",     "case entries 'columns' and 'rows' go together, the case gives only 'rows'"),
+    ("ota_missing_instance.json", "the netlist lacks XQB, which the floorplan places"),
+    ("ota_extra_instance.json",  "the floorplan has no place for XRX"),
+    ("ota_unknown_variant.json", "furl_switch__hold_bogus is no primitive or variant of one that a "
+                                 "generator can draw"),
 ])
 def test_bad_case_fails(build_layout, tmp_path, name, message):
     out = tmp_path / "bad.gds"

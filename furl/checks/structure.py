@@ -223,10 +223,12 @@ def extract_cell(layout, top):
     # MIM top plate through Vmim to TopMetal1, never to the Metal5 below it
     extractor.connect(mim, mim_via)
     extractor.connect(mim_via, metals[METALS.index("TopMetal1")])
+    # ports on pin labels, inner nets on plain text labels
     for metal, region in zip(METALS, metals):
-        label = texts(f"{metal}.pin")
-        if label is not None:
-            extractor.connect(region, label)
+        for purpose in ("pin", "text"):
+            label = texts(f"{metal}.{purpose}")
+            if label is not None:
+                extractor.connect(region, label)
     extractor.extract_netlist()
 
     netlist = extractor.netlist()

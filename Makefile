@@ -10,11 +10,13 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CASES    := $(shell grep -l '"generator"' tests/cases/*.json)
 CELLS    := $(basename $(notdir $(CASES)))
 GDS      := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+BLOCKS   := furl_ota furl_ota_hold
+ALONE    := $(filter-out $(addprefix tests/cases/,$(addsuffix .json,$(BLOCKS))),$(CASES))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells schematics composition layout check ratio tables sizing ota-fault startup-fault wake-check signoff compare test clean
+.PHONY: all setup netlists cells schematics composition layout primitives plots check check-primitives ratio tables sizing ota-fault startup-fault wake-check signoff signoff-layout extracted compare test clean
 
-all: netlists composition layout check ratio signoff compare
+all: netlists composition layout check ratio signoff signoff-layout compare
 
 # ============================================================================
 # Set-up
@@ -48,15 +50,35 @@ composition:
 
 layout: $(GDS)
 
+# The primitives' own test cases, without the cells composed of them
+primitives: $(patsubst tests/cases/%.json,build/gds/%.gds,$(ALONE))
+
 # The kit's PCell loader writes fixed file names into the temp folder, so every
 # KLayout run gets a temp folder of its own to keep concurrent builds apart.
 build/gds/%.gds: tests/cases/%.json cells/%.spice furl/layout/*.py furl/kit.py furl/spice.py
 	@mkdir -p build/gds build/tmp/$*; rm -f $@
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -zz -r furl/layout/build.py -rd case=$< -rd out=$@
 
+# The OTA cells draw each primitive variant from the case that the schematic
+# generator gives it.
+build/gds/furl_ota.gds build/gds/furl_ota_hold.gds: furl/schematic.py furl/sizing/sizes.json \
+    cells/furl_diffpair.spice tests/cases/furl_diffpair.json
+
+# Pictures of the OTA layouts for their datasheet
+plots: build/gds/furl_ota.gds build/gds/furl_ota_hold.gds
+	@mkdir -p doc/figures
+	for cell in furl_ota furl_ota_hold; do \
+	    $(KLAYOUT) -zz -r furl/layout/plot.py -rd gds=build/gds/$$cell.gds -rd out=doc/figures/$$cell.png; \
+	done
+
 # Guard rings, dummies and centroids of every drawn cell
 check: layout
 	$(PYTHON) -m furl.checks.structure --gds build/gds $(CASES)
+
+# The same of the primitives' test cases alone, for a fault that leaves a
+# primitive that no composed cell can use
+check-primitives: primitives
+	$(PYTHON) -m furl.checks.structure --gds build/gds $(ALONE)
 
 # Capacitor values of the extracted array, against the charge bench at tt
 ratio: build/gds/furl_cap_array.gds
@@ -105,6 +127,18 @@ wake-check:
 signoff:
 	signoff run signoff/furl.toml; status=$$?; \
 	echo "---- signoff/pending"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
+
+# DRC, LVS and extraction of every layout, the OTA cells included
+LAYOUTS = -D 'ota_layouts=build/gds/{cell}.gds'
+
+signoff-layout: layout
+	signoff run signoff/furl.toml --only drc,lvs,pex $(LAYOUTS) --out build/signoff/furl-layout
+
+# The OTA benches on the extracted OTA cells and their Monte Carlo, outside CI
+extracted: layout
+	signoff sim signoff/furl.toml ota_ac ota_settle ota_hold_settle ota_wake $(LAYOUTS) \
+	    --out build/signoff/furl-extracted
+	signoff sim signoff/furl.toml ota_mc --samples 40 $(LAYOUTS) --out build/signoff/furl-mc
 
 # The schematic benches at tt against the sizing code, from the sign-off's runs
 compare:

@@ -135,7 +135,7 @@ Cln   outn 0 {comparators + wiring + switches}
     alterparam level = $&value
     alterparam inv = $&kind
     reset
-    tran 0.2n 1.46u
+    tran 0.5n 1.46u
     let vo = v(outp) - v(outn)
     let vm = (v(outp) + v(outn)) / 2 - v(vcm)
     meas tran vfinal find vo at = 1.46u

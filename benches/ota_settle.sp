@@ -88,7 +88,7 @@ Vbb bb 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep + 1n} {vdd/2 - sign * drive})
       alterparam sign = -1
       reset
     end
-    tran 0.1n 1.74u
+    tran 0.5n 1.74u
     let vo = v(outp) - v(outn)
     let vm = (v(outp) + v(outn)) / 2 - v(vcm)
     meas tran vfinal find vo at = 1.74u

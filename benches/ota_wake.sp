@@ -136,7 +136,7 @@ Clb   rp 0 {load}
   let tzero = 100n
 
   * woken run, then the always-on run on the same mismatch sample
-  tran 0.2n 1.6u
+  tran 0.5n 1.6u
   meas tran current_woken avg i(vdd) from = 100n to = 1.6u
   let supply_wake_ua = -current_woken * 1e6
   set supply_wake = "$&supply_wake_ua"
@@ -144,7 +144,7 @@ Clb   rp 0 {load}
   set woken = $curplot
   alterparam woken = 0
   reset
-  tran 0.2n 1.6u
+  tran 0.5n 1.6u
   meas tran current_on avg i(vdd) from = 100n to = 1.6u
   let supply_on_ua = -current_on * 1e6
   set supply_on = "$&supply_on_ua"

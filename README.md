@@ -18,12 +18,13 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 | furl_mirror_cascode_source | the tail option: one PMOS branch without cascode or diode side, gate as a port | clean | match | none |
 | furl_mirror_cascode_fold | the folding-source option: PMOS 1:1 with 6 source and 2 cascode units per branch, shared cascode gate, inner nodes as ports | clean | match | none |
 | furl_mirror_cascode_split | the sink option: NMOS 1:1 with 4 source and 2 cascode units per branch, a cascode gate per branch, inner nodes as ports | clean | match | none |
+| furl_mirror_cascode_folded | the folded-rows option: NMOS 1:1 sink with 6 source units per branch in two rows of three about a centre dummy, split cascode gates | clean | match | none |
 | furl_diffpair | NMOS input pair of 20/0.5 um halves in crossed ABBA rows with end dummies, in a p+ ring | clean | match | pair_offset, 40 mismatch samples at tt |
 | furl_diffpair_p | the same generator's PMOS pair at the x2 OTA's booster size (0.7/1 um halves in two units), in an n+ ring | clean | match | none |
 | furl_cap_array | ten 250 fF capacitors (C1 to C4 of the x2 stage and the sample-and-hold capacitor, on each side) of two cap_cmim half units each, point-symmetric about the centre, in a ring of dummies and a p+ ring, 144.70 x 93.33 um | clean | match | cap_ratio, 40 mismatch samples at tt |
 | furl_cap_array_cmfb | the same generator's common-mode array: sense capacitors of two and level-shift capacitor of six 5.74 um half units, grid chosen from the groups, 89.36 x 40.64 um | clean | match | none |
-| furl_ota | boosted folded-cascode OTA of the x2 stage with switched-capacitor common-mode loop, 18 instances of primitives and their variants, schematic only | not laid out | not laid out | ota_ac and ota_settle on the schematic at five corners |
-| furl_ota_hold | the same circuit at the sample-and-hold's currents, 18 primitive instances, schematic only | not laid out | not laid out | ota_ac and ota_hold_settle (flip-around hold, first and inversion cycles) on the schematic at five corners |
+| furl_ota | boosted folded-cascode OTA of the x2 stage with switched-capacitor common-mode loop, 19 instances of primitives and their variants, 166.48 x 386.00 um | clean (make signoff-layout) | match (make signoff-layout) | ota_ac, ota_settle and ota_mc on the schematic in sign-off; on the extracted cell outside CI (make extracted) |
+| furl_ota_hold | the same circuit at the sample-and-hold's currents, 19 primitive instances, 114.40 x 159.20 um | clean (make signoff-layout) | match (make signoff-layout) | ota_ac and ota_hold_settle (flip-around hold, first and inversion cycles) on the schematic in sign-off; on the extracted cell outside CI (make extracted) |
 | furl_bias | constant-gm bias with start-up, reference lines, replicas, a wake loop and wake copies, schematic only | not laid out | not laid out | ota_wake (both OTAs woken from pd against an always-on run) on the schematic at five corners |
 
 Every other cell, view, study and fault of the three releases is still open and is listed in signoff/pending under a release: key.
@@ -34,10 +35,10 @@ A fresh machine needs two commands, run from the project root.
 
 | Command | Action |
 |---|---|
-| `make` | netlists every schematic, runs the composition check, draws every layout, runs the structure check, the ratio study and `signoff run signoff/furl.toml`, and compares the schematic benches with the sizing code |
+| `make` | netlists every schematic, runs the composition check, draws every layout, runs the structure check, the ratio study, `signoff run signoff/furl.toml` and sign-off's DRC, LVS and extraction with the OTA layouts, and compares the schematic benches with the sizing code |
 | `make test` | runs the tests (pytest) |
 
-`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `make sizing` prints the OTA and bias sizes with every budget at every corner and checks them against a plain transistor-level deck (doc/ota.rst), `make schematics` draws the OTA, primitive variant and bias schematics from the sizes file that it writes, `make composition` fails on any OTA device outside a primitive instance (doc/ota.rst section 5.10), `make compare` holds the schematic benches at tt to the sizing code's estimates after a sign-off run, `make ota-fault` runs the planted cascode fault on the schematics at every corner, `make startup-fault` runs the planted start-up fault through ota_wake at every corner, `make wake-check` holds ota_wake at tt to its rows (the start-up fault's check in sign-off), and `make tables` regenerates the committed gm/ID and leakage tables (doc/gmid.rst). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the composition check and the structure check, the ratio study and the sign-off whole, compares the schematic benches with the sizing code, and prints signoff/pending.
+`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `make sizing` prints the OTA and bias sizes with every budget at every corner and checks them against a plain transistor-level deck (doc/ota.rst), `make schematics` draws the OTA, primitive variant and bias schematics from the sizes file that it writes, `make composition` fails on any OTA device outside a primitive instance (doc/ota.rst section 5.10), `make signoff-layout` runs sign-off's DRC, LVS and extraction with the OTA layouts (`-D ota_layouts=build/gds/{cell}.gds`), `make extracted` runs the OTA benches and their 40-sample Monte Carlo on the extracted OTA cells outside CI, `make plots` draws the OTA layout pictures of doc/figures from the built GDS, `make compare` holds the schematic benches at tt to the sizing code's estimates after a sign-off run, `make ota-fault` runs the planted cascode fault on the schematics at every corner, `make startup-fault` runs the planted start-up fault through ota_wake at every corner, `make wake-check` holds ota_wake at tt to its rows (the start-up fault's check in sign-off), and `make tables` regenerates the committed gm/ID and leakage tables (doc/gmid.rst). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the composition check and the structure check, the ratio study, the sign-off whole and sign-off's DRC, LVS and extraction with the OTA layouts, compares the schematic benches with the sizing code, and prints signoff/pending.
 
 ## 3. Tools
 

@@ -12,7 +12,8 @@ settling, wake-up and leakage figures of the sized circuits at every corner.
 furl/sizing/sizes.json, in under a minute. ``python3 -m furl.schematic`` draws the
 three xschem schematics from that file, and the ota_ac, ota_settle,
 ota_hold_settle and ota_wake benches run on them at every corner (section 5).
-None of the three cells is laid out yet. The figures of sections 2 to 4 are
+furl_ota and furl_ota_hold are laid out (section 5.11) and furl_bias is not yet.
+The figures of sections 2 to 4 are
 estimates from the sizing code on the commit that carries this file, not
 results of sign-off. The folding node level, the second OTA cell and the
 start-up follow the review of the sizing change (FURL design review,
@@ -3713,10 +3714,14 @@ and furl_mirror_cascode__hold_tail, for example).
      - furl_mirror_cascode__LEVEL_booster_load
      - NMOS, no cascode, with its diode, 1:1
      - booster loads
-   * - XCMFB
-     - furl_cap_array__LEVEL_cmfb
-     - three named groups of unequal unit counts
-     - sense capacitors (2 units each) and level-shift capacitor (26 or 4 units)
+   * - XSENSE
+     - furl_cap_array__LEVEL_sense
+     - two named groups
+     - sense capacitors (2 units each)
+   * - XSHIFT
+     - furl_cap_array__LEVEL_shift
+     - one named group
+     - level-shift capacitor (26 or 4 units)
    * - XRS, XRG
      - furl_switch__LEVEL_reset
      - transmission gate with its own inverter
@@ -3726,7 +3731,10 @@ and furl_mirror_cascode__hold_tail, for example).
      - single NMOS
      - power-down clamps of both outputs, the sink gates and both cascode gates
 
-Each cell thus holds 18 instances of 10 subcircuits. The two reset gates each
+Each cell thus holds 19 instances of 11 subcircuits. The sense capacitors and
+the level-shift capacitor were one array of three groups until the layout step,
+which split them so that the level-shift array's wiring does not load the
+outputs (section 5.11). The two reset gates each
 have an inverter of their own, where the first schematics shared one. Every
 primitive generator draws its devices inside rings of the guard-ring primitive
 (furl.layout.guard_ring), which carry no device and appear in the netlists as
@@ -3841,17 +3849,230 @@ The wake rows hold as well. ``signoff sim signoff/furl.toml ota_wake
 -0.136, -0.039 and -0.189 mV before (section 5.9). The change at ff_hot follows
 the hold cell's level-shift capacitor, which fell from 239 fF to 200 fF.
 
+5.11 Layout
+-----------
+
+furl/layout/ota.py draws both OTA cells from their netlists. It draws every
+primitive variant once with its own generator, from the case that the schematic
+generator gives it, places the instances in rows and routes the cell nets on
+Metal4 and Metal5, which no transistor primitive uses. The layout plots are made
+by ``make plots`` from the built GDS.
+
+.. image:: figures/furl_ota.png
+   :width: 45%
+
+.. image:: figures/furl_ota_hold.png
+   :width: 45%
+
+The floorplan keeps every matched primitive on the centre line and mirrors the
+booster and pull columns about it. It is listed below from the bottom up.
+
+.. csv-table::
+   :header: Row, Centre, Left columns (mirrored on the right)
+
+   1, level-shift array XSHIFT, reset gates and the common-mode pull (edge)
+   2, sinks XSINK, "boosters XBLA, XBPA, XBTA; pulls XQA, XQN (edge)"
+   3, sense array XSENSE,
+   4, tail XTAIL,
+   5, input pair XPAIR,
+   6, "folding sources XFOLD, drawn upside down",
+
+The long mirrors are folded over rows by the cascode mirror generator's rows
+option (FURL primitives datasheet). The schematic generator chooses the row
+count of each group, and the dummies that it needs, so that no unit lies further
+than about 18 um from a tap of its ring. An odd unit count per branch and row
+gets a centre dummy, about which both branches are balanced. The sink cascodes
+of furl_ota_hold have one unit per branch, which no row can centre, so the
+structure check holds their rows' dummies and not their centroid.
+
+.. csv-table::
+   :header: Variant, Source rows x units a row, Cascode rows x units a row, Dummies a row
+
+   furl_mirror_cascode__x2_tail, 8 x 12, , 2
+   furl_mirror_cascode__x2_fold, 16 x (6 + 6), 4 x (4 + 4), 2
+   furl_mirror_cascode__x2_sink, 24 x (2 + 2), 1 x (2 + 2), 2
+   furl_mirror_cascode__hold_tail, 2 x 9, , 2
+   furl_mirror_cascode__hold_fold, 2 x (9 + 9), 1 x (9 + 9), 3 (centre dummy)
+   furl_mirror_cascode__hold_sink, 3 x (3 + 3), 1 x (1 + 1), "3 (centre dummy), 2"
+
+Each pin of an instance is brought up to Metal4 by a via stack on a spot of its
+metal that clears the primitive's own wiring, and joined to the routing grid
+(0.56 um tracks, Metal4 vertical and Metal5 horizontal) by one Metal4 block. The
+summing nodes are routed first, with a free track on each side, and the ports
+lie on the cell edges beside the instance that they serve, with the inputs on
+either side of the pair.
+
+Both cells are DRC clean on the kit's full deck, match their schematics in LVS
+with pins and device sizes, and pass the structure check with every ring, every
+row's end dummies and the centroids of the input pairs, folding sources, PMOS
+cascodes, sinks and (furl_ota only) NMOS cascodes. ``make signoff-layout`` runs
+sign-off's DRC, LVS and extraction with the OTA layouts and is part of CI. The
+whole sign-off run keeps the OTA benches on the schematics, because their
+extracted settling misses the schematic budgets that its goals hold (below).
+
+The cells and their area against the plan are listed below. Architecture section
+4.9 gives the two OTAs, the comparators, the bias and the switches about 120 x
+100 um together, of the stage's 0.04 mm2 stretch row.
+
+.. csv-table::
+   :header: Cell, Size (um), Area (um2)
+
+   furl_ota, 166.48 x 386.00, "64,261"
+   furl_ota_hold, 114.40 x 159.20, "18,212"
+   share of the plan for all amplifiers and the rest, 120 x 100, "12,000"
+
+Both cells miss their share by a factor of about seven. Most of furl_ota is the
+folded rows of the folding sources and sinks (units of 0.445 and 0.6 um width,
+each row with its end dummies, gate line, channel and rail bar) and the
+level-shift array of 26 units, 152.6 x 54.0 um, whose channels are those of the
+stage's main array.
+
+5.11.1 Extracted benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make extracted`` runs the OTA benches with both OTA cells extracted by
+sign-off (parasitic capacitance, no wire resistance) and furl_bias on its
+schematic. The longest routed wire is about 400 um of 0.2 um Metal4 or Metal5,
+about 40 ohm, which with the 1.3 pF output load gives a time constant of 0.05
+ns, so wire resistance is left out. The figures of that run beside those of the
+schematics (CI sign-off run) are listed below.
+
+.. csv-table::
+   :header: Figure, tt, ss_cold, ss_hot, ff_cold, ff_hot
+
+   "DC gain, schematic (dB)", 73.55, 76.10, 71.73, 75.36, 70.34
+   "DC gain, extracted (dB)", 73.55, 76.10, 71.73, 75.36, 70.35
+   "phase margin, schematic (deg)", 90.10, 90.16, 90.27, 89.88, 90.17
+   "phase margin, extracted (deg)", 89.73, 89.86, 89.95, 89.43, 89.76
+   "hold loop gain, extracted (dB)", 74.42, 76.54, 72.78, 76.00, 71.39
+   "hold phase margin, extracted (deg)", 88.89, 89.20, 89.22, 88.46, 88.72
+   "ota_settle, schematic (ns)", 265.08, 326.30, 309.15, 224.09, 223.95
+   "ota_settle, extracted (ns)", 280.79, 345.73, 327.32, 237.17, 236.47
+   "ota_hold_settle, schematic (ns)", 293.7, 425.5, 335.4, 263.4, 220.4
+   "ota_hold_settle, extracted (ns)", 314.9, 455.3, 360.3, 279.3, 236.7
+   "hold static error, extracted (%)", 0.048, 0.040, 0.051, 0.049, 0.066
+   "wake residue difference, schematic (mV)", 0.060, 0.059, 0.137, 0.039, 0.137
+   "wake residue difference, extracted (mV)", 0.031, 0.134, 0.029, 0.060, 0.300
+   "wake strobe difference, extracted (mV)", 0.060, 2.066, 0.120, 0.052, 0.077
+   "wake chain error, extracted (%)", 0.247, 0.239, 0.285, 0.231, 0.337
+
+The gains do not move, because the parasitics add no conductance. The settling
+slows by 5 to 7 % at every corner, so furl_ota misses its 330 ns budget at
+ss_cold by 15.7 ns and furl_ota_hold its 450 ns budget at ss_cold by 5.3 ns. The
+held value at the first strobe after wake-up differs by 2.07 mV at ss_cold
+against the 1 mV row. The hold there is still 60 mV from its final value at the
+strobe in the full-scale step, so a slower hold moves it.
+
+The largest time step of ota_settle was raised from 0.1 to 0.5 ns, and that of
+ota_hold_settle and ota_wake from 0.2 to 0.5 ns, because the extracted
+furl_ota took five minutes a corner at 0.1 ns and one minute at 0.5 ns. The
+figures before and after are listed below, each from a run of the same
+netlists.
+
+.. csv-table::
+   :header: Figure, Corner, Before, After
+
+   "ota_settle, extracted layout 3 (ns)", ss_cold, 358.16, 358.18
+   "ota_hold_settle, schematic (ns)", ss_cold, 425.55, 425.60
+   "ota_hold_settle, schematic (ns)", tt, 293.66, 293.74
+   "hold static error, schematic (%)", ff_hot, 0.0425, 0.0429
+   "wake residue difference, schematic (mV)", ff_hot, 0.1370, 0.1385
+   "wake strobe difference, schematic (mV)", ff_hot, 0.0171, 0.0173
+   "wake chain error, schematic (%)", ff_hot, 0.2584, 0.2601
+
+5.11.2 Settling after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ota_hold_settle and ota_settle at ss_cold on copies of the extracted
+netlists, with the capacitors of chosen nets removed, locate the loss. The
+wiring capacitance of the two outputs accounts for all of it, and that of the
+folding nodes, booster nodes and common-mode nodes for none. The table below
+lists the runs.
+
+.. csv-table::
+   :header: Netlist, furl_ota (ns), furl_ota_hold (ns)
+
+   schematic, 326.3, 425.5
+   extracted (layout 3 for furl_ota_hold),, 457.1
+   "... without the output wiring",, 425.4
+   "... without the folding node wiring",, 461.9
+   "... without the booster wiring",, 455.6
+   "... without the common-mode wiring",, 452.2
+   extracted (layout 5 for furl_ota), 345.7,
+   "... output wiring halved", 334.8,
+   "... sense capacitors halved to 50 fF", 333.2,
+   "... both", 321.5,
+
+The layout attempts are listed below. Each was extracted and run at ss_cold.
+
+.. csv-table::
+   :header: Layout, Change, "furl_ota output (fF)", furl_ota (ns), furl_ota_hold (ns)
+
+   1, "first routing, one-track bus pitch in the folded rows, one common-mode array", 229, 371.9, "466.0, with a static error of 22.8 %"
+   2, "ports beside their instances, a free track beside the summing nodes", , , 461.8
+   3, "three tracks between the buses and joiners of two nets", 156, 358.2, 457.1
+   4, sense capacitors in an array of their own, 115, 348.5, 455.5
+   5, "output pins of the folding sources and sinks facing each other", 95, 345.7, 455.3
+
+The first layout coupled 5.9 fF from rst to the summing node inp and 2.1 fF from
+pd, and the held value carried a static error of 18.6 to 22.8 %. Layout 2 moved
+the ports, and no summing node couples to rst or pd since. The remaining output
+wiring is the sense array's (32 fF each, of which 12.7 fF between the two
+outputs, from tracks of the two groups side by side), the PMOS cascode rows of
+the folding sources (31 to 35 fF) and the NMOS cascode rows of the sinks (18
+fF). Halving the output wiring alone leaves furl_ota at 334.8 ns, so the layout
+cannot reach the schematic budget by itself, and the 330 ns budget had 3.7 ns of
+margin on the schematic. More gm is not on hand: 5 % more current in furl_ota
+costs about 2.2 uA at ff_hot, where the current row leaves about 0.8 uA (section
+5.9). The runs above point to a leaner sense array with smaller sense
+capacitors, which changes the common-mode loop's gain (its output common mode
+rose from 46 to 78 mV in the run with 50 fF) and needs its own design and
+review.
+
+5.11.3 Monte Carlo
+~~~~~~~~~~~~~~~~~~
+
+The ota_mc bench is the DC part of ota_ac: furl_ota biased by furl_bias in the
+x2 network, closed at DC through inductors. Its offset_mv is the differential
+output at a zero level, which is the input-referred offset within 1/A, and
+dc_gain_db is the smallest gain at the three levels. Sign-off runs 40 fixed-seed
+samples at tt on the schematics (rows ota_mc_gain, every sample at least 60 dB,
+and ota_mc_offset, sigma at most 4 mV). ``make extracted`` runs the same 40
+samples with the OTA cells extracted. The figures are listed below.
+
+.. csv-table::
+   :header: Run, Smallest gain (dB), Offset sigma (mV), Largest offset (mV)
+
+   "40 samples, schematics (signoff sim ... ota_mc --schematic --samples 40)", 70.46, 2.07, 4.64
+   "40 samples, extracted OTA cells (make extracted)", 70.38, 1.87, 3.36
+   "200 samples, schematics, a score outside CI (signoff sim ... --samples 200)", 69.49, 1.93, 5.72
+
+5.11.4 Planted cascode fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The [[fault]] ota_cascode_l_min applies tests/faults/ota_cascode_l_min.patch,
+which sets every cascode length of both OTA cells to 0.13 um in the sizes file,
+and remakes the schematics, netlists and layouts from it. It must fail
+spec:ota_dc_gain. In ``signoff run signoff/furl.toml --only faults`` it was
+caught: the smallest gain fell to 51.75 dB at ff_hot and missed 60 dB at all
+five corners (51.75 to 55.66 dB), on the schematics, since the whole sign-off
+keeps the OTA benches there. The layouts are drawn from the faulted sizes in
+the same build.
+
 6. Open items
 =============
 
 The following items are not done yet:
 
-- the layouts of furl_ota, furl_ota_hold and furl_bias, their DRC, LVS and
-  extracted benches, and the [[fault]] entry of the cascode fault (plan step 5).
-  The OTA variants are accepted by their generators, but the long rows of the
-  tail, folding sources and sinks (up to 192 units in one row) are to be folded
-  over several rows there. The sinks of furl_ota_hold have 9 units per branch,
-  which one row cannot place about a common centroid.
+- the settling of the extracted OTA cells, 345.7 ns at ss_cold against the
+  330 ns budget of furl_ota and 455.3 ns against the 450 ns of furl_ota_hold,
+  and the wake strobe difference of 2.07 mV at ss_cold (section 5.11.2). Until
+  it is mended the whole sign-off runs the OTA benches on the schematics, and
+  the OTA layouts are signed off in DRC and LVS by ``make signoff-layout``.
+- the area of the OTA cells, about seven times their share of the plan
+  (section 5.11).
+- the layout of furl_bias, and ota_wake on its extracted netlist (plan
+  step 5e).
 - furl_bias, which still places kit devices directly. The specification's rule
   of the five primitives binds the OTA cells.
 - ota_wake on the extracted netlists, once the bias and the OTAs are laid

@@ -815,7 +815,7 @@ def draw_folded(top, case, mirror, pins):
                 if group == "cascode":
                     raised.add(net)
                 shapes.append(line)
-            ceiling = max(shape.top for shape in shapes[-len(pads):])
+            ceiling = max(line.top for line in shapes[-len(pads):])
 
             # channel buses, one per strip net of the row
             spots = {}

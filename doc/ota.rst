@@ -3949,16 +3949,16 @@ schematics (CI sign-off run) are listed below.
    "ota_settle, schematic (ns)", 265.08, 326.30, 309.15, 224.09, 223.95
    "ota_settle, extracted (ns)", 280.79, 345.73, 327.32, 237.17, 236.47
    "ota_hold_settle, schematic (ns)", 293.7, 425.5, 335.4, 263.4, 220.4
-   "ota_hold_settle, extracted (ns)", 314.9, 455.3, 360.3, 279.3, 236.7
-   "hold static error, extracted (%)", 0.048, 0.040, 0.051, 0.049, 0.066
+   "ota_hold_settle, extracted (ns)", 315.0, 455.4, 360.3, 279.3, 236.8
+   "hold static error, extracted (%)", 0.048, 0.041, 0.051, 0.049, 0.066
    "wake residue difference, schematic (mV)", 0.060, 0.059, 0.137, 0.039, 0.137
-   "wake residue difference, extracted (mV)", 0.031, 0.134, 0.029, 0.060, 0.300
-   "wake strobe difference, extracted (mV)", 0.060, 2.066, 0.120, 0.052, 0.077
-   "wake chain error, extracted (%)", 0.247, 0.239, 0.285, 0.231, 0.337
+   "wake residue difference, extracted (mV)", 0.031, 0.132, 0.028, 0.060, 0.302
+   "wake strobe difference, extracted (mV)", 0.060, 2.065, 0.119, 0.053, 0.077
+   "wake chain error, extracted (%)", 0.248, 0.239, 0.286, 0.232, 0.339
 
 The gains do not move, because the parasitics add no conductance. The settling
 slows by 5 to 7 % at every corner, so furl_ota misses its 330 ns budget at
-ss_cold by 15.7 ns and furl_ota_hold its 450 ns budget at ss_cold by 5.3 ns. The
+ss_cold by 15.7 ns and furl_ota_hold its 450 ns budget at ss_cold by 5.4 ns. The
 held value at the first strobe after wake-up differs by 2.07 mV at ss_cold
 against the 1 mV row. The hold there is still 60 mV from its final value at the
 strobe in the full-scale step, so a slower hold moves it.
@@ -4065,7 +4065,7 @@ the same build.
 The following items are not done yet:
 
 - the settling of the extracted OTA cells, 345.7 ns at ss_cold against the
-  330 ns budget of furl_ota and 455.3 ns against the 450 ns of furl_ota_hold,
+  330 ns budget of furl_ota and 455.4 ns against the 450 ns of furl_ota_hold,
   and the wake strobe difference of 2.07 mV at ss_cold (section 5.11.2). Until
   it is mended the whole sign-off runs the OTA benches on the schematics, and
   the OTA layouts are signed off in DRC and LVS by ``make signoff-layout``.

@@ -2967,30 +2967,30 @@ from that run on the commit that carries this file.
      - Estimate of section 3.4 (dB)
      - Phase margin, fault (deg)
    * - tt
-     - 54.14
+     - 54.12
      - 52.0
      - 92.3
    * - ss_cold
-     - 52.55
+     - 52.57
      - 53.4
      - 92.2
    * - ss_hot
-     - 52.41
+     - 52.43
      - 51.4
      - 92.4
    * - ff_cold
-     - 55.69
+     - 55.66
      - 52.8
      - 92.3
    * - ff_hot
-     - 51.83
+     - 51.75
      - 50.8
-     - 92.8
+     - 92.7
 
 The fault takes the gain below the 60 dB of the ota_dc_gain row at every
 corner, so the row catches it on the schematic. The plain deck gives 54.09 dB
-at tt for the same fault (section 4). The [[fault]] entry of the sign-off comes
-with the layout.
+at tt for the same fault (section 4). The sign-off's [[fault]] entry of the same
+patch also remakes the layouts (section 5.11.4).
 
 5.6 Supply current
 ------------------

@@ -108,11 +108,6 @@ class Grid:
             for node in self.nodes_near(layer, box, space()):
                 self.owner[node] = BLOCKED
 
-    def reserve(self, box):
-        """No wire of any net may come near an access's metal, its own net's included."""
-        for node in self.nodes_near(0, box, space()):
-            self.owner[node] = BLOCKED
-
     # ---------------------------------------------------------------- terminals
 
     def terminal(self, net, name, x, y, pad):
@@ -132,8 +127,9 @@ class Grid:
                     or not self.open_for(number, (1, node[1], node[2])):
                 continue
             block = self.node_box(*node) + pad
+            # no wire of any net, its own included, runs beside the block on Metal4
             if self.clear(block):
-                self.reserve(block)
+                self.block(block, (0,))
                 self.accesses.append(block)
                 self.owner[node] = number
 

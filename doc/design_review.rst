@@ -786,3 +786,29 @@ was drawn, and the runs that cover them are named.
      - It is compared at tt, ss_cold and ff_hot.
      - tests/test_sizing.py at tt, and FURL OTA and bias, section 3.12.
      - The slowest line is within 8 % at the three corners.
+
+
+7. Claims narrowed after the wake-up redesign
+=============================================
+
+Probes outside CI found three statements of the datasheet broader than the
+circuits. The documents now state the narrower claims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 20 16
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - A sleep entered from a running stage fails the wake-up at ss_cold;
+       bias and OTAs draw 55 nA in pd at ff; ota_mc holds the common mode at
+       vcm.
+     - serious
+     - Claims narrowed.
+     - FURL OTA and bias, section 6.
+     - Open.

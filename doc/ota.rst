@@ -964,8 +964,11 @@ a limit.
 The printout judges every figure that carries a verdict as met except the mean
 supply current at ff_hot, which is 61.52 uA against 60 uA (section 3.9). That
 mean is also above the 57 uA rule, which the printout states without a verdict.
-The wake-up time of each bias line is an estimate and carries no verdict
-(section 3.12).
+The printout's leakage verdict does not stand, because the leakage sum leaves
+out the devices of furl_bias other than its loop branches, which carry most of
+its power-down current, and is no bound. furl_bias with both OTAs already fails
+the 50 nA budget at ff and 27 C (section 3.13). The wake-up time of each bias
+line is an estimate and carries no verdict (section 3.12).
 
 3.2 DC gain
 -----------
@@ -2370,19 +2373,20 @@ wake held high, ota_wake prints the supply current that wake adds
 3.13 Power-down leakage
 -----------------------
 
-The leakage sum takes every path from VDD, vcm and the references with pd
-asserted, and the gate current of the devices whose gates see a full rail or a
-threshold pin. A stack of off devices leaks as its least leaky member at 1.2 V,
-read from the project's leakage tables at the nearest table length. The stage
-counts are estimates from the plan until the stage exists. They are twelve open
-switches on vcm and two on each reference, 24 NMOS pull-downs and clamps and 16
-PMOS pull-ups of 0.065 um2 gate area each, and 8 um2 of comparator input gate
-on each of the threshold pins vthp and vthn. The gate current of the threshold
-pins is read at 1.2 V, the larger of the NMOS and PMOS values, as an upper
-bound. The bias paths are counted as the loop's two branches and seven
-reference branches, each of the loop PMOS width, and not from the devices of
-furl_bias in the sizes file. The paths are listed below in nA at 27 C, each
-with its count of parallel paths in parentheses where it has more than one.
+The leakage sum takes the paths listed below from VDD, vcm and the references
+with pd asserted, and the gate current of the devices whose gates see a full
+rail or a threshold pin. A stack of off devices leaks as its least leaky member
+at 1.2 V, read from the project's leakage tables at the nearest table length.
+The stage counts are estimates from the plan until the stage exists. They are
+twelve open switches on vcm and two on each reference, 24 NMOS pull-downs and
+clamps and 16 PMOS pull-ups of 0.065 um2 gate area each, and 8 um2 of
+comparator input gate on each of the threshold pins vthp and vthn. The gate
+current of the threshold pins is read at 1.2 V, the larger of the NMOS and PMOS
+values, as an upper bound. The bias paths are counted as the loop's two
+branches and seven reference branches, each of the loop PMOS width, and not
+from the devices of furl_bias in the sizes file. The paths are listed below in
+nA at 27 C, each with its count of parallel paths in parentheses where it has
+more than one.
 
 .. list-table::
    :header-rows: 1
@@ -2439,9 +2443,21 @@ with its count of parallel paths in parentheses where it has more than one.
      - 35.41
      - 8.68
 
-The sum at ff is 35.41 nA and is met, 14.59 nA below the limit. The two
-threshold pins take 23.36 nA of it as upper bounds, and most of the rest is
-the open switches from the pins and the gate current of the pd devices.
+The sum is no bound on the power-down current, and its verdict is withdrawn. It
+counts furl_bias only as its loop and reference branches (0.11 nA at ff) and
+leaves out the other devices of furl_bias, which carry most of its power-down
+current. With pd asserted at ff and 27 C, furl_bias alone draws about 51 nA,
+and furl_bias with both OTAs about 55 nA, so they already fail the 50 nA budget
+of section 4.7 of the architecture. These figures come from a transient read 50
+to 70 us after pd is asserted from the active state, a probe outside CI,
+because the pd operating point does not converge. Most of that current flows
+through the pd pulls, which supply the off-state leakage of the wake
+transmission gates and copies on each line. At ff and 27 C about 10.9 nA flow
+through XMQ_PBC_X2, 8.5 nA through XMQC_NBS_X2 and 8.3 nA through XMQPG. The
+stage's 100 nA power_down_current row is not missed by this. The sizing
+printout still marks the sum as met. Of the 35.41 nA the two threshold pins
+take 23.36 nA as upper bounds, and most of the rest is the open switches from
+the pins and the gate current of the pd devices.
 
 
 4. Second simulation
@@ -3333,7 +3349,8 @@ across both runs. The bench prints the figures listed below.
 
 Three project rows hold the bench: wake_residue (at most 0.4 mV), wake_strobe
 (at most 1 mV) and wake_chain_error (at most 0.5 %), each met on the schematic
-at every corner and held as a goal. The figures below come from
+at every corner when woken from the power-down operating point, and held as a
+goal. The figures below come from
 ``signoff sim signoff/furl.toml ota_wake --schematic --corner C`` for each
 corner C.
 
@@ -3503,6 +3520,22 @@ reset line about 9 mV, which decays with its own time constant of about
 t0 + 980 ns, 2 to 5 mV away from its level, which moves the x2 output common
 mode by about 8 mV per mV in the amplify phase. The residue moves far less,
 because the x2 stage's differential gain hardly depends on its common mode.
+
+After a sleep entered from a running stage the wake-up fails at ss_cold. In
+power-down the folding and tail nodes of the sink reset replicas (fr_x2, ft_x2,
+fr_hold and ft_hold) and the drain nodes of the wake copies float, and at -40 C
+they keep their running levels through the sleep, so the inner nodes of the
+sink reset replicas wake from their running levels and not from the power-down
+operating point at which ota_wake starts. A probe outside CI ran the ota_wake
+chain with the extracted OTA cells at ss_cold from its reset phase into 20 us
+of pd, with rst and every switch open, and then released pd with the 350 ns
+one-shot. Its first residue at t0 + 1.4 us was 1.18 mV below the always-on
+run's, against the 0.4 mV of wake_residue, with fr_x2 at 1.235 V after the
+sleep against 0.750 V at the power-down operating point. Started from the
+power-down operating point the same chain gave -0.13 mV, and after the same
+sleep tt, ss_hot, ff_cold and ff_hot stayed within 0.3 mV. The architecture
+does not bound the sleep, and the wake run after a sleep of 100 us is not
+written (release:bench:stage_wake_cmfb).
 
 The static current of the bias with both OTAs, from ota_ac's operating point
 (``signoff sim signoff/furl.toml ota_ac --schematic --corner ff_hot``), is
@@ -4035,13 +4068,16 @@ review.
 The ota_mc bench is the DC part of ota_ac: furl_ota biased by furl_bias in the
 x2 network, closed at DC through inductors. Its offset_mv is the differential
 output at a zero level, which is the input-referred offset within 1/A, and
-dc_gain_db is the smallest gain at the three levels. Sign-off runs 40 fixed-seed
+dc_gain_db is the smallest gain at the three levels. The bench holds the
+output common mode at vcm through a servo on nbs, so its figures hold only
+with the output common mode held at vcm by the bench, and it does not cover the
+mismatch of the common-mode loop (section 6). Sign-off runs 40 fixed-seed
 samples at tt on the schematics (rows ota_mc_gain, every sample at least 60 dB,
 and ota_mc_offset, sigma at most 4 mV). ``make extracted`` runs the same 40
 samples with the OTA cells extracted. The figures are listed below.
 
 .. csv-table::
-   :header: Run, Smallest gain (dB), Offset sigma (mV), Largest offset (mV)
+   :header: Run, "Smallest gain, output common mode held at vcm (dB)", Offset sigma (mV), Largest offset (mV)
 
    "40 samples, schematics (signoff sim ... ota_mc --schematic --samples 40)", 70.46, 2.07, 4.64
    "40 samples, extracted OTA cells (make extracted)", 70.38, 1.87, 3.36
@@ -4077,6 +4113,10 @@ The following items are not done yet:
   of the five primitives binds the OTA cells.
 - ota_wake on the extracted netlists, once the bias and the OTAs are laid
   out (section 7.8 of the architecture).
+- the wake-up after a sleep entered from a running stage, which fails at
+  ss_cold, because the inner nodes of the sink reset replicas keep their
+  running levels through power-down (section 5.9). The wake-up is met only
+  when woken from the power-down operating point, at which ota_wake starts.
 - the wake-up in mismatch: 2 of 40 samples miss the 0.4 mV residue difference
   (section 5.9.3), and the copies leave steps of 12.9 mV sigma on the x2 sink
   reset line.
@@ -4087,8 +4127,12 @@ The following items are not done yet:
 - the one-shot, which the stage's sequencer must time from the clock to end
   90 ns before the hold OTA's first reset ends, with a stated spread (FURL
   design review, section 6, G3).
-- the power-down leakage of the wake loop, the wake copies and their switches,
-  which the leakage sum of section 3.13 does not list yet.
+- the power-down current of furl_bias with both OTAs, about 55 nA at ff and
+  27 C against the 50 nA budget of section 4.7 of the architecture, most of
+  it through the pd pulls that supply the off-state leakage of the wake
+  transmission gates and copies. The leakage sum of section 3.13 leaves these
+  devices out and is no bound, though the sizing printout still marks it as
+  met.
 - the hold bench's switches, which are ideal elements with a fixed
   on-resistance (section 5.8), so the charge injection of the stage's switches
   is left to the stage benches.
@@ -4112,8 +4156,18 @@ The following items are not done yet:
 - the ota_ac bench's network capacitors, which are ideal elements, so its
   unity gain and phase margin do not follow the capacitor corner. Its gains do
   not depend on them.
-- the mismatch of the reference lines and of the common-mode loop, which the
-  OTA Monte Carlo is to cover (FURL design review, section 4, e3).
+- the mismatch of the reference lines and of the common-mode loop (FURL design
+  review, section 4, e3). With the switched-capacitor loop, mismatch moves the
+  x2 output common level far enough that the gain at the range ends falls below
+  60 dB at ff_hot. In a probe outside CI the samples put that level 144 mV
+  above and 122 mV below vcm, the gain at -R and +R fell to about 47 dB in the
+  worst sample, and a 0.9 R residue came out 1.1 to 1.5 % short against 0.17 %
+  without mismatch. The sink reset line comes from a replica of single narrow
+  fingers, and the loop corrects its error through a divider of about 1/8 (FURL
+  design review, section 6, G2). ota_mc does not cover this, because the bench
+  holds the output common mode at vcm (section 5.11.3). No binding row is
+  missed, because the gain row binds at the corners and gain error is a stretch
+  row.
 - the warning that the kit's rppd model prints in ngspice during each
   operating point ("voltage is greater than specified by vmax") for the long
   rppd resistors of furl_bias. Its effect on the figures is not studied.

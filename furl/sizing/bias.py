@@ -271,7 +271,11 @@ def path_leakage(table, process, stack, vds=1.2):
 
 
 def leakage_sum(levels, core, process, table=None):
-    """Every path from VDD, vcm and the references in power-down, with gate current."""
+    """Paths from VDD, vcm and the references in power-down, with gate current.
+
+    furl_bias counts only as its loop and reference branches, and its other
+    devices carry most of its power-down current, so the sum is no bound.
+    """
     table = table or leakage.load()
     paths = {}
     for level, sizes in levels.items():

@@ -25,7 +25,7 @@ The cells that exist now are listed below. Their figures come from `signoff run 
 | furl_cap_array_cmfb | the same generator's common-mode array: sense capacitors of two and level-shift capacitor of six 5.74 um half units, grid chosen from the groups, 89.36 x 40.64 um | clean | match | none |
 | furl_ota | boosted folded-cascode OTA of the x2 stage with switched-capacitor common-mode loop, 19 instances of primitives and their variants, 166.48 x 386.00 um | clean (make signoff-layout) | match (make signoff-layout) | ota_ac, ota_settle and ota_mc on the schematic in sign-off; on the extracted cell outside CI (make extracted) |
 | furl_ota_hold | the same circuit at the sample-and-hold's currents, 19 primitive instances, 114.40 x 159.20 um | clean (make signoff-layout) | match (make signoff-layout) | ota_ac and ota_hold_settle (flip-around hold, first and inversion cycles) on the schematic in sign-off; on the extracted cell outside CI (make extracted) |
-| furl_bias | constant-gm bias with start-up, reference lines, replicas, a wake loop and wake copies, schematic only | not laid out | not laid out | ota_wake (both OTAs woken from pd against an always-on run) on the schematic at five corners |
+| furl_bias | constant-gm bias with start-up, reference lines, replicas, a wake loop and wake copies, schematic only | not laid out | not laid out | ota_wake (both OTAs woken from pd against an always-on run) on the schematic at five corners: the wake-up is met when woken from the power-down operating point; after a sleep entered from a running stage it fails at ss_cold, because the inner nodes of the sink reset replicas keep their running levels through power-down |
 
 Every other cell, view, study and fault of the three releases is still open and is listed in signoff/pending under a release: key.
 

@@ -964,11 +964,9 @@ a limit.
 The printout judges every figure that carries a verdict as met except the mean
 supply current at ff_hot, which is 61.52 uA against 60 uA (section 3.9). That
 mean is also above the 57 uA rule, which the printout states without a verdict.
-The printout's leakage verdict does not stand, because the leakage sum leaves
-out the devices of furl_bias other than its loop branches, which carry most of
-its power-down current, and is no bound. furl_bias with both OTAs already fails
-the 50 nA budget at ff and 27 C (section 3.13). The wake-up time of each bias
-line is an estimate and carries no verdict (section 3.12).
+The printout's leakage verdict does not stand, because the sum is no bound and
+furl_bias with both OTAs fails the 50 nA budget (section 3.13). The wake-up
+time of each bias line is an estimate and carries no verdict (section 3.12).
 
 3.2 DC gain
 -----------
@@ -4115,8 +4113,7 @@ The following items are not done yet:
   out (section 7.8 of the architecture).
 - the wake-up after a sleep entered from a running stage, which fails at
   ss_cold, because the inner nodes of the sink reset replicas keep their
-  running levels through power-down (section 5.9). The wake-up is met only
-  when woken from the power-down operating point, at which ota_wake starts.
+  running levels through power-down (section 5.9).
 - the wake-up in mismatch: 2 of 40 samples miss the 0.4 mV residue difference
   (section 5.9.3), and the copies leave steps of 12.9 mV sigma on the x2 sink
   reset line.
@@ -4128,11 +4125,8 @@ The following items are not done yet:
   90 ns before the hold OTA's first reset ends, with a stated spread (FURL
   design review, section 6, G3).
 - the power-down current of furl_bias with both OTAs, about 55 nA at ff and
-  27 C against the 50 nA budget of section 4.7 of the architecture, most of
-  it through the pd pulls that supply the off-state leakage of the wake
-  transmission gates and copies. The leakage sum of section 3.13 leaves these
-  devices out and is no bound, though the sizing printout still marks it as
-  met.
+  27 C against the 50 nA budget of section 4.7 of the architecture (section
+  3.13).
 - the hold bench's switches, which are ideal elements with a fixed
   on-resistance (section 5.8), so the charge injection of the stage's switches
   is left to the stage benches.
@@ -4164,10 +4158,9 @@ The following items are not done yet:
   worst sample, and a 0.9 R residue came out 1.1 to 1.5 % short against 0.17 %
   without mismatch. The sink reset line comes from a replica of single narrow
   fingers, and the loop corrects its error through a divider of about 1/8 (FURL
-  design review, section 6, G2). ota_mc does not cover this, because the bench
-  holds the output common mode at vcm (section 5.11.3). No binding row is
-  missed, because the gain row binds at the corners and gain error is a stretch
-  row.
+  design review, section 6, G2). ota_mc does not cover this (section 5.11.3).
+  No binding row is missed, because the gain row binds at the corners and gain
+  error is a stretch row.
 - the warning that the kit's rppd model prints in ngspice during each
   operating point ("voltage is greater than specified by vmax") for the long
   rppd resistors of furl_bias. Its effect on the figures is not studied.

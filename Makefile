@@ -14,9 +14,9 @@ BLOCKS   := furl_ota furl_ota_hold
 ALONE    := $(filter-out $(addprefix tests/cases/,$(addsuffix .json,$(BLOCKS))),$(CASES))
 
 .DELETE_ON_ERROR:
-.PHONY: all setup netlists cells schematics composition layout primitives plots check check-primitives ratio tables sizing ota-fault startup-fault wake-check signoff signoff-layout extracted compare test clean
+.PHONY: all setup netlists cells schematics composition layout primitives plots check check-primitives wide-space ratio tables sizing ota-fault startup-fault wake-check signoff signoff-layout extracted compare test clean
 
-all: netlists composition layout check ratio signoff signoff-layout compare
+all: netlists composition layout check wide-space ratio signoff signoff-layout compare
 
 # ============================================================================
 # Set-up
@@ -79,6 +79,11 @@ check: layout
 # primitive that no composed cell can use
 check-primitives: primitives
 	$(PYTHON) -m furl.checks.structure --gds build/gds $(ALONE)
+
+# Wide-line metal spacing of every drawn cell (M1.e, M1.f, Mn.e, Mn.f). The
+# kit's deck misses two wide lines too close, because each shields the other.
+wide-space: layout
+	$(PYTHON) -m furl.checks.wide_space --gds build/gds $(CASES)
 
 # Capacitor values of the extracted array, against the charge bench at tt
 ratio: build/gds/furl_cap_array.gds

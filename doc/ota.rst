@@ -3974,22 +3974,22 @@ schematics (CI sign-off run) are listed below.
    "DC gain, schematic (dB)", 73.55, 76.10, 71.73, 75.36, 70.34
    "DC gain, extracted (dB)", 73.55, 76.10, 71.73, 75.36, 70.35
    "phase margin, schematic (deg)", 90.10, 90.16, 90.27, 89.88, 90.17
-   "phase margin, extracted (deg)", 89.73, 89.86, 89.95, 89.43, 89.76
+   "phase margin, extracted (deg)", 89.72, 89.85, 89.95, 89.43, 89.76
    "hold loop gain, extracted (dB)", 74.42, 76.54, 72.78, 76.00, 71.39
-   "hold phase margin, extracted (deg)", 88.89, 89.20, 89.22, 88.46, 88.72
+   "hold phase margin, extracted (deg)", 88.93, 89.25, 89.26, 88.51, 88.77
    "ota_settle, schematic (ns)", 265.08, 326.30, 309.15, 224.09, 223.95
-   "ota_settle, extracted (ns)", 280.79, 345.73, 327.32, 237.17, 236.47
+   "ota_settle, extracted (ns)", 280.58, 345.47, 327.10, 236.96, 236.27
    "ota_hold_settle, schematic (ns)", 293.7, 425.5, 335.4, 263.4, 220.4
-   "ota_hold_settle, extracted (ns)", 315.0, 455.4, 360.3, 279.3, 236.8
+   "ota_hold_settle, extracted (ns)", 315.05, 455.50, 360.45, 279.80, 237.17
    "hold static error, extracted (%)", 0.048, 0.041, 0.051, 0.049, 0.066
    "wake residue difference, schematic (mV)", 0.060, 0.059, 0.137, 0.039, 0.137
-   "wake residue difference, extracted (mV)", 0.031, 0.132, 0.028, 0.060, 0.302
-   "wake strobe difference, extracted (mV)", 0.060, 2.065, 0.119, 0.053, 0.077
+   "wake residue difference, extracted (mV)", 0.028, 0.129, 0.027, 0.057, 0.300
+   "wake strobe difference, extracted (mV)", 0.059, 2.071, 0.119, 0.052, 0.076
    "wake chain error, extracted (%)", 0.248, 0.239, 0.286, 0.232, 0.339
 
 The gains do not move, because the parasitics add no conductance. The settling
-slows by 5 to 7 % at every corner, so furl_ota misses its 330 ns budget at
-ss_cold by 15.7 ns and furl_ota_hold its 450 ns budget at ss_cold by 5.4 ns. The
+slows by 5 to 8 % at every corner, so furl_ota misses its 330 ns budget at
+ss_cold by 15.5 ns and furl_ota_hold its 450 ns budget at ss_cold by 5.5 ns. The
 held value at the first strobe after wake-up differs by 2.07 mV at ss_cold
 against the 1 mV row. The hold there is still 60 mV from its final value at the
 strobe in the full-scale step, so a slower hold moves it.
@@ -4044,6 +4044,7 @@ The layout attempts are listed below. Each was extracted and run at ss_cold.
    3, "three tracks between the buses and joiners of two nets", 156, 358.2, 457.1
    4, sense capacitors in an array of their own, 115, 348.5, 455.5
    5, "output pins of the folding sources and sinks facing each other", 95, 345.7, 455.3
+   6, "layout 5 as drawn now, with the router's access zone a Metal4 block and the split gate lines of the sinks 0.22 um apart (M1.e)", , 345.5, 455.5
 
 The first layout coupled 5.9 fF from rst to the summing node inp and 2.1 fF from
 pd, and the held value carried a static error of 18.6 to 22.8 %. Layout 2 moved
@@ -4078,7 +4079,7 @@ samples with the OTA cells extracted. The figures are listed below.
    :header: Run, "Smallest gain, output common mode held at vcm (dB)", Offset sigma (mV), Largest offset (mV)
 
    "40 samples, schematics (signoff sim ... ota_mc --schematic --samples 40)", 70.46, 2.07, 4.64
-   "40 samples, extracted OTA cells (make extracted)", 70.38, 1.87, 3.36
+   "40 samples, extracted OTA cells (make extracted)", 70.29, 1.93, 4.40
    "200 samples, schematics, a score outside CI (signoff sim ... --samples 200)", 69.49, 1.93, 5.72
 
 5.11.4 Planted cascode fault
@@ -4098,8 +4099,8 @@ the same build.
 
 The following items are not done yet:
 
-- the settling of the extracted OTA cells, 345.7 ns at ss_cold against the
-  330 ns budget of furl_ota and 455.4 ns against the 450 ns of furl_ota_hold,
+- the settling of the extracted OTA cells, 345.5 ns at ss_cold against the
+  330 ns budget of furl_ota and 455.5 ns against the 450 ns of furl_ota_hold,
   and the wake strobe difference of 2.07 mV at ss_cold (section 5.11.2). Until
   it is mended the whole sign-off runs the OTA benches on the schematics, and
   the OTA layouts are signed off in DRC and LVS by ``make signoff-layout``.

@@ -517,7 +517,9 @@ past the outermost riser, on the left for the input branch and on the right
 for the output, so that no riser from below crosses one from above. The
 cascode drains rise to Metal3 buses above the cascode gate line. Split gates
 sit on two Metal1 lines, the input branch's below the output's, and each gate
-finger of the output branch passes under the lower line in poly. Without a
+finger of the output branch passes under the lower line in poly. The lines are
+as tall as the 0.32 um gate pads, so they are wide lines and stand 0.22 um
+apart (M1.e) rather than at the 0.18 um of M1.b. Without a
 cascode the diode-connected input drains rise straight to the source gate line.
 A diode-connected input cascode in separate rows reaches the source gate line
 through a Metal2 wire left of both rows. By default the channel is the least
@@ -715,7 +717,7 @@ The source rows are in B A B A B A A B A B A B order (fold) and B A B A A B A B
 order (split), and the cascode rows in B A A B order, so the structure check
 holds both halves of every row to one centroid. The fold cell is 34.20 um by
 14.21 um (485.8 um2) with 29.5 fF of wiring capacitance, and the split cell
-34.18 um by 13.14 um (449.3 um2) with 24.9 fF.
+34.18 um by 13.18 um (450.7 um2) with 24.8 fF.
 
 
 3.6 Folded rows
@@ -768,8 +770,8 @@ refusals of the rows key are listed below.
 The test case furl_mirror_cascode_folded (schematic and netlist of the same
 name) is an NMOS 1:1 cascode sink with split cascode gates, six source units
 per branch of 1/2 um in two rows of three about a centre dummy, and two
-cascode units per branch of 3/0.5 um in one row. It is 33.99 um by 18.30 um
-(933.4 um2), DRC and LVS clean in sign-off, and the structure check holds its
+cascode units per branch of 3/0.5 um in one row. It is 38.19 um by 24.48 um
+(934.9 um2), DRC and LVS clean in sign-off, and the structure check holds its
 rows' dummies and the centroids of both halves of the sources and of the
 split cascodes. tests/test_mirror_cascode.py checks the centre-dummy patterns
 of three to nine units a branch, the fold rule on the OTA's groups and just
@@ -1758,3 +1760,37 @@ swapped in furl_cap_array_cmfb.
 Three planted faults of ``signoff/furl.toml`` (guard_ring_removed on every
 mirror, pair_dummy_removed on the pair and array_dummy_removed on the array)
 edit the generators, and sign-off requires the check to catch each.
+
+
+7. Wide-line spacing check
+==========================
+
+The kit's DRC deck holds Metal1 to a space of 0.22 um beside a line wider than
+0.3 um over a run of more than 1 um (M1.e), and Metal2 to Metal5 to 0.24 um
+beside a line wider than 0.39 um (Mn.e). Lines wider than 10 um need 0.6 um
+over a run of more than 10 um (M1.f, Mn.f). The deck finds the wide part of
+each line by sizing it down and up again, and then runs a separation check
+between the metal and that wide part. That check is shielded by default, and
+the edge of a wide part lies on the edge of its own line. A narrow line beside
+a wide one is reported, but where both lines are wide each shields the other's
+pair, and the deck reports no marker. Sign-off runs the deck as it is and
+reports none either.
+
+``make wide-space`` runs ``python3 -m furl.checks.wide_space`` on every built
+GDS instead. It draws the wide parts in the same way from the kit's rule values
+and runs the same separation check with the shielding off, on Metal1 to Metal5.
+It prints one line for each pair of edges, with the rule, the space, the common
+run and the centre of the pair, and exits non-zero on any marker or on an input
+that it cannot read. A notch between a wide arm and a narrow arm of one shape
+counts as a space beside a wide line. The top metals are not checked, because
+the deck has no wide-line rule for them.
+
+``make wide-space`` gives no marker on the 17 cells, where the split gate
+lines of the mirrors keep the space of M1.e (section 3.4).
+tests/test_wide_space.py holds the check to pairs just inside and just past each
+space, width and run limit, with the wide line above and below and in x and y,
+to the space, run and place of one pair against a hand calculation, to shapes of
+one line that must pass, and to missing and garbled inputs and a rule missing
+from the kit. The patch tests/faults/gate_line_space.patch sets the gate lines
+back to the space of M1.b, and the check must report M1.e on the split mirror
+drawn from it.

@@ -616,7 +616,7 @@ def draw_rows(top, case, mirror, pins):
         shapes += list(cascode_bars.values())
 
         # cascode gates above the row, split gates on two lines one above the other
-        upper = REACH + mos.pad_side() + kit.rule("M1_b") if mirror.split else REACH
+        upper = REACH + mos.pad_side() + mos.line_space() if mirror.split else REACH
         cascode_pads = {"a": [], "b": []}
         for index in cascode.active():
             branch = cascode.columns[index]
@@ -801,7 +801,7 @@ def draw_folded(top, case, mirror, pins):
 
             # gate lines, the output branch's a pad higher where the gates are split
             split = group == "cascode" and mirror.split
-            upper = REACH + pad + kit.rule("M1_b") if split else REACH
+            upper = REACH + pad + mos.line_space() if split else REACH
             pads = {}
             for index in row.active():
                 branch = columns[index]

@@ -112,6 +112,17 @@ def pad_side():
     return max(kit.rule("Cnt_a") + 2 * kit.rule("Cnt_d"), 0.32)
 
 
+def line_space():
+    """Metal1 space between two parallel gate lines.
+
+    A line is as tall as its pads, so past 0.3 um it is a wide line, and two
+    such lines keep the wide-line space of M1.e over their run, not M1.b.
+    """
+    if pad_side() > kit.rule("M1_e_w"):
+        return max(kit.rule("M1_b"), kit.rule("M1_e"))
+    return kit.rule("M1_b")
+
+
 def gate_contact(top, gate, side="top", reach=0.3):
     """Extends a gate finger past the diffusion and lands it on a Metal1 pad."""
     pad = pad_side()

@@ -35,10 +35,10 @@ A fresh machine needs two commands, run from the project root.
 
 | Command | Action |
 |---|---|
-| `make` | netlists every schematic, runs the composition check, draws every layout, runs the structure check, the ratio study, `signoff run signoff/furl.toml` and sign-off's DRC, LVS and extraction with the OTA layouts, and compares the schematic benches with the sizing code |
+| `make` | netlists every schematic, runs the composition check, draws every layout, runs the structure check and the wide-line spacing check, the ratio study, `signoff run signoff/furl.toml` and sign-off's DRC, LVS and extraction with the OTA layouts, and compares the schematic benches with the sizing code |
 | `make test` | runs the tests (pytest) |
 
-`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `make sizing` prints the OTA and bias sizes with every budget at every corner and checks them against a plain transistor-level deck (doc/ota.rst), `make schematics` draws the OTA, primitive variant and bias schematics from the sizes file that it writes, `make composition` fails on any OTA device outside a primitive instance (doc/ota.rst section 5.10), `make signoff-layout` runs sign-off's DRC, LVS and extraction with the OTA layouts (`-D ota_layouts=build/gds/{cell}.gds`), `make extracted` runs the OTA benches and their 40-sample Monte Carlo on the extracted OTA cells outside CI, `make plots` draws the OTA layout pictures of doc/figures from the built GDS, `make compare` holds the schematic benches at tt to the sizing code's estimates after a sign-off run, `make ota-fault` runs the planted cascode fault on the schematics at every corner, `make startup-fault` runs the planted start-up fault through ota_wake at every corner, `make wake-check` holds ota_wake at tt to its rows (the start-up fault's check in sign-off), and `make tables` regenerates the committed gm/ID and leakage tables (doc/gmid.rst). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the composition check and the structure check, the ratio study, the sign-off whole and sign-off's DRC, LVS and extraction with the OTA layouts, compares the schematic benches with the sizing code, and prints signoff/pending.
+`make setup` installs the Python packages of requirements.txt, pinned to the versions that CI installs, and checks that the tools below are on the PATH. `make check` draws every layout and runs the project's structure check (guard rings, dummies and centroids, doc/primitives.rst section 6) on it. `make wide-space` holds every built layout to the kit's wide-line spacing rules M1.e, M1.f, Mn.e and Mn.f (FURL primitives, section 7). `make ratio` extracts the capacitor array and runs the ratio study against the charge bench (section 5.4). `make sizing` prints the OTA and bias sizes with every budget at every corner and checks them against a plain transistor-level deck (doc/ota.rst), `make schematics` draws the OTA, primitive variant and bias schematics from the sizes file that it writes, `make composition` fails on any OTA device outside a primitive instance (doc/ota.rst section 5.10), `make signoff-layout` runs sign-off's DRC, LVS and extraction with the OTA layouts (`-D ota_layouts=build/gds/{cell}.gds`), `make extracted` runs the OTA benches and their 40-sample Monte Carlo on the extracted OTA cells outside CI, `make plots` draws the OTA layout pictures of doc/figures from the built GDS, `make compare` holds the schematic benches at tt to the sizing code's estimates after a sign-off run, `make ota-fault` runs the planted cascode fault on the schematics at every corner, `make startup-fault` runs the planted start-up fault through ota_wake at every corner, `make wake-check` holds ota_wake at tt to its rows (the start-up fault's check in sign-off), and `make tables` regenerates the committed gm/ID and leakage tables (doc/gmid.rst). `.ci/run` is the CI script. It installs what it uses, runs the tests, builds every netlist and layout from source, runs the composition check, the structure check and the wide-line spacing check, the ratio study, the sign-off whole and sign-off's DRC, LVS and extraction with the OTA layouts, compares the schematic benches with the sizing code, and prints signoff/pending.
 
 ## 3. Tools
 
@@ -75,3 +75,7 @@ The project is laid out as follows.
 | signoff/ | furl.toml, the locked furl.limits.toml and pending |
 | doc/ | datasheets, design review and run records |
 | tests/ | pytest, with cases/ (the project's own inputs), fixtures/ and faults/ |
+
+## 6. Known issues
+
+The kit's DRC deck reports no M1.e, M1.f, Mn.e or Mn.f marker where both lines of a pair are wide, because each line shields the other's pair (FURL primitives, section 7). Sign-off runs that deck, so its DRC column does not cover these rules. `make wide-space` checks them on every built layout in CI, and on the commit that carries this file it reports no marker on the 17 cells.

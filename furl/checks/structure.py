@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from furl import kit
+from furl.checks import run_cases
 from furl.layout import route
 
 ROOT       = Path(__file__).resolve().parents[2]
@@ -544,34 +545,19 @@ def layout_cases(folder=None):
     return found
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m furl.checks.structure",
-                                     description="Guard rings, dummies and centroids of built cells.")
+def case_arguments(module, description, argv):
+    """Test cases and the folder of built GDS from a check's command line."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m furl.checks.{module}", description=description)
     parser.add_argument("cases", nargs="*", type=Path,
                         help="test cases (default: every layout case in tests/cases)")
     parser.add_argument("--gds", type=Path, default=GDS, help="folder of built GDS (default: build/gds)")
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
-    cases = arguments.cases or layout_cases()
-    if not cases:
-        print("structure: FAIL no test cases found", file=sys.stderr)
-        return 1
-    failed = 0
-    for path in cases:
-        try:
-            cell, misses, summary = check_cell(path, arguments.gds)
-        except (StructureError, kit.KitError) as error:
-            print(f"structure: FAIL {path.name}: {error}")
-            failed += 1
-            continue
-        for miss in misses:
-            print(f"structure: FAIL {cell}: {miss}")
-        if misses:
-            failed += 1
-        else:
-            print(f"structure: ok   {cell}: {summary}")
-    print(f"structure: {len(cases) - failed} of {len(cases)} cells pass")
-    return 1 if failed else 0
+
+def main(argv=None):
+    arguments = case_arguments("structure", "Guard rings, dummies and centroids of built cells.", argv)
+    return run_cases("structure", arguments.cases or layout_cases(),
+                     lambda path: check_cell(path, arguments.gds), (StructureError, kit.KitError))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # wide_space.py    wide-line metal spacing of built cells
 # ----------------------------------------------------------------------------
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from furl import kit
-from furl.checks.structure import GDS, StructureError, layout_cases, load_case, read_layout
+from furl.checks import run_cases
+from furl.checks.structure import (GDS, StructureError, case_arguments, layout_cases, load_case,
+                                   read_layout)
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
@@ -116,34 +117,12 @@ def check_cell(case_path, gds_folder=GDS):
 # ============================================================================
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m furl.checks.wide_space",
-                                     description="Wide-line metal spacing of built cells.")
-    parser.add_argument("cases", nargs="*", type=Path,
-                        help="test cases (default: every layout case in tests/cases)")
-    parser.add_argument("--gds", type=Path, default=GDS, help="folder of built GDS (default: build/gds)")
-    arguments = parser.parse_args(argv)
+    arguments = case_arguments("wide_space", "Wide-line metal spacing of built cells.", argv)
 
-    cases = arguments.cases or layout_cases()
-    if not cases:
-        print("wide-space: FAIL no test cases found", file=sys.stderr)
-        return 1
     names = ", ".join(rule.name for rule in rules())
-    failed = 0
-    for path in cases:
-        try:
-            cell, misses = check_cell(path, arguments.gds)
-        except (StructureError, kit.KitError) as error:
-            print(f"wide-space: FAIL {path.name}: {error}")
-            failed += 1
-            continue
-        for miss in misses:
-            print(f"wide-space: FAIL {cell}: {miss}")
-        if misses:
-            failed += 1
-        else:
-            print(f"wide-space: ok   {cell}: {names}")
-    print(f"wide-space: {len(cases) - failed} of {len(cases)} cells pass")
-    return 1 if failed else 0
+    return run_cases("wide-space", arguments.cases or layout_cases(),
+                     lambda path: check_cell(path, arguments.gds) + (names,),
+                     (StructureError, kit.KitError))
 
 
 if __name__ == "__main__":

@@ -1782,8 +1782,10 @@ and runs the same separation check with the shielding off, on Metal1 to Metal5.
 It prints one line for each pair of edges, with the rule, the space, the common
 run and the centre of the pair, and exits non-zero on any marker or on an input
 that it cannot read. A notch between a wide arm and a narrow arm of one shape
-counts as a space beside a wide line. The top metals are not checked, because
-the deck has no wide-line rule for them.
+counts as a space beside a wide line. TopMetal1 has no wide-line rule. The
+deck's recommended TM2.bR (5 um beside a TopMetal2 line wider than 5 um, over a
+run of more than 50 um) has the same form and is not checked here, because no
+cell draws TopMetal2.
 
 ``make wide-space`` gives no marker on the 17 cells, where the split gate
 lines of the mirrors keep the space of M1.e (section 3.4).
